@@ -1,0 +1,422 @@
+"""Transistor lane bench"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ranzel import measure, prbs, spice  # noqa: E402
+
+UI = 78.125e-12
+STROBE_PERIOD = 2 * UI
+RATE = 1 / UI
+STEP = 1e-12
+DESKEW_CODE = 64
+OTHER_BITS = 7
+MODES = {
+    # fast slew code on the lossy line, slow on the bond-wire hop
+    "long": {"channel": "long", "slew": 0, "aggressor_edge": 25e-12},
+    "short": {"channel": "short", "slew": 7, "aggressor_edge": 55e-12},
+}
+
+# bring-up of the lane: gate, divider reset, first compared word
+GATE_OPEN = 0.15e-9
+RESET_RELEASE = GATE_OPEN + 17 * STROBE_PERIOD
+COMPARE_FROM = RESET_RELEASE + 1.3e-9
+WORDS = 17
+STOP = COMPARE_FROM + WORDS * 8 * UI + 0.3e-9
+
+# block runs: pad swing and edge of the bench's pad source
+PAD_SWING = 0.15
+PAD_EDGE = 35e-12
+IDLE_BITS = 6
+SWEEP_CODES = (0, 32, 64, 96, 127)
+
+BENCH_CELLS = """
+* bench source buffer: 50 ohm source, then two inverters for real edges
+.subckt bench_buffer in out vdd vss
+Rsource in a 50
+Np1 m a vdd vdd pmos_lvt nfin=4 l=21n
+Nn1 m a vss vss nmos_lvt nfin=4 l=21n
+Np2 out m vdd vdd pmos_lvt nfin=8 l=21n
+Nn2 out m vss vss nmos_lvt nfin=8 l=21n
+.ends
+
+* next stage of a deser output: one flop's data input
+.subckt bench_flop_input in vdd vss
+Np1 m in vdd vdd pmos_lvt nfin=2 l=21n
+Nn1 m in vss vss nmos_lvt nfin=2 l=21n
+.ends
+"""
+
+SUPPLIES = ("txd", "txs", "txb", "rxd", "rxs", "rxb")
+
+
+def header(corner, channel=None):
+    lines = [
+        f"* Ranzel lane at {corner['name']}",
+        f".include {corner['header']}",
+        f".include {corner['netlist']}",
+        f".include {ROOT}/spice/lane/tx_lane.sp",
+        f".include {ROOT}/spice/lane/rx_bit.sp",
+        f".include {ROOT}/spice/lane/rx_strobe.sp",
+        f".include {ROOT}/spice/lane/clockline.sp",
+    ]
+    if channel:
+        path = ROOT / "build" / "channel" / f"{channel}.sp"
+        if not path.is_file():
+            raise spice.SimulationError(f"{path} is missing; run make channel")
+        lines.append(f".include {path}")
+    return "\n".join(lines) + "\n" + BENCH_CELLS
+
+
+def code_nodes(code, high, low="0"):
+    return " ".join(high if (code >> bit) & 1 else low for bit in range(7))
+
+
+def control(vectors, stop, probes, data="wave.txt"):
+    return "\n".join([
+        f".tran {STEP:g} {stop:g}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        "run",
+        *[f"let {name} = {expression}" for name, expression in probes.items()],
+        f"wrdata {data} " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ])
+
+
+def simulate(deck, folder, name, vectors, stop, probes=None):
+    spice.run(deck + "\n" + control(vectors, stop, probes or {}), folder, name, outputs=["wave.txt"])
+    return spice.load_wrdata(folder / "wave.txt", vectors, stop)
+
+
+def pad_sources(name, padp, padn, bits, vdd, start):
+    """Differential bench source at a pair of receiver pads, 50 ohm a side, centred on vdd/2."""
+    centre, quarter = vdd / 2, PAD_SWING / 4
+    positive = prbs.pwl(bits, UI, PAD_EDGE, centre - quarter, centre + quarter, start)
+    negative = prbs.pwl(1 - bits, UI, PAD_EDGE, centre - quarter, centre + quarter, start)
+    return "\n".join([
+        f"Vp_{name} sp_{name} 0 {prbs.pwl_text(positive)}",
+        f"Vn_{name} sn_{name} 0 {prbs.pwl_text(negative)}",
+        f"Rp_{name} sp_{name} {padp} 50",
+        f"Rn_{name} sn_{name} {padn} 50",
+        f"Cp_{name} {padp} 0 150f",
+        f"Cn_{name} {padn} 0 150f",
+    ])
+
+
+def clock_lines(cfar, suffix="d3"):
+    lines = []
+    for net, load in (("clk", "clk"), ("clkb", "clk"), ("c2", "c2"), ("c2b", "c2"), ("c4", "c4"), ("c4b", "c4")):
+        lines.append(f"Xl{net} {net} {net}_{suffix} {net}_far 0 clockline cfar={cfar[load]:.5g}")
+    return "\n".join(lines)
+
+
+def positive_charge(table, name, start, cycles):
+    """Charge per strobe cycle that a line delivers into its pins (current out of the ammeter)."""
+    keep = table["time"] >= start
+    current = np.clip(table[name][keep], 0, None)
+    return np.trapezoid(current, table["time"][keep]) / cycles
+
+
+# Block runs at the corner
+
+def clock_loads(corner, folder):
+    """Equivalent far-end capacitance of the other bits' clock pins on each line."""
+    cycles, settle = 8, 0.4e-9
+    stop = settle + cycles * STROBE_PERIOD
+    vdd = corner["vdd"]
+    clock = prbs.pwl_text(prbs.pwl(prbs.clock_bits(2 * cycles + 8), UI, 20e-12, 0, vdd))
+    data = prbs.pwl_text(prbs.pwl(prbs.prbs7(2 * cycles + 8), UI, 20e-12, 0, vdd))
+    deck = "\n".join([
+        header(corner),
+        "Vdd vdd 0 {vdd}",
+        f"Vclk clk_src 0 {clock}",
+        "Xclk clk_src clk vdd 0 bench_buffer",
+        "Xclkb clk clkb vdd 0 bench_buffer",
+        "Vrst rst 0 0",
+        "Xdiv clk clkb rst c2 c2b c4 c4b c8 vdd 0 clkdiv",
+        f"Vdata data_src 0 {data}",
+        "Xdp data_src dp vdd 0 bench_buffer",
+        "Xdn dp dn vdd 0 bench_buffer",
+        "Vclk_pin clk clk_pin 0",
+        "Vclkb_pin clkb clkb_pin 0",
+        "Vc2_pin c2 c2_pin 0",
+        "Vc4_pin c4 c4_pin 0",
+        "Xrise dp dn clk_pin qe qeb vdd 0 sampler",
+        "Xfall dp dn clkb_pin qo qob vdd 0 sampler",
+        "Xdes qe qo clk_pin clkb_pin c2_pin c2b c4_pin c4b d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 deser",
+    ])
+    names = ["i(vclk_pin)", "i(vclkb_pin)", "i(vc2_pin)", "i(vc4_pin)"]
+    table = simulate(deck, folder / "clock_loads", "clock_loads", names, stop)
+    charge = {
+        "clk": max(positive_charge(table, "i(vclk_pin)", settle, cycles), positive_charge(table, "i(vclkb_pin)", settle, cycles)),
+        "c2": positive_charge(table, "i(vc2_pin)", settle, cycles),
+        "c4": positive_charge(table, "i(vc4_pin)", settle, cycles),
+    }
+    return {line: OTHER_BITS * value / vdd for line, value in charge.items()}, charge
+
+
+def matched_delay(table, start_name, end_name, start_level, end_level, direction=0):
+    """Median delay from each crossing of start to the crossing of end with the same index."""
+    starts, _ = measure.crossings(table["time"], table[start_name], start_level)
+    ends, senses = measure.crossings(table["time"], table[end_name], end_level)
+    if direction:
+        ends = ends[senses == direction]
+    if len(starts) < 4 or len(ends) < 4:
+        raise spice.SimulationError(f"{end_name} did not toggle ({len(ends)} crossings)")
+    if direction:
+        starts = starts[::2]
+    count = min(len(starts), len(ends))
+    return float(np.median(ends[:count] - starts[:count]))
+
+
+def path_delays(corner, folder, code, cfar):
+    """Pad-to-sampler delays of the data path at the deskew code and of the strobe path at a strobe code."""
+    vdd = corner["vdd"]
+    cycles = 4
+    start = 0.05e-9
+    bits = np.concatenate([np.zeros(IDLE_BITS, dtype=np.uint8), prbs.clock_bits(2 * cycles)])
+    stop = start + len(bits) * UI + 0.25e-9
+    deck = "\n".join([
+        header(corner),
+        "Vdd vdd 0 {vdd}",
+        "Ibias ibias 0 100u",
+        "Xbias ibias vbp vbn vdd 0 bias",
+        pad_sources("d", "pdp", "pdn", bits, vdd, start),
+        pad_sources("s", "psp", "psn", bits, vdd, start),
+        "Xd3 pdp pdn vbn vdd " + code_nodes(DESKEW_CODE, "vdd") +
+        " clk_d3 clkb_d3 c2_d3 c2b_d3 c4_d3 c4b_d3 q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 rx_bit",
+        "Xs psp psn vbn vdd vdd " + code_nodes(code, "vdd") +
+        " vdd clk clkb c2 c2b c4 c4b c8 alive vdd 0 rx_strobe",
+        clock_lines(cfar),
+        *[f"Xq{k} q{k} vdd 0 bench_flop_input" for k in range(8)],
+    ])
+    probes = {"pad_d": "v(pdp)-v(pdn)", "pad_s": "v(psp)-v(psn)", "sampler_in": "v(xd3.dp)-v(xd3.dn)"}
+    vectors = ["pad_d", "pad_s", "sampler_in", "v(clk_d3)", "v(clkb_d3)"]
+    table = simulate(deck, folder / f"path_{code}", f"path_{code}", vectors, stop, probes)
+    data = matched_delay(table, "pad_d", "sampler_in", 0.0, 0.0)
+    strobe = matched_delay(table, "pad_s", "v(clk_d3)", 0.0, vdd / 2, direction=+1)
+    return data, strobe
+
+
+def phase_of(strobe, data):
+    return ((strobe - data) / UI) % 1.0
+
+
+def choose_strobe_code(corner, folder, cfar):
+    """Pick the strobe code whose clock edge lands mid-eye at D3's sampler."""
+    measured = {}
+    for code in SWEEP_CODES:
+        measured[code] = path_delays(corner, folder, code, cfar)
+        spice.progress(f"  strobe code {code}: data path {measured[code][0] * 1e12:.1f} ps, "
+                       f"strobe path {measured[code][1] * 1e12:.1f} ps")
+    data = np.mean([value[0] for value in measured.values()])
+    codes = np.array(SWEEP_CODES, dtype=float)
+    strobe = np.array([measured[code][1] for code in SWEEP_CODES])
+    if np.any(np.diff(strobe) <= 0):
+        raise spice.SimulationError("strobe delay does not rise with code")
+    candidates = np.arange(128)
+    predicted = np.interp(candidates, codes, strobe)
+    error = np.abs(phase_of(predicted, data) - 0.5)
+    # take the centring code nearest mid-range among those within a tenth of a UI of the best
+    good = candidates[error <= error.min() + 0.02]
+    code = int(good[np.argmin(np.abs(good - 64))])
+    data_delay, strobe_delay = path_delays(corner, folder, code, cfar)
+    return code, phase_of(strobe_delay, data_delay), data_delay, strobe_delay
+
+
+# Lane run
+
+def lane_deck(corner, mode, strobe_code, cfar, bits):
+    vdd = corner["vdd"]
+    slew = " ".join("vdd_tx{0}" if (mode["slew"] >> bit) & 1 else "0" for bit in range(3))
+    strobe = prbs.clock_bits(len(bits))
+    aggressor_current = 1.25e-3
+    lines = [
+        header(corner, mode["channel"]),
+        *[f"V{name} vdd_{name} 0 {{vdd}}" for name in SUPPLIES],
+        "Vbench vdd_bench 0 {vdd}",
+        "Vmid mid 0 {vdd/2}",
+
+        "* far die: bias, D3 and strobe drivers",
+        "Itx itx 0 100u",
+        "Xtxbias itx vbp_tx vbn_tx vdd_txb 0 bias",
+        f"Vd3 d3_src 0 {prbs.pwl_text(prbs.pwl(bits, UI, 20e-12, 0, vdd))}",
+        "Xd3buf d3_src d3 vdd_bench 0 bench_buffer",
+        f"Xtxd d3 vdd_txd {slew.format('d')} vbp_tx t_d3p t_d3n vdd_txd 0 tx_lane",
+        f"Vs s_src 0 {prbs.pwl_text(prbs.pwl(strobe, UI, 20e-12, 0, vdd))}",
+        "Xsbuf s_src s vdd_bench 0 bench_buffer",
+        f"Xtxs s vdd_txs {slew.format('s')} vbp_tx t_sp t_sn vdd_txs 0 tx_lane",
+    ]
+
+    # aggressors on D2 and D4: current-mode bench drivers with their own PRBS
+    for name, seed in (("d2", 0x35), ("d4", 0x5A)):
+        pattern = prbs.prbs7(len(bits), seed)
+        current = prbs.pwl(pattern, UI, mode["aggressor_edge"], -aggressor_current, aggressor_current)
+        inverse = prbs.pwl(1 - pattern, UI, mode["aggressor_edge"], -aggressor_current, aggressor_current)
+        lines += [
+            f"I{name}p 0 t_{name}p {prbs.pwl_text(current)}",
+            f"I{name}n 0 t_{name}n {prbs.pwl_text(inverse)}",
+            f"R{name}p t_{name}p mid 5k",
+            f"R{name}n t_{name}n mid 5k",
+            f"Xterm_{name} r_{name}p r_{name}n ct_{name} vdd_bench vdd_bench 0 rxterm",
+        ]
+
+    chan = f"chan_{mode['channel']}"
+    lines += [
+        "* channel",
+        f"Xchannel t_d2p t_d2n t_d3p t_d3n t_sp t_sn t_d4p t_d4n r_d2p r_d2n r_d3p r_d3n r_sp r_sn r_d4p r_d4n {chan}",
+
+        "* this die: bias, D3 slice, strobe slice, clock lines",
+        "Irx irx 0 100u",
+        "Xrxbias irx vbp_rx vbn_rx vdd_rxb 0 bias",
+        f"Vgate gate_src 0 pwl(0 0 {GATE_OPEN:g} 0 {GATE_OPEN + 20e-12:g} {vdd:g})",
+        "Xgatebuf gate_src gate vdd_bench 0 bench_buffer",
+        f"Vrst rst_src 0 pwl(0 {vdd:g} {RESET_RELEASE:g} {vdd:g} {RESET_RELEASE + 20e-12:g} 0)",
+        "Xrstbuf rst_src rst vdd_bench 0 bench_buffer",
+        "Xd3 r_d3p r_d3n vbn_rx vdd_rxd " + code_nodes(DESKEW_CODE, "vdd_rxd") +
+        " clk_d3 clkb_d3 c2_d3 c2b_d3 c4_d3 c4b_d3 q0 q1 q2 q3 q4 q5 q6 q7 vdd_rxd 0 rx_bit",
+        "Xs r_sp r_sn vbn_rx vdd_rxs gate " + code_nodes(strobe_code, "vdd_rxs") +
+        " rst clk clkb c2 c2b c4 c4b c8 alive vdd_rxs 0 rx_strobe",
+        clock_lines(cfar),
+
+        "* logic inputs behind the slice",
+        *[f"Xq{k} q{k} vdd_bench 0 bench_flop_input" for k in range(8)],
+        *[f"Xc8_{k} c8 vdd_bench 0 bench_flop_input" for k in range(4)],
+        "Xalive alive vdd_bench 0 bench_flop_input",
+    ]
+    return "\n".join(lines)
+
+
+def recovered_bits(table, vdd):
+    """The bits of D3 as the logic takes them on both rdclk edges, d0 first."""
+    times, _ = measure.crossings(table["time"], table["v(c8)"], vdd / 2)
+    times = times[(times >= COMPARE_FROM) & (times <= table["time"][-1] - 20e-12)]
+    # take each group just ahead of the rdclk edge, where the logic's flops sample it
+    instants = times - 10e-12
+    groups = [measure.sample(table["time"], table[f"v(q{k})"], instants, vdd / 2) for k in range(8)]
+    return np.array(groups).T.reshape(-1)
+
+
+def measured_phase(table, vdd):
+    """Mean phase of the sampler clock edges against the data crossings at the sampler input."""
+    window = table["time"] >= COMPARE_FROM
+    time = table["time"][window]
+    data, _ = measure.crossings(time, table["sampler_in"][window], 0.0)
+    phases = []
+    for name in ("v(clk_d3)", "v(clkb_d3)"):
+        edges, senses = measure.crossings(time, table[name][window], vdd / 2)
+        for edge in edges[senses > 0]:
+            before = data[data < edge]
+            if len(before):
+                phases.append(((edge - before[-1]) / UI) % 1.0)
+    if not phases:
+        raise spice.SimulationError("no sampler clock edge after a data crossing")
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.array(phases))))
+    return (angle / (2 * np.pi)) % 1.0
+
+
+def energy_per_bit(table, vdd):
+    window = table["time"] >= COMPARE_FROM
+    time = table["time"][window]
+    power = {name: -vdd * np.trapezoid(table[f"i(v{name})"][window], time) / (time[-1] - time[0]) for name in SUPPLIES}
+    shared = (power["txs"] + power["rxs"] + power["txb"] + power["rxb"]) / 8
+    return (power["txd"] + power["rxd"] + shared) / RATE, power
+
+
+def eye_plot(table, latency, folder, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
+    for axis, name, label in ((axes[0], "pad", "receiver pads"), (axes[1], "sampler_in", "sampler input")):
+        window = table["time"] >= COMPARE_FROM
+        time, value = table["time"][window], table[name][window]
+        offset = latency if name == "pad" else 0.0
+        phase = ((time - offset) / UI) % 2.0
+        order = np.argsort(time)
+        breaks = np.where(np.diff(phase[order]) < 0)[0] + 1
+        for piece in np.split(order, breaks):
+            axis.plot(phase[piece], value[piece] * 1e3, color="tab:blue", linewidth=0.5)
+        axis.set_xlabel("UI")
+        axis.set_ylabel("mV, differential")
+        axis.set_title(label, fontsize=9)
+        axis.grid(alpha=0.3)
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(folder / "eye.png", dpi=80)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("mode", choices=sorted(MODES))
+    arguments = parser.parse_args()
+    mode = MODES[arguments.mode]
+    corner = spice.corner()
+    folder = corner["folder"]
+    vdd = corner["vdd"]
+    spice.progress(f"lane {arguments.mode} at {corner['name']}")
+
+    # Measure the clock-pin loads of the other bits
+    spice.progress("clock-pin loads")
+    cfar, charge = clock_loads(corner, folder)
+    spice.progress("  " + ", ".join(f"{line} {value * 1e15:.2f} fC" for line, value in charge.items()))
+
+    # Choose the strobe code from the path delays
+    spice.progress("path delays")
+    strobe_code, predicted, data_delay, strobe_delay = choose_strobe_code(corner, folder, cfar)
+    spice.progress(f"  strobe code {strobe_code}, predicted phase {predicted:.3f} UI")
+
+    # Run the lane
+    bits = prbs.prbs7(int(np.ceil(STOP / UI)) + 2)
+    spice.progress(f"lane transient, {len(bits)} bits, {STOP * 1e9:.1f} ns")
+    probes = {"pad": "v(r_d3p)-v(r_d3n)", "sampler_in": "v(xd3.dp)-v(xd3.dn)"}
+    vectors = ["pad", "sampler_in", "v(clk_d3)", "v(clkb_d3)", "v(c8)",
+               *[f"v(q{k})" for k in range(8)], *[f"i(v{name})" for name in SUPPLIES]]
+    table = simulate(lane_deck(corner, mode, strobe_code, cfar, bits), folder / "lane", "lane", vectors, STOP, probes)
+
+    # Compare the bits
+    received = recovered_bits(table, vdd)
+    errors, compared, shift = measure.count_errors(received, prbs.prbs7(prbs.PRBS7_PERIOD))
+    spice.progress(f"  {compared} bits compared, {errors} errors, shift {shift}")
+
+    # Measure the eye at the pads over the whole run after start-up
+    eye = measure.eye(table["time"], table["pad"], UI, bits, skip=12)
+    energy, power = energy_per_bit(table, vdd)
+    phase = measured_phase(table, vdd)
+    eye_plot(table, eye.latency, folder, f"lane {arguments.mode}, {corner['name']}, {compared} bits compared")
+
+    print(f"errors = {errors}")
+    print(f"bits = {compared}")
+    print(f"eye_height_mv = {eye.height * 1e3:.2f}")
+    print(f"eye_width_ui = {eye.width:.4f}")
+    print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
+    for name, value in power.items():
+        print(f"power_{name}_mw = {value * 1e3:.4f}")
+    print(f"strobe_code = {strobe_code}")
+    print(f"deskew_code = {DESKEW_CODE}")
+    print(f"phase_predicted_ui = {predicted:.4f}")
+    print(f"phase_measured_ui = {phase:.4f}")
+    print(f"data_path_ps = {data_delay * 1e12:.2f}")
+    print(f"strobe_path_ps = {strobe_delay * 1e12:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError) as error:
+        print(f"lane bench failed: {error}".replace("=", " is "), file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,2 @@
+* Ranzel project parameters
+.param cwire=0.15f
