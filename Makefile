@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ranzel.toml
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all deps channel test lane lane-short corners signoff clean
+.PHONY: all deps channel test lane lane-short corners blocks signoff clean
 
 all: channel
 
@@ -33,6 +33,17 @@ corners: channel
 	mkdir -p runs
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) lane_long --corner $$corner | tee runs/lane_long_$$corner.txt; \
+	done
+
+# Block benches at every corner, recorded in runs/
+BLOCK_BENCHES := driver driver_cm deskew deskew_mismatch rxfe rxfe_offset capture clocking
+blocks: channel
+	mkdir -p runs
+	for bench in $(BLOCK_BENCHES); do \
+	  for corner in $(CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner > runs/$${bench}_$$corner.txt 2>&1 || true; \
+	    tail -n 2 runs/$${bench}_$$corner.txt; \
+	  done; \
 	done
 
 signoff: channel

@@ -15,6 +15,8 @@ UI = 78.125e-12
 STROBE_PERIOD = 2 * UI
 RATE = 1 / UI
 STEP = 1e-12
+LONGEST_STEP = 2.5e-12
+RAMP = 30e-12
 DESKEW_CODE = 64
 OTHER_BITS = 7
 MODES = {
@@ -24,7 +26,7 @@ MODES = {
 }
 
 # bring-up of the lane: gate, divider reset, first compared word
-GATE_OPEN = 0.15e-9
+GATE_OPEN = 0.3e-9
 RESET_RELEASE = GATE_OPEN + 17 * STROBE_PERIOD
 COMPARE_FROM = RESET_RELEASE + 1.3e-9
 WORDS = 17
@@ -33,8 +35,9 @@ STOP = COMPARE_FROM + WORDS * 8 * UI + 0.3e-9
 # block runs: pad swing and edge of the bench's pad source
 PAD_SWING = 0.15
 PAD_EDGE = 35e-12
-IDLE_BITS = 6
-SWEEP_CODES = (0, 32, 64, 96, 127)
+IDLE_BITS = 4
+SWEEP_CODES = (0, 127)
+FIRST_WINDOW = 2.2e-9
 
 BENCH_CELLS = """
 * bench source buffer: 50 ohm source, then two inverters for real edges
@@ -53,7 +56,7 @@ Nn1 m in vss vss nmos_lvt nfin=2 l=21n
 .ends
 """
 
-SUPPLIES = ("txd", "txs", "txb", "rxd", "rxs", "rxb")
+SUPPLIES = ("txd", "txs", "txb", "rxd", "rxs", "rxb")  # counted in the energy
 
 
 def header(corner, channel=None):
@@ -61,7 +64,6 @@ def header(corner, channel=None):
         f"* Ranzel lane at {corner['name']}",
         f".include {corner['header']}",
         f".include {corner['netlist']}",
-        f".include {ROOT}/spice/lane/tx_lane.sp",
         f".include {ROOT}/spice/lane/rx_bit.sp",
         f".include {ROOT}/spice/lane/rx_strobe.sp",
         f".include {ROOT}/spice/lane/clockline.sp",
@@ -70,7 +72,7 @@ def header(corner, channel=None):
         path = ROOT / "build" / "channel" / f"{channel}.sp"
         if not path.is_file():
             raise spice.SimulationError(f"{path} is missing; run make channel")
-        lines.append(f".include {path}")
+        lines += [f".include {ROOT}/spice/lane/tx_lane.sp", f".include {path}"]
     return "\n".join(lines) + "\n" + BENCH_CELLS
 
 
@@ -78,11 +80,15 @@ def code_nodes(code, high, low="0"):
     return " ".join(high if (code >> bit) & 1 else low for bit in range(7))
 
 
-def control(vectors, stop, probes, data="wave.txt"):
+def control(vectors, stop, probes, start_from_rest=True, data="wave.txt"):
+    # A block run starts from 0 V with ramped supplies, because an operating point of its
+    # latches takes longer than nanoseconds of transient and often fails.
     return "\n".join([
-        f".tran {STEP:g} {stop:g}",
+        ".options rshunt=1e9",
+        f".tran {STEP:g} {stop:g} 0 {LONGEST_STEP:g}" + " uic" * start_from_rest,
         ".control",
         "set num_threads=1",
+        "option klu",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
@@ -94,16 +100,23 @@ def control(vectors, stop, probes, data="wave.txt"):
     ])
 
 
-def simulate(deck, folder, name, vectors, stop, probes=None):
-    spice.run(deck + "\n" + control(vectors, stop, probes or {}), folder, name, outputs=["wave.txt"])
+def supply(name, node, value="vdd"):
+    return f"V{name} {node} 0 pwl(0 0 {RAMP:g} {{{value}}})"
+
+
+def simulate(deck, folder, name, vectors, stop, probes=None, start_from_rest=True):
+    spice.run(deck + "\n" + control(vectors, stop, probes or {}, start_from_rest), folder, name, outputs=["wave.txt"])
     return spice.load_wrdata(folder / "wave.txt", vectors, stop)
 
 
 def pad_sources(name, padp, padn, bits, vdd, start):
-    """Differential bench source at a pair of receiver pads, 50 ohm a side, centred on vdd/2."""
-    centre, quarter = vdd / 2, PAD_SWING / 4
-    positive = prbs.pwl(bits, UI, PAD_EDGE, centre - quarter, centre + quarter, start)
-    negative = prbs.pwl(1 - bits, UI, PAD_EDGE, centre - quarter, centre + quarter, start)
+    """Differential bench source at a pair of receiver pads, 50 ohm a side, centred on vdd/2.
+
+    The open-circuit swing is twice PAD_SWING, so the terminated pads see PAD_SWING.
+    """
+    centre, half = vdd / 2, PAD_SWING / 2
+    positive = prbs.pwl(bits, UI, PAD_EDGE, centre - half, centre + half, start)
+    negative = prbs.pwl(1 - bits, UI, PAD_EDGE, centre - half, centre + half, start)
     return "\n".join([
         f"Vp_{name} sp_{name} 0 {prbs.pwl_text(positive)}",
         f"Vn_{name} sn_{name} 0 {prbs.pwl_text(negative)}",
@@ -139,7 +152,7 @@ def clock_loads(corner, folder):
     data = prbs.pwl_text(prbs.pwl(prbs.prbs7(2 * cycles + 8), UI, 20e-12, 0, vdd))
     deck = "\n".join([
         header(corner),
-        "Vdd vdd 0 {vdd}",
+        supply("dd", "vdd"),
         f"Vclk clk_src 0 {clock}",
         "Xclk clk_src clk vdd 0 bench_buffer",
         "Xclkb clk clkb vdd 0 bench_buffer",
@@ -172,6 +185,9 @@ def matched_delay(table, start_name, end_name, start_level, end_level, direction
     ends, senses = measure.crossings(table["time"], table[end_name], end_level)
     if direction:
         ends = ends[senses == direction]
+    # drop power-up glitches ahead of the first pad edge
+    if len(starts):
+        ends = ends[ends > starts[0]]
     if len(starts) < 4 or len(ends) < 4:
         raise spice.SimulationError(f"{end_name} did not toggle ({len(ends)} crossings)")
     if direction:
@@ -180,23 +196,28 @@ def matched_delay(table, start_name, end_name, start_level, end_level, direction
     return float(np.median(ends[:count] - starts[:count]))
 
 
-def path_delays(corner, folder, code, cfar):
-    """Pad-to-sampler delays of the data path at the deskew code and of the strobe path at a strobe code."""
+def path_delays(corner, folder, code, cfar, window):
+    """Pad-to-sampler delays of the data path at the deskew code and of the strobe path at a strobe code.
+
+    Both pads toggle every UI after a few idle bits, for window seconds.
+    """
     vdd = corner["vdd"]
-    cycles = 4
     start = 0.05e-9
-    bits = np.concatenate([np.zeros(IDLE_BITS, dtype=np.uint8), prbs.clock_bits(2 * cycles)])
-    stop = start + len(bits) * UI + 0.25e-9
+    toggles = int(np.ceil(window / UI)) + 2
+    bits = np.concatenate([np.zeros(IDLE_BITS, dtype=np.uint8), prbs.clock_bits(toggles)])
+    stop = start + IDLE_BITS * UI + window
     deck = "\n".join([
         header(corner),
-        "Vdd vdd 0 {vdd}",
+        supply("dd", "vdd"),
         "Ibias ibias 0 100u",
         "Xbias ibias vbp vbn vdd 0 bias",
         pad_sources("d", "pdp", "pdn", bits, vdd, start),
         pad_sources("s", "psp", "psn", bits, vdd, start),
-        "Xd3 pdp pdn vbn vdd " + code_nodes(DESKEW_CODE, "vdd") +
+        "Xterm_d pdp pdn ct_d vdd vdd 0 rxterm",
+        "Xterm_s psp psn ct_s vdd vdd 0 rxterm",
+        "Xd3 pdp pdn vbn " + code_nodes(DESKEW_CODE, "vdd") +
         " clk_d3 clkb_d3 c2_d3 c2b_d3 c4_d3 c4b_d3 q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 rx_bit",
-        "Xs psp psn vbn vdd vdd " + code_nodes(code, "vdd") +
+        "Xs psp psn vbn vdd " + code_nodes(code, "vdd") +
         " vdd clk clkb c2 c2b c4 c4b c8 alive vdd 0 rx_strobe",
         clock_lines(cfar),
         *[f"Xq{k} q{k} vdd 0 bench_flop_input" for k in range(8)],
@@ -214,47 +235,64 @@ def phase_of(strobe, data):
 
 
 def choose_strobe_code(corner, folder, cfar):
-    """Pick the strobe code whose clock edge lands mid-eye at D3's sampler."""
-    measured = {}
-    for code in SWEEP_CODES:
-        measured[code] = path_delays(corner, folder, code, cfar)
-        spice.progress(f"  strobe code {code}: data path {measured[code][0] * 1e12:.1f} ps, "
-                       f"strobe path {measured[code][1] * 1e12:.1f} ps")
-    data = np.mean([value[0] for value in measured.values()])
-    codes = np.array(SWEEP_CODES, dtype=float)
-    strobe = np.array([measured[code][1] for code in SWEEP_CODES])
-    if np.any(np.diff(strobe) <= 0):
+    """Pick the strobe code whose clock edge lands mid-eye at D3's sampler.
+
+    The strobe delay is close to linear in code, so the ends of the range give a first
+    choice, and one more run at that code corrects it once if it lands off centre.
+    """
+    # size each run to the strobe delay, which grows with the code, plus a few clock cycles
+    first, last = SWEEP_CODES
+    runs = {first: path_delays(corner, folder, first, cfar, FIRST_WINDOW)}
+
+    def window(code):
+        return runs[first][1] * (1 + 0.8 * code / 127) + 12 * UI + 0.1e-9
+
+    runs[last] = path_delays(corner, folder, last, cfar, window(last))
+    for code, (data, strobe) in runs.items():
+        spice.progress(f"  strobe code {code}: data path {data * 1e12:.1f} ps, strobe path {strobe * 1e12:.1f} ps")
+    data = np.mean([value[0] for value in runs.values()])
+    slope = (runs[last][1] - runs[first][1]) / (last - first)
+    if slope <= 0:
         raise spice.SimulationError("strobe delay does not rise with code")
+
+    # take the centring code nearest mid-range
     candidates = np.arange(128)
-    predicted = np.interp(candidates, codes, strobe)
+    predicted = runs[first][1] + slope * (candidates - first)
     error = np.abs(phase_of(predicted, data) - 0.5)
-    # take the centring code nearest mid-range among those within a tenth of a UI of the best
     good = candidates[error <= error.min() + 0.02]
     code = int(good[np.argmin(np.abs(good - 64))])
-    data_delay, strobe_delay = path_delays(corner, folder, code, cfar)
-    return code, phase_of(strobe_delay, data_delay), data_delay, strobe_delay
+
+    for _ in range(2):
+        data_delay, strobe_delay = path_delays(corner, folder, code, cfar, window(code))
+        phase = phase_of(strobe_delay, data_delay)
+        spice.progress(f"  strobe code {code}: phase {phase:.3f} UI")
+        correction = int(round((0.5 - phase) * UI / slope))
+        if abs(phase - 0.5) <= 0.04 or not 0 <= code + correction <= 127 or correction == 0:
+            break
+        code += correction
+    return code, phase, data_delay, strobe_delay
 
 
 # Lane run
 
-def lane_deck(corner, mode, strobe_code, cfar, bits):
+def far_side(corner, mode, bits):
+    """Far die, aggressors, channel and the receiving pads' terminations."""
     vdd = corner["vdd"]
     slew = " ".join("vdd_tx{0}" if (mode["slew"] >> bit) & 1 else "0" for bit in range(3))
     strobe = prbs.clock_bits(len(bits))
     aggressor_current = 1.25e-3
-    lines = [
-        header(corner, mode["channel"]),
-        *[f"V{name} vdd_{name} 0 {{vdd}}" for name in SUPPLIES],
-        "Vbench vdd_bench 0 {vdd}",
-        "Vmid mid 0 {vdd/2}",
 
+    def source(pattern, edge, low, high):
+        return prbs.pwl_text(prbs.pwl(pattern, UI, edge, low, high))
+
+    lines = [
         "* far die: bias, D3 and strobe drivers",
         "Itx itx 0 100u",
         "Xtxbias itx vbp_tx vbn_tx vdd_txb 0 bias",
-        f"Vd3 d3_src 0 {prbs.pwl_text(prbs.pwl(bits, UI, 20e-12, 0, vdd))}",
+        f"Vd3 d3_src 0 {source(bits, 20e-12, 0, vdd)}",
         "Xd3buf d3_src d3 vdd_bench 0 bench_buffer",
         f"Xtxd d3 vdd_txd {slew.format('d')} vbp_tx t_d3p t_d3n vdd_txd 0 tx_lane",
-        f"Vs s_src 0 {prbs.pwl_text(prbs.pwl(strobe, UI, 20e-12, 0, vdd))}",
+        f"Vs s_src 0 {source(strobe, 20e-12, 0, vdd)}",
         "Xsbuf s_src s vdd_bench 0 bench_buffer",
         f"Xtxs s vdd_txs {slew.format('s')} vbp_tx t_sp t_sn vdd_txs 0 tx_lane",
     ]
@@ -262,38 +300,57 @@ def lane_deck(corner, mode, strobe_code, cfar, bits):
     # aggressors on D2 and D4: current-mode bench drivers with their own PRBS
     for name, seed in (("d2", 0x35), ("d4", 0x5A)):
         pattern = prbs.prbs7(len(bits), seed)
-        current = prbs.pwl(pattern, UI, mode["aggressor_edge"], -aggressor_current, aggressor_current)
-        inverse = prbs.pwl(1 - pattern, UI, mode["aggressor_edge"], -aggressor_current, aggressor_current)
+        current = source(pattern, mode["aggressor_edge"], -aggressor_current, aggressor_current)
+        inverse = source(1 - pattern, mode["aggressor_edge"], -aggressor_current, aggressor_current)
         lines += [
-            f"I{name}p 0 t_{name}p {prbs.pwl_text(current)}",
-            f"I{name}n 0 t_{name}n {prbs.pwl_text(inverse)}",
+            f"I{name}p 0 t_{name}p {current}",
+            f"I{name}n 0 t_{name}n {inverse}",
             f"R{name}p t_{name}p mid 5k",
             f"R{name}n t_{name}n mid 5k",
-            f"Xterm_{name} r_{name}p r_{name}n ct_{name} vdd_bench vdd_bench 0 rxterm",
         ]
 
-    chan = f"chan_{mode['channel']}"
     lines += [
-        "* channel",
-        f"Xchannel t_d2p t_d2n t_d3p t_d3n t_sp t_sn t_d4p t_d4n r_d2p r_d2n r_d3p r_d3n r_sp r_sn r_d4p r_d4n {chan}",
+        "* channel and terminations",
+        f"Xchannel t_d2p t_d2n t_d3p t_d3n t_sp t_sn t_d4p t_d4n r_d2p r_d2n r_d3p r_d3n r_sp r_sn r_d4p r_d4n "
+        f"chan_{mode['channel']}",
+        *[f"Xterm_{pair} r_{pair}p r_{pair}n ct_{pair} vdd_term vdd_term 0 rxterm" for pair in ("d2", "d3", "s", "d4")],
+    ]
+    return "\n".join(lines)
+
+
+FAR_SUPPLIES = ("txd", "txs", "txb", "bench", "term")
+NEAR_SUPPLIES = ("rxd", "rxs", "rxb", "benchrx")
+
+
+def lane_deck(corner, mode, strobe_code, cfar, bits):
+    """The lane. The far side, channel and terminations start from their operating point,
+    and this die's supplies ramp up from 0 V, because an operating point with this die's
+    latches powered fails or takes longer than the transient."""
+    vdd = corner["vdd"]
+    lines = [
+        header(corner, mode["channel"]),
+        *[f"V{name} vdd_{name} 0 {{vdd}}" for name in FAR_SUPPLIES],
+        *[f"V{name} vdd_{name} 0 pwl(0 0 {RAMP:g} 0 {2 * RAMP:g} {{vdd}})" for name in NEAR_SUPPLIES],
+        "Vmid mid 0 {vdd/2}",
+        far_side(corner, mode, bits),
 
         "* this die: bias, D3 slice, strobe slice, clock lines",
         "Irx irx 0 100u",
         "Xrxbias irx vbp_rx vbn_rx vdd_rxb 0 bias",
         f"Vgate gate_src 0 pwl(0 0 {GATE_OPEN:g} 0 {GATE_OPEN + 20e-12:g} {vdd:g})",
-        "Xgatebuf gate_src gate vdd_bench 0 bench_buffer",
+        "Xgatebuf gate_src gate vdd_benchrx 0 bench_buffer",
         f"Vrst rst_src 0 pwl(0 {vdd:g} {RESET_RELEASE:g} {vdd:g} {RESET_RELEASE + 20e-12:g} 0)",
-        "Xrstbuf rst_src rst vdd_bench 0 bench_buffer",
-        "Xd3 r_d3p r_d3n vbn_rx vdd_rxd " + code_nodes(DESKEW_CODE, "vdd_rxd") +
+        "Xrstbuf rst_src rst vdd_benchrx 0 bench_buffer",
+        "Xd3 r_d3p r_d3n vbn_rx " + code_nodes(DESKEW_CODE, "vdd_rxd") +
         " clk_d3 clkb_d3 c2_d3 c2b_d3 c4_d3 c4b_d3 q0 q1 q2 q3 q4 q5 q6 q7 vdd_rxd 0 rx_bit",
-        "Xs r_sp r_sn vbn_rx vdd_rxs gate " + code_nodes(strobe_code, "vdd_rxs") +
+        "Xs r_sp r_sn vbn_rx gate " + code_nodes(strobe_code, "vdd_rxs") +
         " rst clk clkb c2 c2b c4 c4b c8 alive vdd_rxs 0 rx_strobe",
         clock_lines(cfar),
 
         "* logic inputs behind the slice",
-        *[f"Xq{k} q{k} vdd_bench 0 bench_flop_input" for k in range(8)],
-        *[f"Xc8_{k} c8 vdd_bench 0 bench_flop_input" for k in range(4)],
-        "Xalive alive vdd_bench 0 bench_flop_input",
+        *[f"Xq{k} q{k} vdd_benchrx 0 bench_flop_input" for k in range(8)],
+        *[f"Xc8_{k} c8 vdd_benchrx 0 bench_flop_input" for k in range(4)],
+        "Xalive alive vdd_benchrx 0 bench_flop_input",
     ]
     return "\n".join(lines)
 
@@ -385,7 +442,8 @@ def main():
     probes = {"pad": "v(r_d3p)-v(r_d3n)", "sampler_in": "v(xd3.dp)-v(xd3.dn)"}
     vectors = ["pad", "sampler_in", "v(clk_d3)", "v(clkb_d3)", "v(c8)",
                *[f"v(q{k})" for k in range(8)], *[f"i(v{name})" for name in SUPPLIES]]
-    table = simulate(lane_deck(corner, mode, strobe_code, cfar, bits), folder / "lane", "lane", vectors, STOP, probes)
+    table = simulate(lane_deck(corner, mode, strobe_code, cfar, bits), folder / "lane", "lane", vectors, STOP, probes,
+                     start_from_rest=False)
 
     # Compare the bits
     received = recovered_bits(table, vdd)

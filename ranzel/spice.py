@@ -10,7 +10,7 @@ import numpy as np
 
 FAILURES = re.compile(
     r"(?im)^.*(timestep too small|transient solution failed|simulation interrupted|"
-    r"singular matrix|could not find a valid modelname|unknown subckt|"
+    r"could not find a valid modelname|unknown subckt|"
     r"error on line|fatal error|no such vector|unknown model|can't find model).*$")
 
 

@@ -1,7 +1,6 @@
 * Receiver strobe slice
-.subckt rx_strobe padp padn vbn ten gate code0 code1 code2 code3 code4 code5 code6 rst
+.subckt rx_strobe padp padn vbn gate code0 code1 code2 code3 code4 code5 code6 rst
 + clk clkb c2 c2b c4 c4b c8 alive vdd vss
-Xterm padp padn ct ten vdd vss rxterm
 Xamp padp padn ap an vbn vdd vss rxamp
 Xc2c ap an cp cn vdd vss c2c
 Xgate cp cn gate gp gn alive vdd vss stbgate
@@ -10,7 +9,6 @@ Xbuf sp sn clk clkb vdd vss clkbuf
 Xdiv clk clkb rst c2 c2b c4 c4b c8 vdd vss clkdiv
 
 * local wiring
-Cct ct vss {cwire*cscale}
 Cap ap vss {cwire*cscale}
 Can an vss {cwire*cscale}
 Ccp cp vss {cwire*cscale}

@@ -1,0 +1,1 @@
+"""Ranzel channel models"""

@@ -1,0 +1,72 @@
+# Ranzel
+
+Ranzel is the read path of a forwarded-strobe parallel link on ASAP7 FinFETs at 0.7 V. Eight
+low-swing differential data bits and a strobe run at 12.8 Gb/s each across a short wire-bonded hop or a
+10 cm, 100 Ω flex line. The far die drives them with slew-controlled current-mode drivers that have no
+source termination. This die terminates each pair, amplifies it, samples it on both edges of the 6.4 GHz
+strobe, and deserialises each bit to 8 bits at 1.6 GHz in transistors. The logic that takes the last 2:1
+step to a 128-bit word at 800 MHz, brings the link up and trains the strobe and each bit is not built yet.
+
+```
+far die                          channel                     this die
+PRBS ─ predrv ─ drv ═ pad ─ 1 nH ═ line ═ 1 nH ─ pad ═ rxterm ═ rxamp ═ c2c ═ dly ═╦ sampler (rise) ─┐
+                                                                                   ╚ sampler (fall) ─┴ deser ─ 8 bits @ 1.6 GHz ─ logic ─ 128-bit word
+clock ─ predrv ─ drv ═ pad ─ 1 nH ═ line ═ 1 nH ─ pad ═ rxterm ═ rxamp ═ c2c ═ stbgate ═ dly ═ clkbuf ═ samplers of 8 bits
+                                                                                          ╚ clkdiv ═ c2, c4 to 8 deser, rdclk 800 MHz
+```
+
+The design is pre-layout, on the kit's predictive models. Every circuit is a hand-written ngspice
+subcircuit under `spice/`, one block a file, and the channels are the project's own scikit-rf models
+under `channel/`. No compliance with any standard is claimed.
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+You need the machine's `signoff` command, ngspice with the ASAP7 models under `$PDK_ROOT`, Python 3
+and GNU make. Install the Python packages once:
+
+```
+make deps
+```
+
+Run the long-channel lane at the typical corner. It prints its figures and writes the eye plot to
+`doc/img/eye_long_tt.png`:
+
+```
+make lane
+```
+
+Run the tests:
+
+```
+make test
+```
+
+## Sign-off
+
+The project's sign-off is the `signoff` command, which the project needs and does not contain. It runs
+the benches at the typical, slow and fast corners and holds each figure to the limits of the Ranzel
+specification, which are locked in `signoff/ranzel.limits.toml`. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, the one list of rows not yet met and parts not yet built.
+
+```
+make signoff
+```
+
+One bench at one corner runs as `signoff sim signoff/ranzel.toml BENCH --corner tt`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | One subcircuit a block; `spice/lane/` holds the assemblies that the benches include |
+| `benches/` | ngspice decks and Python command benches |
+| `channel/` | The channel models in scikit-rf, and the writer of their ngspice ladders |
+| `ranzel/` | PRBS sources, waveform measurements and the ngspice runner of the command benches |
+| `tests/` | pytest tests of the measurements and channels |
+| `doc/` | Design review, failure notes, datasheet and plots |
+| `signoff/` | Sign-off configuration, the locked limits and the pending list |
