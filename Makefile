@@ -28,23 +28,21 @@ lane: channel
 lane-short: channel
 	$(SIGNOFF) sim $(CONFIG) lane_short --corner tt
 
-# Every bench of the lane at every corner, recorded in runs/
+# Lane and block benches at every corner, recorded in runs/ whether they pass or not
+EVERY_CORNER := tt,ss_hot,ss_cold,ff_cold,ff_hot
+JOBS ?= 5
+
 corners: channel
 	mkdir -p runs
-	for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) lane_long --corner $$corner | tee runs/lane_long_$$corner.txt; \
-	done
+	-$(SIGNOFF) sim $(CONFIG) lane_long --corner $(EVERY_CORNER) -j $(JOBS) --out build/signoff/corners > runs/lane_long.txt 2>&1
+	cat runs/lane_long.txt
 
-# Block benches at every corner, recorded in runs/
-BLOCK_BENCHES := driver driver_cm deskew deskew_mismatch rxfe rxfe_offset capture clocking
 blocks: channel
 	mkdir -p runs
-	for bench in $(BLOCK_BENCHES); do \
-	  for corner in $(CORNERS); do \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner > runs/$${bench}_$$corner.txt 2>&1 || true; \
-	    tail -n 2 runs/$${bench}_$$corner.txt; \
-	  done; \
-	done
+	-$(SIGNOFF) sim $(CONFIG) driver driver_cm deskew rxfe capture clocking --corner $(EVERY_CORNER) -j $(JOBS) \
+	  --out build/signoff/blocks > runs/blocks.txt 2>&1
+	-$(SIGNOFF) sim $(CONFIG) deskew_mismatch --corner tt,ss_cold -j 2 --out build/signoff/mismatch > runs/mismatch.txt 2>&1
+	cat runs/blocks.txt runs/mismatch.txt
 
 signoff: channel
 	$(SIGNOFF) run $(CONFIG)

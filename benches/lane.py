@@ -15,14 +15,16 @@ UI = 78.125e-12
 STROBE_PERIOD = 2 * UI
 RATE = 1 / UI
 STEP = 1e-12
-LONGEST_STEP = 2.5e-12
+# The kit's models stall the time step now and then above 1 ps.
+LONGEST_STEP = 1e-12
 RAMP = 30e-12
 DESKEW_CODE = 64
 OTHER_BITS = 7
 MODES = {
-    # fast slew code on the lossy line, slow on the bond-wire hop
+    # fastest slew code on the lossy line, a slower one on the bond-wire hop
+    # Code 3 is used on the hop, because code 7 gives 80 ps edges at tt, longer than a UI.
     "long": {"channel": "long", "slew": 0, "aggressor_edge": 25e-12},
-    "short": {"channel": "short", "slew": 7, "aggressor_edge": 55e-12},
+    "short": {"channel": "short", "slew": 3, "aggressor_edge": 65e-12},
 }
 
 # bring-up of the lane: gate, divider reset, first compared word
@@ -50,9 +52,11 @@ Nn2 out m vss vss nmos_lvt nfin=8 l=21n
 .ends
 
 * next stage of a deser output: one flop's data input
+* The inner node carries a wire load, because a net of bare FinFET drains stalls the time step.
 .subckt bench_flop_input in vdd vss
 Np1 m in vdd vdd pmos_lvt nfin=2 l=21n
 Nn1 m in vss vss nmos_lvt nfin=2 l=21n
+Cm m vss 0.5f
 .ends
 """
 
@@ -148,19 +152,25 @@ def clock_loads(corner, folder):
     cycles, settle = 8, 0.4e-9
     stop = settle + cycles * STROBE_PERIOD
     vdd = corner["vdd"]
-    clock = prbs.pwl_text(prbs.pwl(prbs.clock_bits(2 * cycles + 8), UI, 20e-12, 0, vdd))
-    data = prbs.pwl_text(prbs.pwl(prbs.prbs7(2 * cycles + 8), UI, 20e-12, 0, vdd))
+    strobe = prbs.clock_bits(2 * cycles + 8)
+    data = prbs.prbs7(2 * cycles + 8)
+
+    def wave(bits):
+        return prbs.pwl_text(prbs.pwl(bits, UI, 20e-12, 0, vdd))
+
     deck = "\n".join([
         header(corner),
         supply("dd", "vdd"),
-        f"Vclk clk_src 0 {clock}",
+        f"Vclk clk_src 0 {wave(strobe)}",
+        f"Vclkb clkb_src 0 {wave(1 - strobe)}",
         "Xclk clk_src clk vdd 0 bench_buffer",
-        "Xclkb clk clkb vdd 0 bench_buffer",
+        "Xclkb clkb_src clkb vdd 0 bench_buffer",
         "Vrst rst 0 0",
         "Xdiv clk clkb rst c2 c2b c4 c4b c8 vdd 0 clkdiv",
-        f"Vdata data_src 0 {data}",
-        "Xdp data_src dp vdd 0 bench_buffer",
-        "Xdn dp dn vdd 0 bench_buffer",
+        f"Vdp dp_src 0 {wave(data)}",
+        f"Vdn dn_src 0 {wave(1 - data)}",
+        "Xdp dp_src dp vdd 0 bench_buffer",
+        "Xdn dn_src dn vdd 0 bench_buffer",
         "Vclk_pin clk clk_pin 0",
         "Vclkb_pin clkb clkb_pin 0",
         "Vc2_pin c2 c2_pin 0",
@@ -168,13 +178,16 @@ def clock_loads(corner, folder):
         "Xrise dp dn clk_pin qe qeb vdd 0 sampler",
         "Xfall dp dn clkb_pin qo qob vdd 0 sampler",
         "Xdes qe qo clk_pin clkb_pin c2_pin c2b c4_pin c4b d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 deser",
+        *[f"Xd{k} d{k} vdd 0 bench_flop_input" for k in range(8)],
     ])
     names = ["i(vclk_pin)", "i(vclkb_pin)", "i(vc2_pin)", "i(vc4_pin)"]
     table = simulate(deck, folder / "clock_loads", "clock_loads", names, stop)
+
+    # charge per cycle of each line's own clock: c2 toggles at half and c4 at a quarter of the strobe
     charge = {
         "clk": max(positive_charge(table, "i(vclk_pin)", settle, cycles), positive_charge(table, "i(vclkb_pin)", settle, cycles)),
-        "c2": positive_charge(table, "i(vc2_pin)", settle, cycles),
-        "c4": positive_charge(table, "i(vc4_pin)", settle, cycles),
+        "c2": positive_charge(table, "i(vc2_pin)", settle, cycles / 2),
+        "c4": positive_charge(table, "i(vc4_pin)", settle, cycles / 4),
     }
     return {line: OTHER_BITS * value / vdd for line, value in charge.items()}, charge
 
@@ -339,8 +352,10 @@ def lane_deck(corner, mode, strobe_code, cfar, bits):
         "Xrxbias irx vbp_rx vbn_rx vdd_rxb 0 bias",
         f"Vgate gate_src 0 pwl(0 0 {GATE_OPEN:g} 0 {GATE_OPEN + 20e-12:g} {vdd:g})",
         "Xgatebuf gate_src gate vdd_benchrx 0 bench_buffer",
+        "Cgate gate 0 1f",
         f"Vrst rst_src 0 pwl(0 {vdd:g} {RESET_RELEASE:g} {vdd:g} {RESET_RELEASE + 20e-12:g} 0)",
         "Xrstbuf rst_src rst vdd_benchrx 0 bench_buffer",
+        "Crst rst 0 1f",
         "Xd3 r_d3p r_d3n vbn_rx " + code_nodes(DESKEW_CODE, "vdd_rxd") +
         " clk_d3 clkb_d3 c2_d3 c2b_d3 c4_d3 c4b_d3 q0 q1 q2 q3 q4 q5 q6 q7 vdd_rxd 0 rx_bit",
         "Xs r_sp r_sn vbn_rx gate " + code_nodes(strobe_code, "vdd_rxs") +

@@ -26,17 +26,21 @@ def subcircuit(netlist, name):
     return match[0].split("\n")
 
 
-def with_mismatch(lines, name, seed, generator):
-    """A copy of a subcircuit named NAME_seedN with a threshold shift on every transistor."""
+def with_mismatch(lines, name, label, generator):
+    """A copy of a subcircuit named NAME_LABEL with a threshold shift on every transistor."""
     copy = []
     count = 0
     for line in lines:
         if re.match(rf"(?i)^\.subckt\s+{name}\s", line):
-            line = re.sub(rf"(?i)^\.subckt\s+{name}\s", f".subckt {name}_seed{seed} ", line)
+            line = re.sub(rf"(?i)^\.subckt\s+{name}\s", f".subckt {name}_{label} ", line)
         elif re.match(r"(?i)^\.ends", line):
             line = ".ends"
         elif line[:1] in ("N", "n"):
-            line = f"{line} delvtrand={generator.normal(0.0, SIGMA):.6f}"
+            # Put the shift ahead of any trailing comment, which would swallow it.
+            device, _, comment = line.partition(";")
+            line = f"{device.rstrip()} delvtrand={generator.normal(0.0, SIGMA):.6f}"
+            if comment:
+                line += f" ;{comment}"
             count += 1
         copy.append(line)
     if count == 0:
@@ -54,7 +58,7 @@ def build_deck(corner):
     for seed in SEEDS:
         generator = np.random.default_rng(seed)
         for name in CELLS:
-            deck += with_mismatch(subcircuit(netlist, name), name, seed, generator)
+            deck += with_mismatch(subcircuit(netlist, name), name, f"seed{seed}", generator)
         spice.progress(f"rxfe_offset: seed {seed} drawn")
 
     # bias, input and one receiver for every seed

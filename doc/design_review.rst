@@ -129,28 +129,33 @@ Second review
      - On the short hop at a fast corner, with D3 unskewed and another bit half a UI late, the eyes of that
        bit fall at -6 to 58 ps and 72 to 136 ps of deskew delay, and a 130 ps range holds neither whole.
      - Delay range of at least 2 UI (157 ps) at the fast corners.
-     - ``deskew`` range at ff_cold and ff_hot. Short-hop training at every corner needs the logic and the
-       model, which are not built yet.
+     - ``deskew`` range at ff_cold and ff_hot, 165.6 and 187.1 ps on the schematic. Short-hop training at
+       every corner needs the logic and the model, which are not built yet.
    * - R2
      - serious
      - rdclk toggles on a c4 edge, and deser outputs that change on the same edge race the logic's flops,
        so some lanes or corners take a mix of old and new bits while every row passes.
      - The deser outputs change on the c4 edge midway between rdclk edges. The flow's input constraints
        against c8 are to be taken from the transistors at the slow and fast corners.
-     - ``capture`` bench prints the smallest time from a deser output change to an rdclk edge; the lane
-       samples the outputs just ahead of each rdclk edge. The flow constraints are not built yet.
+     - ``capture`` bench prints the smallest time from a deser output change to an rdclk edge, 209 ps at
+       ss_hot and 241 ps at tt on the schematic. The lane samples the outputs just ahead of each rdclk edge.
+       The flow constraints are not built yet.
    * - R3
      - moderate
      - Mismatch in the delay chains and strobe buffers changes pulse widths by a few ps sigma, which no
        budget holds and no bench measures.
      - Draw thresholds in the delay line as well, and print the worst duty-cycle and data pulse-width
        errors over fixed seeds.
-     - ``deskew_mismatch`` bench over ten seeds. Its use in the model and the timing budget waits for the
-       model.
+     - ``deskew_mismatch`` bench over ten seeds at code 127 gives a worst clock pulse-width error of 12 ps
+       at tt and 24 ps at ss_cold on the schematic, so the case holds and is still open. Its fix and its use
+       in the model and the timing budget wait for the model.
    * - R4
      - moderate
      - The driver's common-mode loop, compensated on a bench load of 0.3 pF, sees about 25 pF on the 10 cm
        line and may ring or oscillate after enable, which a 13 ns lane run cannot show.
      - A common-mode step and enable test into the bench load and both terminated channels, run until
        settled.
-     - ``driver_cm`` bench at every corner.
+     - ``driver_cm`` bench at every corner into the bench load and both channels, terminated. The first
+       loop had 23 degrees of phase margin on the long channel at tt. After the fix the worst overshoot is
+       19 % (long channel, ss_hot) and the smallest phase margin 62 degrees (long channel, ff_cold), on the
+       schematic.

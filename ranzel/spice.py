@@ -59,10 +59,10 @@ def run(deck, folder, name, outputs=(), timeout=3600):
         raise SimulationError(f"{path}: ngspice ran past {timeout} s") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise SimulationError(f"{path}: ngspice exited {done.returncode}; see {name}.log")
     if failure := FAILURES.search(log):
         raise SimulationError(f"{path}: {failure[0].strip()}")
+    if done.returncode != 0:
+        raise SimulationError(f"{path}: ngspice exited {done.returncode}; see {name}.log")
     for output in outputs:
         if not (folder / output).is_file() or (folder / output).stat().st_size == 0:
             raise SimulationError(f"{path}: ngspice wrote no {output}; see {name}.log")
@@ -72,7 +72,7 @@ def run(deck, folder, name, outputs=(), timeout=3600):
 def load_wrdata(path, names, tstop=None):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns {name: array} with 'time' first. The run must reach tstop.
+    Returns {name: array} with 'time' first. The run must reach tstop, to within 1 ps.
     """
     path = Path(path)
     lines = path.read_text().split("\n")
@@ -83,7 +83,7 @@ def load_wrdata(path, names, tstop=None):
         raise SimulationError(f"{path}: unreadable data ({error})") from None
     if data.shape[1] != len(header) or len(header) != len(names) + 1:
         raise SimulationError(f"{path}: {len(header)} columns, expected time and {len(names)}")
-    if tstop is not None and data[-1, 0] < tstop * (1 - 1e-6):
+    if tstop is not None and data[-1, 0] < tstop - 1e-12:
         raise SimulationError(f"{path}: run ended at {data[-1, 0]:.4g} s, before {tstop:.4g} s")
     table = {"time": data[:, 0]}
     table.update({name: data[:, index + 1] for index, name in enumerate(names)})

@@ -1,0 +1,178 @@
+"""Driver bench"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ranzel import measure, prbs, spice  # noqa: E402
+
+UI = 78.125e-12
+SOURCE_EDGE = 20e-12
+STEP = 2e-12
+CODES = range(8)
+
+# step pattern: runs long enough to settle at the slowest code
+RUN_BITS = 10
+STEP_BITS = ([0] * RUN_BITS + [1] * RUN_BITS) * 2 + [0] * RUN_BITS
+
+# PRBS run: lead-in bits, then one whole period for the figures
+LEAD_BITS = 8
+PRBS_BITS = LEAD_BITS + prbs.PRBS7_PERIOD + 2
+
+BENCH_CELLS = """
+* bench source buffer: 50 ohm source, then two inverters
+.subckt bench_buffer in out vdd vss
+Rsource in a 50
+Np1 m a vdd vdd pmos_lvt nfin=4 l=21n
+Nn1 m a vss vss nmos_lvt nfin=4 l=21n
+Np2 out m vdd vdd pmos_lvt nfin=8 l=21n
+Nn2 out m vss vss nmos_lvt nfin=8 l=21n
+.ends
+
+* one slew code: predriver, driver, 100 ohm load and pads
+.subckt bench_lane src s0 s1 s2 vbp padp padn vtx vdd vss
+Xbuffer src d vdd vss bench_buffer
+Xpredrv d en s0 s1 s2 gp gn vtx vss predrv
+Xdrv gp gn vbp en padp padn vtx vss drv
+Ven en vss {vdd}
+Rload padp padn 100
+Cpadp padp vss 150f
+Cpadn padn vss 150f
+.ends
+"""
+
+
+def deck_head(corner, title):
+    return "\n".join([
+        f"* {title} at {corner['name']}",
+        f".include {corner['header']}",
+        f".include {corner['netlist']}",
+        BENCH_CELLS,
+        "Vsupply vdd 0 {vdd}",
+        "Iref iref 0 100u",
+        "Xbias iref vbp vbn vdd 0 bias",
+    ]) + "\n"
+
+
+def code_pins(code):
+    return " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(3))
+
+
+def source(name, bits, vdd):
+    points = prbs.pwl(np.asarray(bits), UI, SOURCE_EDGE, 0.0, vdd)
+    return f"V{name} {name} 0 {prbs.pwl_text(points)}\n"
+
+
+def control(stop, saved, output):
+    # Skip the plain Newton start and shunt every node by 1 Gohm. Without both,
+    # the operating point of several predrivers went to NaN at some corners.
+    vectors = " ".join(saved)
+    return "\n".join([
+        ".options rshunt=1e9 noopiter",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {vectors}",
+        f"tran {STEP * 1e12:.3g}p {stop * 1e12:.3f}p 0 {STEP * 1e12:.3g}p",
+        f"wrdata {output} {vectors}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def settled_levels(table, p, n):
+    """Differential level and common mode at the end of every run of the step pattern."""
+    diff = table[p] - table[n]
+    common = (table[p] + table[n]) / 2
+    highs, lows, modes = [], [], []
+    for start in range(RUN_BITS, len(STEP_BITS) + 1, RUN_BITS):
+        when = (start - 0.5) * UI
+        value = np.interp(when, table["time"], diff)
+        (highs if STEP_BITS[start - 1] else lows).append(value)
+        modes.append(np.interp(when, table["time"], common))
+    return float(np.mean(highs)), float(np.mean(lows)), float(np.mean(modes))
+
+
+def run_codes(corner):
+    vdd = corner["vdd"]
+    deck = deck_head(corner, "Driver slew codes")
+    deck += "Vtx vtx 0 {vdd}\n"
+    deck += source("src", STEP_BITS, vdd)
+    saved = []
+    for code in CODES:
+        deck += f"Xcode{code} src {code_pins(code)} vbp p{code} n{code} vtx vdd 0 bench_lane\n"
+        saved += [f"v(p{code})", f"v(n{code})"]
+    stop = len(STEP_BITS) * UI
+    deck += control(stop, saved, "codes.txt")
+
+    # simulate every code at once
+    spice.progress(f"driver: slew codes at {corner['name']}")
+    spice.run(deck, corner["folder"], "codes", outputs=["codes.txt"])
+    names = [f"p{code}" if k % 2 == 0 else f"n{code}" for code in CODES for k in range(2)]
+    table = spice.load_wrdata(corner["folder"] / "codes.txt", names, tstop=stop)
+
+    # measure levels and edges of each code
+    edge = {}
+    for code in CODES:
+        high, low, mode = settled_levels(table, f"p{code}", f"n{code}")
+        diff = table[f"p{code}"] - table[f"n{code}"]
+        rises, falls = measure.edges(table["time"], diff, low, high)
+        both = np.concatenate([rises, falls])
+        if both.size < 4:
+            raise spice.SimulationError(f"code {code}: only {both.size} complete edges")
+        edge[code] = both
+        print(f"swing_mvppd = {(high - low) * 1e3:.1f}")
+        print(f"cm_v = {mode:.4f}")
+        spice.progress(f"driver: code {code} swing {(high - low) * 1e3:.1f} mVppd, "
+                       f"edges {both.min() * 1e12:.1f} to {both.max() * 1e12:.1f} ps")
+    print(f"edge_fast_ps = {edge[0].max() * 1e12:.2f}")
+    print(f"edge_slow_ps = {edge[7].min() * 1e12:.2f}")
+
+
+def run_prbs(corner):
+    vdd = corner["vdd"]
+    bits = prbs.prbs7(PRBS_BITS)
+    deck = deck_head(corner, "Driver PRBS7")
+    deck += "Vslow vslow 0 {vdd}\nVfast vfast 0 {vdd}\n"
+    deck += source("src", bits, vdd)
+    deck += "Xslow src vdd vdd vdd vbp ps ns vslow vdd 0 bench_lane\n"
+    deck += "Xfast src 0 0 0 vbp pf nf vfast vdd 0 bench_lane\n"
+    saved = ["v(ps)", "v(ns)", "v(xslow.xdrv.tail)", "i(vfast)"]
+    stop = PRBS_BITS * UI
+    deck += control(stop, saved, "prbs.txt")
+
+    # simulate the slowest and the fastest code side by side
+    spice.progress(f"driver: PRBS7 at {corner['name']}")
+    spice.run(deck, corner["folder"], "prbs", outputs=["prbs.txt"])
+    table = spice.load_wrdata(corner["folder"] / "prbs.txt", ["ps", "ns", "tail", "ifast"], tstop=stop)
+
+    # keep one whole period after the lead-in
+    time = table["time"]
+    window = (time >= LEAD_BITS * UI) & (time <= (LEAD_BITS + prbs.PRBS7_PERIOD) * UI)
+    common = (table["ps"] + table["ns"])[window] / 2
+    print(f"tail_min_v = {table['tail'][window].min():.4f}")
+    print(f"cm_ripple_mv = {(common.max() - common.min()) * 1e3:.2f}")
+
+    # average the supply over the period
+    current = -np.trapezoid(table["ifast"][window], time[window]) / (time[window][-1] - time[window][0])
+    print(f"power_mw = {current * vdd * 1e3:.4f}")
+
+
+def main():
+    corner = spice.corner()
+    try:
+        run_codes(corner)
+        run_prbs(corner)
+    except (spice.SimulationError, ValueError) as error:
+        print(f"driver bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,208 @@
+"""Driver common-mode loop bench"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ranzel import spice  # noqa: E402
+
+STEP_AT = 1e-9
+STOP = 30e-9
+STEP = 10e-12
+SETTLE_BAND = 0.05
+
+# Push a small equal current into both pads, so the loop answers in its linear range.
+PUSH = 100e-6
+
+# bench load as in the driver bench, then both channels with the receiver termination
+LOADS = {
+    "bench": None,
+    "long": "long",
+    "short": "short",
+}
+
+BENCH_CELLS = """
+* bench source buffer: 50 ohm source, then two inverters
+.subckt bench_buffer in out vdd vss
+Rsource in a 50
+Np1 m a vdd vdd pmos_lvt nfin=4 l=21n
+Nn1 m a vss vss nmos_lvt nfin=4 l=21n
+Np2 out m vdd vdd pmos_lvt nfin=8 l=21n
+Nn2 out m vss vss nmos_lvt nfin=8 l=21n
+.ends
+"""
+
+# D3 carries the driver; every other pad of the channel sees 50 ohm to mid-supply
+CHANNEL_PORTS = ["t_d2p", "t_d2n", "t_d3p", "t_d3n", "t_sp", "t_sn", "t_d4p", "t_d4n",
+                 "r_d2p", "r_d2n", "r_d3p", "r_d3n", "r_sp", "r_sn", "r_d4p", "r_d4n"]
+DRIVEN = {"t_d3p": "padp", "t_d3n": "padn", "r_d3p": "farp", "r_d3n": "farn"}
+
+
+def load_lines(channel):
+    if channel is None:
+        return ["Rload padp padn 100", "Cpadp padp 0 150f", "Cpadn padn 0 150f"]
+    path = ROOT / "build" / "channel" / f"{channel}.sp"
+    if not path.is_file():
+        raise spice.SimulationError(f"{path} is missing; run python3 -m channel.build")
+    nodes = [DRIVEN.get(port, port) for port in CHANNEL_PORTS]
+    lines = [f".include {path}", f"Xchannel {' '.join(nodes)} chan_{channel}",
+             "Xterm farp farn ct vdd vdd 0 rxterm"]
+    lines += [f"Rquiet{port} {port} mid 50" for port in CHANNEL_PORTS if port not in DRIVEN]
+    return lines
+
+
+def deck(corner, name, channel):
+    lines = [
+        f"* Driver common mode, {name} load, at {corner['name']}",
+        f".include {corner['header']}",
+        f".include {corner['netlist']}",
+        BENCH_CELLS,
+        "Vsupply vdd 0 {vdd}",
+        "Vmid mid 0 {vdd/2}",
+        "Iref iref 0 100u",
+        "Xbias iref vbp vbn vdd 0 bias",
+        "Xenable vdd en vdd 0 bench_buffer",
+        "Vdata dataraw 0 {vdd}",
+        "Xdata dataraw d vdd 0 bench_buffer",
+        "Vcode code 0 0",
+        "Xpredrv d en code code code gp gn vdd 0 predrv",
+        "Xdrv gp gn vbp en padp padn vdd 0 drv",
+        *load_lines(channel),
+        *[f"Ipush{pad} 0 {pad} pwl(0 0 {STEP_AT * 1e12:.0f}p 0 {STEP_AT * 1e12 + 100:.0f}p {PUSH:g})" for pad in ("padp", "padn")],
+
+        # Skip the plain Newton start, which went to NaN at some corners, and use
+        # gear, because trapezoidal steps stalled at the enable edge of an earlier deck.
+        ".options rshunt=1e9 noopiter method=gear",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(padp) v(padn)",
+        f"tran {STEP * 1e12:.0f}p {STOP * 1e9:.1f}n 0 {STEP * 1e12:.0f}p",
+        f"wrdata {name}.txt v(padp) v(padn)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def step_response(time, common):
+    """Recovery of the common mode from the current step.
+
+    The overshoot is the swing past the final value, in % of the first excursion,
+    and the settling time runs from the step to the last point outside 5 % of it.
+    """
+    after = time >= STEP_AT
+    start = np.interp(STEP_AT, time, common)
+    tail = time >= STOP - 0.1 * (STOP - STEP_AT)
+    final = float(np.mean(common[tail]))
+    excursion = common[after] - final
+    peak = excursion[np.argmax(np.abs(excursion))]
+    if abs(peak) < 1e-3:
+        raise spice.SimulationError(f"the common mode moved only {peak * 1e3:.2f} mV after the step")
+    overshoot = max(0.0, float(-(excursion / peak).min())) * 100
+    outside = np.flatnonzero(np.abs(excursion) > SETTLE_BAND * abs(peak))
+    settled = time[after][outside[-1]]
+    if settled >= time[tail][0]:
+        raise spice.SimulationError("the common mode had not settled by the end of the run")
+    return overshoot, settled - STEP_AT, final - start
+
+
+def open_loop_cells(netlist):
+    """The driver with its common-mode loop broken at the sink gates, as drv_open."""
+    text = Path(netlist).read_text()
+    start = text.find(".subckt drv ")
+    end = text.find(".ends", start)
+    if start < 0 or end < 0:
+        raise spice.SimulationError("no drv subcircuit in the netlist")
+    body = text[start:end].split("\n")
+    body[0] = body[0].replace(".subckt drv ", ".subckt drv_open ") + " inject"
+    broken = 0
+    for index, line in enumerate(body):
+        words = line.split()
+        if words and words[0].lower() in ("nsinkp", "nsinkn"):
+            words[2] = "sgbreak"
+            body[index] = " ".join(words)
+            broken += 1
+    if broken != 2:
+        raise spice.SimulationError("the driver's sink devices were not found")
+
+    # close the loop at DC only
+    body += ["Lbreak sg sgbreak 10", "Cbreak sgbreak inject 10u", ".ends drv_open"]
+    return "\n".join(body) + "\n"
+
+
+def ac_deck(corner, name, channel):
+    lines = deck(corner, name, channel).split("\n")
+    lines = [line for line in lines if not line.startswith(("Xdrv ", "Vsupply "))]
+    control = lines.index(".control")
+    lines[control:] = [
+        "Vsupply vdd 0 {vdd}",
+        "Vinject inject 0 dc 0 ac 1",
+        "Xdrv gp gn vbp en padp padn vdd 0 inject drv_open",
+        open_loop_cells(corner["netlist"]),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "ac dec 40 100k 20g",
+        "let loop = -v(xdrv.sg)/v(xdrv.sgbreak)",
+        "let magnitude = mag(loop)",
+        "let phase = cph(loop)",
+        f"wrdata {name}_ac.txt magnitude phase",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def phase_margin(table):
+    """Phase margin (degrees) at the first unity crossing of the loop gain."""
+    magnitude, phase = table["magnitude"], np.degrees(table["phase"])
+    if magnitude[0] <= 1:
+        raise spice.SimulationError(f"the loop gain at {table['time'][0]:.3g} Hz is only {magnitude[0]:.3g}")
+    below = np.flatnonzero(magnitude < 1)
+    if below.size == 0:
+        raise spice.SimulationError("the loop gain never falls below one")
+    k = below[0]
+    fraction = (np.log(magnitude[k - 1])) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
+    crossing = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+    frequency = table["time"][k - 1] * (table["time"][k] / table["time"][k - 1]) ** fraction
+
+    # refer the phase to its low-frequency value, which cph may start at a multiple of 360
+    return 180 + crossing - 360 * round(phase[0] / 360), frequency, magnitude[0]
+
+
+def main():
+    corner = spice.corner()
+    try:
+        for name, channel in LOADS.items():
+            spice.progress(f"driver_cm: {name} load at {corner['name']}")
+
+            # step the pad current
+            spice.run(deck(corner, name, channel), corner["folder"], f"cm_{name}", outputs=[f"{name}.txt"])
+            table = spice.load_wrdata(corner["folder"] / f"{name}.txt", ["p", "n"], tstop=STOP)
+            common = (table["p"] + table["n"]) / 2
+            overshoot, settle, offset = step_response(table["time"], common)
+            spice.progress(f"driver_cm: {name} load settles {offset * 1e3:.2f} mV from where it started")
+            print(f"cm_overshoot_pct = {overshoot:.2f}")
+            print(f"cm_settle_ns = {settle * 1e9:.3f}")
+
+            # break the loop for its phase margin
+            spice.run(ac_deck(corner, name, channel), corner["folder"], f"ac_{name}", outputs=[f"{name}_ac.txt"])
+            table = spice.load_wrdata(corner["folder"] / f"{name}_ac.txt", ["magnitude", "phase"])
+            margin, crossing, gain = phase_margin(table)
+            spice.progress(f"driver_cm: {name} load, loop gain {gain:.1f} at 100 kHz, unity at {crossing / 1e6:.0f} MHz")
+            print(f"cm_phase_margin_deg = {margin:.1f}")
+    except (spice.SimulationError, ValueError) as error:
+        print(f"driver_cm bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

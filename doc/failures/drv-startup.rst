@@ -1,0 +1,16 @@
+Driver start-up from rest
+=========================
+
+A deck that starts from 0 V with a ramped supply (``uic``), as the lane bench
+does, showed the first driver taking about 5 ns to build its swing at tt.
+The 200 fF capacitor from the tail gate to vdd was charged by the 20 uA of
+the local bias, which takes about 4 ns. The common-mode amplifier charges
+its compensation with the same small current, so the sinks lag the tail and
+the common mode rises to about 0.43 V before the loop pulls it back.
+
+The tail-gate capacitor is now 50 fF. The swing builds up within about 2 ns,
+and the PRBS7 common-mode ripple at the slowest code is 38 mV at tt instead
+of 49 mV with no capacitor. The common mode still needs about 5 ns after the
+supply ramp to fall below 0.40 V and about 10 ns to settle within 10 mV of
+its final value at tt, so a lane that starts from rest should give the
+transmitter that long before it compares bits.
