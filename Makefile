@@ -3,18 +3,21 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ranzel.toml
-CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
 .PHONY: all deps channel test lane lane-short corners blocks signoff clean
 
 all: channel
 
-deps:
+deps: build/deps.stamp
+
+build/deps.stamp:
+	mkdir -p build
 	$(PYTHON) -m pip install --quiet numpy scipy scikit-rf matplotlib pytest
+	touch $@
 
 channel: build/channel/long.sp build/channel/short.sp
 
-build/channel/long.sp build/channel/short.sp: $(wildcard channel/*.py)
+build/channel/long.sp build/channel/short.sp: build/deps.stamp $(wildcard channel/*.py)
 	$(PYTHON) -m channel.build
 
 test: channel

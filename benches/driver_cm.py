@@ -96,6 +96,8 @@ def step_response(time, common):
     The overshoot is the swing past the final value, in % of the first excursion,
     and the settling time runs from the step to the last point outside 5 % of it.
     """
+    if not np.all(np.isfinite(common)):
+        raise spice.SimulationError("the common mode holds NaN or infinity")
     after = time >= STEP_AT
     start = np.interp(STEP_AT, time, common)
     tail = time >= STOP - 0.1 * (STOP - STEP_AT)
@@ -104,6 +106,10 @@ def step_response(time, common):
     peak = excursion[np.argmax(np.abs(excursion))]
     if abs(peak) < 1e-3:
         raise spice.SimulationError(f"the common mode moved only {peak * 1e3:.2f} mV after the step")
+
+    # Fail a tail that still drifts by a fifth of the band, because its mean hides the drift from the band test.
+    if np.ptp(common[tail]) > SETTLE_BAND / 5 * abs(peak):
+        raise spice.SimulationError("the common mode still drifts at the end of the run")
     overshoot = max(0.0, float(-(excursion / peak).min())) * 100
     outside = np.flatnonzero(np.abs(excursion) > SETTLE_BAND * abs(peak))
     settled = time[after][outside[-1]]
@@ -163,6 +169,8 @@ def ac_deck(corner, name, channel):
 def phase_margin(table):
     """Phase margin (degrees) at the first unity crossing of the loop gain."""
     magnitude, phase = table["magnitude"], np.degrees(table["phase"])
+    if not (np.all(np.isfinite(magnitude)) and np.all(np.isfinite(phase))):
+        raise spice.SimulationError("the loop gain holds NaN or infinity")
     if magnitude[0] <= 1:
         raise spice.SimulationError(f"the loop gain at {table['time'][0]:.3g} Hz is only {magnitude[0]:.3g}")
     below = np.flatnonzero(magnitude < 1)

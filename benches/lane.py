@@ -39,6 +39,7 @@ PAD_SWING = 0.15
 PAD_EDGE = 35e-12
 IDLE_BITS = 4
 SWEEP_CODES = (0, 127)
+REFINE_RUNS = 3
 FIRST_WINDOW = 2.2e-9
 
 BENCH_CELLS = """
@@ -251,7 +252,8 @@ def choose_strobe_code(corner, folder, cfar):
     """Pick the strobe code whose clock edge lands mid-eye at D3's sampler.
 
     The strobe delay is close to linear in code, so the ends of the range give a first
-    choice, and one more run at that code corrects it once if it lands off centre.
+    choice. Up to three runs near it then refine the code on measured phases, because the
+    delay line's steps are uneven at the slow corners.
     """
     # size each run to the strobe delay, which grows with the code, plus a few clock cycles
     first, last = SWEEP_CODES
@@ -275,15 +277,24 @@ def choose_strobe_code(corner, folder, cfar):
     good = candidates[error <= error.min() + 0.02]
     code = int(good[np.argmin(np.abs(good - 64))])
 
-    for _ in range(2):
+    # refine on measured phases, with the local slope once two codes are known
+    measured = {}
+    for _ in range(REFINE_RUNS):
         data_delay, strobe_delay = path_delays(corner, folder, code, cfar, window(code))
-        phase = phase_of(strobe_delay, data_delay)
-        spice.progress(f"  strobe code {code}: phase {phase:.3f} UI")
-        correction = int(round((0.5 - phase) * UI / slope))
-        if abs(phase - 0.5) <= 0.04 or not 0 <= code + correction <= 127 or correction == 0:
+        measured[code] = (phase_of(strobe_delay, data_delay), data_delay, strobe_delay)
+        spice.progress(f"  strobe code {code}: phase {measured[code][0]:.3f} UI")
+        if abs(measured[code][0] - 0.5) <= 0.04:
             break
-        code += correction
-    return code, phase, data_delay, strobe_delay
+        if len(measured) > 1:
+            (near, far) = sorted(measured, key=lambda known: abs(known - code))[:2]
+            local = (measured[near][2] - measured[far][2]) / (near - far)
+            slope = local if local > 0 else slope
+        step = int(round((0.5 - measured[code][0]) * UI / slope))
+        if step == 0 or not 0 <= code + step <= 127 or code + step in measured:
+            break
+        code += step
+    code = min(measured, key=lambda known: abs(measured[known][0] - 0.5))
+    return (code, *measured[code])
 
 
 # Lane run

@@ -113,4 +113,241 @@ Blocks
      - Retimes the odd bit and splits both streams in two 1:2 stages. d0..d7 change on rising c4 and
        rdclk toggles on falling c4, so the logic takes them half a c4 period after they change.
 
-RESULTS_SECTIONS
+Driver
+------
+
+Run: ``make blocks`` (bench ``driver``, recorded in ``runs/blocks.txt``), transistors (schematic). The load
+is 100 Ω between the pads with 150 fF on each pad, and the data comes through 50 Ω and two inverters.
+Swing and common mode are printed at all eight slew codes, and the table gives their range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Swing (mVppd)
+     - Common mode (V)
+     - Edge, code 0 (ps)
+     - Edge, code 7 (ps)
+     - Tail minimum (V)
+     - CM ripple, PRBS7 (mV)
+     - Power (mW)
+   * - tt
+     - 245.1 to 246.1
+     - 0.349 to 0.350
+     - 14.4
+     - 80.9
+     - 0.443
+     - 37.7
+     - 1.92
+   * - ss_hot
+     - 227.2 to 229.0
+     - 0.334 to 0.337
+     - 18.5
+     - 198.2
+     - 0.437
+     - 34.1
+     - 1.72
+   * - ss_cold
+     - 218.7 to 220.0
+     - 0.336 to 0.339
+     - 13.2
+     - 96.9
+     - 0.438
+     - 39.1
+     - 1.62
+   * - ff_cold
+     - 259.2 to 260.4
+     - 0.363 to 0.364
+     - 13.1
+     - 39.3
+     - 0.465
+     - 57.7
+     - 2.14
+   * - ff_hot
+     - 284.1 to 284.7
+     - 0.360
+     - 16.2
+     - 77.1
+     - 0.451
+     - 31.3
+     - 2.37
+
+The specification asks for an edge of 22 ps or less at the fastest code, 35 ps or more at the slowest, a
+swing of 200 to 300 mVppd and a common mode of 0.30 to 0.40 V, at every corner, and every corner meets
+them. Note that code 7 gives edges longer than a UI at the slow corners, so the short-hop lane uses code 3.
+
+The common-mode loop was checked on the bench load and on both channels terminated by ``rxterm`` (bench
+``driver_cm``, same run). The smallest phase margin is 62 degrees (long channel, ff_cold), and the largest
+overshoot after a 100 µA common-mode step is 22 % (long channel, ss_hot), with settling in 4.7 to 17.7 ns.
+
+Receiver front end
+------------------
+
+Run: ``make blocks`` (bench ``rxfe``), transistors (schematic). Gain and bandwidth are the worst of input
+common modes of 0.30 V, vdd/2 and 0.40 V, with ``c2c`` as the load. Duty-cycle error and data-dependent
+jitter are measured at the ``c2c`` output with a 100 mVppd PRBS7 at 12.8 Gb/s and the pads at vdd/2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Termination (Ω)
+     - Switch (Ω)
+     - Gain (dB)
+     - Bandwidth (GHz)
+     - Duty error (ps)
+     - DDJ (ps)
+     - Power (mW)
+   * - tt
+     - 101.6
+     - 0.84
+     - 17.0
+     - 39.3
+     - 0.12
+     - 0.12
+     - 0.25
+   * - ss_hot
+     - 122.3
+     - 1.29
+     - 16.7
+     - 37.3
+     - 0.05
+     - 0.05
+     - 0.19
+   * - ss_cold
+     - 82.1
+     - 1.18
+     - 14.6
+     - 61.5
+     - 0.96
+     - 0.96
+     - 0.22
+   * - ff_cold
+     - 81.1
+     - 0.56
+     - 14.8
+     - 42.1
+     - 0.16
+     - 0.16
+     - 0.34
+   * - ff_hot
+     - 121.3
+     - 0.65
+     - 18.3
+     - 29.4
+     - 0.25
+     - 0.25
+     - 0.27
+
+The termination follows the ±20 % resistor spread. The switch stays under 1.5 Ω (3 % of a leg) at every
+corner. Away from vdd/2 the duty error grows, up to 4.8 ps at ss_cold with a 0.40 V input common mode,
+which was seen in a separate run of the same circuit and is not in the table.
+
+Deskew delay line
+-----------------
+
+Run: ``make blocks`` (bench ``deskew``), transistors (schematic). The line is driven by ``c2c`` and loaded by
+two samplers. The delay is the mean of the rising and the falling edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest step (ps)
+     - Smallest step (ps)
+     - Range (ps)
+     - Delay at code 0 (ps)
+     - Pulses lost at thermometer steps
+   * - tt
+     - 3.90
+     - 0.89
+     - 266.0
+     - 157.8
+     - 0
+   * - ss_hot
+     - 6.06
+     - 1.28
+     - 422.6
+     - 214.7
+     - 5
+   * - ss_cold
+     - 5.39
+     - 1.06
+     - 375.8
+     - 188.6
+     - 4
+   * - ff_cold
+     - 2.64
+     - 0.41
+     - 165.6
+     - 120.7
+     - 0
+   * - ff_hot
+     - 2.91
+     - 0.71
+     - 187.1
+     - 136.4
+     - 0
+
+The range and the monotonic code meet the specification at every corner, and the range is at least 2 UI
+(157 ps) at the fast corners. The largest step misses the specification's 5 ps at both slow corners, on the
+steps onto the binary group, and the line loses strobe pulses there when a thermometer line switches on.
+Both are open items in ``signoff/pending``.
+
+Strobe clocking and capture
+---------------------------
+
+Run: ``make blocks`` (benches ``capture`` and ``clocking``), transistors (schematic). ``capture`` runs 128
+PRBS7 bits at 12.8 Gb/s through two samplers and ``deser``, clocked through ``clkbuf``, the clock lines and
+``clkdiv``. ``clocking`` opens the gate with the divider reset held and releases it 17 strobe cycles later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Errors in 128 bits
+     - Output change to rdclk edge (ps)
+     - Sampler clock to q (ps)
+     - Clock skew (ps)
+     - Clock duty error (ps)
+     - Runt pulses
+   * - tt
+     - 0
+     - 241.1
+     - 18.7
+     - 0.38
+     - 0.50
+     - 0
+   * - ss_hot
+     - 0
+     - 208.9
+     - 25.6
+     - 1.11
+     - 1.34
+     - 0
+   * - ss_cold
+     - 0
+     - 218.0
+     - 24.1
+     - 0.16
+     - 0.68
+     - 0
+   * - ff_cold
+     - 0
+     - 262.5
+     - 13.6
+     - 0.66
+     - 0.75
+     - 0
+   * - ff_hot
+     - 0
+     - 257.4
+     - 14.8
+     - 0.56
+     - 1.08
+     - 0
+
+The dividers divide correctly after the reset is released, and alive divides the ungated strobe by 64,
+at every corner.
+
+LANE_SECTION

@@ -157,5 +157,5 @@ Second review
        settled.
      - ``driver_cm`` bench at every corner into the bench load and both channels, terminated. The first
        loop had 23 degrees of phase margin on the long channel at tt. After the fix the worst overshoot is
-       19 % (long channel, ss_hot) and the smallest phase margin 62 degrees (long channel, ff_cold), on the
-       schematic.
+       22 % (long channel, ss_hot) and the smallest phase margin 62 degrees (long channel, ff_cold), on the
+       schematic, with no sustained ringing.

@@ -21,7 +21,26 @@ under `channel/`. No compliance with any standard is claimed.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from transistors (the schematic netlists, no layout) unless it says model. The
+first column names the run that made it. `runs/` keeps the printed output of each run. The datasheet in
+`doc/datasheet.rst` has the figures at every corner.
+
+| Run | Figure | tt | Worst corner | Limit |
+|---|---|---|---|---|
+LANE_ROWS
+| `make blocks`, bench `driver` | Driver edge at the fastest code | 14.4 ps | 18.5 ps (ss_hot) | at most 22 ps |
+| `make blocks`, bench `driver` | Driver edge at the slowest code | 80.9 ps | 39.3 ps (ff_cold) | at least 35 ps |
+| `make blocks`, bench `driver` | Driver swing into 100 Ω | 245 mVppd | 219 to 285 mVppd | 200 to 300 mVppd |
+| `make blocks`, bench `driver` | Driver common mode | 0.350 V | 0.334 to 0.364 V | 0.30 to 0.40 V |
+| `make blocks`, bench `deskew` | Largest deskew step | 3.9 ps | 6.1 ps (ss_hot), missed | at most 5 ps |
+| `make blocks`, bench `deskew` | Deskew range | 266 ps | 166 ps (ff_cold) | at least 80 ps |
+| `make blocks`, bench `deskew` | Smallest deskew step | 0.89 ps | 0.41 ps (ff_cold) | at least 0 ps |
+| `make blocks`, bench `capture` | Errors, 128 PRBS7 bits through samplers and deser | 0 | 0 at every corner | |
+
+Not built yet: the SystemVerilog logic and its bench, reset test and flow, the link model with its
+residual skew, timing margin and agreement with the transistors, the latency (which needs the logic's
+last stage), the four planted faults and the termination-off mode. `signoff/pending` lists each of them
+and every row that is not met.
 
 ## Getting started
 
