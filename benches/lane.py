@@ -22,9 +22,9 @@ DESKEW_CODE = 64
 OTHER_BITS = 7
 MODES = {
     # fastest slew code on the lossy line, a slower one on the bond-wire hop
-    # Code 3 is used on the hop, because code 7 gives 80 ps edges at tt, longer than a UI.
+    # Code 1 is used on the hop, because codes 3 and above close the pad eye at 12.8 Gb/s.
     "long": {"channel": "long", "slew": 0, "aggressor_edge": 25e-12},
-    "short": {"channel": "short", "slew": 3, "aggressor_edge": 65e-12},
+    "short": {"channel": "short", "slew": 1, "aggressor_edge": 35e-12},
 }
 
 # bring-up of the lane: gate, divider reset, first compared word

@@ -240,8 +240,8 @@ jitter are measured at the ``c2c`` output with a 100 mVppd PRBS7 at 12.8 Gb/s an
      - 0.27
 
 The termination follows the ±20 % resistor spread. The switch stays under 1.5 Ω (3 % of a leg) at every
-corner. Away from vdd/2 the duty error grows, up to 4.8 ps at ss_cold with a 0.40 V input common mode,
-which was seen in a separate run of the same circuit and is not in the table.
+corner. Away from vdd/2 the duty error grows, up to 4.8 ps at ss_cold with a 0.40 V input common mode.
+That figure comes from a scratch run of the same circuit that is not kept in the repository.
 
 Deskew delay line
 -----------------
@@ -350,4 +350,124 @@ PRBS7 bits at 12.8 Gb/s through two samplers and ``deser``, clocked through ``cl
 The dividers divide correctly after the reset is released, and alive divides the ungated strobe by 64,
 at every corner.
 
-LANE_SECTION
+Lane
+----
+
+Run: ``make corners`` and ``make lane-short`` (benches ``lane_long`` and ``lane_short``, recorded in
+``runs/``), transistors (schematic). D3 and the strobe run as transistors from the far die's predriver to
+the deser outputs, through the channel's ladder, with D2 and D4 as current-mode bench sources with their own
+PRBS7 on the coupled line. The other seven bits load every clock line with their clock-pin charge, measured
+at the same corner. The strobe code comes from the bench's own runs of the pad-to-sampler delays, not from
+the logic's training, which is not built, and D3's deskew code is 64. Each run simulates 197 bits and
+compares 144 of them after bring-up, which proves no low error rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Errors
+     - Bits compared
+     - Pad eye (mVppd)
+     - Pad eye (UI)
+     - Energy (pJ/bit)
+     - Strobe code
+     - Phase, predicted (UI)
+     - Phase, measured (UI)
+   * - tt, long
+     - 0
+     - 144
+     - 85.6
+     - 0.73
+     - 0.217
+     - 59
+     - 0.485
+     - 0.439
+   * - ss_hot, long
+     - 12
+     - 144
+     - 81.7
+     - 0.70
+     - 0.191
+     - 57
+     - 0.536
+     - 0.478
+   * - ss_cold, long
+     - 2
+     - 144
+     - 66.3
+     - 0.70
+     - 0.186
+     - 58
+     - 0.491
+     - 0.463
+   * - ff_cold, long
+     - 0
+     - 144
+     - 77.7
+     - 0.71
+     - 0.247
+     - 64
+     - 0.481
+     - 0.430
+   * - ff_hot, long
+     - 0
+     - 144
+     - 103.5
+     - 0.72
+     - 0.261
+     - 62
+     - 0.504
+     - 0.458
+   * - tt, short
+     - 0
+     - 144
+     - 240.8
+     - 0.79
+     - 0.234
+     - 59
+     - 0.485
+     - 0.419
+
+The specification asks, on the long channel, for no errors over 127 PRBS7 bits at every corner, a pad eye
+of at least 50 mVppd and 0.55 UI at the slow corner and at most 0.6 pJ per data bit at typical. The eye
+and energy rows are met. The errors at the slow corners come from the delay line, which loses single-UI
+pulses on one of its two chains there, so the sampler input sits at 0 V for part of a UI.
+
+The energy counts the D3 driver and predriver, D3's receiver slice, and one eighth of the strobe's driver,
+receiver slice, clock buffer, divider and clock lines and of both bias blocks. At tt that is 1.90 mW for
+the D3 driver, 0.44 mW for the D3 slice and 3.53 mW for the strobe path and bias before sharing.
+
+The predicted phase is the strobe path's delay less the data path's, from the bench's block runs. The
+measured one is the mean phase of the sampler clock edges after the data crossings at the sampler input in
+the lane. The two differ by 0.03 to 0.06 UI on the long channel. The block runs drive the pads from a bench
+source with 35 ps edges rather than through the channel, which is one difference between the two, but the
+cause has not been isolated.
+
+Eye at the receiver pads and at the sampler input, long channel, tt (``make lane``):
+
+.. image:: img/eye_long_tt.png
+
+Channels
+--------
+
+Run: ``python3 -m channel.build`` (model, scikit-rf). Both channels are RLGC ladders with skin and dielectric
+loss, a 1 nH bond wire and a 150 fF pad at each end of every conductor. The ngspice ladder's pulse response
+agrees with an inverse FFT of the scikit-rf S21 within 0.1 % of the peak (``tests/test_channel.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at 6.4 GHz
+     - Long channel
+     - Short channel
+   * - Differential insertion loss, D3
+     - 8.00 dB
+     - 2.00 dB
+   * - Far-end crosstalk, D2 to D3
+     - -29.96 dB
+     - not modelled
+   * - Far-end crosstalk, D3 to the strobe and the strobe to D4
+     - -40.01 dB
+     - not modelled
+
+.. image:: img/channel_loss.png

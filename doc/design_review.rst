@@ -43,8 +43,9 @@ First review
        to 39 ps off centre.
      - Measured pad-to-sampler delays of the data path at the deskew code and of the strobe path at the
        strobe codes, with the lane's own loads. D3 leaves the far die with no skew against the strobe.
-     - ``lane_long`` prints the predicted phase beside the measured one at every corner. The codes come from
-       the lane's own block runs until the logic's training exists.
+     - ``lane_long`` prints the predicted phase beside the measured one at every corner. They differ by
+       0.03 to 0.06 UI on the schematic. The codes come from the lane's own block runs until the logic's
+       training exists.
    * - DR4
      - serious
      - Centring the strobe before deskew needs a window common to all eight bits, which exists in only 0.6
@@ -74,8 +75,9 @@ First review
        of up to 20 mV and 6 ps, which takes most of the eye margin at ss_hot.
      - Termination switch of at most 3 % of a leg, pulse responses at least 32 UI long, and a leg trim if
        the eye rows miss at ss_hot.
-     - ``rxfe`` bench prints the switch resistance at every corner; ``lane_long`` eye rows at ss_hot.
-       Model agreement is not built yet.
+     - ``rxfe`` bench prints the switch resistance at every corner, at most 1.29 ohm (ss_hot).
+       ``lane_long`` eye rows at ss_hot, 81.7 mVppd and 0.70 UI on the schematic. Model agreement is not
+       built yet.
    * - DR8
      - moderate
      - Faults aimed at a five-corner lane row repeat the lane's block work at every corner, so CI takes 24
@@ -95,7 +97,7 @@ First review
        collapses for part of each slow edge and the common mode moves about 65 mV.
      - Make-before-break predriver, whose slew capacitors act only on the gate that turns its switch off.
      - ``driver`` bench prints the tail node minimum and the common-mode ripple over PRBS7 at the slowest
-       code.
+       code, at least 0.437 V and at most 57.7 mV (ff_cold) on the schematic.
    * - DR11
      - moderate
      - The timing budget ignored that offset and noise narrow the eye at the decision level, and that the
@@ -109,8 +111,8 @@ First review
        ss and their power was missing from the energy row.
      - Every clock line crosses the slices as an RC ladder loaded with the other seven bits' clock-pin
        charge, and that power is in the strobe's share.
-     - ``lane_long`` measures the clock-pin charge at its corner and loads each line with it; energy and
-       PRBS rows.
+     - ``lane_long`` measures the clock-pin charge at its corner and loads each line with it; energy
+       (0.217 pJ/bit at tt on the schematic) and PRBS rows.
 
 Second review
 -------------

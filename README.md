@@ -27,7 +27,11 @@ first column names the run that made it. `runs/` keeps the printed output of eac
 
 | Run | Figure | tt | Worst corner | Limit |
 |---|---|---|---|---|
-LANE_ROWS
+| `make lane` at tt, `make corners` (bench `lane_long`), long channel | Bit errors, PRBS7 through pads and channel | 0 | 12 (ss_hot), missed | 0 |
+| `make lane` at tt, `make corners` (bench `lane_long`), long channel | Bits compared | 144 of 197 simulated | 144 | at least 127 |
+| `make lane` at tt, `make corners` (bench `lane_long`), long channel | Eye at the receiver pads | 85.6 mVppd, 0.73 UI | 66.3 mVppd, 0.70 UI (ss_cold) | at least 50 mVppd and 0.55 UI at the slow corners |
+| `make lane` at tt, `make corners` (bench `lane_long`), long channel | Energy per data bit, strobe path shared over eight bits | 0.217 pJ/bit | | at most 0.6 pJ/bit at tt |
+| `make lane-short` (bench `lane_short`), short hop at slew code 1 | Bit errors; bits compared; eye at the pads | 0; 144; 240.8 mVppd, 0.79 UI | run at tt only | 0 errors over at least 127 bits at tt |
 | `make blocks`, bench `driver` | Driver edge at the fastest code | 14.4 ps | 18.5 ps (ss_hot) | at most 22 ps |
 | `make blocks`, bench `driver` | Driver edge at the slowest code | 80.9 ps | 39.3 ps (ff_cold) | at least 35 ps |
 | `make blocks`, bench `driver` | Driver swing into 100 Ω | 245 mVppd | 219 to 285 mVppd | 200 to 300 mVppd |

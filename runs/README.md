@@ -1,0 +1,12 @@
+# Recorded runs
+
+Each file holds what one `signoff sim` run printed, failures included. The runs are from the schematic
+netlists on the kit's models.
+
+| File | Made by | Benches and corners |
+|---|---|---|
+| `blocks.txt` | `make blocks` | driver, driver_cm, deskew, rxfe, capture, clocking at every corner |
+| `mismatch.txt` | `make blocks` | deskew_mismatch at tt and ss_cold, ten seeds each |
+| `lane_long.txt` | `make corners` | lane_long at every corner; its ss_hot run was stopped before the end, when the strobe-code search changed, and run again |
+| `lane_long_ss_hot.txt` | `signoff sim signoff/ranzel.toml lane_long --corner ss_hot` | lane_long at ss_hot with the current strobe-code search, which picks the same codes as before at the other corners |
+| `lane_short.txt` | `signoff sim signoff/ranzel.toml lane_short --corner tt` | lane_short at tt |
