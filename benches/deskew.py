@@ -111,7 +111,7 @@ def stop_time(tstop):
 
 def deck(corner, title, sources, tstop, max_step, output, probes):
     # Skip the operating point (uic), because it does not converge at ss_cold with the samplers'
-    # output latches held, and give the chain the lead time to settle instead.
+    # output latches held, and give the chain time to settle before the first edge instead.
     return "\n".join([
         f"* Deskew {title} at {corner['name']}",
         f".include {corner['header']}",

@@ -83,7 +83,8 @@ First review
      - Faults aimed at a five-corner lane row repeat the lane's block work at every corner, so CI takes 24
        to 46 minutes against its aim of 30.
      - Block runs inside a bench stay under 2 CPU minutes a corner, and faults aim at short benches.
-     - CI wall time, recorded in the README. No fault is written yet.
+     - CI wall time, recorded in the README: 32 minutes on 8 cores for the first lane, over the aim of
+       30. No fault is written yet.
    * - DR9
      - moderate
      - With -30 dB from D3 and D4, both switching at the strobe's crossing move every sampling instant by

@@ -49,14 +49,11 @@ and every row that is not met.
 ## Getting started
 
 You need the machine's `signoff` command, ngspice with the ASAP7 models under `$PDK_ROOT`, Python 3
-and GNU make. Install the Python packages once:
-
-```
-make deps
-```
+and GNU make. Both commands below install the Python packages that they need (numpy, scipy, scikit-rf,
+matplotlib and pytest) and build the channel ladders on their first run.
 
 Run the long-channel lane at the typical corner. It prints its figures and writes the eye plot to
-`doc/img/eye_long_tt.png`:
+`doc/img/eye_long_tt.png`. It takes about 20 CPU minutes, most of it in the 15 ns transient of the lane:
 
 ```
 make lane
@@ -80,7 +77,14 @@ specification, which are locked in `signoff/ranzel.limits.toml`. Only a run whos
 make signoff
 ```
 
-One bench at one corner runs as `signoff sim signoff/ranzel.toml BENCH --corner tt`.
+One bench at one corner runs as `signoff sim signoff/ranzel.toml BENCH --corner tt`. The longer sweeps
+are make targets: `make corners` runs the long-channel lane at every corner and `make blocks` runs every
+block bench at every corner. Their printed output, failures included, is kept in `runs/`.
+
+A whole run of `.ci/run` on a clean clone of this tree took 1942 s (32 minutes) on 8 cores, against an
+aim of 30 minutes. Most of it is the six lane runs, each about 25 minutes of CPU, which the sign-off runs
+side by side. Its verdict was `SIGNOFF OPEN`, with 14 of the 30 rows met and every other row in
+`signoff/pending`.
 
 ## Layout of the repository
 
