@@ -151,7 +151,7 @@ def run_prbs(corner):
     spice.run(deck, corner["folder"], "prbs", outputs=["prbs.txt"])
     table = spice.load_wrdata(corner["folder"] / "prbs.txt", ["ps", "ns", "tail", "ifast"], tstop=stop)
 
-    # keep one whole period after the lead-in
+    # keep one whole period after the start-up bits
     time = table["time"]
     window = (time >= LEAD_BITS * UI) & (time <= (LEAD_BITS + prbs.PRBS7_PERIOD) * UI)
     common = (table["ps"] + table["ns"])[window] / 2

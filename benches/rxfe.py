@@ -243,7 +243,7 @@ def run_prbs(corner):
     table = spice.load_wrdata(corner["folder"] / "prbs.txt",
                               ["padp", "padn", "outp", "outn", "iamp", "ic2c"], tstop=stop)
 
-    # keep one whole period after the lead-in
+    # keep one whole period after the start-up bits
     time = table["time"]
     window = (time >= LEAD_BITS * UI) & (time <= (LEAD_BITS + prbs.PRBS7_PERIOD) * UI)
     cut = {name: values[window] for name, values in table.items()}
