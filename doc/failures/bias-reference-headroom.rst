@@ -10,4 +10,4 @@ would have run out of compliance.
 The diode now has 16 fins, which carry the reference at about 6 µA a fin and leave ``iref`` at 0.27 V
 at ss_hot. The driver's quarter copy grew from 1 to 4 fins to keep its ratio, and the PMOS copy into
 the NMOS diode grew from 6 to 22 fins. The figures come from an operating point of the diode and copy at
-each corner.
+each corner, a scratch run on the schematic that is not kept in the repository. The ``driver`` bench (``make blocks``) was run again at every corner after the change and still meets its rows.
