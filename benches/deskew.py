@@ -48,10 +48,10 @@ BENCH_CELLS = """
 .subckt deskew_source in out vdd vss
 Rsource in a 50
 Csource a vss 20f
-Np1 m a vdd vdd pmos_lvt nfin=4 l=21n
-Nn1 m a vss vss nmos_lvt nfin=4 l=21n
-Np2 out m vdd vdd pmos_lvt nfin=8 l=21n
-Nn2 out m vss vss nmos_lvt nfin=8 l=21n
+Np1 m a vdd vdd pmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Nn1 m a vss vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Np2 out m vdd vdd pmos_lvt nfin=8 l=21n asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)}
+Nn2 out m vss vss nmos_lvt nfin=8 l=21n asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)}
 .ends
 
 Xsourcep srcp ap vdd 0 deskew_source

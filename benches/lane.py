@@ -46,17 +46,17 @@ BENCH_CELLS = """
 * bench source buffer: 50 ohm source, then two inverters for real edges
 .subckt bench_buffer in out vdd vss
 Rsource in a 50
-Np1 m a vdd vdd pmos_lvt nfin=4 l=21n
-Nn1 m a vss vss nmos_lvt nfin=4 l=21n
-Np2 out m vdd vdd pmos_lvt nfin=8 l=21n
-Nn2 out m vss vss nmos_lvt nfin=8 l=21n
+Np1 m a vdd vdd pmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Nn1 m a vss vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
+Np2 out m vdd vdd pmos_lvt nfin=8 l=21n asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)}
+Nn2 out m vss vss nmos_lvt nfin=8 l=21n asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)}
 .ends
 
 * next stage of a deser output: one flop's data input
 * The inner node carries a wire load, because a net of bare FinFET drains stalls the time step.
 .subckt bench_flop_input in vdd vss
-Np1 m in vdd vdd pmos_lvt nfin=2 l=21n
-Nn1 m in vss vss nmos_lvt nfin=2 l=21n
+Np1 m in vdd vdd pmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
+Nn1 m in vss vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
 Cm m vss 0.5f
 .ends
 """

@@ -31,8 +31,8 @@ FINE_CYCLES = 12
 
 BENCH_CELLS = """
 .subckt bench_inv a y vdd vss nfin=2
-Np y a vdd vdd pmos_lvt nfin={nfin} l=21n
-Nn y a vss vss nmos_lvt nfin={nfin} l=21n
+Np y a vdd vdd pmos_lvt nfin={nfin} l=21n asej={junction_area(nfin)} adej={junction_area(nfin)} psej={junction_perimeter(nfin)} pdej={junction_perimeter(nfin)}
+Nn y a vss vss nmos_lvt nfin={nfin} l=21n asej={junction_area(nfin)} adej={junction_area(nfin)} psej={junction_perimeter(nfin)} pdej={junction_perimeter(nfin)}
 .ends
 
 * Load the buffer input with 1 fF, because a net of FinFET gates alone stalls the time step.
@@ -126,7 +126,7 @@ def deck_head(corner, title, netlist, copies):
     lines += [f"Vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})",
               f"Vcm cm 0 pwl(0 0 {SUPPLY_RAMP} {{vdd/2}})",
               "Iref vdd vbn 100u",
-              "Nref vbn vbn 0 0 nmos_lvt nfin=4 l=21n"]
+              "Nref vbn vbn 0 0 nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}"]
     return lines
 
 

@@ -30,10 +30,10 @@ BENCH_CELLS = """
 * bench source: 50 ohm, two inverters, then a divider with 50 ohm Thevenin resistance
 .subckt bench_source in pad cm vdd vss rseries=350 rshunt=58.3
 Rsource in a 50
-Np1 m a vdd vdd pmos_lvt nfin=16 l=21n
-Nn1 m a vss vss nmos_lvt nfin=16 l=21n
-Np2 out m vdd vdd pmos_lvt nfin=128 l=21n
-Nn2 out m vss vss nmos_lvt nfin=128 l=21n
+Np1 m a vdd vdd pmos_lvt nfin=16 l=21n asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)}
+Nn1 m a vss vss nmos_lvt nfin=16 l=21n asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)}
+Np2 out m vdd vdd pmos_lvt nfin=128 l=21n asej={junction_area(128)} adej={junction_area(128)} psej={junction_perimeter(128)} pdej={junction_perimeter(128)}
+Nn2 out m vss vss nmos_lvt nfin=128 l=21n asej={junction_area(128)} adej={junction_area(128)} psej={junction_perimeter(128)} pdej={junction_perimeter(128)}
 Rseries out pad {rseries}
 Rshunt pad cm {rshunt}
 .ends
@@ -44,7 +44,7 @@ Rshunt pad cm {rshunt}
 Xamp inp inn ampp ampn vbn vamp vss rxamp
 Xc2c ampp ampn outp outn vc2c vss c2c
 Iref vamp vbn 100u
-Nref vbn vbn vss vss nmos_lvt nfin=4 l=21n
+Nref vbn vbn vss vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
 .ends
 
 * amplifier, converter and the first inverter of each delay chain
@@ -58,7 +58,7 @@ Xfirstn outn firstn vdd vss dly_inv
 Xnextp firstp nextp vdd vss dly_inv
 Xnextn firstn nextn vdd vss dly_inv
 Iref vdd vbn 100u
-Nref vbn vbn vss vss nmos_lvt nfin=4 l=21n
+Nref vbn vbn vss vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
 .ends
 """
 

@@ -65,7 +65,7 @@ def build_deck(corner):
     deck += [
         "Vsupply vdd 0 {vdd}",
         "Iref vdd vbn 100u",
-        "Nref vbn vbn 0 0 nmos_lvt nfin=4 l=21n",
+        "Nref vbn vbn 0 0 nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}",
         ".nodeset v(vbn)=0.3",
         "Vcm cm 0 {vdd/2}",
         f"Vdiff diff 0 pwl(0 {-SPAN} {RAMP} {SPAN} {2 * RAMP} {-SPAN})",

@@ -1,7 +1,7 @@
 * Sampler clock buffer
 .subckt clkbuf_inv a y vdd vss nfin=2 pfin=2
-Np y a vdd vdd pmos_lvt nfin={pfin} l=21n ; size set per instance
-Nn y a vss vss nmos_lvt nfin={nfin} l=21n ; size set per instance
+Np y a vdd vdd pmos_lvt nfin={pfin} l=21n asej={junction_area(pfin)} adej={junction_area(pfin)} psej={junction_perimeter(pfin)} pdej={junction_perimeter(pfin)} ; size set per instance
+Nn y a vss vss nmos_lvt nfin={nfin} l=21n asej={junction_area(nfin)} adej={junction_area(nfin)} psej={junction_perimeter(nfin)} pdej={junction_perimeter(nfin)} ; size set per instance
 .ends
 
 .subckt clkbuf inp inn clk clkb vdd vss

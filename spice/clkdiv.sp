@@ -2,28 +2,28 @@
 .subckt clkdiv_flop d clk clkb rst rstb q qb vdd vss
 
 * Master, open while clk is low
-Nmtn d clkb master vss nmos_lvt nfin=2 l=21n ; 2 fins: writes the master within a quarter period
-Nmtp d clk master vdd pmos_lvt nfin=2 l=21n ; 2 fins: writes the master within a quarter period
-Nmnandp1 masterb master vdd vdd pmos_lvt nfin=2 l=21n ; 2 fins: drives the slave pass gate
-Nmnandp2 masterb rstb vdd vdd pmos_lvt nfin=1 l=21n ; 1 fin: reset path, never timed
-Nmnandn1 masterb master mnand vss nmos_lvt nfin=3 l=21n ; 3 fins: two-high stack
-Nmnandn2 mnand rstb vss vss nmos_lvt nfin=3 l=21n ; 3 fins: two-high stack
-Nmfbp masterfb masterb vdd vdd pmos_lvt nfin=1 l=21n ; 1 fin: keeper
-Nmfbn masterfb masterb vss vss nmos_lvt nfin=1 l=21n ; 1 fin: keeper
-Nmkn masterfb clk master vss nmos_lvt nfin=1 l=21n ; 1 fin: keeper pass gate
-Nmkp masterfb clkb master vdd pmos_lvt nfin=1 l=21n ; 1 fin: keeper pass gate
+Nmtn d clkb master vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: writes the master within a quarter period
+Nmtp d clk master vdd pmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: writes the master within a quarter period
+Nmnandp1 masterb master vdd vdd pmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: drives the slave pass gate
+Nmnandp2 masterb rstb vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: reset path, never timed
+Nmnandn1 masterb master mnand vss nmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; 3 fins: two-high stack
+Nmnandn2 mnand rstb vss vss nmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; 3 fins: two-high stack
+Nmfbp masterfb masterb vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: keeper
+Nmfbn masterfb masterb vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: keeper
+Nmkn masterfb clk master vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: keeper pass gate
+Nmkp masterfb clkb master vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: keeper pass gate
 
 * Slave, open while clk is high
-Nstn masterb clk slave vss nmos_lvt nfin=2 l=21n ; 2 fins: matches the master pass gate
-Nstp masterb clkb slave vdd pmos_lvt nfin=2 l=21n ; 2 fins: matches the master pass gate
-Nsnorp1 snor slave vdd vdd pmos_lvt nfin=4 l=21n ; 4 fins: two-high stack drives q and the toggle logic
-Nsnorp2 q rst snor vdd pmos_lvt nfin=4 l=21n ; 4 fins: two-high stack
-Nsnorn1 q slave vss vss nmos_lvt nfin=2 l=21n ; 2 fins: drives q and the toggle logic
-Nsnorn2 q rst vss vss nmos_lvt nfin=1 l=21n ; 1 fin: reset path, never timed
-Nqbp qb q vdd vdd pmos_lvt nfin=2 l=21n ; 2 fins: qb feeds back to the slave and out
-Nqbn qb q vss vss nmos_lvt nfin=2 l=21n ; 2 fins: qb feeds back to the slave and out
-Nskn qb clkb slave vss nmos_lvt nfin=1 l=21n ; 1 fin: keeper pass gate
-Nskp qb clk slave vdd pmos_lvt nfin=1 l=21n ; 1 fin: keeper pass gate
+Nstn masterb clk slave vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: matches the master pass gate
+Nstp masterb clkb slave vdd pmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: matches the master pass gate
+Nsnorp1 snor slave vdd vdd pmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: two-high stack drives q and the toggle logic
+Nsnorp2 q rst snor vdd pmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: two-high stack
+Nsnorn1 q slave vss vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: drives q and the toggle logic
+Nsnorn2 q rst vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: reset path, never timed
+Nqbp qb q vdd vdd pmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: qb feeds back to the slave and out
+Nqbn qb q vss vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: qb feeds back to the slave and out
+Nskn qb clkb slave vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: keeper pass gate
+Nskp qb clk slave vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: keeper pass gate
 
 * Wire load on local nets
 Cmaster master vss {cwire*cscale}
@@ -35,15 +35,15 @@ Csnor snor vss {cwire*cscale}
 .ends
 
 .subckt clkdiv_inv a y vdd vss nfin=2
-Np y a vdd vdd pmos_lvt nfin={nfin} l=21n ; size set per instance
-Nn y a vss vss nmos_lvt nfin={nfin} l=21n ; size set per instance
+Np y a vdd vdd pmos_lvt nfin={nfin} l=21n asej={junction_area(nfin)} adej={junction_area(nfin)} psej={junction_perimeter(nfin)} pdej={junction_perimeter(nfin)} ; size set per instance
+Nn y a vss vss nmos_lvt nfin={nfin} l=21n asej={junction_area(nfin)} adej={junction_area(nfin)} psej={junction_perimeter(nfin)} pdej={junction_perimeter(nfin)} ; size set per instance
 .ends
 
 .subckt clkdiv_mux select selectb one zero y vdd vss
-Nonen one select y vss nmos_lvt nfin=1 l=21n ; 1 fin: drives one flop input
-Nonep one selectb y vdd pmos_lvt nfin=1 l=21n ; 1 fin: drives one flop input
-Nzeron zero selectb y vss nmos_lvt nfin=1 l=21n ; 1 fin: drives one flop input
-Nzerop zero select y vdd pmos_lvt nfin=1 l=21n ; 1 fin: drives one flop input
+Nonen one select y vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: drives one flop input
+Nonep one selectb y vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: drives one flop input
+Nzeron zero selectb y vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: drives one flop input
+Nzerop zero select y vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: drives one flop input
 .ends
 
 .subckt clkdiv_driver a ab y yb vdd vss
@@ -101,9 +101,9 @@ Crd rd vss {cwire*cscale}
 .ends
 
 .subckt clkdiv_nand a b y vdd vss
-Npa y a vdd vdd pmos_lvt nfin=1 l=21n ; 1 fin: one mux select
-Npb y b vdd vdd pmos_lvt nfin=1 l=21n ; 1 fin: one mux select
-Nna y a mid vss nmos_lvt nfin=2 l=21n ; 2 fins: two-high stack
-Nnb mid b vss vss nmos_lvt nfin=2 l=21n ; 2 fins: two-high stack
+Npa y a vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: one mux select
+Npb y b vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: one mux select
+Nna y a mid vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: two-high stack
+Nnb mid b vss vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: two-high stack
 Cmid mid vss {cwire*cscale}
 .ends

@@ -2,24 +2,24 @@
 .subckt deser_flop d clk clkb q vdd vss
 
 * Master, open while clk is low
-Nmtn d clkb master vss nmos_lvt nfin=1 l=21n ; 1 fin: master node is light
-Nmtp d clk master vdd pmos_lvt nfin=1 l=21n ; 1 fin: master node is light
-Nmip masterb master vdd vdd pmos_lvt nfin=1 l=21n ; 1 fin: drives the slave pass gate
-Nmin masterb master vss vss nmos_lvt nfin=1 l=21n ; 1 fin: drives the slave pass gate
-Nmfbp masterfb masterb vdd vdd pmos_lvt nfin=1 l=21n ; 1 fin: keeper
-Nmfbn masterfb masterb vss vss nmos_lvt nfin=1 l=21n ; 1 fin: keeper
-Nmkn masterfb clk master vss nmos_lvt nfin=1 l=21n ; 1 fin: keeper pass gate
-Nmkp masterfb clkb master vdd pmos_lvt nfin=1 l=21n ; 1 fin: keeper pass gate
+Nmtn d clkb master vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: master node is light
+Nmtp d clk master vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: master node is light
+Nmip masterb master vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: drives the slave pass gate
+Nmin masterb master vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: drives the slave pass gate
+Nmfbp masterfb masterb vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: keeper
+Nmfbn masterfb masterb vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: keeper
+Nmkn masterfb clk master vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: keeper pass gate
+Nmkp masterfb clkb master vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: keeper pass gate
 
 * Slave, open while clk is high
-Nstn masterb clk slave vss nmos_lvt nfin=1 l=21n ; 1 fin: slave node is light
-Nstp masterb clkb slave vdd pmos_lvt nfin=1 l=21n ; 1 fin: slave node is light
-Nsip q slave vdd vdd pmos_lvt nfin=2 l=21n ; 2 fins: drives the next stage and a wire
-Nsin q slave vss vss nmos_lvt nfin=2 l=21n ; 2 fins: drives the next stage and a wire
-Nsfbp slavefb q vdd vdd pmos_lvt nfin=1 l=21n ; 1 fin: keeper
-Nsfbn slavefb q vss vss nmos_lvt nfin=1 l=21n ; 1 fin: keeper
-Nskn slavefb clkb slave vss nmos_lvt nfin=1 l=21n ; 1 fin: keeper pass gate
-Nskp slavefb clk slave vdd pmos_lvt nfin=1 l=21n ; 1 fin: keeper pass gate
+Nstn masterb clk slave vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: slave node is light
+Nstp masterb clkb slave vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: slave node is light
+Nsip q slave vdd vdd pmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: drives the next stage and a wire
+Nsin q slave vss vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: drives the next stage and a wire
+Nsfbp slavefb q vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: keeper
+Nsfbn slavefb q vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: keeper
+Nskn slavefb clkb slave vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: keeper pass gate
+Nskp slavefb clk slave vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: keeper pass gate
 
 * Wire load on local nets
 Cmaster master vss {cwire*cscale}
@@ -30,10 +30,10 @@ Cslavefb slavefb vss {cwire*cscale}
 .ends
 
 .subckt deser_buffer a y vdd vss
-Npa ab a vdd vdd pmos_lvt nfin=1 l=21n ; 1 fin: light load on the sampler output
-Nna ab a vss vss nmos_lvt nfin=1 l=21n ; 1 fin: light load on the sampler output
-Npy y ab vdd vdd pmos_lvt nfin=2 l=21n ; 2 fins: drives three flop inputs
-Nny y ab vss vss nmos_lvt nfin=2 l=21n ; 2 fins: drives three flop inputs
+Npa ab a vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: light load on the sampler output
+Nna ab a vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: light load on the sampler output
+Npy y ab vdd vdd pmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: drives three flop inputs
+Nny y ab vss vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: drives three flop inputs
 Cab ab vss {cwire*cscale}
 .ends
 

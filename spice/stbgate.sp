@@ -2,24 +2,24 @@
 .subckt stbgate_flop d clk clkb q qb vdd vss
 
 * Master, open while clk is low
-Nmtn d clkb master vss nmos_lvt nfin=1 l=21n ; 1 fin: master node is light
-Nmtp d clk master vdd pmos_lvt nfin=1 l=21n ; 1 fin: master node is light
-Nmip masterb master vdd vdd pmos_lvt nfin=2 l=21n ; 2 fins: drives the slave pass gate
-Nmin masterb master vss vss nmos_lvt nfin=2 l=21n ; 2 fins: drives the slave pass gate
-Nmfbp masterfb masterb vdd vdd pmos_lvt nfin=1 l=21n ; 1 fin: keeper
-Nmfbn masterfb masterb vss vss nmos_lvt nfin=1 l=21n ; 1 fin: keeper
-Nmkn masterfb clk master vss nmos_lvt nfin=1 l=21n ; 1 fin: keeper pass gate
-Nmkp masterfb clkb master vdd pmos_lvt nfin=1 l=21n ; 1 fin: keeper pass gate
+Nmtn d clkb master vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: master node is light
+Nmtp d clk master vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: master node is light
+Nmip masterb master vdd vdd pmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: drives the slave pass gate
+Nmin masterb master vss vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: drives the slave pass gate
+Nmfbp masterfb masterb vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: keeper
+Nmfbn masterfb masterb vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: keeper
+Nmkn masterfb clk master vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: keeper pass gate
+Nmkp masterfb clkb master vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: keeper pass gate
 
 * Slave, open while clk is high
-Nstn masterb clk slave vss nmos_lvt nfin=2 l=21n ; 2 fins: the toggle loop closes within one strobe period
-Nstp masterb clkb slave vdd pmos_lvt nfin=2 l=21n ; 2 fins: the toggle loop closes within one strobe period
-Nsip q slave vdd vdd pmos_lvt nfin=2 l=21n ; 2 fins: drives the next stage clock or the gate
-Nsin q slave vss vss nmos_lvt nfin=2 l=21n ; 2 fins: drives the next stage clock or the gate
-Nqbp qb q vdd vdd pmos_lvt nfin=2 l=21n ; 2 fins: qb feeds back and drives out
-Nqbn qb q vss vss nmos_lvt nfin=2 l=21n ; 2 fins: qb feeds back and drives out
-Nskn qb clkb slave vss nmos_lvt nfin=1 l=21n ; 1 fin: keeper pass gate
-Nskp qb clk slave vdd pmos_lvt nfin=1 l=21n ; 1 fin: keeper pass gate
+Nstn masterb clk slave vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: the toggle loop closes within one strobe period
+Nstp masterb clkb slave vdd pmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: the toggle loop closes within one strobe period
+Nsip q slave vdd vdd pmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: drives the next stage clock or the gate
+Nsin q slave vss vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: drives the next stage clock or the gate
+Nqbp qb q vdd vdd pmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: qb feeds back and drives out
+Nqbn qb q vss vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: qb feeds back and drives out
+Nskn qb clkb slave vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: keeper pass gate
+Nskp qb clk slave vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: keeper pass gate
 
 * Wire load on local nets
 Cmaster master vss {cwire*cscale}
@@ -29,8 +29,8 @@ Cslave slave vss {cwire*cscale}
 .ends
 
 .subckt stbgate_inv a y vdd vss nfin=2
-Np y a vdd vdd pmos_lvt nfin={nfin} l=21n ; size set per instance
-Nn y a vss vss nmos_lvt nfin={nfin} l=21n ; size set per instance
+Np y a vdd vdd pmos_lvt nfin={nfin} l=21n asej={junction_area(nfin)} adej={junction_area(nfin)} psej={junction_perimeter(nfin)} pdej={junction_perimeter(nfin)} ; size set per instance
+Nn y a vss vss nmos_lvt nfin={nfin} l=21n asej={junction_area(nfin)} adej={junction_area(nfin)} psej={junction_perimeter(nfin)} pdej={junction_perimeter(nfin)} ; size set per instance
 .ends
 
 .subckt stbgate_toggle clk clkb q qb vdd vss
@@ -46,14 +46,14 @@ Xsync1 en inn inp sync1 sync1b vdd vss stbgate_flop
 Xsync2 sync1 inn inp open openb vdd vss stbgate_flop
 
 * Gate the strobe
-Nnorp1 nortop inn vdd vdd pmos_lvt nfin=5 l=21n ; 5 fins: two-high stack, sized with Nnorn1 for an even gatep duty cycle
-Nnorp2 gatep openb nortop vdd pmos_lvt nfin=5 l=21n ; 5 fins: two-high stack
-Nnorn1 gatep inn vss vss nmos_lvt nfin=3 l=21n ; 3 fins: balances the gatep fall against its rise through the pmos stack
-Nnorn2 gatep openb vss vss nmos_lvt nfin=2 l=21n ; 2 fins: holds gatep low while gated
-Nnandp1 gaten inp vdd vdd pmos_lvt nfin=2 l=21n ; 2 fins: drives the output buffer
-Nnandp2 gaten open vdd vdd pmos_lvt nfin=2 l=21n ; 2 fins: holds gaten high while gated
-Nnandn1 gaten inp nandmid vss nmos_lvt nfin=4 l=21n ; 4 fins: two-high stack
-Nnandn2 nandmid open vss vss nmos_lvt nfin=4 l=21n ; 4 fins: two-high stack
+Nnorp1 nortop inn vdd vdd pmos_lvt nfin=5 l=21n asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)} ; 5 fins: two-high stack, sized with Nnorn1 for an even gatep duty cycle
+Nnorp2 gatep openb nortop vdd pmos_lvt nfin=5 l=21n asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)} ; 5 fins: two-high stack
+Nnorn1 gatep inn vss vss nmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; 3 fins: balances the gatep fall against its rise through the pmos stack
+Nnorn2 gatep openb vss vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: holds gatep low while gated
+Nnandp1 gaten inp vdd vdd pmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: drives the output buffer
+Nnandp2 gaten open vdd vdd pmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: holds gaten high while gated
+Nnandn1 gaten inp nandmid vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: two-high stack
+Nnandn2 nandmid open vss vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: two-high stack
 
 * Pull the two phases together
 Xholdp gatep gaten vdd vss stbgate_inv nfin=1 ; 1 fin: pulls the two phases together
