@@ -1,6 +1,7 @@
 """Receiver front-end bench"""
 
 import math
+import resource
 import sys
 from pathlib import Path
 
@@ -41,24 +42,20 @@ Rshunt pad cm {rshunt}
 * amplifier and converter alone, for AC
 * The delay line is left off here because its chain of inverters at mid-rail stalls the operating point.
 .subckt bench_amplifier inp inn outp outn vamp vc2c vss
-Xamp inp inn ampp ampn vbn vamp vss rxamp
+Xamp inp inn ampp ampn vamp vss rxamp
 Xc2c ampp ampn outp outn vc2c vss c2c
-Iref vamp vbn 100u
-Nref vbn vbn vss vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
 .ends
 
 * amplifier, converter and the first inverter of each delay chain
 * The whole delay line keeps some stage switching at every instant and takes more than two
 * minutes, while only its first inverter loads c2c.
 .subckt bench_receiver inp inn outp outn vamp vc2c vdd vss
-Xamp inp inn ampp ampn vbn vamp vss rxamp
+Xamp inp inn ampp ampn vamp vss rxamp
 Xc2c ampp ampn outp outn vc2c vss c2c
 Xfirstp outp firstp vdd vss dly_inv
 Xfirstn outn firstn vdd vss dly_inv
 Xnextp firstp nextp vdd vss dly_inv
 Xnextn firstn nextn vdd vss dly_inv
-Iref vdd vbn 100u
-Nref vbn vbn vss vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
 .ends
 """
 
@@ -144,8 +141,6 @@ def run_amplifier(corner):
             f"Xrx{k} inp{k} inn{k} outp{k} outn{k} vamp{k} vc2c{k} 0 bench_amplifier",
         ]) + "\n"
 
-    # Start each bias diode near its gate voltage, because from zero it is singular when cold.
-    deck += "".join(f".nodeset v(xrx{k}.vbn)=0.3\n" for k in names)
     lines = [".control", "set num_threads=1", "op"]
     for k in names:
         lines += [f"let ampcm{k} = (v(xrx{k}.ampp)+v(xrx{k}.ampn))/2", f"print ampcm{k}"]
@@ -222,7 +217,7 @@ def run_prbs(corner):
         "Xrx padp padn outp outn vamp vc2c vdd 0 bench_receiver",
         "* Start the pads and the centre tap at the common mode, because the Newton run from zero",
         "* can reach NaN in the large termination switches.",
-        ".nodeset v(padp)={vdd/2} v(padn)={vdd/2} v(ct)={vdd/2} v(xrx.vbn)=0.3",
+        ".nodeset v(padp)={vdd/2} v(padn)={vdd/2} v(ct)={vdd/2}",
     ]) + "\n"
     saved = ["v(padp)", "v(padn)", "v(outp)", "v(outn)", "i(vamp)", "i(vc2c)"]
     stop = PRBS_BITS * UI
@@ -283,6 +278,8 @@ def main():
     except (spice.SimulationError, ValueError) as error:
         print(f"rxfe bench failed: {error}", file=sys.stderr)
         return 1
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     return 0
 
 

@@ -28,7 +28,11 @@ def with_mismatch(netlist, sigma=SIGMA):
 
 
 def seed_option(seed):
-    """The option line that fixes the draw; it must follow the corner header."""
+    """The option line that fixes the draw.
+
+    ngspice keeps the first .option seed it reads, and the corner header already sets one, so this
+    line must come before the header.
+    """
     if int(seed) < 1:
         raise ValueError(f"seed {seed} must be a positive integer")
     return f".option seed={int(seed)}"

@@ -214,3 +214,32 @@ def test_termination_reads_resistance_switch_and_pad_capacitance(tmp_path, monke
     assert found["switch_ohm"] == pytest.approx(4.0, abs=1e-4)
     assert found["pad_cap_on_ff"] == pytest.approx(200.0, abs=1e-3)
     assert found["pad_cap_off_ff"] == pytest.approx(120.0, abs=1e-2)
+
+
+# Converter crossings on the offset ramp
+
+def ramp_table(rising, falling):
+    import rxfe_offset
+    time = np.linspace(0, 2 * rxfe_offset.RAMP, 2001)
+    diff = np.interp(time, [0, rxfe_offset.RAMP, 2 * rxfe_offset.RAMP],
+                     [-rxfe_offset.SPAN, rxfe_offset.SPAN, -rxfe_offset.SPAN])
+    up = time <= rxfe_offset.RAMP
+    out = np.where(up, np.sign(diff - rising), np.sign(diff - falling)) * 0.7
+    return {"time": time, "diff": diff, "out": out}
+
+
+@pytest.mark.parametrize("rising, falling", [(0.004, -0.002), (-0.003, -0.009)])
+def test_ramp_thresholds_in_both_directions(rising, falling):
+    import rxfe_offset
+    print(f"converter flips at {rising * 1e3:+.0f} mV rising and {falling * 1e3:+.0f} mV falling")
+    up, down = rxfe_offset.thresholds(ramp_table(rising, falling), 1)
+    assert up == pytest.approx(rising, abs=0.1e-3)
+    assert down == pytest.approx(falling, abs=0.1e-3)
+
+
+def test_ramp_without_a_flip_fails():
+    import rxfe_offset
+    table = ramp_table(0.0, 0.0)
+    table["out"] = np.full(table["time"].size, -0.7)
+    with pytest.raises(spice.SimulationError):
+        rxfe_offset.thresholds(table, 1)

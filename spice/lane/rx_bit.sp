@@ -1,7 +1,7 @@
 * Receiver data slice
-.subckt rx_bit padp padn vbn code0 code1 code2 code3 code4 code5 code6 clk clkb c2 c2b c4 c4b
+.subckt rx_bit padp padn code0 code1 code2 code3 code4 code5 code6 clk clkb c2 c2b c4 c4b
 + d0 d1 d2 d3 d4 d5 d6 d7 vdd vss
-Xamp padp padn ap an vbn vdd vss rxamp
+Xamp padp padn ap an vdd vss rxamp
 Xc2c ap an cp cn vdd vss c2c
 Xdly cp cn code0 code1 code2 code3 code4 code5 code6 dp dn vdd vss dly
 Xrise dp dn clk qe qeb vdd vss sampler
