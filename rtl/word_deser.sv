@@ -1,0 +1,36 @@
+// Word deserialiser and bit-slip
+
+module word_deser (
+  input  logic         rdclk,
+  input  logic         reset,
+  input  logic [63:0]  d,
+  input  logic [31:0]  slip,
+  output logic [255:0] window,
+  output logic [127:0] word
+);
+
+  logic [63:0]  first;
+  logic [127:0] previous;
+
+  // Take the earlier group on the falling edge
+  always_ff @(negedge rdclk or posedge reset)
+    if (reset)
+      first <= '0;
+    else
+      first <= d;
+
+  // Join the last two words of each lane, oldest bit first, and select sixteen at the lane's slip
+  for (genvar lane = 0; lane < 8; lane++) begin : g_lane
+    assign window[32*lane +: 32] = {d[8*lane +: 8], first[8*lane +: 8], previous[16*lane +: 16]};
+
+    always_ff @(posedge rdclk or posedge reset)
+      if (reset) begin
+        previous[16*lane +: 16] <= '0;
+        word[16*lane +: 16]     <= '0;
+      end else begin
+        previous[16*lane +: 16] <= window[32*lane + 16 +: 16];
+        word[16*lane +: 16]     <= 16'(window[32*lane +: 32] >> slip[4*lane +: 4]);
+      end
+  end
+
+endmodule
