@@ -4,29 +4,58 @@ Np y a vdd vdd pmos_lvt nfin={pfin} l=21n asej={junction_area(pfin)} adej={junct
 Nn y a vss vss nmos_lvt nfin={nfin} l=21n asej={junction_area(nfin)} adej={junction_area(nfin)} psej={junction_perimeter(nfin)} pdej={junction_perimeter(nfin)} ; size set per instance
 .ends
 
-.subckt clkbuf inp inn clk clkb vdd vss
+* Tie the plate to the node while the element is off, as in the strobe delay cell
+.subckt clkbuf_load node en vdd vss c=1f sw=2
+Nsw bottom en vss vss nmos_slvt nfin={sw} l=21n asej={junction_area(sw)} adej={junction_area(sw)} psej={junction_perimeter(sw)} pdej={junction_perimeter(sw)} ; about 4 fins a fF: the plate settles well inside the fastest edge, so each load weighs the same at every corner
+Nkeep bottom en node vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: only sets the plate's level
+Cload node bottom {c*cscale}
+Cbottom bottom vss {cwire*cscale}
+.ends
+
+.subckt clkbuf inp inn t0 t1 t2 t3 clk clkb vdd vss
+
+* Trim code buffers
+* The clk side takes the code's loads and the clkb side the complement's, plus a small
+* load that is always on, so that code 8 loads both sides alike and is the nominal zero.
+* Each code step moves clk about 1.1 ps later against clkb at ss_hot: code 0 puts it
+* 8.6 ps ahead and code 15 7.6 ps behind.
+Xt0a t0 t0b vdd vss clkbuf_inv nfin=1 pfin=1 ; 1 fin: one logic input
+Xt1a t1 t1b vdd vss clkbuf_inv nfin=1 pfin=1 ; as Xt0a
+Xt2a t2 t2b vdd vss clkbuf_inv nfin=1 pfin=1 ; as Xt0a
+Xt3a t3 t3b vdd vss clkbuf_inv nfin=1 pfin=1 ; as Xt0a
+Xt0b t0b t0c vdd vss clkbuf_inv nfin=2 pfin=2 ; 2 fins: static, settles before the gate reopens
+Xt1b t1b t1c vdd vss clkbuf_inv nfin=2 pfin=2 ; as Xt0b
+Xt2b t2b t2c vdd vss clkbuf_inv nfin=2 pfin=2 ; as Xt0b
+Xt3b t3b t3c vdd vss clkbuf_inv nfin=2 pfin=2 ; as Xt0b
 
 * Taper up in four stages
 * The last stage has 47 p-fins against 40 n-fins. With equal fins the falling edge at the sampler
 * pins led the rising one by 4.5 ps at ss_hot, which shows up as clk against clkb skew.
-Xp1 inp p1 vdd vss clkbuf_inv nfin=2 pfin=2 ; 2 fins: light load on the strobe delay line
-Xp2 p1 p2 vdd vss clkbuf_inv nfin=6 pfin=6 ; 6 fins: fan-out of three
-Xp3 p2 p3 vdd vss clkbuf_inv nfin=16 pfin=16 ; 16 fins: fan-out of three
+Xp1 inp p1 vdd vss clkbuf_inv nfin=12 pfin=12 ; 12 fins: mismatch duty-cycle error, light load on the delay cell
+Xp2 p1 p2 vdd vss clkbuf_inv nfin=16 pfin=16 ; 16 fins: drives Xp3 and the hold
+Xp3 p2 p3 vdd vss clkbuf_inv nfin=16 pfin=16 ; 16 fins: with the loads on p3, sets the trim step
 Xp4 p3 clk vdd vss clkbuf_inv nfin=40 pfin=47 ; 40 and 47 fins: 45 fF of line and 16 clock pins
-Xn1 inn n1 vdd vss clkbuf_inv nfin=2 pfin=2 ; matches Xp1
-Xn2 n1 n2 vdd vss clkbuf_inv nfin=6 pfin=6 ; matches Xp2
+Xn1 inn n1 vdd vss clkbuf_inv nfin=12 pfin=12 ; matches Xp1
+Xn2 n1 n2 vdd vss clkbuf_inv nfin=16 pfin=16 ; matches Xp2
 Xn3 n2 n3 vdd vss clkbuf_inv nfin=16 pfin=16 ; matches Xp3
 Xn4 n3 clkb vdd vss clkbuf_inv nfin=40 pfin=47 ; matches Xp4
 
-* Pull the two phases together
-* Each cross-coupled pair is a quarter of the stage it sits on, enough to take out the skew
-* between inp and inn without slowing the edges much.
-Xhold1p p1 n1 vdd vss clkbuf_inv nfin=1 pfin=1 ; 1 fin: half of Xp1
-Xhold1n n1 p1 vdd vss clkbuf_inv nfin=1 pfin=1 ; matches Xhold1p
-Xhold2p p2 n2 vdd vss clkbuf_inv nfin=2 pfin=2 ; 2 fins: a third of Xp2
-Xhold2n n2 p2 vdd vss clkbuf_inv nfin=2 pfin=2 ; matches Xhold2p
-Xhold3p p3 n3 vdd vss clkbuf_inv nfin=4 pfin=4 ; 4 fins: a quarter of Xp3
-Xhold3n n3 p3 vdd vss clkbuf_inv nfin=4 pfin=4 ; matches Xhold3p
+* Pull the two phases together ahead of the trim
+Xhold1p p1 n1 vdd vss clkbuf_inv nfin=3 pfin=3 ; 3 fins: a quarter of Xp1
+Xhold1n n1 p1 vdd vss clkbuf_inv nfin=3 pfin=3 ; matches Xhold1p
+Xhold2p p2 n2 vdd vss clkbuf_inv nfin=4 pfin=4 ; 4 fins: a quarter of Xp2
+Xhold2n n2 p2 vdd vss clkbuf_inv nfin=4 pfin=4 ; matches Xhold2p
+
+* Trim loads on the last stage's input
+Xclk0 p3 t0c vdd vss clkbuf_load c=0.67f sw=3 ; one unit
+Xclk1 p3 t1c vdd vss clkbuf_load c=1.12f sw=5 ; two units
+Xclk2 p3 t2c vdd vss clkbuf_load c=2.07f sw=8 ; four units
+Xclk3 p3 t3c vdd vss clkbuf_load c=3.9f sw=16 ; eight units
+Xclkb0 n3 t0b vdd vss clkbuf_load c=0.67f sw=3 ; one unit
+Xclkb1 n3 t1b vdd vss clkbuf_load c=1.12f sw=5 ; two units
+Xclkb2 n3 t2b vdd vss clkbuf_load c=2.07f sw=8 ; four units
+Xclkb3 n3 t3b vdd vss clkbuf_load c=3.9f sw=16 ; eight units
+Xclkboffset n3 vdd vdd vss clkbuf_load c=0.33f sw=1 ; always on: makes code 8 the point where both sides load alike
 
 * Wire load on local nets
 Cp1 p1 vss {cwire*cscale}
@@ -35,4 +64,12 @@ Cp3 p3 vss {cwire*cscale}
 Cn1 n1 vss {cwire*cscale}
 Cn2 n2 vss {cwire*cscale}
 Cn3 n3 vss {cwire*cscale}
+Ct0b t0b vss {cwire*cscale}
+Ct1b t1b vss {cwire*cscale}
+Ct2b t2b vss {cwire*cscale}
+Ct3b t3b vss {cwire*cscale}
+Ct0c t0c vss {cwire*cscale}
+Ct1c t1c vss {cwire*cscale}
+Ct2c t2c vss {cwire*cscale}
+Ct3c t3c vss {cwire*cscale}
 .ends

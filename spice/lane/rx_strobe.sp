@@ -1,11 +1,11 @@
 * Receiver strobe slice
-.subckt rx_strobe padp padn vbn gate code0 code1 code2 code3 code4 code5 code6 rst
+.subckt rx_strobe padp padn gate s0 s1 s2 s3 s4 s5 t0 t1 t2 t3 rst
 + clk clkb c2 c2b c4 c4b c8 alive vdd vss
-Xamp padp padn ap an vbn vdd vss rxamp
+Xamp padp padn ap an vdd vss rxamp
 Xc2c ap an cp cn vdd vss c2c
 Xgate cp cn gate gp gn alive vdd vss stbgate
-Xdly gp gn code0 code1 code2 code3 code4 code5 code6 sp sn vdd vss dly
-Xbuf sp sn clk clkb vdd vss clkbuf
+Xdly gp gn s0 s1 s2 s3 s4 s5 sp sn vdd vss sdly
+Xbuf sp sn t0 t1 t2 t3 clk clkb vdd vss clkbuf
 Xdiv clk clkb rst c2 c2b c4 c4b c8 vdd vss clkdiv
 
 * local wiring
