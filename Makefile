@@ -3,8 +3,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ranzel.toml
+comma := ,
+space := $(subst ,, )
 
-.PHONY: all deps channel test lane lane-short corners blocks signoff clean
+.PHONY: all deps channel test lane lane-short corners blocks crossed synth tables signoff clean
 
 all: channel
 
@@ -40,12 +42,66 @@ corners: channel
 	-$(SIGNOFF) sim $(CONFIG) lane_long --corner $(EVERY_CORNER) -j $(JOBS) --out build/signoff/corners > runs/lane_long.txt 2>&1
 	cat runs/lane_long.txt
 
+# Block benches of the transmitter and capture path, one run folder a bench
+BLOCK_BENCHES := driver driver_cm capture clocking
+BLOCK_JOBS ?= 2
+
 blocks: channel
 	mkdir -p runs
-	-$(SIGNOFF) sim $(CONFIG) driver driver_cm deskew rxfe capture clocking --corner $(EVERY_CORNER) -j $(JOBS) \
-	  --out build/signoff/blocks > runs/blocks.txt 2>&1
+	rm -f runs/blocks.txt
+	-for bench in $(BLOCK_BENCHES); do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(EVERY_CORNER) -j $(BLOCK_JOBS) \
+	    --out build/signoff/blocks-$$bench >> runs/blocks.txt 2>&1; \
+	done
 	-$(SIGNOFF) sim $(CONFIG) deskew_mismatch --corner tt,ss_cold -j 2 --out build/signoff/mismatch > runs/mismatch.txt 2>&1
 	cat runs/blocks.txt runs/mismatch.txt
+
+# Each block's shortest bench at four crossings of supply, temperature and passives, outside CI
+CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_hot_fast_passives,ff_cold_slow_passives
+CROSSED_BENCHES := driver driver_cm rxfe capture clocking deskew
+
+crossed: channel
+	mkdir -p runs
+	rm -f runs/crossed.txt
+	-for bench in $(CROSSED_BENCHES); do \
+	  $(SIGNOFF) sim benches/crossed.toml $$bench --corner $(CROSSINGS) -j $(BLOCK_JOBS) \
+	    --out build/signoff/crossed-$$bench >> runs/crossed.txt 2>&1; \
+	done
+	cat runs/crossed.txt
+
+# Logic synthesis for ASAP7 at the slow corner; fails on any latch or error
+LIBERTY := $(FLOW_HOME)/platforms/asap7/lib/NLDM
+SYNTH_LIBERTY := seq:SEQ_RVT_SS_nldm_220123.lib simple:SIMPLE_RVT_SS_nldm_211120.lib.gz \
+  invbuf:INVBUF_RVT_SS_nldm_220122.lib.gz ao:AO_RVT_SS_nldm_211120.lib.gz oa:OA_RVT_SS_nldm_211120.lib.gz
+
+synth: build/synth/ranzel_logic.v
+
+build/synth/ranzel_logic.v: $(wildcard rtl/*.sv) rtl/synth.ys
+	@test -n "$(FLOW_HOME)" || { echo "synth: FLOW_HOME is not set"; exit 1; }
+	mkdir -p build/synth/lib
+	for entry in $(SYNTH_LIBERTY); do \
+	  name=$${entry%%:*}; file=$(LIBERTY)/asap7sc7p5t_$${entry#*:}; \
+	  case $$file in *.gz) gzip -dc $$file ;; *) cat $$file ;; esac > build/synth/lib/$$name.lib || exit 1; \
+	done
+	yosys -q -l build/synth/yosys.log -s rtl/synth.ys
+	@grep -E "Number of cells|cells$$|Chip area" build/synth/stat.txt
+
+# Link model at three corners: its tables go to tests/cases/tables for the logic bench, and its plots to doc/img
+TABLE_CORNERS := tt ss_hot ff_cold
+TABLE_RUNS := build/signoff/tables/spec/model
+
+tables: channel
+	mkdir -p runs
+	-$(SIGNOFF) sim $(CONFIG) model --corner $(subst $(space),$(comma),$(TABLE_CORNERS)) -j 2 \
+	  --out build/signoff/tables > runs/model.txt 2>&1
+	cat runs/model.txt
+	for corner in $(TABLE_CORNERS); do \
+	  test -f $(TABLE_RUNS)/$$corner/tables/eye.hex || { echo "tables: no tables at $$corner"; exit 1; }; \
+	  mkdir -p tests/cases/tables/$$corner; \
+	  cp $(TABLE_RUNS)/$$corner/tables/*.hex tests/cases/tables/$$corner/; \
+	done
+	cp $(TABLE_RUNS)/ss_hot/bathtub.png doc/img/bathtub_ss_hot.png
+	cp $(TABLE_RUNS)/tt/training_trace.png doc/img/training_trace.png
 
 signoff: channel
 	$(SIGNOFF) run $(CONFIG)

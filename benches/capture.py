@@ -11,6 +11,11 @@ RELEASE_CYCLE = 2
 COMPARE_DELAY = 1.3e-9
 SAMPLES = 16
 
+# Take steps of up to 8 ps in the PRBS run, where 5 ps took 40 % more time points. Against a 1 ps
+# run at tt and ff_cold, clk_to_q moved by at most 1.2 ps, d_to_rdclk by 0.5 ps and the pin charges
+# by 2 %.
+PRBS_STEP = 8e-12
+
 
 def release_time():
     """Middle of the strobe's low phase in the release cycle."""
@@ -25,7 +30,7 @@ def capture_deck(corner, title, cfar, bits, data_start):
         parts.strobe_sources(vdd),
         parts.step_source("rst", "rst", vdd, [release_time()], first=1),
         parts.data_sources(vdd, bits, data_start),
-        "Xbuffer inp inn clk clkb vddclock 0 clkbuf",
+        f"Xbuffer inp inn {parts.trim_pins(parts.NOMINAL_TRIM, 'vddclock')} clk clkb vddclock 0 clkbuf",
         "Xdivider clk clkb rst c2 c2b c4 c4b c8 vddclock 0 clkdiv",
         parts.line_instances(cfar),
         parts.bit_slice("vddcapture"),
@@ -83,7 +88,7 @@ def main():
     outputs = [f"v(d{k})" for k in range(8)]
     vectors = ["v(clk_pin)", "v(clkb_pin)", "v(c2_pin)", "v(qe)", "v(qeb)", "v(qo)", "v(qob)", "v(c8)", *outputs,
                "i(vcapture)", "i(vclock)", *parts.PIN_AMMETERS]
-    table = parts.simulate(deck, corner["folder"] / "prbs", "prbs", vectors, stop)
+    table = parts.simulate(deck, corner["folder"] / "prbs", "prbs", vectors, stop, longest_step=PRBS_STEP)
 
     # Read the word on every rdclk edge
     rdclk = parts.all_crossings(table, "v(c8)", vdd / 2)
@@ -134,6 +139,7 @@ def main():
         "bit_clock_fc": charge["clk"] * 1e15,
         "power_mw": parts.supply_power(table, "i(vcapture)", *window, vdd) * 1e3,
         "clock_power_mw": parts.supply_power(table, "i(vclock)", *window, vdd) * 1e3,
+        "cpu_s": parts.cpu_seconds(),
     })
 
 

@@ -8,6 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from driver import cpu_seconds  # noqa: E402, F401
 from ranzel import measure, prbs, spice  # noqa: E402
 
 UI = 78.125e-12
@@ -17,18 +18,17 @@ SOURCE_EDGE = 10e-12
 OTHER_BITS = 7
 STROBE_START = 50e-12
 
-BENCH_CELLS = """
-.subckt bench_buffer in out vdd vss
-Rsource in a {50*rscale}
-Cinput a vss {2f*cscale}
-Np1 m a vdd vdd pmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
-Nn1 m a vss vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
-Np2 out m vdd vdd pmos_lvt nfin=8 l=21n asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)}
-Nn2 out m vss vss nmos_lvt nfin=8 l=21n asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)}
-.ends
-"""
+BENCH_CELLS = ROOT / "benches" / "bench_cells.sp"
 
 CLOCK_LINES = ("clk", "clkb", "c2", "c2b", "c4", "c4b")
+
+# clkbuf trim code at which both sides carry equal loads
+NOMINAL_TRIM = 8
+
+
+def trim_pins(code, supply):
+    """clkbuf trim pins t0 to t3 for a code, t0 first."""
+    return " ".join(supply if (code >> bit) & 1 else "0" for bit in range(4))
 
 
 def header(corner, title):
@@ -37,7 +37,7 @@ def header(corner, title):
         f".include {corner['header']}",
         f".include {corner['netlist']}",
         f".include {ROOT}/spice/lane/clockline.sp",
-        BENCH_CELLS,
+        f".include {BENCH_CELLS}",
     ])
 
 
@@ -84,10 +84,14 @@ def control(vectors, stop, settings, data="wave.txt"):
 first_setting = 0
 
 
-def simulate(deck, folder, name, vectors, stop):
+def simulate(deck, folder, name, vectors, stop, longest_step=None):
+    """Run a deck, retrying a stall with the next solver setting; longest_step replaces the first one's."""
     global first_setting
-    for attempt in range(first_setting, len(SOLVER_SETTINGS)):
-        settings = SOLVER_SETTINGS[attempt]
+    choices = list(SOLVER_SETTINGS)
+    if longest_step is not None:
+        choices[0] = {**choices[0], "longest_step": longest_step}
+    for attempt in range(first_setting, len(choices)):
+        settings = choices[attempt]
         try:
             spice.run(deck + "\n" + control(vectors, stop, settings), folder, name, outputs=["wave.txt"])
             first_setting = attempt
@@ -95,9 +99,9 @@ def simulate(deck, folder, name, vectors, stop):
         except spice.SimulationError:
             log = Path(folder) / f"{name}.log"
             stalled = log.is_file() and "timestep too small" in log.read_text().lower()
-            if not stalled or attempt + 1 == len(SOLVER_SETTINGS):
+            if not stalled or attempt + 1 == len(choices):
                 raise
-            spice.progress(f"  {name} stalled, retrying with {describe(SOLVER_SETTINGS[attempt + 1])}")
+            spice.progress(f"  {name} stalled, retrying with {describe(choices[attempt + 1])}")
     return spice.load_wrdata(Path(folder) / "wave.txt", vectors, stop)
 
 
@@ -167,7 +171,7 @@ def bit_slice(supply, suffix="tap"):
         f"Xrise dp dn clk_pin qe qeb {supply} 0 sampler",
         f"Xfall dp dn clkb_pin qo qob {supply} 0 sampler",
         f"Xdeser qe qo deser_clk deser_clkb c2_pin c2b_pin c4_pin c4b_pin d0 d1 d2 d3 d4 d5 d6 d7 {supply} 0 deser",
-        *[f"Cnext{k} d{k} 0 {{0.5f*cscale}}" for k in range(8)],
+        *[f"Xnext{k} d{k} vddbench 0 bench_flop_input" for k in range(8)],
         "Crdclk c8 0 {5f*cscale}",
     ])
 
@@ -176,18 +180,39 @@ PIN_AMMETERS = ["i(vpin_clk)", "i(vpin_clkb)", "i(vpin_deser_clk)", "i(vpin_dese
                 "i(vpin_c2)", "i(vpin_c2b)", "i(vpin_c4)", "i(vpin_c4b)"]
 
 
-def positive_charge(table, name, start, stop, cycles):
-    """Charge that flows into a pin while its line rises, per strobe period."""
-    keep = (table["time"] >= start) & (table["time"] <= stop)
-    current = np.clip(table[name][keep], 0, None)
-    return float(np.trapezoid(current, table["time"][keep]) / cycles)
+def positive_charge(table, name, start, stop, cycles, every=1):
+    """Charge that flows into a pin while its line rises, per strobe period.
+
+    every is the line's period in strobe periods. Each of its periods contributes the swing of the
+    running integral of the pin current.
+    """
+    time = table["time"]
+    keep = (time >= start) & (time <= stop)
+    time, current = time[keep], table[name][keep]
+    if not np.all(np.isfinite(current)):
+        raise ValueError(f"{name} holds NaN or infinity")
+
+    # Take the swing of the integral, not the positive part of the current. At steps of 5 ps and
+    # more the trapezoidal rule rings on a pin current, and clipping counted the ringing as inflow
+    # (18 % too much at ff_cold against a 1 ps run).
+    charge = np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(time))])
+    swings = []
+    for k in range(cycles // every):
+        window = (time >= start + k * every * PERIOD) & (time <= start + (k + 1) * every * PERIOD)
+        if np.count_nonzero(window) < 2:
+            raise ValueError(f"{name} has no samples in line period {k}")
+        swings.append(np.ptp(charge[window]))
+    return float(np.sum(swings) / cycles)
+
+
+LINE_PERIODS = {"clk": 1, "clkb": 1, "deser_clk": 1, "deser_clkb": 1, "c2": 2, "c2b": 2, "c4": 4, "c4b": 4}
 
 
 def pin_charges(table, start, cycles):
     """Clock-pin charge of one bit per cycle of each line; cycles counts strobe periods, a multiple of 4."""
     stop = start + cycles * PERIOD
-    charge = {name: positive_charge(table, f"i(vpin_{name})", start, stop, cycles)
-              for name in ("clk", "clkb", "deser_clk", "deser_clkb", "c2", "c2b", "c4", "c4b")}
+    charge = {name: positive_charge(table, f"i(vpin_{name})", start, stop, cycles, every)
+              for name, every in LINE_PERIODS.items()}
     return {
         "sampler": max(charge["clk"], charge["clkb"]),
         "clk": max(charge["clk"] + charge["deser_clk"], charge["clkb"] + charge["deser_clkb"]),

@@ -59,7 +59,10 @@ def main():
         parts.step_source("en", "en", vdd, [*BLIP, GATE_OPEN, close], first=0),
         parts.step_source("rst", "rst", vdd, [release], first=1),
         "Xgate strobep stroben en gatep gaten alive vddclock 0 stbgate",
-        "Xbuffer gatep gaten clk clkb vddclock 0 clkbuf",
+
+        # Drive clkbuf straight from the gate. Its 12-fin input stands in for the 16-fin input of
+        # the strobe delay cell, whose 17 groups would double the CPU time of this run.
+        f"Xbuffer gatep gaten {parts.trim_pins(parts.NOMINAL_TRIM, 'vddclock')} clk clkb vddclock 0 clkbuf",
         "Xdivider clk clkb rst c2 c2b c4 c4b c8 vddclock 0 clkdiv",
         "Calive alive 0 {2f*cscale}",
         "Crdclk c8 0 {5f*cscale}",
@@ -81,16 +84,18 @@ def main():
     spice.progress(f"  {runts} runt pulses at the gate output")
 
     # Check the divider against the clock
+    # An edge in reset, a wrong count of clock edges between two rising edges, and each of the
+    # first two periods that never came are one error each.
     clock = parts.rising(table, "v(clk)", middle)
-    divider_ok = 1
+    divider_errors = 0
     for name, ratio in (("v(c2)", 2), ("v(c2b)", 2), ("v(c4)", 4), ("v(c4b)", 4), ("v(c8)", 8)):
         edges = parts.rising(table, name, middle)
         early = edges[(edges > SETTLE) & (edges < release)]
         late = edges[(edges > release) & (edges < close)]
         counts = [int(np.count_nonzero((clock > a) & (clock <= b))) for a, b in zip(late[:-1], late[1:])]
-        good = len(early) == 0 and len(counts) >= 2 and all(count == ratio for count in counts)
+        wrong = sum(count != ratio for count in counts)
+        divider_errors += len(early) + wrong + max(0, 2 - len(counts))
         spice.progress(f"  {name}: {len(early)} edges in reset, clock edges between rising edges {counts}")
-        divider_ok &= int(good)
 
     # Compare clk and clkb at the sampler pins while the gate is open
     window = (GATE_OPEN + 4 * PERIOD, close)
@@ -124,10 +129,12 @@ def main():
 
     parts.report({
         "runt_pulses": runts,
-        "divider_ok": divider_ok,
+        "divider_errors": divider_errors,
+        "divider_ok": int(divider_errors == 0),
         "clk_skew_ps": float(np.max(skew)) * 1e12,
         "duty_error_ps": float(np.max(duty)) * 1e12,
         "alive_ok": alive_ok,
+        "cpu_s": parts.cpu_seconds(),
     })
 
 

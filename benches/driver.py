@@ -1,5 +1,6 @@
 """Driver bench"""
 
+import resource
 import sys
 from pathlib import Path
 
@@ -23,17 +24,10 @@ STEP_BITS = ([0] * RUN_BITS + [1] * RUN_BITS) * 2 + [0] * RUN_BITS
 LEAD_BITS = 8
 PRBS_BITS = LEAD_BITS + prbs.PRBS7_PERIOD + 2
 
-BENCH_CELLS = """
-* bench source buffer: 50 ohm source, then two inverters
-.subckt bench_buffer in out vdd vss
-Rsource in a 50
-Np1 m a vdd vdd pmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
-Nn1 m a vss vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
-Np2 out m vdd vdd pmos_lvt nfin=8 l=21n asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)}
-Nn2 out m vss vss nmos_lvt nfin=8 l=21n asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)}
-.ends
+BENCH_CELLS = ROOT / "benches" / "bench_cells.sp"
 
-* one slew code: predriver, driver, 100 ohm load and pads
+# one slew code: predriver, driver, 100 ohm load and pads
+BENCH_LANE = """
 .subckt bench_lane src s0 s1 s2 vbp padp padn vtx vdd vss
 Xbuffer src d vdd vss bench_buffer
 Xpredrv d en s0 s1 s2 gp gn vtx vss predrv
@@ -51,7 +45,8 @@ def deck_head(corner, title):
         f"* {title} at {corner['name']}",
         f".include {corner['header']}",
         f".include {corner['netlist']}",
-        BENCH_CELLS,
+        f".include {BENCH_CELLS}",
+        BENCH_LANE,
         "Vsupply vdd 0 {vdd}",
         "Iref iref 0 100u",
         "Xbias iref vbp vbn vdd 0 bias",
@@ -163,6 +158,13 @@ def run_prbs(corner):
     print(f"power_mw = {current * vdd * 1e3:.4f}")
 
 
+def cpu_seconds():
+    """CPU time of this process and of every ngspice run that it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
     corner = spice.corner()
     try:
@@ -171,6 +173,7 @@ def main():
     except (spice.SimulationError, ValueError) as error:
         print(f"driver bench failed: {error}", file=sys.stderr)
         return 1
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

@@ -8,6 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from driver import cpu_seconds  # noqa: E402
 from ranzel import spice  # noqa: E402
 
 STEP_AT = 1e-9
@@ -25,16 +26,7 @@ LOADS = {
     "short": "short",
 }
 
-BENCH_CELLS = """
-* bench source buffer: 50 ohm source, then two inverters
-.subckt bench_buffer in out vdd vss
-Rsource in a 50
-Np1 m a vdd vdd pmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
-Nn1 m a vss vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
-Np2 out m vdd vdd pmos_lvt nfin=8 l=21n asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)}
-Nn2 out m vss vss nmos_lvt nfin=8 l=21n asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)}
-.ends
-"""
+BENCH_CELLS = ROOT / "benches" / "bench_cells.sp"
 
 # D3 carries the driver; every other pad of the channel sees 50 ohm to mid-supply
 CHANNEL_PORTS = ["t_d2p", "t_d2n", "t_d3p", "t_d3n", "t_sp", "t_sn", "t_d4p", "t_d4n",
@@ -60,7 +52,7 @@ def deck(corner, name, channel):
         f"* Driver common mode, {name} load, at {corner['name']}",
         f".include {corner['header']}",
         f".include {corner['netlist']}",
-        BENCH_CELLS,
+        f".include {BENCH_CELLS}",
         "Vsupply vdd 0 {vdd}",
         "Vmid mid 0 {vdd/2}",
         "Iref iref 0 100u",
@@ -209,6 +201,7 @@ def main():
     except (spice.SimulationError, ValueError) as error:
         print(f"driver_cm bench failed: {error}", file=sys.stderr)
         return 1
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

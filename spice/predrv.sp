@@ -2,8 +2,8 @@
 .subckt predrv d en s0 s1 s2 gp gn vdd vss
 
 * Split data into true and complement
-Ninvp db d vdd vdd pmos_lvt nfin=8 l=21n asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; drives one NAND input
-Ninvn db d vss vss nmos_lvt nfin=8 l=21n asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; matches Ninvp
+Ninvp db d vdd vdd pmos_lvt nfin=14 l=21n asej={junction_area(14)} adej={junction_area(14)} psej={junction_perimeter(14)} pdej={junction_perimeter(14)} ; fan-out of six into the gn drivers, so db keeps pace with dt and the fast edge stays under 22 ps at ss_hot
+Ninvn db d vss vss nmos_lvt nfin=14 l=21n asej={junction_area(14)} adej={junction_area(14)} psej={junction_perimeter(14)} pdej={junction_perimeter(14)} ; matches Ninvp
 Npassn d vdd dt vss nmos_lvt nfin=8 l=21n asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; pass gate matches the inverter delay
 Npassp d vss dt vdd pmos_lvt nfin=8 l=21n asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; matches Npassn
 

@@ -105,6 +105,29 @@ def test_positive_charge_counts_only_the_inflow():
     assert charge == pytest.approx(1.0e-15, rel=0.02)
 
 
+def test_positive_charge_ignores_ringing_of_the_steps():
+    print("charge per strobe period of a pulsed pin under sample-to-sample ringing")
+    table = pin_table({"clk": 1.0e-15})
+    ringing = 2e-3 * (-1.0) ** np.arange(len(table["time"]))
+    table["i(vpin_clk)"] = table["i(vpin_clk)"] + ringing
+    charge = parts.positive_charge(table, "i(vpin_clk)", 0.0, 8 * PERIOD, 8)
+    assert charge == pytest.approx(1.0e-15, rel=0.02)
+
+
+def test_positive_charge_spreads_a_slow_line_over_its_period():
+    print("charge per strobe period of a pin that rises every fourth period")
+    table = pin_table({"c4": 1.0e-15})
+    charge = parts.positive_charge(table, "i(vpin_c4)", 0.0, 8 * PERIOD, 8, every=4)
+    assert charge == pytest.approx(0.25e-15, rel=0.02)
+
+
+def test_positive_charge_fails_on_a_nan():
+    table = pin_table({"clk": 1.0e-15})
+    table["i(vpin_clk)"][100] = np.nan
+    with pytest.raises(ValueError):
+        parts.positive_charge(table, "i(vpin_clk)", 0.0, 8 * PERIOD, 8)
+
+
 def test_pin_charges_combine_the_lines():
     print("clock-pin charges of one bit")
     charge = parts.pin_charges(pin_table(PIN_CHARGE), 0.0, 8)
@@ -146,6 +169,14 @@ def test_supply_power_averages_the_drawn_current():
     current = np.where((time >= 0.5e-9) & (time < 1.5e-9), -2e-3, -10e-3)
     power = parts.supply_power({"time": time, "i(vdd)": current}, "i(vdd)", 0.5e-9, 1.5e-9 - 1e-12, VDD)
     assert power == pytest.approx(2e-3 * VDD, rel=1e-6)
+
+
+# Trim pins
+
+def test_trim_pins_put_t0_first():
+    assert parts.trim_pins(8, "vdd") == "0 0 0 vdd"
+    assert parts.trim_pins(1, "vdd") == "vdd 0 0 0"
+    assert parts.trim_pins(6, "vclk") == "0 vclk vclk 0"
 
 
 # Source timing
@@ -200,6 +231,26 @@ def test_simulate_retries_only_a_stalled_run(tmp_path, monkeypatch):
     assert len(calls) == 2
     assert "option klu" not in calls[1]
     assert parts.first_setting == 1
+
+
+def test_simulate_takes_the_longest_step_only_in_its_first_try(tmp_path, monkeypatch):
+    print("solver retry after a stalled run with a longer first step")
+    calls = []
+
+    def fake_run(deck, folder, name, outputs=()):
+        calls.append(deck)
+        if len(calls) == 1:
+            (Path(folder) / f"{name}.log").write_text("Error: Timestep too small\n")
+            raise spice.SimulationError("stalled")
+        return ""
+
+    monkeypatch.setattr(parts, "first_setting", 0)
+    monkeypatch.setattr(parts.spice, "run", fake_run)
+    monkeypatch.setattr(parts.spice, "load_wrdata", lambda *args, **kwargs: {"time": np.zeros(1)})
+    parts.simulate("* deck", tmp_path, "wave", ["v(a)"], 1e-9, longest_step=8e-12)
+    assert ".tran 1e-12 1e-09 0 8e-12 uic" in calls[0]
+    assert ".tran 1e-12 1e-09 0 5e-12 uic" in calls[1]
+    assert parts.SOLVER_SETTINGS[0]["longest_step"] == 5e-12
 
 
 def test_simulate_passes_on_other_failures(tmp_path, monkeypatch):
@@ -276,6 +327,7 @@ def test_clocking_clean_sequence(monkeypatch, capsys):
     print("clocking figures of a clean gate sequence")
     found = run_clocking(monkeypatch, capsys, gate_table(high_error=2 * PS, skew=3 * PS))
     assert found["runt_pulses"] == 0
+    assert found["divider_errors"] == 0
     assert found["divider_ok"] == 1
     assert found["alive_ok"] == 1
     assert found["clk_skew_ps"] == pytest.approx(3.0, abs=0.02)
@@ -302,6 +354,25 @@ def test_clocking_flags_a_wrong_divider(monkeypatch, capsys):
     print("divide by 3 in place of 4")
     found = run_clocking(monkeypatch, capsys, gate_table(ratios=(2, 3, 8)))
     assert found["divider_ok"] == 0
+
+    # c4 and c4b each rise 9 times in the 26 open cycles, so 8 intervals of 3 clock edges apiece
+    assert found["divider_errors"] == 16
+
+
+def test_clocking_counts_a_divider_edge_in_reset(monkeypatch, capsys):
+    print("one rdclk pulse before release")
+    table = gate_table()
+    table["v(c8)"] = np.maximum(table["v(c8)"], pulses(table["time"], [0.6e-9], 4 * PERIOD))
+    found = run_clocking(monkeypatch, capsys, table)
+    assert found["divider_errors"] == 1
+    assert found["divider_ok"] == 0
+
+
+def test_clocking_counts_a_dead_divider_output(monkeypatch, capsys):
+    table = gate_table()
+    table["v(c2b)"] = np.zeros_like(table["time"])
+    found = run_clocking(monkeypatch, capsys, table)
+    assert found["divider_errors"] == 2
 
 
 def test_clocking_flags_a_short_alive_period(monkeypatch, capsys):

@@ -1,5 +1,6 @@
 """Driver bench measurements"""
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -65,6 +66,18 @@ def code_table(ramps=RAMPS, swing=0.25, common=0.35):
         table[f"p{code}"] = common + diff / 2
         table[f"n{code}"] = common - diff / 2
     return table
+
+
+# CPU time
+
+def test_cpu_seconds_count_a_child_process():
+    print("CPU time of a child that spins for 0.3 s")
+    before = driver.cpu_seconds()
+    subprocess.run([sys.executable, "-c",
+                    "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass"],
+                   check=True)
+    spent = driver.cpu_seconds() - before
+    assert 0.3 <= spent < 1.5
 
 
 # Settled levels

@@ -5,7 +5,8 @@ netlists on the kit's models.
 
 | File | Made by | Benches and corners |
 |---|---|---|
-| `blocks.txt` | `make blocks` | driver, driver_cm, deskew, rxfe, capture, clocking at every corner |
+| `blocks.txt` | `make blocks` | driver, driver_cm, capture and clocking at every corner, one run a bench |
+| `crossed.txt` | `make crossed` | driver, driver_cm, rxfe, capture, clocking and deskew at the four crossings of `benches/crossed.toml`, one run a bench |
 | `mismatch.txt` | `make blocks` | deskew_mismatch at tt and ss_cold, ten seeds each |
 | `lane_long.txt` | `make corners` | lane_long at every corner; its ss_hot run was stopped before the end, when the strobe-code search changed, and run again |
 | `lane_long_ss_hot.txt` | `signoff sim signoff/ranzel.toml lane_long --corner ss_hot` | lane_long at ss_hot with the current strobe-code search, which picks the same codes as before at the other corners |
