@@ -23,7 +23,7 @@ def fit_skin(channel, loss):
     def error(value):
         return insertion_loss(dataclasses.replace(channel, skin_resistance=value), STROBE) - loss
 
-    return brentq(error, 10, 2000, xtol=0.01)
+    return brentq(error, 150, 450, xtol=0.01)
 
 
 def fit_coupling(channel, field, source, receiver, target):
@@ -35,7 +35,7 @@ def fit_coupling(channel, field, source, receiver, target):
         changed = dataclasses.replace(channel, **{field: coupling})
         return far_end_crosstalk(changed, source, receiver, STROBE) - target
 
-    scale = brentq(error, 0.05, 5, xtol=1e-4)
+    scale = brentq(error, 0.2, 2, xtol=1e-4)
     return Coupling(base.inductive * scale, base.capacitive * scale)
 
 

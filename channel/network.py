@@ -3,7 +3,7 @@
 import numpy as np
 import skrf
 
-from channel.rlgc import CONDUCTORS, PAIRS, loss_positions, sections
+from channel.rlgc import CONDUCTORS, PAIRS, layout, line_run, sections
 
 REFERENCE = 50.0
 COUNT = len(CONDUCTORS)
@@ -74,16 +74,18 @@ def star(first, second):
             b22 + b21 @ right @ a22 @ b12)
 
 
-def power(blocks, count):
-    """blocks cascaded count times, by repeated squaring."""
-    result = None
-    while count:
-        if count & 1:
-            result = blocks if result is None else star(result, blocks)
-        count >>= 1
-        if count:
-            blocks = star(blocks, blocks)
-    return result
+def line_blocks(impedance, delay, frequency):
+    """S-matrix blocks of an uncoupled lossless line on every conductor."""
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    angle = 2 * np.pi * frequency * delay
+    denominator = (2 * impedance * REFERENCE * np.cos(angle)
+                   + 1j * (impedance ** 2 + REFERENCE ** 2) * np.sin(angle))
+    reflection = 1j * (impedance ** 2 - REFERENCE ** 2) * np.sin(angle) / denominator
+    transmission = 2 * impedance * REFERENCE / denominator
+    identity = np.eye(COUNT)
+    reflection = reflection[:, None, None] * identity
+    transmission = transmission[:, None, None] * identity
+    return reflection, transmission, transmission, reflection
 
 
 def section_blocks(section, frequency):
@@ -105,30 +107,20 @@ def end_blocks(channel, frequency):
 def scattering(channel, frequency):
     """Single-ended S-matrix of the channel, shape (frequencies, 16, 16).
 
-    The cascade is built from exactly the lumped sections that the ngspice
-    ladder holds (channel.rlgc.sections, at channel.rlgc.loss_positions), so
-    the two agree by construction: pad, bond wire, the line's sections, bond
-    wire, pad. Ports 0 to 7 are the transmitting pads in CONDUCTORS order and
-    ports 8 to 15 the receiving pads.
+    The cascade is built from exactly the pieces that the ngspice netlist
+    holds (channel.rlgc.layout), so the two agree by construction: pad, bond
+    wire, the line's lossless runs and lossy sections, bond wire, pad. Ports 0
+    to 7 are the transmitting pads in CONDUCTORS order and ports 8 to 15 the
+    receiving pads.
     """
     frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
-    plain, lossy = sections(channel)
-    plain_blocks = section_blocks(plain, frequency)
-    lossy_blocks = section_blocks(lossy, frequency)
-    runs = {}
+    lossy_blocks = section_blocks(sections(channel)[1], frequency)
 
-    # Cascade runs of plain sections, each closed by a lossy one
+    # Cascade the lossless runs and the lossy sections
     line = None
-    previous = 0
-    for position in loss_positions(channel) + [channel.sections + 1]:
-        length = position - previous - 1
-        if length:
-            if length not in runs:
-                runs[length] = power(plain_blocks, length)
-            line = runs[length] if line is None else star(line, runs[length])
-        if position <= channel.sections:
-            line = lossy_blocks if line is None else star(line, lossy_blocks)
-        previous = position
+    for kind, count in layout(channel):
+        blocks = lossy_blocks if kind == "lossy" else line_blocks(*line_run(channel, count), frequency)
+        line = blocks if line is None else star(line, blocks)
 
     # Add bond wires and pads
     pad, bond = end_blocks(channel, frequency)

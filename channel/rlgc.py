@@ -95,25 +95,25 @@ LONG = Channel(
     inductance=274e-9,  # 50 Ohm and 5.48 ns/m, effective permittivity 2.7
     capacitance=109.6e-12,
     resistance=12.0,  # 100 um by 14 um copper
-    skin_resistance=307.8,  # fitted to 8 dB SDD21 at 6.4 GHz
+    skin_resistance=300.5,  # fitted to 8 dB SDD21 at 6.4 GHz
     conductance=0.0,
     loss_tangent=0.006,  # polyimide
     sections=160,  # 3.4 ps a section against a 15 ps edge
     loss_every=8,
     skin_corners=(0.5e9, 3e9, 20e9),
     dielectric_corners=(2e9, 20e9),
-    data_coupling=Coupling(inductive=0.0289, capacitive=0.0144),  # fitted to -30 dB FEXT
-    strobe_coupling=Coupling(inductive=0.0092, capacitive=0.0046),  # fitted to -40 dB FEXT
+    data_coupling=Coupling(inductive=0.0312, capacitive=0.0155),  # fitted to -30 dB FEXT
+    strobe_coupling=Coupling(inductive=0.0097, capacitive=0.0048),  # fitted to -40 dB FEXT
 )
 
 # Wire-bonded hop on the same hybrid trace. Coupling is left out on this hop.
 SHORT = Channel(
     name="short",
-    length=0.01268,  # fitted to 2 dB SDD21 at 6.4 GHz
+    length=0.01284,  # fitted to 2 dB SDD21 at 6.4 GHz
     inductance=274e-9,
     capacitance=109.6e-12,
     resistance=12.0,
-    skin_resistance=307.8,
+    skin_resistance=300.5,
     conductance=0.0,
     loss_tangent=0.006,
     sections=20,
@@ -223,20 +223,21 @@ def loss_positions(channel):
 
 
 def sections(channel):
-    """The two section kinds of the ladder: plain LC and LC with the loss rungs.
+    """The two section kinds of the line: plain LC and LC with the loss rungs.
 
     Every group of loss_every sections holds one lossy section, which carries
-    the loss of the whole group. Returns (plain, lossy).
+    the loss and the coupling of the whole group. The plain sections between
+    lossy ones carry neither, so each run of them is written as one lossless
+    line per conductor (see line_run). Returns (plain, lossy).
     """
     step = channel.section_length
     group = step * channel.loss_every
-    mutual_l = {(a, b): c.inductive * channel.inductance * step
+    mutual_l = {(a, b): c.inductive * channel.inductance * group
                 for a, b, c in mutual_terms(channel)}
-    mutual_c = {(a, b): c.capacitive * channel.capacitance * step
+    mutual_c = {(a, b): c.capacitive * channel.capacitance * group
                 for a, b, c in mutual_terms(channel)}
     plain = Section(inductance=channel.inductance * step,
-                    capacitance=channel.capacitance * step,
-                    mutual_inductance=mutual_l, mutual_capacitance=mutual_c)
+                    capacitance=channel.capacitance * step)
     skin = skin_rungs(channel, group)
     internal = Section(0, 0, skin=skin).series_impedance(INDUCTANCE_REFERENCE)
     internal = internal.imag / (2 * np.pi * INDUCTANCE_REFERENCE)
@@ -252,4 +253,27 @@ def sections(channel):
                     skin=skin,
                     dielectric=dielectric_rungs(channel, group),
                     mutual_inductance=mutual_l, mutual_capacitance=mutual_c)
+    if any(value >= lossy.inductance for value in mutual_l.values()):
+        raise ValueError(f"{channel.name}: a group's coupling exceeds its lossy section's "
+                         f"inductance, use smaller groups")
     return plain, lossy
+
+
+def line_run(channel, count):
+    """Impedance and delay of the lossless line that stands for count plain sections."""
+    plain = sections(channel)[0]
+    return (float(np.sqrt(plain.inductance / plain.capacitance)),
+            float(count * np.sqrt(plain.inductance * plain.capacitance)))
+
+
+def layout(channel):
+    """The line from the transmitting end, as ("line", count) and ("lossy", 1) pieces."""
+    pieces = []
+    previous = 0
+    for position in loss_positions(channel) + [channel.sections + 1]:
+        if position - previous - 1:
+            pieces.append(("line", position - previous - 1))
+        if position <= channel.sections:
+            pieces.append(("lossy", 1))
+        previous = position
+    return pieces

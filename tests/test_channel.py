@@ -66,8 +66,10 @@ def test_short_hop_is_uncoupled():
 
 # Known answers of the RLGC math
 
-def test_lossless_delay():
-    line = lossless()
+@pytest.mark.parametrize("loss_every", [1, 10])
+def test_lossless_delay(loss_every):
+    # Groups of ten write nine sections of each as one lossless line
+    line = lossless(loss_every=loss_every)
     frequency = np.array([10e6, 11e6])
     transfer = network.sdd(line, frequency)
     phase = np.unwrap(np.angle(transfer))
@@ -78,9 +80,10 @@ def test_lossless_delay():
     assert abs(transfer[0]) == pytest.approx(1, abs=1e-3)
 
 
-def test_lossless_quarter_wave_impedance():
+@pytest.mark.parametrize("loss_every", [1, 10])
+def test_lossless_quarter_wave_impedance(loss_every):
     # A 100 Ohm line on 50 Ohm ports reflects (100^2 - 50^2) / (100^2 + 50^2) at a quarter wave
-    line = lossless(inductance=500e-9, capacitance=50e-12)
+    line = lossless(inductance=500e-9, capacitance=50e-12, loss_every=loss_every)
     quarter = 1 / (4 * line.delay)
     reflection = abs(network.scattering(line, quarter)[0, 0, 0])
     report(f"quarter-wave reflection {reflection:.4f}, expected 0.6")
@@ -169,6 +172,11 @@ def test_loss_positions_one_per_group():
 def test_garbled_channel_raises(changes):
     with pytest.raises(ValueError):
         dataclasses.replace(LONG, **changes)
+
+
+def test_coupling_beyond_a_lossy_section_raises():
+    with pytest.raises(ValueError):
+        sections(dataclasses.replace(LONG, data_coupling=Coupling(inductive=0.2, capacitive=0.1)))
 
 
 def test_garbled_pulse_request_raises():

@@ -1,6 +1,6 @@
 # Channel models
 
-The package models both Ranzel channels as RLGC ladders. The same lumped sections feed a 16-port scikit-rf network and an ngspice subcircuit, so the two agree by construction. The tests check that ngspice integrates the ladder as the model predicts.
+The package models both Ranzel channels as RLGC ladders whose lossy sections are spaced by lossless line runs. The same pieces feed a 16-port scikit-rf network and an ngspice subcircuit, so the two agree by construction. The tests check that ngspice integrates the ladder as the model predicts.
 
 Every conductor is a 50 Ω line to ground, so each pair is 100 Ω differential. The pairs lie in die order D2, D3, S, D4. Each end of every conductor carries a 1 nH bond wire and a 150 fF pad capacitor to ground. The channels are the project's own models, and no compliance with a standard is claimed.
 
@@ -24,14 +24,17 @@ The t_* nodes are the transmitting die's pads and the r_* nodes the receiving di
 
 ## Ladder
 
-Each section holds a series inductor and a shunt capacitor per conductor. One section in every group of `loss_every` also carries the loss of the whole group:
+The line is cut into sections of equal length, and every group of `loss_every` sections holds one lossy section. The lossy section is a lumped series inductor and shunt capacitor per conductor that also carries the loss and the coupling of its whole group:
 
 - a DC resistor and three parallel R-L rungs in series, whose resistance rises as the square root of frequency (skin branch);
-- two series R-C rungs to ground, whose conductance rises with frequency (dielectric branch).
+- two series R-C rungs to ground, whose conductance rises with frequency (dielectric branch);
+- on the long channel, mutual inductors and capacitors between the facing conductors of neighbouring pairs.
+
+The plain sections between two lossy ones carry nothing but L and C, so each run of them is written as one lossless transmission line (`T` element) per conductor, of 50 Ω and the run's delay. A lossless line has no dispersion, so a run is exact, and it costs ngspice far less than the chain of LC sections that it replaces. The lines set a breakpoint only where an input slope changes sharply (`rel=10`). With the default, a transient of the long ladder alone made no headway past 0.37 ns.
 
 The lossy sections sit at golden-ratio offsets inside their groups. Evenly spaced, their small reflections add in phase and open a stopband near 18 GHz on the long channel. The skin rungs add internal inductance, which is taken out of the lossy section's series inductor at 6.4 GHz. The line is therefore 50 Ω at the strobe frequency and rises to about 60 Ω at 100 MHz.
 
-On the long channel the facing conductors of neighbouring pairs (D2n and D3p, D3n and Sp, Sn and D4p) are coupled by mutual inductors and capacitors in every section. The inductive fraction is twice the capacitive one, as on a microstrip, so the far-end crosstalk does not cancel. The strobe pair is guarded and couples more weakly. The short hop and the bond wires are not coupled.
+On the long channel the facing conductors of neighbouring pairs (D2n and D3p, D3n and Sp, Sn and D4p) are coupled in every lossy section by the group's share of mutual inductance and capacitance. The inductive fraction is twice the capacitive one, as on a microstrip, so the far-end crosstalk does not cancel. The strobe pair is guarded and couples more weakly. The short hop and the bond wires are not coupled.
 
 ## Parameters
 
@@ -39,14 +42,14 @@ The values are in `channel/rlgc.py`. `python3 -m channel.fit` fits the skin resi
 
 | Parameter | Long | Short | Origin |
 |---|---|---|---|
-| Length | 100 mm | 12.68 mm | long given, short fitted to 2 dB |
+| Length | 100 mm | 12.84 mm | long given, short fitted to 2 dB |
 | L, C | 274 nH/m, 109.6 pF/m | same | 50 Ω at an effective permittivity of 2.7 |
 | DC resistance | 12 Ω/m | same | thin copper trace |
-| Skin resistance at 1 GHz | 307.8 Ω/m | same | fitted to 8 dB |
+| Skin resistance at 1 GHz | 300.5 Ω/m | same | fitted to 8 dB |
 | Loss tangent | 0.006 | same | polyimide |
-| Sections, loss group | 160, 8 | 20, 4 | 3.4 ps a section |
-| Data coupling (L, C) | 0.0289, 0.0144 | none | fitted to −30 dB FEXT |
-| Strobe coupling (L, C) | 0.0092, 0.0046 | none | fitted to −40 dB FEXT |
+| Sections, loss group | 160, 8 | 20, 4 | 3.4 ps a section, 27 ps a group on the long channel |
+| Data coupling (L, C) | 0.0312, 0.0155 | none | fitted to −30 dB FEXT |
+| Strobe coupling (L, C) | 0.0097, 0.0048 | none | fitted to −40 dB FEXT |
 
 ## Results
 
@@ -54,14 +57,14 @@ All figures are from the scikit-rf model at 6.4 GHz with 100 Ω differential por
 
 | Figure | Target | Model |
 |---|---|---|
-| Long SDD21, D3 | 8 dB ± 0.25 dB | 8.00 dB (7.92 to 8.00 dB over the four pairs) |
+| Long SDD21, D3 | 8 dB ± 0.25 dB | 8.02 dB (7.91 to 8.02 dB over the four pairs) |
 | Short SDD21 | 2 dB ± 0.25 dB | 2.00 dB |
 | Long FEXT, D2 to D3 | −30 dB ± 3 dB | −29.96 dB |
-| Long FEXT, D3 to S and S to D4 | −40 dB ± 3 dB | −40.01 dB |
+| Long FEXT, D3 to S and S to D4 | −40 dB ± 3 dB | −39.89 dB |
 
-The ngspice ladder's single-bit pulse (1 UI of 78.125 ps, 15 ps edges, 50 Ω per conductor at both ends) matches the inverse FFT of the model's S21 to within 0.1 % of the peak on D3 and within 0.5 % of the crosstalk peak on D2 and S. Against a ladder with four times as many sections, the long channel's pulse differs by at most 1.5 % of its peak.
+The ngspice ladder's single-bit pulse (1 UI of 78.125 ps, 15 ps edges, 50 Ω per conductor at both ends) matches the inverse FFT of the model's S21 to within 0.01 % of the peak on D3 and within 0.05 % of the crosstalk peak on D2 and S. Against a line with four times as many sections and loss in every fourth, the long channel's pulse differs by at most 0.9 % of its peak.
 
-The long ladder has 5312 elements. A 13 ns transient of the ladder alone, all four pairs driven through 50 Ω and at a 0.5 ps step, took 53 to 69 s of CPU with ngspice's default sparse solver on this shared machine, and 47 s with `.options klu` at the same load. The plain LC sections account for about half of that and the loss rungs for the rest.
+The long ladder has 2392 elements: 20 lossy sections and 160 lossless lines. The first ladder, with 140 plain LC sections in place of the lines, had 5312. A 13 ns transient of the long ladder alone, all four pairs driven with PRBS7 through 50 Ω at a 0.5 ps step and with `klu`, took 37 s of CPU against 71 s for the first ladder, one run after the other on this shared machine. In a 2 ns transient of the whole lane at tt (2177 time points at a 1 ps step), the lane took 170 s of CPU against 191 s with the first ladder, run the same way.
 
 ## Pulse responses
 
@@ -69,4 +72,4 @@ The long ladder has 5312 elements. A 13 ns transient of the ladder alone, all fo
 
 ## Tests
 
-`python3 -m pytest tests/test_channel.py` checks the loss and crosstalk windows, known answers of the ladder math (delay, quarter-wave impedance, divider levels, the rung fits), garbled inputs, and runs ngspice on both ladders against the inverse FFT. The whole file takes about three minutes.
+`python3 -m pytest tests/test_channel.py` checks the loss and crosstalk windows, known answers of the ladder math (delay, quarter-wave impedance, divider levels, the rung fits), garbled inputs, and runs ngspice on both ladders against the inverse FFT. The whole file takes about two minutes.
