@@ -46,14 +46,22 @@ Xsync1 en inn inp sync1 sync1b vdd vss stbgate_flop
 Xsync2 sync1 inn inp open openb vdd vss stbgate_flop
 
 * Gate the strobe
-Nnorp1 nortop inn vdd vdd pmos_lvt nfin=5 l=21n asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)} ; 5 fins: two-high stack, sized with Nnorn1 for an even gatep duty cycle
-Nnorp2 gatep openb nortop vdd pmos_lvt nfin=5 l=21n asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)} ; 5 fins: two-high stack
-Nnorn1 gatep inn vss vss nmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; 3 fins: balances the gatep fall against its rise through the pmos stack
-Nnorn2 gatep openb vss vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: holds gatep low while gated
-Nnandp1 gaten inp vdd vdd pmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: drives the output buffer
-Nnandp2 gaten open vdd vdd pmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: holds gaten high while gated
-Nnandn1 gaten inp nandmid vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: two-high stack
-Nnandn2 nandmid open vss vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: two-high stack
+* Each phase passes a clocked inverter, and the two share their enable devices at the rails.
+* Either differential edge then takes one PMOS stack and one NMOS stack, so the phases stay equal
+* at every corner whatever the ratio of the stacks, and mismatch in an enable device moves both
+* phases alike.
+Nenableup gateup openb vdd vdd pmos_lvt nfin=8 l=21n asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; 8 fins: carries either phase's pull-up, so the stack costs little
+Ngpup gatep inn gateup vdd pmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: two-high stack into the buffer, hold and closing device
+Ngnup gaten inp gateup vdd pmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; matches Ngpup
+Ngpdown gatep inn gatedown vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: as the pull-up, so the outputs rise and fall alike
+Ngndown gaten inp gatedown vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; matches Ngpdown
+Nenabledown gatedown open vss vss nmos_lvt nfin=8 l=21n asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; 8 fins: as Nenableup
+
+* Hold the closed state
+* The clocked inverters float while the gate is closed, so these set the level of the strobe's
+* low phase, gatep low and gaten high.
+Nclosep gatep openb vss vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: overrides the 1-fin hold at start-up
+Nclosen gaten open vdd vdd pmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: as Nclosep
 
 * Pull the two phases together
 Xholdp gatep gaten vdd vss stbgate_inv nfin=1 ; 1 fin: pulls the two phases together
@@ -79,8 +87,8 @@ Csync1 sync1 vss {cwire*cscale}
 Csync1b sync1b vss {cwire*cscale}
 Copen open vss {cwire*cscale}
 Copenb openb vss {cwire*cscale}
-Cnortop nortop vss {cwire*cscale}
-Cnandmid nandmid vss {cwire*cscale}
+Cgateup gateup vss {cwire*cscale}
+Cgatedown gatedown vss {cwire*cscale}
 Cgatep gatep vss {cwire*cscale}
 Cgaten gaten vss {cwire*cscale}
 Cbufp bufp vss {cwire*cscale}
