@@ -1,15 +1,20 @@
 """Transistor lane bench"""
 
 import argparse
+import re
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-from ranzel import measure, prbs, spice  # noqa: E402
+from lane_parts import clock_loads, positive_charge, rx_bit_line, rx_strobe_line  # noqa: E402, F401
+from lane_parts import connect, subckt_ports  # noqa: E402
+from ranzel import latency, measure, prbs, spice  # noqa: E402
 
 UI = 78.125e-12
 STROBE_PERIOD = 2 * UI
@@ -17,9 +22,10 @@ RATE = 1 / UI
 STEP = 1e-12
 # The kit's models stall the time step now and then above 1 ps.
 LONGEST_STEP = 1e-12
+# The lane and its deskew run take 2 ps with trap, which holds the lane's figures to a 1 ps run.
+LANE_STEP = 2e-12
 RAMP = 30e-12
 DESKEW_CODE = 64
-OTHER_BITS = 7
 MODES = {
     # fastest slew code on the lossy line, a slower one on the bond-wire hop
     # Code 1 is used on the hop, because codes 3 and above close the pad eye at 12.8 Gb/s.
@@ -27,18 +33,26 @@ MODES = {
     "short": {"channel": "short", "slew": 1, "aggressor_edge": 35e-12},
 }
 
-# bring-up of the lane: gate, divider reset, first compared word
-GATE_OPEN = 0.3e-9
-RESET_RELEASE = GATE_OPEN + 17 * STROBE_PERIOD
-COMPARE_FROM = RESET_RELEASE + 1.3e-9
-WORDS = 17
-STOP = COMPARE_FROM + WORDS * 8 * UI + 0.3e-9
+# Bring-up of the lane: the gate opens once the strobe runs at the pads at every corner (its first
+# crossing came at 0.72 ns at tt), and the divider's reset is held 16 strobe cycles after that.
+# clkdiv's own synchroniser releases it on a low phase.
+GATE_OPEN = 1.0e-9
+HOLD_CYCLES = 16
+RESET_RELEASE = GATE_OPEN + HOLD_CYCLES * STROBE_PERIOD
+# rdclk's first edge came 0.88 ns after the release at tt, and the group it takes is stale. The
+# allowance adds a strobe cycle for the release phase and slower flops at the slow corners.
+DIVIDER_START = 1.15e-9
+FIRST_GROUPS = 1
+GROUPS = 16
+STOP = RESET_RELEASE + DIVIDER_START + (FIRST_GROUPS + GROUPS - 1) * 8 * UI + 30e-12
+
 
 # block runs: pad swing and edge of the bench's pad source
 PAD_SWING = 0.15
 PAD_EDGE = 35e-12
 IDLE_BITS = 4
-SWEEP_CODES = (0, 127)
+SWEEP_CODES = (0, 63)
+TRIM = 8
 REFINE_RUNS = 3
 FIRST_WINDOW = 2.2e-9
 
@@ -81,16 +95,12 @@ def header(corner, channel=None):
     return "\n".join(lines) + "\n" + BENCH_CELLS
 
 
-def code_nodes(code, high, low="0"):
-    return " ".join(high if (code >> bit) & 1 else low for bit in range(7))
-
-
-def control(vectors, stop, probes, start_from_rest=True, data="wave.txt"):
+def control(vectors, stop, probes, start_from_rest=True, data="wave.txt", longest=LONGEST_STEP):
     # A block run starts from 0 V with ramped supplies, because an operating point of its
     # latches takes longer than nanoseconds of transient and often fails.
     return "\n".join([
         ".options rshunt=1e9",
-        f".tran {STEP:g} {stop:g} 0 {LONGEST_STEP:g}" + " uic" * start_from_rest,
+        f".tran {STEP:g} {stop:g} 0 {longest:g}" + " uic" * start_from_rest,
         ".control",
         "set num_threads=1",
         "option klu",
@@ -98,6 +108,7 @@ def control(vectors, stop, probes, start_from_rest=True, data="wave.txt"):
         "set wr_vecnames",
         "option numdgt=7",
         "run",
+        "rusage all",
         *[f"let {name} = {expression}" for name, expression in probes.items()],
         f"wrdata {data} " + " ".join(vectors),
         ".endc",
@@ -109,8 +120,9 @@ def supply(name, node, value="vdd"):
     return f"V{name} {node} 0 pwl(0 0 {RAMP:g} {{{value}}})"
 
 
-def simulate(deck, folder, name, vectors, stop, probes=None, start_from_rest=True):
-    spice.run(deck + "\n" + control(vectors, stop, probes or {}, start_from_rest), folder, name, outputs=["wave.txt"])
+def simulate(deck, folder, name, vectors, stop, probes=None, start_from_rest=True, longest=LONGEST_STEP):
+    spice.run(deck + "\n" + control(vectors, stop, probes or {}, start_from_rest, longest=longest), folder, name,
+              outputs=["wave.txt"])
     return spice.load_wrdata(folder / "wave.txt", vectors, stop)
 
 
@@ -139,59 +151,7 @@ def clock_lines(cfar, suffix="d3"):
     return "\n".join(lines)
 
 
-def positive_charge(table, name, start, cycles):
-    """Charge per strobe cycle that a line delivers into its pins (current out of the ammeter)."""
-    keep = table["time"] >= start
-    current = np.clip(table[name][keep], 0, None)
-    return np.trapezoid(current, table["time"][keep]) / cycles
-
-
 # Block runs at the corner
-
-def clock_loads(corner, folder):
-    """Equivalent far-end capacitance of the other bits' clock pins on each line."""
-    cycles, settle = 8, 0.4e-9
-    stop = settle + cycles * STROBE_PERIOD
-    vdd = corner["vdd"]
-    strobe = prbs.clock_bits(2 * cycles + 8)
-    data = prbs.prbs7(2 * cycles + 8)
-
-    def wave(bits):
-        return prbs.pwl_text(prbs.pwl(bits, UI, 20e-12, 0, vdd))
-
-    deck = "\n".join([
-        header(corner),
-        supply("dd", "vdd"),
-        f"Vclk clk_src 0 {wave(strobe)}",
-        f"Vclkb clkb_src 0 {wave(1 - strobe)}",
-        "Xclk clk_src clk vdd 0 bench_buffer",
-        "Xclkb clkb_src clkb vdd 0 bench_buffer",
-        "Vrst rst 0 0",
-        "Xdiv clk clkb rst c2 c2b c4 c4b c8 vdd 0 clkdiv",
-        f"Vdp dp_src 0 {wave(data)}",
-        f"Vdn dn_src 0 {wave(1 - data)}",
-        "Xdp dp_src dp vdd 0 bench_buffer",
-        "Xdn dn_src dn vdd 0 bench_buffer",
-        "Vclk_pin clk clk_pin 0",
-        "Vclkb_pin clkb clkb_pin 0",
-        "Vc2_pin c2 c2_pin 0",
-        "Vc4_pin c4 c4_pin 0",
-        "Xrise dp dn clk_pin qe qeb vdd 0 sampler",
-        "Xfall dp dn clkb_pin qo qob vdd 0 sampler",
-        "Xdes qe qo clk_pin clkb_pin c2_pin c2b c4_pin c4b d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 deser",
-        *[f"Xd{k} d{k} vdd 0 bench_flop_input" for k in range(8)],
-    ])
-    names = ["i(vclk_pin)", "i(vclkb_pin)", "i(vc2_pin)", "i(vc4_pin)"]
-    table = simulate(deck, folder / "clock_loads", "clock_loads", names, stop)
-
-    # charge per cycle of each line's own clock: c2 toggles at half and c4 at a quarter of the strobe
-    charge = {
-        "clk": max(positive_charge(table, "i(vclk_pin)", settle, cycles), positive_charge(table, "i(vclkb_pin)", settle, cycles)),
-        "c2": positive_charge(table, "i(vc2_pin)", settle, cycles / 2),
-        "c4": positive_charge(table, "i(vc4_pin)", settle, cycles / 4),
-    }
-    return {line: OTHER_BITS * value / vdd for line, value in charge.items()}, charge
-
 
 def matched_delay(table, start_name, end_name, start_level, end_level, direction=0):
     """Median delay from each crossing of start to the crossing of end with the same index."""
@@ -229,10 +189,8 @@ def path_delays(corner, folder, code, cfar, window):
         pad_sources("s", "psp", "psn", bits, vdd, start),
         "Xterm_d pdp pdn ct_d vdd vdd 0 rxterm",
         "Xterm_s psp psn ct_s vdd vdd 0 rxterm",
-        "Xd3 pdp pdn vbn " + code_nodes(DESKEW_CODE, "vdd") +
-        " clk_d3 clkb_d3 c2_d3 c2b_d3 c4_d3 c4b_d3 q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 rx_bit",
-        "Xs psp psn vbn vdd " + code_nodes(code, "vdd") +
-        " vdd clk clkb c2 c2b c4 c4b c8 alive vdd 0 rx_strobe",
+        rx_bit_line("d3", "pdp", "pdn", DESKEW_CODE, "vdd", "d3", [f"q{k}" for k in range(8)]),
+        rx_strobe_line("s", "psp", "psn", code, TRIM, "vdd", "vdd", "vdd")[0],
         clock_lines(cfar),
         *[f"Xq{k} q{k} vdd 0 bench_flop_input" for k in range(8)],
     ])
@@ -260,7 +218,7 @@ def choose_strobe_code(corner, folder, cfar):
     runs = {first: path_delays(corner, folder, first, cfar, FIRST_WINDOW)}
 
     def window(code):
-        return runs[first][1] * (1 + 0.8 * code / 127) + 12 * UI + 0.1e-9
+        return runs[first][1] * (1 + 0.8 * code / last) + 12 * UI + 0.1e-9
 
     runs[last] = path_delays(corner, folder, last, cfar, window(last))
     for code, (data, strobe) in runs.items():
@@ -271,11 +229,11 @@ def choose_strobe_code(corner, folder, cfar):
         raise spice.SimulationError("strobe delay does not rise with code")
 
     # take the centring code nearest mid-range
-    candidates = np.arange(128)
+    candidates = np.arange(last + 1)
     predicted = runs[first][1] + slope * (candidates - first)
     error = np.abs(phase_of(predicted, data) - 0.5)
     good = candidates[error <= error.min() + 0.02]
-    code = int(good[np.argmin(np.abs(good - 64))])
+    code = int(good[np.argmin(np.abs(good - (last + 1) // 2))])
 
     # refine on measured phases, with the local slope once two codes are known
     measured = {}
@@ -290,14 +248,79 @@ def choose_strobe_code(corner, folder, cfar):
             local = (measured[near][2] - measured[far][2]) / (near - far)
             slope = local if local > 0 else slope
         step = int(round((0.5 - measured[code][0]) * UI / slope))
-        if step == 0 or not 0 <= code + step <= 127 or code + step in measured:
+        if step == 0 or not 0 <= code + step <= last or code + step in measured:
             break
         code += step
     code = min(measured, key=lambda known: abs(measured[known][0] - 0.5))
     return (code, *measured[code])
 
 
+def deskew_extra(corner, folder, code):
+    """What the deskew cell's last code adds to its delay at code, from both cells in one run.
+
+    Both cells take the same complementary edges, one rising and one falling, each far enough
+    from the next that the last code's output crosses before the next input edge, and each cell
+    drives the two samplers of a slice.
+    """
+    vdd = corner["vdd"]
+    edges = (0.5e-9, 1.3e-9)
+    stop = edges[-1] + 0.8e-9
+    rise = f"pwl(0 0 {edges[0]:g} 0 {edges[0] + 20e-12:g} {vdd:g} {edges[1]:g} {vdd:g} {edges[1] + 20e-12:g} 0)"
+    fall = f"pwl(0 {vdd:g} {edges[0]:g} {vdd:g} {edges[0] + 20e-12:g} 0 {edges[1]:g} 0 {edges[1] + 20e-12:g} {vdd:g})"
+    lines = [
+        header(corner),
+        supply("dd", "vdd"),
+        f"Vp p_src 0 {rise}",
+        f"Vn n_src 0 {fall}",
+        "Xp p_src inp vdd 0 bench_buffer",
+        "Xn n_src inn vdd 0 bench_buffer",
+    ]
+    ports = subckt_ports(ROOT / "spice" / "dly.sp", "dly")
+    for name, value in (("lane", code), ("last", 127)):
+        nets, bits, _ = connect(ports, {"inp": "inp", "inn": "inn", "outp": f"{name}p", "outn": f"{name}n",
+                                        "vdd": "vdd", "vss": "0"}, "vdd", code=value, code_ports=r"c(\d)")
+        if bits != 7:
+            raise spice.SimulationError(f"dly has {bits} code bits, expected 7")
+        lines += [
+            f"X{name} {nets} dly",
+            f"X{name}_rise {name}p {name}n 0 {name}_qe {name}_qeb vdd 0 sampler",
+            f"X{name}_fall {name}p {name}n 0 {name}_qo {name}_qob vdd 0 sampler",
+            f"C{name}p {name}p 0 {{cwire*cscale}}",
+            f"C{name}n {name}n 0 {{cwire*cscale}}",
+        ]
+    probes = {"input": "v(inp)-v(inn)", "lane": "v(lanep)-v(lanen)", "last": "v(lastp)-v(lastn)"}
+    table = simulate("\n".join(lines), folder / "deskew_extra", "deskew_extra", list(probes), stop, probes,
+                     longest=LANE_STEP)
+    return code_difference(table, edges)
+
+
+def code_difference(table, edges):
+    """Mean over both input edges of the last cell's delay less the lane cell's."""
+    crossings = {name: measure.crossings(table["time"], table[name], 0.0)[0] for name in ("input", "lane", "last")}
+    differences = []
+    for edge in edges:
+        start = crossings["input"][(crossings["input"] > edge - 50e-12) & (crossings["input"] < edge + 100e-12)]
+        if start.size != 1:
+            raise spice.SimulationError(f"the deskew cells' input crossed {start.size} times at {edge:.3g} s")
+        after = {name: crossings[name][crossings[name] > start[0]] for name in ("lane", "last")}
+        if not all(values.size for values in after.values()):
+            raise spice.SimulationError(f"a deskew cell did not follow the input edge at {edge:.3g} s")
+        differences.append(after["last"][0] - after["lane"][0])
+    return float(np.mean(differences))
+
+
 # Lane run
+
+def breakless(points):
+    """A behavioural source's PWL of time, which sets no breakpoints.
+
+    A PWL source sets a breakpoint at every corner, and ngspice cuts the step to a tenth after
+    each one, so four pattern sources add about a quarter to the lane's time points.
+    """
+    pairs = [f"{time:.10g}, {value:.10g}" for time, value in points]
+    rows = [", ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+    return "pwl(time,\n+ " + ",\n+ ".join(rows) + ")"
+
 
 def far_side(corner, mode, bits):
     """Far die, aggressors, channel and the receiving pads' terminations."""
@@ -307,16 +330,16 @@ def far_side(corner, mode, bits):
     aggressor_current = 1.25e-3
 
     def source(pattern, edge, low, high):
-        return prbs.pwl_text(prbs.pwl(pattern, UI, edge, low, high))
+        return breakless(prbs.pwl(pattern, UI, edge, low, high))
 
     lines = [
         "* far die: bias, D3 and strobe drivers",
         "Itx itx 0 100u",
         "Xtxbias itx vbp_tx vbn_tx vdd_txb 0 bias",
-        f"Vd3 d3_src 0 {source(bits, 20e-12, 0, vdd)}",
+        f"Bd3 d3_src 0 v = {source(bits, 20e-12, 0, vdd)}",
         "Xd3buf d3_src d3 vdd_bench 0 bench_buffer",
         f"Xtxd d3 vdd_txd {slew.format('d')} vbp_tx t_d3p t_d3n vdd_txd 0 tx_lane",
-        f"Vs s_src 0 {source(strobe, 20e-12, 0, vdd)}",
+        f"Bs s_src 0 v = {source(strobe, 20e-12, 0, vdd)}",
         "Xsbuf s_src s vdd_bench 0 bench_buffer",
         f"Xtxs s vdd_txs {slew.format('s')} vbp_tx t_sp t_sn vdd_txs 0 tx_lane",
     ]
@@ -327,8 +350,8 @@ def far_side(corner, mode, bits):
         current = source(pattern, mode["aggressor_edge"], -aggressor_current, aggressor_current)
         inverse = source(1 - pattern, mode["aggressor_edge"], -aggressor_current, aggressor_current)
         lines += [
-            f"I{name}p 0 t_{name}p {current}",
-            f"I{name}n 0 t_{name}n {inverse}",
+            f"B{name}p 0 t_{name}p i = {current}",
+            f"B{name}n 0 t_{name}n i = {inverse}",
             f"R{name}p t_{name}p mid 5k",
             f"R{name}n t_{name}n mid 5k",
         ]
@@ -367,10 +390,8 @@ def lane_deck(corner, mode, strobe_code, cfar, bits):
         f"Vrst rst_src 0 pwl(0 {vdd:g} {RESET_RELEASE:g} {vdd:g} {RESET_RELEASE + 20e-12:g} 0)",
         "Xrstbuf rst_src rst vdd_benchrx 0 bench_buffer",
         "Crst rst 0 1f",
-        "Xd3 r_d3p r_d3n vbn_rx " + code_nodes(DESKEW_CODE, "vdd_rxd") +
-        " clk_d3 clkb_d3 c2_d3 c2b_d3 c4_d3 c4b_d3 q0 q1 q2 q3 q4 q5 q6 q7 vdd_rxd 0 rx_bit",
-        "Xs r_sp r_sn vbn_rx gate " + code_nodes(strobe_code, "vdd_rxs") +
-        " rst clk clkb c2 c2b c4 c4b c8 alive vdd_rxs 0 rx_strobe",
+        rx_bit_line("d3", "r_d3p", "r_d3n", DESKEW_CODE, "vdd_rxd", "d3", [f"q{k}" for k in range(8)]),
+        rx_strobe_line("s", "r_sp", "r_sn", strobe_code, TRIM, "gate", "rst", "vdd_rxs")[0],
         clock_lines(cfar),
 
         "* logic inputs behind the slice",
@@ -381,19 +402,42 @@ def lane_deck(corner, mode, strobe_code, cfar, bits):
     return "\n".join(lines)
 
 
-def recovered_bits(table, vdd):
-    """The bits of D3 as the logic takes them on both rdclk edges, d0 first."""
-    times, _ = measure.crossings(table["time"], table["v(c8)"], vdd / 2)
-    times = times[(times >= COMPARE_FROM) & (times <= table["time"][-1] - 20e-12)]
+def strobe_before_gate(table, gate_open=GATE_OPEN):
+    """Strobe crossings at the pads before the gate opens."""
+    crossings, _ = measure.crossings(table["time"], table["pad_s"], 0.0)
+    return int(np.count_nonzero(crossings < gate_open))
+
+
+def compare_start(table, vdd):
+    """The time from which groups are compared: FIRST_GROUPS rdclk edges after the divider starts."""
+    edges, _ = measure.crossings(table["time"], table["v(c8)"], vdd / 2)
+    edges = edges[edges > RESET_RELEASE]
+    if edges.size <= FIRST_GROUPS:
+        raise spice.SimulationError(f"rdclk made {edges.size} edges after the divider's reset was released")
+    return float(edges[FIRST_GROUPS] - 4 * UI)
+
+
+def taking_edges(table, vdd, start):
+    """The rdclk crossings from start to 20 ps before the end of the run, and their senses."""
+    times, senses = measure.crossings(table["time"], table["v(c8)"], vdd / 2)
+    keep = (times >= start) & (times <= table["time"][-1] - 20e-12)
+    return times[keep], senses[keep]
+
+
+def recovered_bits(table, vdd, start):
+    """The bits of D3 as the logic takes them on both rdclk edges from start, d0 first."""
+    times, _ = taking_edges(table, vdd, start)
+    if times.size == 0:
+        raise spice.SimulationError("no rdclk edge to take a group")
     # take each group just ahead of the rdclk edge, where the logic's flops sample it
     instants = times - 10e-12
     groups = [measure.sample(table["time"], table[f"v(q{k})"], instants, vdd / 2) for k in range(8)]
     return np.array(groups).T.reshape(-1)
 
 
-def measured_phase(table, vdd):
+def measured_phase(table, vdd, start):
     """Mean phase of the sampler clock edges against the data crossings at the sampler input."""
-    window = table["time"] >= COMPARE_FROM
+    window = table["time"] >= start
     time = table["time"][window]
     data, _ = measure.crossings(time, table["sampler_in"][window], 0.0)
     phases = []
@@ -409,24 +453,71 @@ def measured_phase(table, vdd):
     return (angle / (2 * np.pi)) % 1.0
 
 
-def energy_per_bit(table, vdd):
-    window = table["time"] >= COMPARE_FROM
+def first_bits(edges, origin, shift):
+    """Sent index of the first bit of the group that each rdclk edge takes.
+
+    Received bit r is bit (shift + r) mod 127 of the pattern, and the sent bits repeat the pattern
+    from its start at origin, so a group's first bit is the latest sent bit of its phase that
+    started at the pads before the group's edge.
+    """
+    period = prbs.PRBS7_PERIOD
+    found = {}
+    for j, edge in enumerate(edges):
+        phase = (shift + 8 * j) % period
+        turns = int(np.floor((edge - origin - phase * UI) / (period * UI)))
+        if turns < 0:
+            raise spice.SimulationError(f"rdclk edge {j} comes before its group's first bit at the pads")
+        found[j] = phase + period * turns
+    return found
+
+
+def word_latency(table, vdd, bits, coarse, start, shift, starts):
+    """The worst word latency over every bit-slip, from the pads to the word register."""
+    edges, senses = taking_edges(table, vdd, start)
+    origin = latency.pad_origin(table["time"], table["pad"], bits, UI, coarse)
+    changes = latency.group_changes(table["time"], [table[f"v(q{k})"] for k in range(8)], edges, vdd / 2)
+    return latency.word_latency(edges, senses > 0, first_bits(edges, origin, shift), origin, UI, starts, changes)
+
+
+
+def energy_per_bit(table, vdd, start):
+    window = table["time"] >= start
     time = table["time"][window]
     power = {name: -vdd * np.trapezoid(table[f"i(v{name})"][window], time) / (time[-1] - time[0]) for name in SUPPLIES}
     shared = (power["txs"] + power["rxs"] + power["txb"] + power["rxb"]) / 8
     return (power["txd"] + power["rxd"] + shared) / RATE, power
 
 
-def eye_plot(table, latency, folder, title):
+def child_seconds():
+    """CPU time of every simulator run that this process waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def own_seconds():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+def time_points(log):
+    """ngspice's accepted and rejected time points, from the statistics at the end of its log."""
+    text = Path(log).read_text()
+    counts = {name: re.search(rf"(?m)^{name} timepoints\s*=\s*(\d+)", text) for name in ("Accepted", "Rejected")}
+    if not all(counts.values()):
+        raise spice.SimulationError(f"{log} holds no time point statistics")
+    return f"{counts['Accepted'][1]} time points accepted, {counts['Rejected'][1]} rejected"
+
+
+def eye_plot(table, delay, start, folder, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
     for axis, name, label in ((axes[0], "pad", "receiver pads"), (axes[1], "sampler_in", "sampler input")):
-        window = table["time"] >= COMPARE_FROM
+        window = table["time"] >= start
         time, value = table["time"][window], table[name][window]
-        offset = latency if name == "pad" else 0.0
+        offset = delay if name == "pad" else 0.0
         phase = ((time - offset) / UI) % 2.0
         order = np.argsort(time)
         breaks = np.where(np.diff(phase[order]) < 0)[0] + 1
@@ -454,7 +545,7 @@ def main():
 
     # Measure the clock-pin loads of the other bits
     spice.progress("clock-pin loads")
-    cfar, charge = clock_loads(corner, folder)
+    cfar, charge, _ = clock_loads(corner, folder)
     spice.progress("  " + ", ".join(f"{line} {value * 1e15:.2f} fC" for line, value in charge.items()))
 
     # Choose the strobe code from the path delays
@@ -462,30 +553,56 @@ def main():
     strobe_code, predicted, data_delay, strobe_delay = choose_strobe_code(corner, folder, cfar)
     spice.progress(f"  strobe code {strobe_code}, predicted phase {predicted:.3f} UI")
 
+    # Measure what the last deskew code adds to the data path
+    spice.progress("deskew cell at the lane's code and the last code")
+    extra = deskew_extra(corner, folder, DESKEW_CODE)
+    spice.progress(f"  code 127 adds {extra * 1e12:.1f} ps to code {DESKEW_CODE}")
+    blocks = child_seconds()
+
     # Run the lane
     bits = prbs.prbs7(int(np.ceil(STOP / UI)) + 2)
-    spice.progress(f"lane transient, {len(bits)} bits, {STOP * 1e9:.1f} ns")
-    probes = {"pad": "v(r_d3p)-v(r_d3n)", "sampler_in": "v(xd3.dp)-v(xd3.dn)"}
-    vectors = ["pad", "sampler_in", "v(clk_d3)", "v(clkb_d3)", "v(c8)",
+    spice.progress(f"lane transient, {STOP / UI:.0f} bits, {STOP * 1e9:.2f} ns")
+    probes = {"pad": "v(r_d3p)-v(r_d3n)", "pad_s": "v(r_sp)-v(r_sn)", "sampler_in": "v(xd3.dp)-v(xd3.dn)"}
+    vectors = ["pad", "pad_s", "sampler_in", "v(clk_d3)", "v(clkb_d3)", "v(c8)",
                *[f"v(q{k})" for k in range(8)], *[f"i(v{name})" for name in SUPPLIES]]
     table = simulate(lane_deck(corner, mode, strobe_code, cfar, bits), folder / "lane", "lane", vectors, STOP, probes,
-                     start_from_rest=False)
+                     start_from_rest=False, longest=LANE_STEP)
+    transient = child_seconds() - blocks
+    spice.progress(f"  {time_points(folder / 'lane' / 'lane.log')}, {transient:.0f} CPU seconds")
 
-    # Compare the bits
-    received = recovered_bits(table, vdd)
+    # Check that the gate opened on a running strobe
+    if strobe_before_gate(table) < 2:
+        raise spice.SimulationError("the strobe had not reached the pads when the gate opened")
+
+    # Compare the bits from the divider's second group on
+    start = compare_start(table, vdd)
+    received = recovered_bits(table, vdd, start)
     errors, compared, shift = measure.count_errors(received, prbs.prbs7(prbs.PRBS7_PERIOD))
-    spice.progress(f"  {compared} bits compared, {errors} errors, shift {shift}")
+    spice.progress(f"  {compared} bits compared from {start * 1e9:.2f} ns, {errors} errors, shift {shift}")
 
-    # Measure the eye at the pads over the whole run after start-up
+    # Measure the eye at the pads over the whole run after start-up, the eye that the model's must match
     eye = measure.eye(table["time"], table["pad"], UI, bits, skip=12)
-    energy, power = energy_per_bit(table, vdd)
-    phase = measured_phase(table, vdd)
-    eye_plot(table, eye.latency, folder, f"lane {arguments.mode}, {corner['name']}, {compared} bits compared")
+    energy, power = energy_per_bit(table, vdd, start)
+    phase = measured_phase(table, vdd, start)
+    eye_plot(table, eye.latency, start, folder, f"lane {arguments.mode}, {corner['name']}, {compared} bits compared")
+
+    # Add word_deser's worst bit-slip and the last deskew code to the lane's own latency
+    spice.progress("word_deser in Icarus at every bit-slip")
+    starts = latency.logic_starts(folder / "latency")
+    found = word_latency(table, vdd, bits, eye.latency, start, shift, starts)
+    spice.progress(f"  pad to deser output {found.to_output * 1e9:.3f} ns, to the rdclk edge {found.to_take * 1e9:.3f} ns, "
+                   f"to the word {found.worst * 1e9:.3f} ns at slip {found.slip}")
 
     print(f"errors = {errors}")
     print(f"bits = {compared}")
+    print(f"bits_simulated = {int(np.ceil(STOP / UI))}")
     print(f"eye_height_mv = {eye.height * 1e3:.2f}")
     print(f"eye_width_ui = {eye.width:.4f}")
+    print(f"latency_ns = {(found.worst + extra) * 1e9:.4f}")
+    print(f"latency_lane_ns = {found.worst * 1e9:.4f}")
+    print(f"latency_take_ns = {found.to_take * 1e9:.4f}")
+    print(f"latency_slip = {found.slip}")
+    print(f"latency_deskew_ps = {extra * 1e12:.2f}")
     print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
     for name, value in power.items():
         print(f"power_{name}_mw = {value * 1e3:.4f}")
@@ -495,6 +612,9 @@ def main():
     print(f"phase_measured_ui = {phase:.4f}")
     print(f"data_path_ps = {data_delay * 1e12:.2f}")
     print(f"strobe_path_ps = {strobe_delay * 1e12:.2f}")
+    print(f"cpu_blocks_s = {blocks:.1f}")
+    print(f"cpu_transient_s = {transient:.1f}")
+    print(f"cpu_s = {own_seconds() + child_seconds():.1f}")
     return 0
 
 

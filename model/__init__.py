@@ -1,0 +1,1 @@
+"""Statistical eye of the Ranzel link"""
