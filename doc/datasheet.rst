@@ -5,12 +5,14 @@ Ranzel receives eight low-swing differential data bits and a forwarded strobe at
 ASAP7 FinFETs at 0.7 V. The far die drives each pair with a slew-controlled current-mode driver that has
 no source termination. This die terminates each pair with a split 100 Ω termination, amplifies it in two
 resistively loaded stages, converts it to CMOS levels, delays it in a deskew line and samples it on both
-edges of the 6.4 GHz strobe. A flop tree deserialises each bit to 8 bits at 1.6 GHz, and the logic's 2:1
-stage (not built yet) delivers the 128-bit word at 800 MHz.
+edges of the 6.4 GHz strobe. The strobe has its own delay line ``sdly`` and a 4-bit duty-cycle trim in
+``clkbuf``. A flop tree deserialises each bit to 8 bits at 1.6 GHz, and the logic under ``rtl/`` takes the
+last 2:1 step to the 128-bit word at 800 MHz, brings the link up and trains it.
 
-Every figure here comes from the schematic (hand-written ngspice netlists on the kit's predictive models,
-with ideal resistors and capacitors that follow the corners' spread), never from an extracted layout,
-because no layout exists yet. Each table names the run that made it.
+Every transistor figure here comes from the schematic (hand-written ngspice netlists on the kit's
+predictive models, with ideal resistors and capacitors that follow the corners' spread), never from an
+extracted layout, because no layout exists yet. Figures of the logic come from its RTL in Icarus. Each
+table names the run that made it.
 
 Operating conditions
 --------------------
@@ -56,8 +58,10 @@ Operating conditions
      - -10 %
 
 Every local net carries 0.15 fF of wire (``cwire`` in ``spice/ranzel.inc``). The bench supplies the 100 µA
-reference current into ``bias`` on each die and the 6.4 GHz strobe source clock. Junction capacitances
-follow the BSIM-CMG defaults for each device's fin count, since the netlists give no junction areas.
+reference current into ``bias`` on each die and the 6.4 GHz strobe source clock. Every transistor
+carries junction areas and perimeters from one per-fin rule in ``spice/ranzel.inc``. Each fin has a
+source and a drain region one fin pitch of 27 nm wide and 33 nm long, and the perimeter counts both sides
+along the fin and the outer edge.
 
 Blocks
 ------
@@ -84,23 +88,30 @@ Blocks
      - padp padn ct en vdd vss
      - Two 50 Ω legs to a centre tap through transmission gates, the tap decoupled by 1 pF.
    * - ``rxamp``
-     - inp inn outp outn vbn vdd vss
-     - Two resistively loaded stages with SLVT input pairs of parallel units on resistor tails. vbn is
-       not connected, because the resistor tails hold the output common mode over the resistor spread.
+     - inp inn outp outn vdd vss
+     - Two resistively loaded stages with SLVT input pairs on resistor tails, one device a side (64 fins
+       in the first pair, 8 in the second). The resistor tails hold the output common mode over the
+       resistor spread, so there is no bias input.
    * - ``c2c``
      - inp inn outp outn vdd vss
      - Converts the amplifier output to complementary CMOS levels.
    * - ``dly``
      - inp inn c0 .. c6 outp outn vdd vss
-     - Pseudo-differential inverter chains with switched capacitor loads. The top three code bits drive
-       seven equal thermometer units and the low four are binary.
+     - Data delay. Pseudo-differential inverter chains with switched capacitor loads. The top three code
+       bits drive seven equal thermometer units and the low four are binary.
    * - ``stbgate``
      - inp inn en outp outn alive vdd vss
-     - Samples en on the strobe's low phase through two flops, so the gate never cuts a pulse. alive is
-       the ungated strobe divided by 64.
+     - Samples en on the strobe's low phase through two flops, so the gate never cuts a pulse. Each phase
+       passes through a clocked inverter, and the two share one enable device at each rail. alive is the
+       ungated strobe divided by 64.
+   * - ``sdly``
+     - inp inn c0 .. c5 outp outn vdd vss
+     - Strobe delay. Two 32-fin SLVT inverter chains of 32 loaded stages. c5 to c1 switch runs of 16, 8,
+       4, 2 and 1 stages at two load units and c0 one stage at one unit, about 15.9 fF in all a stage.
    * - ``clkbuf``
-     - inp inn clk clkb vdd vss
-     - Drives the 16 sampler clock pins across the nine slices.
+     - inp inn t0 .. t3 clk clkb vdd vss
+     - Drives the 16 sampler clock pins across the nine slices. The trim t3..t0 moves the clk edge against
+       the clkb edge, and code 8 is the nominal zero.
    * - ``clkdiv``
      - clk clkb rst c2 c2b c4 c4b c8 vdd vss
      - Divides by 2, 4 and 8. rst is asserted asynchronously and released through two flops on falling
@@ -116,9 +127,10 @@ Blocks
 Driver
 ------
 
-Run: ``make blocks`` (bench ``driver``, recorded in ``runs/blocks.txt``), transistors (schematic). The load
-is 100 Ω between the pads with 150 fF on each pad, and the data comes through 50 Ω and two inverters.
-Swing and common mode are printed at all eight slew codes, and the table gives their range.
+Run: ``make blocks`` (bench ``driver``, recorded in ``runs/blocks.txt``), transistors (schematic), after the
+predriver's data inverter that drives the gn side was widened from 8 to 14 fins. The load is 100 Ω between
+the pads with 150 fF on each pad, and the data comes through 50 Ω and two inverters. Swing and common mode
+are printed at all eight slew codes, and the table gives their range.
 
 .. list-table::
    :header-rows: 1
@@ -132,60 +144,65 @@ Swing and common mode are printed at all eight slew codes, and the table gives t
      - CM ripple, PRBS7 (mV)
      - Power (mW)
    * - tt
-     - 245.1 to 246.1
+     - 245.1 to 246.2
      - 0.349 to 0.350
-     - 14.4
-     - 80.9
+     - 14.57
+     - 84.05
      - 0.443
-     - 37.7
-     - 1.92
+     - 39.7
+     - 1.98
    * - ss_hot
-     - 227.2 to 229.0
-     - 0.334 to 0.337
-     - 18.5
-     - 198.2
-     - 0.437
-     - 34.1
-     - 1.72
+     - 226.6 to 229.0
+     - 0.333 to 0.337
+     - 19.93
+     - 203.5
+     - 0.436
+     - 34.3
+     - 1.77
    * - ss_cold
-     - 218.7 to 220.0
+     - 218.7 to 220.1
      - 0.336 to 0.339
-     - 13.2
-     - 96.9
+     - 13.66
+     - 100.7
      - 0.438
-     - 39.1
-     - 1.62
+     - 38.4
+     - 1.67
    * - ff_cold
-     - 259.2 to 260.4
-     - 0.363 to 0.364
-     - 13.1
-     - 39.3
+     - 259.2 to 260.6
+     - 0.364
+     - 13.15
+     - 41.49
      - 0.465
-     - 57.7
-     - 2.14
+     - 58.9
+     - 2.21
    * - ff_hot
      - 284.1 to 284.7
      - 0.360
-     - 16.2
-     - 77.1
-     - 0.451
-     - 31.3
-     - 2.37
+     - 16.05
+     - 79.55
+     - 0.452
+     - 32.1
+     - 2.43
 
 The specification asks for an edge of 22 ps or less at the fastest code, 35 ps or more at the slowest, a
 swing of 200 to 300 mVppd and a common mode of 0.30 to 0.40 V, at every corner, and every corner meets
 them. Note that code 7 gives edges longer than a UI at the slow corners, so the short-hop lane uses code 3.
 
 The common-mode loop was checked on the bench load and on both channels terminated by ``rxterm`` (bench
-``driver_cm``, same run). The smallest phase margin is 62 degrees (long channel, ff_cold), and the largest
-overshoot after a 100 µA common-mode step is 22 % (long channel, ss_hot), with settling in 4.7 to 17.7 ns.
+``driver_cm``, same run). The smallest phase margin is 60.7 degrees (ff_cold), and the largest overshoot
+after a 100 µA common-mode step is 22.19 % (ss_hot), with settling in 4.8 to 17.8 ns. At the four
+crossings of ``make crossed`` (``runs/crossed.txt``, schematic) every driver and driver_cm row is met, with
+a fast edge of at most 19.87 ps, a phase margin of at least 57.1 degrees and an overshoot of at most 22.0 %.
+Before the predriver was widened the fast edge was 22.9 ps at ss_hot and 22.81 ps at ss 0.665 V, 100 °C with
+fast passives.
 
 Receiver front end
 ------------------
 
-Run: ``make blocks`` (bench ``rxfe``), transistors (schematic). Gain and bandwidth are the worst of input
-common modes of 0.30 V, vdd/2 and 0.40 V, with ``c2c`` as the load. Duty-cycle error and data-dependent
-jitter are measured at the ``c2c`` output with a 100 mVppd PRBS7 at 12.8 Gb/s and the pads at vdd/2.
+Run: ``signoff sim signoff/ranzel.toml rxfe`` at every corner, transistors (schematic) with junction areas.
+Gain and bandwidth are the lowest of input common modes of 0.30 V, vdd/2 and 0.40 V, with ``c2c`` as the
+load. The duty error is measured at the ``c2c`` output with a 100 mVppd PRBS7 at 12.8 Gb/s and the pads at
+vdd/2. Each corner took 13.5 to 15.2 CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -195,59 +212,92 @@ jitter are measured at the ``c2c`` output with a 100 mVppd PRBS7 at 12.8 Gb/s an
      - Switch (Ω)
      - Gain (dB)
      - Bandwidth (GHz)
+     - Amplifier output common mode (V)
      - Duty error (ps)
-     - DDJ (ps)
      - Power (mW)
    * - tt
      - 101.6
      - 0.84
-     - 17.0
-     - 39.3
-     - 0.12
-     - 0.12
+     - 17.02
+     - 17.40
+     - 0.432
+     - 0.15
      - 0.25
    * - ss_hot
      - 122.3
      - 1.29
-     - 16.7
-     - 37.3
-     - 0.05
-     - 0.05
+     - 16.70
+     - 15.23
+     - 0.424
+     - 0.06
      - 0.19
    * - ss_cold
      - 82.1
      - 1.18
-     - 14.6
-     - 61.5
-     - 0.96
-     - 0.96
-     - 0.22
+     - 14.65
+     - 23.92
+     - 0.416
+     - 1.51
+     - 0.23
    * - ff_cold
      - 81.1
      - 0.56
-     - 14.8
-     - 42.1
-     - 0.16
-     - 0.16
+     - 14.79
+     - 20.44
+     - 0.443
+     - 0.21
      - 0.34
    * - ff_hot
      - 121.3
      - 0.65
-     - 18.3
-     - 29.4
-     - 0.25
-     - 0.25
-     - 0.27
+     - 18.27
+     - 14.31
+     - 0.459
+     - 0.30
+     - 0.28
 
 The termination follows the ±20 % resistor spread. The switch stays under 1.5 Ω (3 % of a leg) at every
-corner. Away from vdd/2 the duty error grows, up to 4.8 ps at ss_cold with a 0.40 V input common mode.
-That figure comes from a scratch run of the same circuit that is not kept in the repository.
+corner. With junction areas the bandwidth fell from 29 to 62 GHz in the first lane's run to 14.3 to 23.9
+GHz, and the gain did not change. At tt the amplifier with one device a side gives the same 17.02 dB and
+19.64 GHz as the earlier version of 32 parallel units, at a 0.30 V input common mode. At ss_hot with 0.8
+times the resistors and 0.9 times the capacitors (``make crossed``, ``runs/crossed.txt``) the converter's
+outputs have 3.97 ps of duty-cycle error and 4.02 ps of edge spread, against 2 ps and 4 ps in the budgets.
+
+Receiver offset
+---------------
+
+Run: ``signoff sim signoff/ranzel.toml offset --corner tt`` (``runs/offset.txt``), transistors (schematic)
+with seeded threshold mismatch on the amplifier, converter and samplers. For each seed a ramp finds the
+converter's crossing, decisions are counted at eight levels 1.25 mV apart with 2.475 mV rms of seeded input
+noise, and a cumulative normal is fitted to the counts. The data receiver's figure is that of its worse
+sampler. The strobe receiver's figure is taken at its converter. The run took 133.7 CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Receiver
+     - Worst offset of ten seeds (mV)
+     - Standard deviation over ten seeds (mV)
+     - Limit (mV)
+   * - Data
+     - 5.885
+     - 3.31
+     - 12
+   * - Strobe
+     - 6.086
+     - 4.505
+     - 12
+
+The two samplers of a data bit differ by 1.58 mV, within a counting error of about 0.8 mV. The
+``rxfe_offset`` run at tt gives 5.252 mV and 6.64 mV of hysteresis in 3.7 CPU seconds.
 
 Deskew delay line
 -----------------
 
-Run: ``make blocks`` (bench ``deskew``), transistors (schematic). The line is driven by ``c2c`` and loaded by
-two samplers. The delay is the mean of the rising and the falling edge.
+Run: bench ``deskew`` in the first lane's ``make blocks``, transistors (schematic), before the junction
+areas were added. Its output is not kept in ``runs/``, and the bench has no recorded run on the present
+netlists. The line is driven by ``c2c`` and loaded by two samplers. The delay is the mean of the rising and
+the falling edge.
 
 .. list-table::
    :header-rows: 1
@@ -294,12 +344,113 @@ The range and the monotonic code meet the specification at every corner, and the
 steps onto the binary group, and the line loses strobe pulses there when a thermometer line switches on.
 Both are open items in ``signoff/pending``.
 
+Strobe delay and trim
+---------------------
+
+Run: ``benches/strobe_parts.py`` under ``signoff sim`` at every corner, transistors (schematic). ``sdly`` is
+driven by the converter through ``stbgate`` and loaded by ``clkbuf``. Its figures at every code are composed
+from runs at codes 0, 63, 42 and 21 and checked at code 31, where they agree within 0.13 ps. The trim is
+read against code 8. The runs took 12 to 37 CPU seconds each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sdly range (ps)
+     - sdly largest step (ps)
+     - sdly smallest step (ps)
+     - Slowest stage 20-80 % edge (ps)
+     - Trim span against code 8 (ps)
+     - Trim largest step (ps)
+     - Trim smallest step (ps)
+   * - tt
+     - 150.2
+     - 2.68
+     - 2.08
+     - 12.5
+     - -5.66 to +4.96
+     - 0.75
+     - 0.67
+   * - ss_hot
+     - 237.9
+     - 3.94
+     - 2.93
+     - 19.1
+     - -8.64 to +7.59
+     - 1.14
+     - 0.98
+   * - ss_cold
+     - 212.3
+     - 3.60
+     - 3.06
+     - 15.3
+     - -8.12 to +7.17
+     - 1.08
+     - 0.90
+   * - ff_cold
+     - 92.6
+     - 2.00
+     - 1.32
+     - 8.5
+     - -3.45 to +3.00
+     - 0.49
+     - 0.41
+   * - ff_hot
+     - 105.9
+     - 1.84
+     - 1.22
+     - 10.2
+     - -3.87 to +3.31
+     - 0.55
+     - 0.45
+
+The plan asks for an ``sdly`` range of at least 86 ps at the fast corners, a step of at most 4.5 ps and a
+stage edge of at most 25 ps at the slow corners, and a trim of about 8 ps each way in steps of at most 1.2
+ps at the slow corners. The ``sdly`` figures and the trim steps meet them at every corner, and the trim
+spans 7.17 to 8.64 ps each way at the slow corners.
+
+The strobe's duty-cycle error is the largest error of the sampling intervals at the sampler clock pins,
+rising clk to rising clkb and back, through ``c2c``, ``stbgate``, ``sdly`` at code 63 and ``clkbuf`` at trim
+8. The table gives it with the earlier gate of a NOR and a NAND and with the clocked inverter gate kept, from
+``strobe_duty_cycle`` in the same bench. The worst of ten seeds was run at every corner with the earlier gate
+and at ss_hot alone with the kept one, where seed 6 gives 3.27 ps. The budgets are 2 ps with no mismatch and
+5 ps worst of ten seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - No mismatch, earlier gate (ps)
+     - No mismatch, kept gate (ps)
+     - Worst of ten seeds, earlier gate (ps)
+   * - tt
+     - 1.97
+     - 0.12
+     - 2.09
+   * - ss_hot
+     - 3.23
+     - 0.20
+     - 3.58
+   * - ss_cold
+     - 2.35
+     - 0.09
+     - 2.59
+   * - ff_cold
+     - 1.37
+     - 0.10
+     - 1.51
+   * - ff_hot
+     - 1.55
+     - 0.17
+     - 1.61
+
 Strobe clocking and capture
 ---------------------------
 
-Run: ``make blocks`` (benches ``capture`` and ``clocking``), transistors (schematic). ``capture`` runs 128
-PRBS7 bits at 12.8 Gb/s through two samplers and ``deser``, clocked through ``clkbuf``, the clock lines and
-``clkdiv``. ``clocking`` opens the gate with the divider reset held and releases it 17 strobe cycles later.
+Run: ``make blocks`` (benches ``capture`` and ``clocking``, recorded in ``runs/blocks.txt``), transistors
+(schematic). ``capture`` runs 128 PRBS7 bits at 12.8 Gb/s through two samplers and ``deser``, clocked
+through ``clkbuf``, the clock lines and ``clkdiv``, and found no error at any corner in 106 to 139 CPU
+seconds a corner.
 
 .. list-table::
    :header-rows: 1
@@ -308,58 +459,123 @@ PRBS7 bits at 12.8 Gb/s through two samplers and ``deser``, clocked through ``cl
      - Errors in 128 bits
      - Output change to rdclk edge (ps)
      - Sampler clock to q (ps)
-     - Clock skew (ps)
-     - Clock duty error (ps)
-     - Runt pulses
    * - tt
      - 0
-     - 241.1
-     - 18.7
-     - 0.38
-     - 0.50
-     - 0
+     - 233.4
+     - 26.1
    * - ss_hot
      - 0
-     - 208.9
-     - 25.6
-     - 1.11
-     - 1.34
-     - 0
+     - 201.2
+     - 38.1
    * - ss_cold
      - 0
-     - 218.0
-     - 24.1
-     - 0.16
-     - 0.68
-     - 0
+     - 209.5
+     - 34.4
    * - ff_cold
      - 0
-     - 262.5
-     - 13.6
-     - 0.66
-     - 0.75
-     - 0
+     - 254.7
+     - 17.7
    * - ff_hot
      - 0
-     - 257.4
-     - 14.8
-     - 0.56
-     - 1.08
-     - 0
+     - 250.9
+     - 21.4
 
-The dividers divide correctly after the reset is released, and alive divides the ungated strobe by 64,
-at every corner.
+``clocking`` opens the gate with the divider reset held and releases it 17 strobe cycles later. The table
+comes from its run with the clocked inverter gate, 71 to 75 CPU seconds a corner, which is newer than
+``runs/blocks.txt``. At every corner there were no runt pulses and no divider errors, and alive divided the
+ungated strobe by 64. The duty-cycle figure is the worst of the sampling intervals and the high phases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clock skew (ps)
+     - Clock duty error (ps)
+   * - tt
+     - 1.11
+     - 1.63
+   * - ss_hot
+     - 1.27
+     - 1.85
+   * - ss_cold
+     - 1.57
+     - 2.13
+   * - ff_cold
+     - 0.80
+     - 1.72
+   * - ff_hot
+     - 0.68
+     - 1.36
+
+At the four crossings of ``make crossed`` (``runs/crossed.txt``) capture found no error in 128 bits and
+clocking no runt pulse or divider error.
 
 Lane
 ----
 
-Run: ``make corners`` and ``make lane-short`` (benches ``lane_long`` and ``lane_short``, recorded in
-``runs/``), transistors (schematic). D3 and the strobe run as transistors from the far die's predriver to
-the deser outputs, through the channel's ladder, with D2 and D4 as current-mode bench sources with their own
-PRBS7 on the coupled line. The other seven bits load every clock line with their clock-pin charge, measured
-at the same corner. The strobe code comes from the bench's own runs of the pad-to-sampler delays, not from
-the logic's training, which is not built, and D3's deskew code is 64. Each run simulates 197 bits and
-compares 144 of them after bring-up, which proves no low error rate.
+Run: bench ``lane_long`` at tt (``runs/lane_long_tt.txt``) and at ss_hot and ss_cold in one run whose output
+is not kept in ``runs/`` yet, transistors (schematic). D3 and the strobe run as transistors from the far
+die's predriver to the deser outputs, through the channel's ladder, with D2 and D4 as current-mode bench
+sources with their own PRBS7 on the coupled line. The other seven bits load every clock line with their
+clock-pin charge, measured at the same corner. These runs use ``sdly`` and the clkbuf trim, with the first
+lane's ``dly`` on the data path. The strobe code comes from the bench's own runs of the pad-to-sampler
+delays, not from the logic's training on the model, and D3's deskew code is 64. Each run simulates 188 bits
+and compares 128 of them after bring-up, which proves no low error rate. The fast corners have not been run
+with these cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Errors
+     - Bits compared
+     - Pad eye (mVppd)
+     - Pad eye (UI)
+     - Energy (pJ/bit)
+     - Strobe code
+     - Phase, predicted (UI)
+     - Phase, measured (UI)
+     - Latency (ns)
+   * - tt, long
+     - 0
+     - 128
+     - 86.3
+     - 0.714
+     - 0.268
+     - 34
+     - 0.500
+     - 0.471
+     - 3.462
+   * - ss_hot, long
+     - 25
+     - 128
+     - 80.2
+     - 0.654
+     - 0.239
+     - 41
+     - 0.520
+     - 0.335
+     - 3.711
+   * - ss_cold, long
+     - 5
+     - 128
+     - 66.3
+     - 0.690
+     - 0.233
+     - 41
+     - 0.486
+     - 0.452
+     - 3.630
+
+The latency runs from the pad crossing that starts a word's first bit to the rdclk edge at which the
+word's output register holds it. The transistor part at tt is 3.344 ns, of which 1.241 ns is from the pad
+to the deser output and 1.471 ns from the pad to the rdclk edge that takes the group. The worst bit-slip
+adds three rdclk edges from the RTL in Icarus, and deskew code 127 adds 117.8 ps over code 64. At tt the
+run took 1245 CPU seconds, 537 of them in block runs and 704 in the transient.
+
+The first lane, before the junction areas, ``sdly`` and the trim, gave the figures below (``make corners``
+and ``make lane-short``, ``runs/lane_long.txt``, ``runs/lane_long_ss_hot.txt`` and ``runs/lane_short.txt``).
+Each run simulated 197 bits and compared 144.
 
 .. list-table::
    :header-rows: 1
@@ -429,30 +645,232 @@ compares 144 of them after bring-up, which proves no low error rate.
      - 0.419
 
 The specification asks, on the long channel, for no errors over 127 PRBS7 bits at every corner, a pad eye
-of at least 50 mVppd and 0.55 UI at the slow corner and at most 0.6 pJ per data bit at typical. The eye
-and energy rows are met. The errors at the slow corners come from the delay line, which loses single-UI
-pulses on one of its two chains there, so the sampler input sits at 0 V for part of a UI.
+of at least 50 mVppd and 0.55 UI at the slow corner, at most 0.6 pJ per data bit at typical and a latency
+of at most 5 ns. The eye, energy and latency rows are met in both lanes, and the error row is missed at
+ss_hot and ss_cold. In the first lane the errors came from the delay line, which lost single-UI pulses on
+one of its two chains there, so the sampler input sat at 0 V for part of a UI. The cause of the errors with
+the present cells has not been isolated.
 
 The energy counts the D3 driver and predriver, D3's receiver slice, and one eighth of the strobe's driver,
-receiver slice, clock buffer, divider and clock lines and of both bias blocks. At tt that is 1.90 mW for
-the D3 driver, 0.44 mW for the D3 slice and 3.53 mW for the strobe path and bias before sharing.
+receiver slice, clock buffer, divider and clock lines and of both bias blocks. In the present lane at tt
+the D3 driver takes 1.96 mW, the D3 slice 0.49 mW, the strobe's driver 2.08 mW and its receiver 5.50 mW
+before sharing (``runs/lane_long_tt.txt``). In the first lane the D3 driver took 1.90 mW, the D3 slice
+0.44 mW and the strobe path and bias 3.53 mW.
 
 The predicted phase is the strobe path's delay less the data path's, from the bench's block runs. The
 measured one is the mean phase of the sampler clock edges after the data crossings at the sampler input in
-the lane. The two differ by 0.03 to 0.06 UI on the long channel. The block runs drive the pads from a bench
-source with 35 ps edges rather than through the channel, which is one difference between the two, but the
-cause has not been isolated.
+the lane. In the first lane the two differed by 0.03 to 0.06 UI on the long channel, with the block runs
+driving the pads from a bench source with 35 ps edges rather than through the channel. In the present runs
+they differ by 0.03 UI at tt and ss_cold and by 0.19 UI (14.5 ps) at ss_hot, against a budget line of 3 ps.
+The cause of either gap has not been isolated.
 
 Eye at the receiver pads and at the sampler input, long channel, tt (``make lane``):
 
 .. image:: img/eye_long_tt.png
+
+Logic
+-----
+
+The logic is synthesisable SystemVerilog under ``rtl/``, with ``ranzel_logic`` as its top, and its guide is
+``doc/logic.rst``. ``make synth`` maps it with Yosys onto the kit's slow RVT libraries in 7,003 cells, 1,230
+of them flip-flops, with no latch. The ``logic`` bench runs 74 cases in Icarus around a behavioural front
+end (logic, not transistors). Its 14 edge cases, on tables written with the model's functions, pass. Its 60
+trainings on the committed tables of tt, ss_hot and ff_cold fail, because those tables are not made yet.
+The ``reset`` bench finds no unknown output among 349 checked after reset.
+
+Logic ports
+~~~~~~~~~~~
+
+A lane is one data bit (D0 to D7). Lane *n* takes ``d[8n+7:8n]``, where bit 0 is the earliest bit and the
+even bits come from the rising-edge sampler, and delivers ``word[16n+15:16n]``, bit 0 earliest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Clock
+     - Function
+   * - ``clk``
+     - in
+     - 1
+     -
+     - Host clock, 800 MHz
+   * - ``reset_n``
+     - in
+     - 1
+     - async
+     - Reset, active low, which resets every register at once
+   * - ``reg_address``, ``reg_write_data``, ``reg_write``
+     - in
+     - 6, 16, 1
+     - clk
+     - Register port, written at the next ``clk`` edge
+   * - ``reg_read_data``
+     - out
+     - 16
+     - clk
+     - Register at ``reg_address``, one cycle after the address
+   * - ``rdclk``
+     - in
+     - 1
+     -
+     - Word clock from the divider (``clkdiv`` c8), 800 MHz
+   * - ``d``
+     - in
+     - 64
+     - rdclk
+     - Eight bits of each lane from ``deser``, changing midway between ``rdclk`` edges
+   * - ``word``
+     - out
+     - 128
+     - rdclk
+     - The aligned word
+   * - ``alive``
+     - in
+     - 1
+     - async
+     - Ungated strobe divided by 64, from ``stbgate``
+   * - ``deskew_code``
+     - out
+     - 56
+     - clk
+     - 7-bit code of each bit's ``dly`` (c0 to c6), bit *n* at ``[7n+6:7n]``
+   * - ``strobe_code``
+     - out
+     - 6
+     - clk
+     - ``sdly`` code (c0 to c5)
+   * - ``trim``
+     - out
+     - 4
+     - clk
+     - ``clkbuf`` trim (t0 to t3)
+   * - ``gate``
+     - out
+     - 1
+     - clk
+     - ``stbgate`` en
+   * - ``divider_reset``
+     - out
+     - 1
+     - clk
+     - ``clkdiv`` rst
+   * - ``termination_en``
+     - out
+     - 1
+     - clk
+     - ``rxterm`` en, on from the bias wait onwards but off in the unterminated short mode
+   * - ``driver_en``
+     - out
+     - 1
+     - clk
+     - Enable of this die's own drivers (``predrv`` and ``drv`` en), from the control register
+   * - ``mode``, ``slew``
+     - out
+     - 2, 3
+     - clk
+     - Link mode, and the drivers' slew code (s0 to s2)
+   * - ``prbs_word``
+     - out
+     - 128
+     - clk
+     - PRBS7 words for the serialiser
+   * - ``link_up``, ``link_error``
+     - out
+     - 1, 1
+     - clk
+     - The sequencer is in its run or its error state
+
+Logic registers
+~~~~~~~~~~~~~~~
+
+Every register is 16 bits wide. Fields not listed read as zero. You must write every field of a register
+at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Fields
+     - Reset
+   * - 0x00
+     - CONTROL
+     - read, write
+     - [0] enable, [1] restart (write 1, reads 0), [2] sample (write 1, reads 1 while the snapshot is taken),
+       [3] manual, [4] transmit
+     - 0x0000
+   * - 0x01
+     - MODE
+     - read, write
+     - [1:0] mode (0 long, 1 short, 2 short unterminated), [6:4] slew code. A write retrains the link.
+     - 0x0000
+   * - 0x02
+     - REFERENCE
+     - read, write
+     - [2:0] reference bit of strobe centring
+     - 0x0003
+   * - 0x03
+     - STATUS
+     - read
+     - [3:0] state, [7:4] cause, [10:8] lane, [12] strobe write pending
+     - 0x0000
+   * - 0x04
+     - STROBE
+     - read, write
+     - [5:0] strobe code, [11:8] trim. A write is applied by a gate step.
+     - 0x0820
+   * - 0x05
+     - BIAS_WAIT
+     - read, write
+     - [15:0] clk cycles from enabling the receivers to looking for the strobe
+     - 2048
+   * - 0x06
+     - TIMEOUT
+     - read, write
+     - [15:0] clk cycles that every wait may take
+     - 0xffff
+   * - 0x07
+     - STEP
+     - read, write
+     - [7:0] settle cycles after each step, [15:8] window cycles over which errors are counted
+     - 0x4010
+   * - 0x08
+     - HOLD
+     - read, write
+     - [7:0] clk cycles the divider stays held after the gate opens (at least 2 are taken)
+     - 0x0008
+   * - 0x10 to 0x17
+     - DESKEW0 to DESKEW7
+     - read, write
+     - [6:0] deskew code, [11:8] bit-slip of the bit. A write is applied at once.
+     - 0x0840
+   * - 0x18 to 0x1f
+     - ERRORS0 to ERRORS7
+     - read
+     - [11:0] words in error in the last window (saturating), [12] rising-edge sampler erred,
+       [13] falling-edge sampler erred
+     - 0x0000
+   * - 0x20 to 0x27
+     - POSITION0 to POSITION7
+     - read
+     - [6:0] the PRBS7 state at the end of the lane's word in the last window
+     - 0x0000
+
+The defaults suit the chip. The testbench writes BIAS_WAIT 16, TIMEOUT 200, STEP 0x0404 and HOLD 2, so
+that a whole bring-up takes 4,000 to 5,000 ``clk`` cycles.
 
 Channels
 --------
 
 Run: ``python3 -m channel.build`` (model, scikit-rf). Both channels are RLGC ladders with skin and dielectric
 loss, a 1 nH bond wire and a 150 fF pad at each end of every conductor. The ngspice ladder's pulse response
-agrees with an inverse FFT of the scikit-rf S21 within 0.1 % of the peak (``tests/test_channel.py``).
+agrees with an inverse FFT of the scikit-rf S21 within 0.1 % of the peak (``tests/test_channel.py``). The
+plain sections between lossy ones run as one lossless line a conductor, which took the long channel's
+ladder from 5312 to 2392 elements.
 
 .. list-table::
    :header-rows: 1
@@ -461,13 +879,13 @@ agrees with an inverse FFT of the scikit-rf S21 within 0.1 % of the peak (``test
      - Long channel
      - Short channel
    * - Differential insertion loss, D3
-     - 8.00 dB
+     - 8.02 dB
      - 2.00 dB
    * - Far-end crosstalk, D2 to D3
      - -29.96 dB
      - not modelled
    * - Far-end crosstalk, D3 to the strobe and the strobe to D4
-     - -40.01 dB
+     - -39.89 dB
      - not modelled
 
 .. image:: img/channel_loss.png

@@ -34,8 +34,8 @@ First review
      - At ff_cold a range of 1.02 UI holds only parts of two eyes when a bit's eye centre lies near code 0,
        so centring lands 0.12 to 0.14 UI off and residual skew fails for about half of all skew draws.
      - Range of at least 1 UI plus the widest eye at the fast corners, now 2 UI after R1.
-     - ``deskew`` range at ff_cold and ff_hot. The model's residual_skew over 20 seeds and the logic cases
-       with an eye centre at either end of the range are not built yet.
+     - ``deskew`` range at ff_cold and ff_hot. The model bench prints residual_skew over 20 seeds, but has
+       no recorded run yet.
    * - DR3
      - serious
      - The model's sampling phase left out the strobe's gate, buffer, wire and loads (40 to 60 ps at the
@@ -52,7 +52,8 @@ First review
        to 6 % of skew draws, so strobe centring times out.
      - Centre the strobe on one reference bit with every deskew code at mid-range, then deskew each bit,
        then align the lanes with the bit-slip.
-     - Logic bench over 20 skew seeds and the model's residual_skew; neither is built yet.
+     - The logic bench trains over 20 skew seeds at tt, ss_hot and ff_cold, and these 60 trainings fail
+       until the committed tables are made (logic). The model's residual_skew has no recorded run yet.
    * - DR5
      - serious
      - A binary code step from 31 to 32 switches six loads; an edge in flight sees a mix of old and new
@@ -60,15 +61,18 @@ First review
      - Thermometer top bits, strobe code steps only with the gate closed and the divider held, and counts
        of the first words after a deskew step dropped.
      - ``deskew`` bench counts pulses while the code crosses each thermometer boundary with a clock
-       running (boundary_glitches). The logic's gate-step-reopen order is not built yet.
+       running (boundary_glitches). The sequencer in ``rtl/`` steps the strobe only with the gate closed,
+       and the logic bench's gate monitor fails 8 of its 14 edge cases on a copy that loads the strobe code
+       before closing the gate (logic).
    * - DR6
      - serious
      - A synchronous divider reset asserted while the gate is closed never acts, rdclk registers never see
        an edge in reset, and after a time-out one half of a handshake keeps a stale count.
      - Divider reset held from before the gate opens to at least 16 strobe cycles after, released on the
        strobe's low phase; rdclk registers reset asynchronously through a synchroniser.
-     - ``clocking`` bench and the lane's bring-up, which opens the gate with the divider held. The reset
-       test in Icarus is not built yet.
+     - ``clocking`` bench and the lane's bring-up, which opens the gate with the divider held. The
+       ``reset`` bench in Icarus finds no unknown output in 349 checked (logic), and 128 on a copy with the
+       planted fault ``word_sync_reset``.
    * - DR7
      - moderate
      - At rscale 1.2 the termination is up to 132 ohm, the unterminated driver returns an echo 15 UI later
@@ -84,7 +88,7 @@ First review
        to 46 minutes against its aim of 30.
      - Block runs inside a bench stay under 2 CPU minutes a corner, and faults aim at short benches.
      - CI wall time, recorded in the README: 32 minutes on 8 cores for the first lane, over the aim of
-       30. No fault is written yet.
+       30. One fault, ``word_sync_reset``, is written, and the other three are not.
    * - DR9
      - moderate
      - With -30 dB from D3 and D4, both switching at the strobe's crossing move every sampling instant by
@@ -105,7 +109,8 @@ First review
        strobe's own offset moves each edge by 4.7 ps.
      - Budget the margin at the decision level, count the strobe's offset as duty-cycle error, and train on
        both edges' errors.
-     - The model's timing_margin with the offset bench's figures; neither is built yet.
+     - The ``offset`` bench gives 5.885 mV for the data receiver and 6.086 mV for the strobe, worst of ten
+       seeds at tt (``runs/offset.txt``, schematic). The model's timing_margin has no recorded run yet.
    * - DR12
      - moderate
      - Only D3's deser loaded c2 and c4 in the lane, so the tree's capture edges came 20 to 40 ps early at
@@ -133,7 +138,7 @@ Second review
        bit fall at -6 to 58 ps and 72 to 136 ps of deskew delay, and a 130 ps range holds neither whole.
      - Delay range of at least 2 UI (157 ps) at the fast corners.
      - ``deskew`` range at ff_cold and ff_hot, 165.6 and 187.1 ps on the schematic. Short-hop training at
-       every corner needs the logic and the model, which are not built yet.
+       every corner has not been run, although the logic and the model are now written.
    * - R2
      - serious
      - rdclk toggles on a c4 edge, and deser outputs that change on the same edge race the logic's flops,
@@ -162,3 +167,126 @@ Second review
        loop had 23 degrees of phase margin on the long channel at tt. After the fix the worst overshoot is
        22 % (long channel, ss_hot) and the smallest phase margin 62 degrees (long channel, ff_cold), on the
        schematic, with no sustained ringing.
+
+Revision after the first lane
+-----------------------------
+
+The first lane on transistors showed the cases DR13 to DR17, and the plan was revised. A reading of the
+revision by hand calculation from the first lane's records, the plan review, added DR18 to DR23. No limit
+of the specification was eased. Figures in the last column name their run and say whether they come from
+the schematic, the logic in Icarus or the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR13
+     - serious
+     - In the first lane at ss_hot a single-UI pulse 0.73 UI wide at the pads reached the sampler input
+       0.05 UI wide, and the lane lost 12 bits at ss_hot and 2 at ss_cold in 144. The 32-stage ``dly``
+       switched its inner nodes with edges up to 27 ps at ss_hot, and its largest step was 6.1 ps there.
+     - Every stage's 20-80 % edge at most 20 ps at the slow corners with its largest load, more and lighter
+       stages, and a step of at most 4.5 ps by design.
+     - The rebuilt coarse-and-fine ``dly`` is not in the tree yet, so the case is open for the data path.
+       On the strobe path ``sdly`` has its slowest stage edge at 19.1 ps and its largest step at 3.94 ps at
+       ss_hot (strobe parts runs, schematic). ``lane_long`` with the new ``sdly`` and the old ``dly`` gave
+       0 errors at tt (``runs/lane_long_tt.txt``), 25 at ss_hot and 5 at ss_cold, each in 128 bits
+       compared of 188 simulated (schematic). The slow runs are not kept in ``runs/`` yet.
+   * - DR14
+     - serious
+     - Over ten seeds at 15 mV the 32-stage chain distorted a data pulse by up to 27 ps at ss_cold and the
+       strobe's duty cycle by up to 24.5 ps, against 2 ps in the timing budget, while the lane, which has
+       no mismatch, passed.
+     - Budgets of 6 ps of pulse-width distortion through ``dly`` and 5 ps of strobe duty-cycle error at
+       the sampler pins, worst of ten seeds. A separate, shorter strobe delay ``sdly``. Wide devices.
+     - On the strobe path the worst duty-cycle error of ten seeds is 3.27 ps at ss_hot with the clocked
+       inverter gate (``strobe_duty_cycle``, schematic), within 5 ps. The data path keeps the old ``dly``,
+       with 12.5 ps at tt and 27.3 ps at ss_cold (``runs/mismatch.txt``, schematic), so the case is open
+       there. The model's timing margin with these figures has no recorded run yet.
+   * - DR15
+     - serious
+     - The logic's training was to run in Icarus around the model with no interface between them, so the
+       logic bench could not close its loop on anything measured.
+     - The model writes delay tables of both paths at every code and each bit's open sampling phases, and
+       the Icarus bench reads them with ``$readmemh`` around a behavioural front end.
+     - The ``logic`` and ``model`` benches exist. The logic bench runs 74 cases. Its 14 edge cases, on
+       tables written with the model's functions, pass (logic). Its 60 trainings on the committed tables
+       of tt, ss_hot and ff_cold fail, because ``make tables`` has not been run yet and the tables are not
+       made. The model's figures are not recorded yet.
+   * - DR16
+     - serious
+     - The netlists carried no junction areas and the kit's model cards leave them at zero, so every delay,
+       edge and clock load in the first lane was optimistic.
+     - One per-fin rule for ``asej``, ``adej``, ``psej`` and ``pdej`` on every transistor, and a test that
+       fails on a transistor without them.
+     - Every transistor carries them from the rule in ``spice/ranzel.inc``, and ``tests/test_junctions.py``
+       checks the netlists. With them the ``rxfe`` bandwidth fell from 29 to 62 GHz to at least 14.3 GHz,
+       and the predriver's fast edge at ss_hot grew to 22.9 ps until its data inverter was widened (19.93
+       ps, ``make blocks``, schematic). The driver, driver_cm, capture, clocking and rxfe benches ran
+       again at every corner.
+   * - DR17
+     - moderate
+     - A lane run cost about 25 CPU minutes and CI took 32 minutes on 8 cores with neither model, logic,
+       flow nor faults.
+     - A lane run held to a CPU budget, and each run prints its CPU time. Faults go on short benches or on
+       rows held at tt.
+     - The lane at tt took 1245 CPU s (``runs/lane_long_tt.txt``), of it 537 s of block runs and 704 s of
+       transient, over the budget of 960 s. The CI time of this tree is not recorded yet.
+   * - DR18
+     - serious
+     - Only the switched part of a loaded stage adds range, so the revised chains gave 65 to 100 ps at
+       ff_cold, under the 156 ps that training needs.
+     - ``dly`` becomes a tapped coarse chain behind a thermometer-selected multiplexer and a short fine
+       section. ``sdly`` counts its range from the switched part alone.
+     - ``sdly`` spans 92.6 ps at ff_cold and 105.9 ps at ff_hot (strobe parts runs, schematic), over its
+       86 ps. The rebuilt ``dly`` is not in the tree yet, so the case is open for the data path, and the
+       model's residual skew has no recorded run.
+   * - DR19
+     - serious
+     - Delay cells of parallel unit instances would take a lane run to 24 to 42 CPU minutes.
+     - Mismatch written per instance as 15 mV times the square root of 2/nfin, so every device stays one
+       line, and a lane run held to 16 CPU minutes for about 175 bits.
+     - ``rxamp`` is now one device a side with the same gain and bandwidth at tt as the 32-unit version
+       (``rxfe``, schematic). The lane at tt simulated 188 bits in 1245 CPU s (``runs/lane_long_tt.txt``),
+       over the 16 minutes. The CI time is not recorded yet.
+   * - DR20
+     - serious
+     - With one code per bit, the strobe's duty-cycle error and its offset leave each sampler 0.13 UI from
+       its eye centre, over the 0.1 UI of residual skew.
+     - A 4-bit clk-to-clkb trim in ``clkbuf`` of about 8 ps each way at the slow corners, set by
+       ``strobe_centre``.
+     - The trim spans -8.64 to +7.59 ps at ss_hot and -8.12 to +7.17 ps at ss_cold in steps of at most 1.14
+       ps (strobe parts runs, schematic). ``strobe_centre`` is in ``rtl/``. The strobe's offset is 6.086
+       mV at tt (``runs/offset.txt``, schematic). The model's residual skew with these figures has no
+       recorded run yet.
+   * - DR21
+     - moderate
+     - The logic bench had no corners and no model tables in a clean clone, and a check written with ``!=``
+       would pass on unknown values.
+     - Tables made by ``make tables`` from the model at tt, ss_hot and ff_cold, committed under
+       ``tests/cases/``, and a bench that fails on a missing, short or unknown table.
+     - ``make tables`` exists, but the committed tables are not made yet. Without them the logic bench
+       fails its 60 trainings (logic).
+   * - DR22
+     - moderate
+     - The first lane's predicted sampling phase was 2.2 to 5.2 ps later than the measured one at all six
+       runs, with no budget line for it.
+     - Path-delay runs driven by the channel's own pad waveform, and a budget line of 3 ps between
+       predicted and measured phase.
+     - ``lane_long`` prints both phases. They are 0.4999 and 0.4714 UI at tt (``runs/lane_long_tt.txt``),
+       0.52 and 0.3347 UI at ss_hot and 0.4859 and 0.4518 UI at ss_cold (schematic). The ss_hot gap of
+       14.5 ps is far over the 3 ps. ``lane_short`` has not been run again.
+   * - DR23
+     - moderate
+     - The lane's bit sits near mid-code with no bit-slip, so its latency is about 0.76 ns under the worst
+       case and the row would pass without that case being measured.
+     - The row holds the lane's figure plus the extra delay of the last deskew code and the cycles of the
+       largest bit-slip.
+     - ``lane_long`` prints latency_ns with both added, 3.462 ns at tt (``runs/lane_long_tt.txt``), 3.711
+       ns at ss_hot and 3.630 ns at ss_cold (schematic, with the logic's cycles from the RTL in Icarus),
+       against 5 ns.
