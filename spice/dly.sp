@@ -53,7 +53,7 @@ Cbottom bottom vss {cwire*cscale}
 .subckt dly_load_quarter node en vdd vss
 Nsw bottom en vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: a quarter of the element
 Nkeep bottom en node vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: as the element
-Cload node bottom {0.55f*cscale}
+Cload node bottom {0.62f*cscale}
 Cbottom bottom vss {cwire*cscale}
 .ends
 

@@ -60,9 +60,11 @@ run that made it. `runs/` keeps the printed output of the runs it lists, and the
 | `make synth` | Cells; flip-flops; latches | logic, Yosys on the ASAP7 slow libraries | 7,003; 1,230; 0 | | no latch |
 
 The ss_hot and ss_cold lane runs, like the one at tt, use `sdly`, the clkbuf trim and the first lane's
-`dly`, and their printed output is not kept in `runs/` yet. The fast
-corners of the lane have not been run with these cells. The `model` bench is written, but none of its
-figures is recorded yet.
+`dly`, and their printed output is in `runs/lane_long_slow.txt`. At the fast
+corners the CI run gave 0 errors in 128 bits compared of 188 simulated, with pad eyes of 79.5 mVppd
+(ff_cold) and 106.0 mVppd (ff_hot) and latencies of 3.29 and 3.34 ns (`runs/lane_ci.txt`). The `model` bench is written, but it
+stops at every corner before training, because its block runs read the coarse-and-fine `dly`, which is
+not in the tree yet.
 
 Not built yet: the rebuilt coarse-and-fine `dly`, the committed tables of the logic bench (`make tables`),
 the lane's codes from the logic's training on the model and its agreement figure, training on the short
@@ -123,7 +125,12 @@ driver, driver_cm, capture and clocking benches at every corner and deskew_misma
 `make crossed` runs six block benches at the four crossings of process, supply, temperature and passives in
 `benches/crossed.toml`. Their printed output, failures included, is kept in `runs/`.
 
-The CI time of this tree is recorded after its run.
+A whole run of `.ci/run` on a clean clone of this tree, with an empty HOME, took 40 minutes (202 CPU
+minutes) on 8 cores, against an aim of 30, while two design runs were loading the same machine. Its
+verdict was `SIGNOFF FAIL` on one row, deskew_monotonic at ff_hot (-0.057 ps from code 0 to code 1), which
+the first lane had met before junction areas were added. The quarter element of `dly` was enlarged for it
+afterwards (0.55 to 0.62 fF), and the bench was run again at ff_hot, ff_cold and tt only, with smallest steps
+of 0.106, 0.322 and 0.695 ps (`doc/failures/dly-quarter-junctions.rst`).
 
 ## Layout of the repository
 

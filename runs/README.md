@@ -13,3 +13,4 @@ netlists on the kit's models.
 | `lane_long_ss_hot.txt` | `signoff sim signoff/ranzel.toml lane_long --corner ss_hot` | lane_long at ss_hot with the current strobe-code search, which picks the same codes as before at the other corners |
 | `lane_short.txt` | `signoff sim signoff/ranzel.toml lane_short --corner tt` | lane_short at tt |
 | `lane_long_tt.txt` | `signoff sim signoff/ranzel.toml lane_long --corner tt` | lane_long at tt with the 2 ps lane transient, the channel's lossless line runs and the 188-bit bring-up |
+| `lane_ci.txt` | `.ci/run` of commit 806e2af | lane_long at every corner and lane_short at tt, the figures copied from each run's log |
