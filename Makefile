@@ -53,7 +53,7 @@ blocks: channel
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(EVERY_CORNER) -j $(BLOCK_JOBS) \
 	    --out build/signoff/blocks-$$bench >> runs/blocks.txt 2>&1; \
 	done
-	-$(SIGNOFF) sim $(CONFIG) deskew_mismatch --corner tt,ss_cold -j 2 --out build/signoff/mismatch > runs/mismatch.txt 2>&1
+	-$(SIGNOFF) sim $(CONFIG) mismatch --corner tt,ss_hot,ss_cold -j 2 --out build/signoff/mismatch > runs/mismatch.txt 2>&1
 	cat runs/blocks.txt runs/mismatch.txt
 
 # Each block's shortest bench at four crossings of supply, temperature and passives, outside CI

@@ -16,6 +16,11 @@ STOP = 30e-9
 STEP = 10e-12
 SETTLE_BAND = 0.05
 
+# Keep every step of a channel run below the ladder's shortest line delay. When a step
+# outruns a lossless line's delay, ngspice extrapolates the line's delayed wave from its
+# last points, and on the short ladder that left a millivolt of noise in the common mode.
+LINE_DELAY_SHARE = 0.85
+
 # Push a small equal current into both pads, so the loop answers in its linear range.
 PUSH = 100e-6
 
@@ -27,6 +32,7 @@ LOADS = {
 }
 
 BENCH_CELLS = ROOT / "benches" / "bench_cells.sp"
+LADDERS = ROOT / "build" / "channel"
 
 # D3 carries the driver; every other pad of the channel sees 50 ohm to mid-supply
 CHANNEL_PORTS = ["t_d2p", "t_d2n", "t_d3p", "t_d3n", "t_sp", "t_sn", "t_d4p", "t_d4n",
@@ -34,12 +40,41 @@ CHANNEL_PORTS = ["t_d2p", "t_d2n", "t_d3p", "t_d3n", "t_sp", "t_sn", "t_d4p", "t
 DRIVEN = {"t_d3p": "padp", "t_d3n": "padn", "r_d3p": "farp", "r_d3n": "farn"}
 
 
+def ladder_path(channel):
+    path = LADDERS / f"{channel}.sp"
+    if not path.is_file():
+        raise spice.SimulationError(f"{path} is missing; run python3 -m channel.build")
+    return path
+
+
+def longest_step(ladder):
+    """Largest time step through a ladder's text: STEP, or a share of its shortest line delay."""
+    delays = []
+    for line in ladder.splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "Tt":
+            continue
+        found = [word[3:] for word in words if word.lower().startswith("td=")]
+        try:
+            delay = float(found[0]) if len(found) == 1 else None
+        except ValueError:
+            delay = None
+        if delay is None or not np.isfinite(delay) or delay <= 0:
+            raise spice.SimulationError(f"line {words[0]} of the ladder has no single positive td")
+        delays.append(delay)
+    if not delays:
+        return STEP
+    return min(STEP, LINE_DELAY_SHARE * min(delays))
+
+
+def run_step(channel):
+    return STEP if channel is None else longest_step(ladder_path(channel).read_text())
+
+
 def load_lines(channel):
     if channel is None:
         return ["Rload padp padn 100", "Cpadp padp 0 150f", "Cpadn padn 0 150f"]
-    path = ROOT / "build" / "channel" / f"{channel}.sp"
-    if not path.is_file():
-        raise spice.SimulationError(f"{path} is missing; run python3 -m channel.build")
+    path = ladder_path(channel)
     nodes = [DRIVEN.get(port, port) for port in CHANNEL_PORTS]
     lines = [f".include {path}", f"Xchannel {' '.join(nodes)} chan_{channel}",
              "Xterm farp farn ct vdd vdd 0 rxterm"]
@@ -48,6 +83,7 @@ def load_lines(channel):
 
 
 def deck(corner, name, channel):
+    step = run_step(channel)
     lines = [
         f"* Driver common mode, {name} load, at {corner['name']}",
         f".include {corner['header']}",
@@ -74,7 +110,7 @@ def deck(corner, name, channel):
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(padp) v(padn)",
-        f"tran {STEP * 1e12:.0f}p {STOP * 1e9:.1f}n 0 {STEP * 1e12:.0f}p",
+        f"tran {step * 1e12:.4g}p {STOP * 1e9:.1f}n 0 {step * 1e12:.4g}p",
         f"wrdata {name}.txt v(padp) v(padn)",
         ".endc",
         ".end",
@@ -181,7 +217,8 @@ def main():
     corner = spice.corner()
     try:
         for name, channel in LOADS.items():
-            spice.progress(f"driver_cm: {name} load at {corner['name']}")
+            spice.progress(f"driver_cm: {name} load at {corner['name']}, "
+                           f"longest step {run_step(channel) * 1e12:.4g} ps")
 
             # step the pad current
             spice.run(deck(corner, name, channel), corner["folder"], f"cm_{name}", outputs=[f"{name}.txt"])

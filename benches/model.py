@@ -164,6 +164,7 @@ def main():
     print(f"timing_margin_ui = {margin:.4f}")
     print(f"trainings_failed = {failed}")
     print(f"seeds = {len(rows)}")
+    print(f"cpu_s = {lane_parts.cpu_seconds():.1f}")
     print(f"pad_eye_height_mv = {eye.height * 1e3:.2f}")
     print(f"pad_eye_width_ui = {eye.width:.4f}")
     print(f"window_min_ui = {found.windows[..., 1].min() / UI:.4f}")
@@ -185,7 +186,6 @@ def main():
     for name, value in record.items():
         if name.startswith("cpu_"):
             print(f"{name}_s = {value:.1f}")
-    print(f"cpu_s = {lane_parts.cpu_seconds():.1f}")
     spice.progress("assumed: 1 ps rms jitter and 1 mV rms noise, Gaussian; offset 12 mV, pulse-width distortion "
                    "6 ps and duty-cycle error 5 ps at their limits; timing margin is an estimate")
     return 0

@@ -369,6 +369,28 @@ def clock_skew(time, clock, clockb, level, start, stop):
     return float(np.mean(skews))
 
 
+def sampling_skew(time, clock, clockb, level, start, stop):
+    """How much later clk's rising edges come than halfway between clkb's, in a window.
+
+    The samplers fire on the rising edges of clk and of clkb. Each pair of rising edges in
+    the window less than a period apart gives the trim as the samplers see it, clk late by d
+    when clkb follows it by UI - d or leads it by UI + d.
+    """
+    rise, rise_senses = measure.crossings(time, clock, level)
+    fall, fall_senses = measure.crossings(time, clockb, level)
+    clock_up = rise[(rise > start) & (rise <= stop) & (rise_senses > 0)]
+    clockb_up = fall[(fall > start) & (fall <= stop) & (fall_senses > 0)]
+    skews = []
+    for moment in clock_up:
+        apart = clockb_up - moment
+        apart = apart[np.abs(apart) < PERIOD * 0.75]
+        skews += [UI - gap if gap > 0 else -gap - UI for gap in apart]
+    if not skews:
+        raise spice.SimulationError(f"no rising clk and clkb edges a UI apart between {start * 1e9:.3f} and "
+                                    f"{stop * 1e9:.3f} ns")
+    return float(np.mean(skews))
+
+
 # Strobe delay cell
 
 def delay_deck(corner, title, cells, sources):
@@ -629,7 +651,8 @@ def trim_figures(corner, folder):
     A 6.4 GHz clock runs through the buffer, from the bench buffers as from the strobe delay
     cell's 32-fin outputs, while the trim steps every two periods, and each trim is read once
     its step has reached the pins. The skew is the mean of clk's crossings less clkb's
-    opposite crossings, so it grows as the trim delays clk; the figures are against trim 8.
+    opposite crossings, so it grows as the trim delays clk; the sampling figures take the
+    rising edges alone, on which the samplers fire. Both are against trim 8.
     """
     started = cpu_seconds()
     vdd = corner["vdd"]
@@ -662,13 +685,21 @@ def trim_figures(corner, folder):
     skews = np.array([clock_skew(time, table["clk_tap"], table["clkb_tap"], vdd / 2,
                                  start + trim * hold + 0.6 * PERIOD, start + (trim + 1) * hold - UI / 2)
                       for trim in range(16)])
+    sampling = np.array([sampling_skew(time, table["clk_tap"], table["clkb_tap"], vdd / 2,
+                                       start + trim * hold + 0.6 * PERIOD, start + (trim + 1) * hold - UI / 2)
+                         for trim in range(16)])
     nominal = skews[TRIM_NOMINAL]
     skews = skews - nominal
     steps = np.diff(skews)
+    sampling_nominal = sampling[TRIM_NOMINAL]
+    sampling = sampling - sampling_nominal
+    sampling_steps = np.diff(sampling)
     spice.progress("  clk less clkb at each trim, against trim 8: " +
                    " ".join(f"{skew * 1e12:+.2f}" for skew in skews) + " ps")
     spice.progress(f"  steps {steps.min() * 1e12:.2f} to {steps.max() * 1e12:.2f} ps, clk less clkb at trim 8 "
                    f"{nominal * 1e12:+.2f} ps, {cpu + cpu_pins:.1f} s")
+    spice.progress("  rising clk against rising clkb at each trim, against trim 8: " +
+                   " ".join(f"{skew * 1e12:+.2f}" for skew in sampling) + " ps")
     return {
         "trim_range_ps": float(skews[-1] - skews[0]) * 1e12,
         "trim_low_ps": float(skews[0]) * 1e12,
@@ -676,6 +707,10 @@ def trim_figures(corner, folder):
         "trim_step_max_ps": float(steps.max()) * 1e12,
         "trim_step_min_ps": float(steps.min()) * 1e12,
         "trim_nominal_skew_ps": float(nominal) * 1e12,
+        "sampling_range_ps": float(sampling[-1] - sampling[0]) * 1e12,
+        "sampling_step_max_ps": float(sampling_steps.max()) * 1e12,
+        "sampling_step_min_ps": float(sampling_steps.min()) * 1e12,
+        "sampling_nominal_ps": float(sampling_nominal) * 1e12,
         "cpu_s": cpu_seconds() - started,
     }
 

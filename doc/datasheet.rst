@@ -97,8 +97,12 @@ Blocks
      - Converts the amplifier output to complementary CMOS levels.
    * - ``dly``
      - inp inn c0 .. c6 outp outn vdd vss
-     - Data delay. Pseudo-differential inverter chains with switched capacitor loads. The top three code
-       bits drive seven equal thermometer units and the low four are binary.
+     - Data delay of coarse taps and a fine section, one pseudo-differential chain from each input.
+       Each chain has four fine stages with switched loads, then 32 coarse stages tapped every two stages.
+       c2..c0 add up to seven fine steps, which together span about one tap. c6..c3 select two
+       neighbouring taps, one through the multiplexer of the even taps and one through that of the odd
+       taps. An output latch follows the later of the two, so a code step moves one selection while the
+       other holds its tap.
    * - ``stbgate``
      - inp inn en outp outn alive vdd vss
      - Samples en on the strobe's low phase through two flops, so the gate never cuts a pulse. Each phase
@@ -110,8 +114,9 @@ Blocks
        4, 2 and 1 stages at two load units and c0 one stage at one unit, about 15.9 fF in all a stage.
    * - ``clkbuf``
      - inp inn t0 .. t3 clk clkb vdd vss
-     - Drives the 16 sampler clock pins across the nine slices. The trim t3..t0 moves the clk edge against
-       the clkb edge, and code 8 is the nominal zero.
+     - Drives the 16 sampler clock pins across the nine slices. The trim t3..t0 switches binary loads on
+       the input of clk's last stage and their complement on clkb's, so it moves the rising clk edge
+       against the rising clkb edge by about 1.1 ps a code at the slow corners. Code 8 is the nominal zero.
    * - ``clkdiv``
      - clk clkb rst c2 c2b c4 c4b c8 vdd vss
      - Divides by 2, 4 and 8. rst is asserted asynchronously and released through two flops on falling
@@ -121,8 +126,9 @@ Blocks
      - StrongARM latch with an SR latch behind it.
    * - ``deser``
      - qe qo clk clkb c2 c2b c4 c4b d0 .. d7 vdd vss
-     - Retimes the odd bit and splits both streams in two 1:2 stages. d0..d7 change on rising c4 and
-       rdclk toggles on falling c4, so the logic takes them half a c4 period after they change.
+     - Passes the odd bit through a latch that is open while clk is high, so that it changes with the even
+       bit, and splits both streams in two 1:2 stages. d0..d7 change on rising c4 and rdclk toggles on
+       falling c4, so the logic takes them half a c4 period after they change.
 
 Driver
 ------
@@ -188,13 +194,51 @@ The specification asks for an edge of 22 ps or less at the fastest code, 35 ps o
 swing of 200 to 300 mVppd and a common mode of 0.30 to 0.40 V, at every corner, and every corner meets
 them. Note that code 7 gives edges longer than a UI at the slow corners, so the short-hop lane uses code 3.
 
-The common-mode loop was checked on the bench load and on both channels terminated by ``rxterm`` (bench
-``driver_cm``, same run). The smallest phase margin is 60.7 degrees (ff_cold), and the largest overshoot
-after a 100 µA common-mode step is 22.19 % (ss_hot), with settling in 4.8 to 17.8 ns. At the four
-crossings of ``make crossed`` (``runs/crossed.txt``, schematic) every driver and driver_cm row is met, with
-a fast edge of at most 19.87 ps, a phase margin of at least 57.1 degrees and an overshoot of at most 22.0 %.
 Before the predriver was widened the fast edge was 22.9 ps at ss_hot and 22.81 ps at ss 0.665 V, 100 °C with
 fast passives.
+
+Common-mode loop
+~~~~~~~~~~~~~~~~
+
+Run: bench ``driver_cm`` at every corner (run folder ``build/signoff/blocks-driver_cm``), transistors
+(schematic). The loop is checked on the bench load and on both channels terminated by ``rxterm``, after a
+100 µA common-mode step into both pads. The bench keeps every time step of a channel run below the shortest
+line delay of its ladder (``doc/failures/driver-cm-line-step.rst``). Each figure is the range over the three
+loads. Each corner took 55 to 66 CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin (degrees)
+     - Overshoot (%)
+     - Settling (ns)
+   * - tt
+     - 65.1 to 79.6
+     - 4.54 to 13.39
+     - 7.5 to 9.7
+   * - ss_hot
+     - 80.2 to 105
+     - 9.62 to 22.20
+     - 13.8 to 17.8
+   * - ss_cold
+     - 66.4 to 84.8
+     - 4.36 to 11.11
+     - 9.9 to 12.0
+   * - ff_cold
+     - 60.7 to 74.4
+     - 4.33 to 14.03
+     - 4.8 to 10.0
+   * - ff_hot
+     - 65.1 to 77.2
+     - 5.48 to 18.34
+     - 6.0 to 8.2
+
+The specification asks for a phase margin of at least 45 degrees and an overshoot of at most 30 %, and
+every corner meets both. The smallest margin (ff_cold) and the largest overshoot (ss_hot) are both on the
+long channel. At the four crossings of ``make crossed`` (run folders ``build/signoff/crossed-driver`` and
+``build/signoff/crossed-driver_cm``, schematic) every driver and driver_cm row is met, with a fast edge of at
+most 19.87 ps, a phase margin of at least 57.1 degrees and an overshoot of at most 22.05 %.
 
 Receiver front end
 ------------------
@@ -260,8 +304,10 @@ The termination follows the ±20 % resistor spread. The switch stays under 1.5 �
 corner. With junction areas the bandwidth fell from 29 to 62 GHz in the first lane's run to 14.3 to 23.9
 GHz, and the gain did not change. At tt the amplifier with one device a side gives the same 17.02 dB and
 19.64 GHz as the earlier version of 32 parallel units, at a 0.30 V input common mode. At ss_hot with 0.8
-times the resistors and 0.9 times the capacitors (``make crossed``, ``runs/crossed.txt``) the converter's
-outputs have 3.97 ps of duty-cycle error and 4.02 ps of edge spread, against 2 ps and 4 ps in the budgets.
+times the resistors and 0.9 times the capacitors (``make crossed``, ``build/signoff/crossed-rxfe``) the
+converter's outputs have 3.97 ps of duty-cycle error and 4.02 ps of edge spread, against 2 ps and 4 ps in the
+budgets. A self-biased converter that took this to 0.67 ps raised the strobe's duty-cycle error with
+mismatch to 7.97 to 17.18 ps, so it was withdrawn (``doc/failures/crossed-rxfe-duty-cycle.rst``).
 
 Receiver offset
 ---------------
@@ -294,63 +340,119 @@ The two samplers of a data bit differ by 1.58 mV, within a counting error of abo
 Deskew delay line
 -----------------
 
-Run: bench ``deskew`` in the first lane's ``make blocks``, transistors (schematic), before the junction
-areas were added. Its output is not kept in ``runs/``, and the bench has no recorded run on the present
-netlists. The line is driven by ``c2c`` and loaded by two samplers. The delay is the mean of the rising and
-the falling edge.
+Run: bench ``deskew`` at every corner (run folders ``build/signoff/dly2-deskew-<corner>``), transistors
+(schematic). The line is driven by ``c2c`` and loaded by two samplers. One sweep of 24.6 ns takes the code
+through all 128 values, measures 259 edges and probes the 134 stage nets for their 20-80 % edges. The delay
+is the mean of the rising and the falling edge, which agree within 0.26 ps at the checked codes. With data
+running, the sweep also steps the code up and down across each of the 15 coarse boundaries, and the bench
+counts extra, missing and runt pulses at the outputs. Each corner took 612 to 682 CPU seconds.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Delay at code 0 (ps)
+     - Range (ps)
      - Largest step (ps)
      - Smallest step (ps)
-     - Range (ps)
-     - Delay at code 0 (ps)
-     - Pulses lost at thermometer steps
+     - Fine steps (ps)
+     - Steps across a coarse boundary (ps)
+     - Slowest stage edge (ps)
+     - Pulses lost or added
    * - tt
-     - 3.90
-     - 0.89
-     - 266.0
-     - 157.8
+     - 99.9
+     - 246.2
+     - 2.75
+     - 1.42
+     - 1.42 to 2.06
+     - 2.64 to 2.75
+     - 11.9
      - 0
    * - ss_hot
-     - 6.06
-     - 1.28
-     - 422.6
-     - 214.7
-     - 5
+     - 137.0
+     - 359.2
+     - 3.36
+     - 1.76
+     - 1.96 to 3.36
+     - 1.76 to 1.83
+     - 17.2
+     - 0
    * - ss_cold
-     - 5.39
-     - 1.06
-     - 375.8
-     - 188.6
-     - 4
+     - 121.5
+     - 320.6
+     - 2.96
+     - 1.03
+     - 2.15 to 2.96
+     - 1.03 to 1.09
+     - 13.7
+     - 0
    * - ff_cold
-     - 2.64
-     - 0.41
-     - 165.6
-     - 120.7
+     - 75.4
+     - 172.6
+     - 3.21
+     - 0.89
+     - 0.89 to 1.41
+     - 2.99 to 3.21
+     - 9.5
      - 0
    * - ff_hot
-     - 2.91
-     - 0.71
-     - 187.1
-     - 136.4
+     - 85.1
+     - 193.8
+     - 3.70
+     - 0.98
+     - 0.98 to 1.45
+     - 3.62 to 3.70
+     - 11.4
      - 0
 
-The range and the monotonic code meet the specification at every corner, and the range is at least 2 UI
-(157 ps) at the fast corners. The largest step misses the specification's 5 ps at both slow corners, on the
-steps onto the binary group, and the line loses strobe pulses there when a thermometer line switches on.
-Both are open items in ``signoff/pending``.
+The specification asks for a step of at most 5 ps, a range of at least 80 ps and a monotonic code, and the
+plan for a range of at least 2 UI (156 ps) at the fast corners, a step of at most 4.5 ps at the slow ones
+and a stage edge of at most 20 ps. The line meets all of them at every corner. The seven fine steps span a
+little more than one tap at the slow corners, where the step across a coarse boundary is the smallest, and
+a little less at the fast corners, where it is the largest.
+
+Pulse-width distortion of single-UI data pulses through the line at code 127 comes from the ``mismatch``
+bench at tt, ss_hot and ss_cold (``runs/mismatch.txt``, transistors, schematic). It runs the data path once
+with no mismatch and then with ten fixed seeds of threshold mismatch on the transistors of ``dly``, at
+15 mV times the square root of 2/nfin. The fast corners were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay at code 127 (ps)
+     - Distortion, no mismatch (ps)
+     - Distortion, worst of ten seeds (ps)
+   * - tt
+     - 345.1
+     - 0.06
+     - 2.63 (seed 4)
+   * - ss_hot
+     - 494.9
+     - 0.23
+     - 4.26 (seed 10)
+   * - ss_cold
+     - 440.6
+     - 0.06
+     - 3.87 (seed 10)
+
+The budgets are 2 ps with no mismatch and 6 ps worst of ten seeds, and both are met at the three corners.
+
+At the four crossings of ``make crossed`` the bench stops before it reports, because the crossings' deskew
+netlist holds no ``sdly``, so no deskew row is measured there (``build/signoff/crossed-deskew``). Before it
+stopped, the ``dly`` sweep printed no lost or added pulse at any crossing, a largest step of at most 3.72 ps,
+a range of at least 189.7 ps and a slowest stage edge of at most 16.2 ps.
 
 Strobe delay and trim
 ---------------------
 
-Run: ``benches/strobe_parts.py`` under ``signoff sim`` at every corner, transistors (schematic). ``sdly`` is
-driven by the converter through ``stbgate`` and loaded by ``clkbuf``. Its figures at every code are composed
-from runs at codes 0, 63, 42 and 21 and checked at code 31, where they agree within 0.13 ps. The trim is
-read against code 8. The runs took 12 to 37 CPU seconds each.
+Run: bench ``deskew`` at every corner (run folders ``build/signoff/dly2-deskew-<corner>``), transistors
+(schematic), whose ``sdly`` and trim parts call ``benches/strobe_parts.py``. ``sdly`` is driven by the
+converter through ``stbgate`` and loaded by ``clkbuf``. Its figures at every code are composed from runs at
+codes 0, 63, 42 and 21 and checked at code 31, where they agree within 0.13 ps. The trim runs each code for
+two strobe periods and reads the rising clk edge against the rising clkb edge, the two edges on which the
+samplers fire, against code 8. The last column gives the span of the mean of both edges. These parts took
+45 to 53 CPU seconds of each corner's run.
 
 .. list-table::
    :header-rows: 1
@@ -360,96 +462,110 @@ read against code 8. The runs took 12 to 37 CPU seconds each.
      - sdly largest step (ps)
      - sdly smallest step (ps)
      - Slowest stage 20-80 % edge (ps)
-     - Trim span against code 8 (ps)
+     - Trim span of the rising edges against code 8 (ps)
      - Trim largest step (ps)
      - Trim smallest step (ps)
+     - Trim span, mean of both edges (ps)
    * - tt
      - 150.2
      - 2.68
      - 2.08
      - 12.5
-     - -5.66 to +4.96
-     - 0.75
-     - 0.67
+     - -6.13 to +5.27
+     - 0.84
+     - 0.71
+     - 11.23
    * - ss_hot
      - 237.9
      - 3.94
      - 2.93
      - 19.1
-     - -8.64 to +7.59
-     - 1.14
-     - 0.98
+     - -8.89 to +7.85
+     - 1.19
+     - 1.07
+     - 17.20
    * - ss_cold
      - 212.3
      - 3.60
      - 3.06
      - 15.3
-     - -8.12 to +7.17
-     - 1.08
-     - 0.90
+     - -8.81 to +7.77
+     - 1.15
+     - 1.07
+     - 16.17
    * - ff_cold
      - 92.6
      - 2.00
      - 1.32
      - 8.5
-     - -3.45 to +3.00
-     - 0.49
-     - 0.41
+     - -3.90 to +3.29
+     - 0.60
+     - 0.43
+     - 6.86
    * - ff_hot
      - 105.9
      - 1.84
      - 1.22
      - 10.2
-     - -3.87 to +3.31
-     - 0.55
-     - 0.45
+     - -4.22 to +3.58
+     - 0.66
+     - 0.44
+     - 7.63
 
 The plan asks for an ``sdly`` range of at least 86 ps at the fast corners, a step of at most 4.5 ps and a
 stage edge of at most 25 ps at the slow corners, and a trim of about 8 ps each way in steps of at most 1.2
-ps at the slow corners. The ``sdly`` figures and the trim steps meet them at every corner, and the trim
-spans 7.17 to 8.64 ps each way at the slow corners.
+ps at the slow corners. ``sdly`` meets them at every corner, and the ``sdly_edge`` row (at most 25 ps) is
+met with 19.1 ps at ss_hot. The trim moves the rising edges by 7.77 to 8.89 ps each way at the slow corners
+in steps of at most 1.19 ps, and it is monotonic at every corner. Its third stages carry 20 PMOS fins so that
+each load moves both edges of clk alike (``doc/failures/clkbuf-trim-rising-edges.rst``).
 
 The strobe's duty-cycle error is the largest error of the sampling intervals at the sampler clock pins,
 rising clk to rising clkb and back, through ``c2c``, ``stbgate``, ``sdly`` at code 63 and ``clkbuf`` at trim
-8. The table gives it with the earlier gate of a NOR and a NAND and with the clocked inverter gate kept, from
-``strobe_duty_cycle`` in the same bench. The worst of ten seeds was run at every corner with the earlier gate
-and at ss_hot alone with the kept one, where seed 6 gives 3.27 ps. The budgets are 2 ps with no mismatch and
-5 ps worst of ten seeds.
+8. The ``mismatch`` bench gives it with no mismatch and worst of ten fixed seeds at tt, ss_hot and ss_cold
+(``runs/mismatch.txt``, transistors, schematic), with threshold mismatch on the 214 transistors of the
+strobe path at 15 mV times the square root of 2/nfin. The ff_cold figure with no mismatch is from a trim run
+of ``benches/strobe_parts.py`` (``build/signoff/centre-trim``). The budgets are 2 ps with no mismatch and 5 ps
+worst of ten seeds.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - No mismatch, earlier gate (ps)
-     - No mismatch, kept gate (ps)
-     - Worst of ten seeds, earlier gate (ps)
+     - Duty-cycle error, no mismatch (ps)
+     - Duty-cycle error, worst of ten seeds (ps)
+     - High phase of clk against half a period, no mismatch (ps)
    * - tt
-     - 1.97
-     - 0.12
-     - 2.09
-   * - ss_hot
-     - 3.23
-     - 0.20
-     - 3.58
-   * - ss_cold
-     - 2.35
-     - 0.09
-     - 2.59
-   * - ff_cold
-     - 1.37
-     - 0.10
-     - 1.51
-   * - ff_hot
-     - 1.55
      - 0.17
-     - 1.61
+     - 1.77 (seed 6)
+     - -1.43
+   * - ss_hot
+     - 0.26
+     - 3.25 (seed 6)
+     - -2.69
+   * - ss_cold
+     - 0.16
+     - 2.51 (seed 6)
+     - -1.83
+   * - ff_cold
+     - 0.13
+     - not run
+     - -1.03
+   * - ff_hot
+     - not run
+     - not run
+     - not run
+
+Both budgets are met where they were run. The samplers fire on the rising edges alone, so the high phase,
+up to 2.69 ps short of half a period at ss_hot, does not enter the sampling intervals. It does enter the
+``clocking`` bench's duty figure below.
 
 Strobe clocking and capture
 ---------------------------
 
-Run: ``make blocks`` (benches ``capture`` and ``clocking``, recorded in ``runs/blocks.txt``), transistors
-(schematic). ``capture`` runs 128 PRBS7 bits at 12.8 Gb/s through two samplers and ``deser``, clocked
-through ``clkbuf``, the clock lines and ``clkdiv``, and found no error at any corner in 106 to 139 CPU
+Run: benches ``capture`` and ``clocking`` at every corner (run folders ``build/signoff/cap2-capture`` and
+``build/signoff/cap2-clocking``), transistors (schematic), with the deser's odd-bit latch and the widened
+``clkbuf``. ``capture`` runs 128 PRBS7 bits at 12.8 Gb/s through two samplers and ``deser``, clocked
+through ``clkbuf``, the clock lines and ``clkdiv``, and found no error at any corner in 101 to 161 CPU
 seconds a corner.
 
 .. list-table::
@@ -461,29 +577,37 @@ seconds a corner.
      - Sampler clock to q (ps)
    * - tt
      - 0
-     - 233.4
-     - 26.1
+     - 232.9
+     - 26.5
    * - ss_hot
      - 0
-     - 201.2
-     - 38.1
+     - 200.4
+     - 36.7
    * - ss_cold
      - 0
-     - 209.5
-     - 34.4
+     - 209.2
+     - 34.2
    * - ff_cold
      - 0
-     - 254.7
-     - 17.7
+     - 254.0
+     - 17.9
    * - ff_hot
      - 0
-     - 250.9
-     - 21.4
+     - 250.3
+     - 20.4
 
-``clocking`` opens the gate with the divider reset held and releases it 17 strobe cycles later. The table
-comes from its run with the clocked inverter gate, 71 to 75 CPU seconds a corner, which is newer than
-``runs/blocks.txt``. At every corner there were no runt pulses and no divider errors, and alive divided the
-ungated strobe by 64. The duty-cycle figure is the worst of the sampling intervals and the high phases.
+With the earlier odd-bit flop and the widened ``clkbuf``, ``capture`` read 5 errors in 128 bits at ss_hot,
+all on odd bits, because the flop had too little setup time for the falling-edge sampler's latest outputs.
+The latch lets a late bit through while clk is high and closes before the next one arrives. Its smallest
+margins are 91.6 ps from input change to close at ss_hot with trim 0 and 23.7 ps from close to the next
+input change at ff_cold with trim 15 (``doc/failures/deser-odd-retime-setup.rst``).
+
+``clocking`` opens the gate with the divider reset held and releases it 17 strobe cycles later, and took 59
+to 79 CPU seconds a corner. At every corner there were no runt pulses and no divider errors, and alive
+divided the ungated strobe by 64. The duty-cycle figure is the worst of the sampling intervals and the high
+phases. At ss_hot it rose from 1.85 ps with the earlier ``clkbuf`` to 3.63 ps. With the widened buffer the
+high phase of clk at the pins is 2.69 ps short of half a period at ss_hot, while the sampling intervals stay
+within 0.26 ps of it (``mismatch`` bench, no mismatch). No row of the specification holds the high phase.
 
 .. list-table::
    :header-rows: 1
@@ -492,29 +616,30 @@ ungated strobe by 64. The duty-cycle figure is the worst of the sampling interva
      - Clock skew (ps)
      - Clock duty error (ps)
    * - tt
-     - 1.11
-     - 1.63
+     - 1.81
+     - 2.22
    * - ss_hot
-     - 1.27
-     - 1.85
+     - 3.12
+     - 3.63
    * - ss_cold
-     - 1.57
-     - 2.13
+     - 2.01
+     - 2.65
    * - ff_cold
-     - 0.80
-     - 1.72
+     - 1.10
+     - 2.07
    * - ff_hot
-     - 0.68
-     - 1.36
+     - 1.50
+     - 2.05
 
-At the four crossings of ``make crossed`` (``runs/crossed.txt``) capture found no error in 128 bits and
-clocking no runt pulse or divider error.
+At the four crossings of ``make crossed`` (run folders ``build/signoff/crossed-capture`` and
+``build/signoff/crossed-clocking``, schematic) capture found no error in 128 bits and clocking no runt pulse
+or divider error, with a clock duty error of at most 2.79 ps.
 
 Lane
 ----
 
-Run: bench ``lane_long`` at tt (``runs/lane_long_tt.txt``) and at ss_hot and ss_cold in one run whose output
-is not kept in ``runs/`` yet, transistors (schematic). D3 and the strobe run as transistors from the far
+Run: bench ``lane_long`` at tt (``runs/lane_long_tt.txt``) and at ss_hot and ss_cold in one run
+(``runs/lane_long_slow.txt``), transistors (schematic). D3 and the strobe run as transistors from the far
 die's predriver to the deser outputs, through the channel's ladder, with D2 and D4 as current-mode bench
 sources with their own PRBS7 on the coupled line. The other seven bits load every clock line with their
 clock-pin charge, measured at the same corner. These runs use ``sdly`` and the clkbuf trim, with the first
@@ -574,8 +699,9 @@ adds three rdclk edges from the RTL in Icarus, and deskew code 127 adds 117.8 ps
 run took 1245 CPU seconds, 537 of them in block runs and 704 in the transient.
 
 The first lane, before the junction areas, ``sdly`` and the trim, gave the figures below (``make corners``
-and ``make lane-short``, ``runs/lane_long.txt``, ``runs/lane_long_ss_hot.txt`` and ``runs/lane_short.txt``).
-Each run simulated 197 bits and compared 144.
+and ``make lane-short``). Its ss_hot run is in ``runs/lane_long_ss_hot.txt``, and the others are in the
+committed history of ``runs/lane_long.txt`` and ``runs/lane_short.txt``, which now hold later runs. Each run
+simulated 197 bits and compared 144.
 
 .. list-table::
    :header-rows: 1
@@ -672,11 +798,14 @@ Logic
 -----
 
 The logic is synthesisable SystemVerilog under ``rtl/``, with ``ranzel_logic`` as its top, and its guide is
-``doc/logic.rst``. ``make synth`` maps it with Yosys onto the kit's slow RVT libraries in 7,003 cells, 1,230
-of them flip-flops, with no latch. The ``logic`` bench runs 74 cases in Icarus around a behavioural front
-end (logic, not transistors). Its 14 edge cases, on tables written with the model's functions, pass. Its 60
-trainings on the committed tables of tt, ss_hot and ff_cold fail, because those tables are not made yet.
-The ``reset`` bench finds no unknown output among 349 checked after reset.
+``doc/logic.rst``. ``make synth`` maps it with Yosys onto the kit's slow RVT libraries in 7,885 cells, 1,326
+of them flip-flops, with no latch. The ``logic`` bench runs 75 cases in Icarus around a behavioural front
+end (logic, not transistors, run folder ``build/signoff/int-logic``, 160.5 CPU seconds), and none fails.
+Its 60 trainings, 20 skew seeds on each of the tables that ``make tables`` wrote from the model at tt,
+ss_hot and ff_cold, leave a residual skew of at most 0.0714, 0.0720 and 0.0850 UI. Its 15 edge cases, on
+tables written with the model's functions, include two samplers' windows 10 ps wide and 13 ps apart at trim
+8, which strobe centring pairs and the trim brings to 1.0 ps apart. The ``reset`` bench finds no unknown
+output among 349 checked after reset.
 
 Logic ports
 ~~~~~~~~~~~

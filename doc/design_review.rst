@@ -28,14 +28,17 @@ First review
        ones once the capacitor spread is counted, and sizing it to 5 ps there leaves only 66 to 78 ps of
        range at the fast corners.
      - A 7-bit code whose top three bits drive seven equal units, so the step stays near the mean.
-     - ``deskew`` bench at every corner (rows deskew_step, deskew_range, deskew_monotonic).
+     - ``deskew`` bench at every corner (rows deskew_step, deskew_range, deskew_monotonic). The
+       coarse-and-fine ``dly`` of DR18 meets all three, with a largest step of 3.70 ps at ff_hot and a
+       smallest of 0.89 ps at ff_cold (``build/signoff/dly2-deskew-<corner>``, schematic).
    * - DR2
      - serious
      - At ff_cold a range of 1.02 UI holds only parts of two eyes when a bit's eye centre lies near code 0,
        so centring lands 0.12 to 0.14 UI off and residual skew fails for about half of all skew draws.
      - Range of at least 1 UI plus the widest eye at the fast corners, now 2 UI after R1.
-     - ``deskew`` range at ff_cold and ff_hot. The model bench prints residual_skew over 20 seeds, but has
-       no recorded run yet.
+     - ``deskew`` range at ff_cold and ff_hot, 172.6 and 193.8 ps (schematic). The model bench's
+       residual_skew over 20 seeds is at most 0.085 UI at the five corners (``runs/model.txt``,
+       ``runs/model_corners.txt``, model).
    * - DR3
      - serious
      - The model's sampling phase left out the strobe's gate, buffer, wire and loads (40 to 60 ps at the
@@ -52,18 +55,21 @@ First review
        to 6 % of skew draws, so strobe centring times out.
      - Centre the strobe on one reference bit with every deskew code at mid-range, then deskew each bit,
        then align the lanes with the bit-slip.
-     - The logic bench trains over 20 skew seeds at tt, ss_hot and ff_cold, and these 60 trainings fail
-       until the committed tables are made (logic). The model's residual_skew has no recorded run yet.
+     - The logic bench trains over 20 skew seeds at tt, ss_hot and ff_cold on the tables of
+       ``make tables`` (logic). All 60 trainings pass, with a worst residual of 0.085 UI (ff_cold), and
+       so do its 15 edge cases (``build/signoff/int-logic``). The model's residual_skew after the same
+       training is at most 0.085 UI at the five corners, with no training failed (model).
    * - DR5
      - serious
      - A binary code step from 31 to 32 switches six loads; an edge in flight sees a mix of old and new
        loads, can swallow a strobe pulse and slip the divider by 2 UI.
      - Thermometer top bits, strobe code steps only with the gate closed and the divider held, and counts
        of the first words after a deskew step dropped.
-     - ``deskew`` bench counts pulses while the code crosses each thermometer boundary with a clock
-       running (boundary_glitches). The sequencer in ``rtl/`` steps the strobe only with the gate closed,
-       and the logic bench's gate monitor fails 8 of its 14 edge cases on a copy that loads the strobe code
-       before closing the gate (logic).
+     - ``deskew`` bench steps the code up and down across each of the 15 coarse boundaries with data
+       running and counts extra, missing and runt pulses at the outputs. It found none at any corner (row
+       deskew_glitches, schematic). The sequencer in ``rtl/`` steps the strobe only with the gate closed,
+       and the logic bench's gate monitor fails 8 of its 14 edge cases on a copy that loads the strobe
+       code before closing the gate (logic).
    * - DR6
      - serious
      - A synchronous divider reset asserted while the gate is closed never acts, rdclk registers never see
@@ -95,7 +101,9 @@ First review
        4 to 6 ps, which leaves under 1 ps of timing margin at ss.
      - Guard the strobe pair in the flex model (-40 dB from its neighbours), and put crosstalk onto the
        strobe into the model and the budget.
-     - Channel tests of both coupling figures. The model's aggressors on the strobe are not built yet.
+     - Channel tests of both coupling figures. The model takes the strobe's crosstalk jitter from the
+       D3-to-strobe response, 1.85 to 2.09 ps at the five corners, and narrows each sampler's window by
+       it (model).
    * - DR10
      - moderate
      - With equal predriver capacitors the PMOS gates cross where both switches are off, the tail
@@ -109,8 +117,10 @@ First review
        strobe's own offset moves each edge by 4.7 ps.
      - Budget the margin at the decision level, count the strobe's offset as duty-cycle error, and train on
        both edges' errors.
-     - The ``offset`` bench gives 5.885 mV for the data receiver and 6.086 mV for the strobe, worst of ten
-       seeds at tt (``runs/offset.txt``, schematic). The model's timing_margin has no recorded run yet.
+     - The ``offset`` bench gives 5.885 mV for the data receiver and 6.086 mV for the strobe, worst of
+       ten seeds at tt (``runs/offset.txt``, schematic). The model's timing_margin, an estimate at the
+       decision level with 12 mV of offset, lies between -0.450 UI (ss_cold) and +0.011 UI (ff_hot),
+       short of its 0.2 UI stretch aim at every corner (model).
    * - DR12
      - moderate
      - Only D3's deser loaded c2 and c4 in the lane, so the tree's capture edges came 20 to 40 ps early at
@@ -137,26 +147,28 @@ Second review
      - On the short hop at a fast corner, with D3 unskewed and another bit half a UI late, the eyes of that
        bit fall at -6 to 58 ps and 72 to 136 ps of deskew delay, and a 130 ps range holds neither whole.
      - Delay range of at least 2 UI (157 ps) at the fast corners.
-     - ``deskew`` range at ff_cold and ff_hot, 165.6 and 187.1 ps on the schematic. Short-hop training at
-       every corner has not been run, although the logic and the model are now written.
+     - ``deskew`` range at ff_cold and ff_hot, 172.6 and 193.8 ps with the coarse-and-fine ``dly``
+       (schematic). Short-hop training has not been run at any corner.
    * - R2
      - serious
      - rdclk toggles on a c4 edge, and deser outputs that change on the same edge race the logic's flops,
        so some lanes or corners take a mix of old and new bits while every row passes.
      - The deser outputs change on the c4 edge midway between rdclk edges. The flow's input constraints
        against c8 are to be taken from the transistors at the slow and fast corners.
-     - ``capture`` bench prints the smallest time from a deser output change to an rdclk edge, 209 ps at
-       ss_hot and 241 ps at tt on the schematic. The lane samples the outputs just ahead of each rdclk edge.
-       The flow constraints are not built yet.
+     - ``capture`` bench prints the smallest time from a deser output change to an rdclk edge, 200.4 ps
+       at ss_hot and 232.9 ps at tt (``build/signoff/cap2-capture``, schematic). The lane samples the
+       outputs just ahead of each rdclk edge. The flow constraints are not built yet.
    * - R3
      - moderate
      - Mismatch in the delay chains and strobe buffers changes pulse widths by a few ps sigma, which no
        budget holds and no bench measures.
      - Draw thresholds in the delay line as well, and print the worst duty-cycle and data pulse-width
        errors over fixed seeds.
-     - ``deskew_mismatch`` bench over ten seeds at code 127 gives a worst clock pulse-width error of 12 ps
-       at tt and 24 ps at ss_cold on the schematic, so the case holds and is still open. Its fix and its use
-       in the model and the timing budget wait for the model.
+     - ``mismatch`` bench over ten seeds at tt, ss_hot and ss_cold (``runs/mismatch.txt``, schematic).
+       The data pulse-width distortion through ``dly`` at code 127 is at most 4.26 ps (ss_hot) against 6
+       ps, and the strobe's duty-cycle error at the sampler clock pins at most 3.25 ps (ss_hot) against 5
+       ps (rows data_pwd and strobe_dce). The model and the timing budget take both at these limits. The
+       fast corners are not run.
    * - R4
      - moderate
      - The driver's common-mode loop, compensated on a bench load of 0.3 pF, sees about 25 pF on the 10 cm
@@ -164,9 +176,10 @@ Second review
      - A common-mode step and enable test into the bench load and both terminated channels, run until
        settled.
      - ``driver_cm`` bench at every corner into the bench load and both channels, terminated. The first
-       loop had 23 degrees of phase margin on the long channel at tt. After the fix the worst overshoot is
-       22 % (long channel, ss_hot) and the smallest phase margin 62 degrees (long channel, ff_cold), on the
-       schematic, with no sustained ringing.
+       loop had 23 degrees of phase margin on the long channel at tt. After the fix the worst overshoot
+       is 22.2 % (long channel, ss_hot) and the smallest phase margin 60.7 degrees (long channel,
+       ff_cold), on the schematic, and every load settles within the bench's drift check
+       (``build/signoff/blocks-driver_cm``).
 
 Revision after the first lane
 -----------------------------
@@ -192,11 +205,14 @@ the schematic, the logic in Icarus or the model.
        switched its inner nodes with edges up to 27 ps at ss_hot, and its largest step was 6.1 ps there.
      - Every stage's 20-80 % edge at most 20 ps at the slow corners with its largest load, more and lighter
        stages, and a step of at most 4.5 ps by design.
-     - The rebuilt coarse-and-fine ``dly`` is not in the tree yet, so the case is open for the data path.
-       On the strobe path ``sdly`` has its slowest stage edge at 19.1 ps and its largest step at 3.94 ps at
-       ss_hot (strobe parts runs, schematic). ``lane_long`` with the new ``sdly`` and the old ``dly`` gave
-       0 errors at tt (``runs/lane_long_tt.txt``), 25 at ss_hot and 5 at ss_cold, each in 128 bits
-       compared of 188 simulated (schematic). The slow runs are not kept in ``runs/`` yet.
+     - The coarse-and-fine ``dly`` has its slowest stage edge at 17.2 ps (ss_hot) over a sweep of all 128
+       codes, each stage at its largest load, and its largest step at 3.36 ps there (``deskew`` bench,
+       row dly_edge, schematic). It lost or added no pulse at any corner. On the strobe path ``sdly`` has
+       its slowest stage edge at 19.1 ps and its largest step at 3.94 ps at ss_hot (row sdly_edge).
+       ``lane_long`` with the new ``sdly`` and the first lane's ``dly`` gave 0 errors at tt
+       (``runs/lane_long_tt.txt``), 25 at ss_hot and 5 at ss_cold (``runs/lane_long_slow.txt``), each in
+       128 bits compared of 188 simulated (schematic). The case stays open until the lane meets
+       prbs_long, which ``signoff/pending`` lists.
    * - DR14
      - serious
      - Over ten seeds at 15 mV the 32-stage chain distorted a data pulse by up to 27 ps at ss_cold and the
@@ -204,20 +220,23 @@ the schematic, the logic in Icarus or the model.
        no mismatch, passed.
      - Budgets of 6 ps of pulse-width distortion through ``dly`` and 5 ps of strobe duty-cycle error at
        the sampler pins, worst of ten seeds. A separate, shorter strobe delay ``sdly``. Wide devices.
-     - On the strobe path the worst duty-cycle error of ten seeds is 3.27 ps at ss_hot with the clocked
-       inverter gate (``strobe_duty_cycle``, schematic), within 5 ps. The data path keeps the old ``dly``,
-       with 12.5 ps at tt and 27.3 ps at ss_cold (``runs/mismatch.txt``, schematic), so the case is open
-       there. The model's timing margin with these figures has no recorded run yet.
+     - The ``mismatch`` bench gives the worst of ten seeds at tt, ss_hot and ss_cold
+       (``runs/mismatch.txt``, schematic). The data pulse-width distortion through the coarse-and-fine
+       ``dly`` at code 127 is 2.63, 4.26 and 3.87 ps, within 6 ps (row data_pwd). The strobe's duty-cycle
+       error at the sampler clock pins is 1.77, 3.25 and 2.51 ps, within 5 ps (row strobe_dce). With no
+       mismatch they are at most 0.23 and 0.26 ps. The model takes both at their limits, and its timing
+       margin misses its stretch aim at every corner (DR11).
    * - DR15
      - serious
      - The logic's training was to run in Icarus around the model with no interface between them, so the
        logic bench could not close its loop on anything measured.
      - The model writes delay tables of both paths at every code and each bit's open sampling phases, and
        the Icarus bench reads them with ``$readmemh`` around a behavioural front end.
-     - The ``logic`` and ``model`` benches exist. The logic bench runs 74 cases. Its 14 edge cases, on
-       tables written with the model's functions, pass (logic). Its 60 trainings on the committed tables
-       of tt, ss_hot and ff_cold fail, because ``make tables`` has not been run yet and the tables are not
-       made. The model's figures are not recorded yet.
+     - The ``logic`` and ``model`` benches exist. ``make tables`` writes the model's tables of tt, ss_hot
+       and ff_cold into ``tests/cases/tables/`` (``runs/model.txt``). The logic bench runs 75 cases, 60
+       trainings on those tables and 15 edge cases, and fails none (``build/signoff/int-logic``, logic).
+       The model's residual skew and timing margin are recorded at all five corners (``runs/model.txt``,
+       ``runs/model_corners.txt``).
    * - DR16
      - serious
      - The netlists carried no junction areas and the kit's model cards leave them at zero, so every delay,
@@ -228,7 +247,8 @@ the schematic, the logic in Icarus or the model.
        checks the netlists. With them the ``rxfe`` bandwidth fell from 29 to 62 GHz to at least 14.3 GHz,
        and the predriver's fast edge at ss_hot grew to 22.9 ps until its data inverter was widened (19.93
        ps, ``make blocks``, schematic). The driver, driver_cm, capture, clocking and rxfe benches ran
-       again at every corner.
+       again at every corner. The coarse-and-fine ``dly`` carries them as well, and every figure of it in
+       this review is with them.
    * - DR17
      - moderate
      - A lane run cost about 25 CPU minutes and CI took 32 minutes on 8 cores with neither model, logic,
@@ -236,42 +256,58 @@ the schematic, the logic in Icarus or the model.
      - A lane run held to a CPU budget, and each run prints its CPU time. Faults go on short benches or on
        rows held at tt.
      - The lane at tt took 1245 CPU s (``runs/lane_long_tt.txt``), of it 537 s of block runs and 704 s of
-       transient, over the budget of 960 s. The CI time of this tree is not recorded yet.
+       transient, over the budget of 960 s. The ``deskew`` bench takes 612 to 682 CPU s a corner and the
+       ``mismatch`` bench 466 to 480 s, against 180 s for a block bench, and the ``model`` bench 201 to
+       280 s, within its 300 s. The CI time of this tree is not recorded yet.
    * - DR18
      - serious
      - Only the switched part of a loaded stage adds range, so the revised chains gave 65 to 100 ps at
        ff_cold, under the 156 ps that training needs.
      - ``dly`` becomes a tapped coarse chain behind a thermometer-selected multiplexer and a short fine
        section. ``sdly`` counts its range from the switched part alone.
-     - ``sdly`` spans 92.6 ps at ff_cold and 105.9 ps at ff_hot (strobe parts runs, schematic), over its
-       86 ps. The rebuilt ``dly`` is not in the tree yet, so the case is open for the data path, and the
-       model's residual skew has no recorded run.
+     - The coarse-and-fine ``dly`` has 32 coarse stages tapped every two, two tap multiplexers and four
+       fine stages with switched loads. It spans 172.6 ps at ff_cold and 193.8 ps at ff_hot, over the 156
+       ps, with a largest step of 3.36 ps at ss_hot and 2.96 ps at ss_cold, under 4.5 ps (``deskew``
+       bench, schematic). ``sdly`` spans 92.6 ps at ff_cold and 105.9 ps at ff_hot, over its 86 ps. The
+       model's residual skew after training is at most 0.085 UI over the five corners (model).
    * - DR19
      - serious
      - Delay cells of parallel unit instances would take a lane run to 24 to 42 CPU minutes.
      - Mismatch written per instance as 15 mV times the square root of 2/nfin, so every device stays one
        line, and a lane run held to 16 CPU minutes for about 175 bits.
-     - ``rxamp`` is now one device a side with the same gain and bandwidth at tt as the 32-unit version
-       (``rxfe``, schematic). The lane at tt simulated 188 bits in 1245 CPU s (``runs/lane_long_tt.txt``),
-       over the 16 minutes. The CI time is not recorded yet.
+     - ``ranzel/mismatch.py`` gives each transistor line a threshold shift with a sigma of 15 mV times
+       the square root of 2/nfin, and ``tests/test_mismatch.py`` checks that every transistor gets one.
+       The ``offset`` and ``mismatch`` benches use it. ``rxamp`` is now one device a side with the same
+       gain and bandwidth at tt as the 32-unit version (``rxfe``, schematic). The lane at tt simulated
+       188 bits in 1245 CPU s (``runs/lane_long_tt.txt``), over the 16 minutes. The CI time is not
+       recorded yet.
    * - DR20
      - serious
      - With one code per bit, the strobe's duty-cycle error and its offset leave each sampler 0.13 UI from
        its eye centre, over the 0.1 UI of residual skew.
      - A 4-bit clk-to-clkb trim in ``clkbuf`` of about 8 ps each way at the slow corners, set by
        ``strobe_centre``.
-     - The trim spans -8.64 to +7.59 ps at ss_hot and -8.12 to +7.17 ps at ss_cold in steps of at most 1.14
-       ps (strobe parts runs, schematic). ``strobe_centre`` is in ``rtl/``. The strobe's offset is 6.086
-       mV at tt (``runs/offset.txt``, schematic). The model's residual skew with these figures has no
-       recorded run yet.
+     - The rising edges on which the samplers fire span -8.89 to +7.85 ps at ss_hot and -8.81 to +7.77 ps
+       at ss_cold against trim 8, in steps of at most 1.19 ps (``deskew`` bench, schematic), after the
+       third stages of ``clkbuf`` were widened (``doc/failures/clkbuf-trim-rising-edges.rst``).
+       ``strobe_centre`` pairs each sampler's own runs of passing codes, so it trains when the two
+       samplers' windows do not overlap (``doc/failures/strobe-centre-apart-windows.rst``). The logic
+       bench's case "samplers' windows apart at trim 8", with windows 10 ps wide and 13 ps apart, passes
+       with the samplers 1.0 ps apart after the trim (``build/signoff/int-logic``, logic). The strobe's
+       offset is 6.086 mV at tt (``runs/offset.txt``, schematic). With the offset at 12 mV and the
+       duty-cycle error at 5 ps, the model's residual skew is at most 0.085 UI at the five corners
+       (model).
    * - DR21
      - moderate
      - The logic bench had no corners and no model tables in a clean clone, and a check written with ``!=``
        would pass on unknown values.
      - Tables made by ``make tables`` from the model at tt, ss_hot and ff_cold, committed under
        ``tests/cases/``, and a bench that fails on a missing, short or unknown table.
-     - ``make tables`` exists, but the committed tables are not made yet. Without them the logic bench
-       fails its 60 trainings (logic).
+     - ``make tables`` ran the model at tt, ss_hot and ff_cold and wrote their tables under
+       ``tests/cases/tables/`` (``runs/model.txt``). The logic bench reads them and fails none of its 75
+       cases, among them its own checks that it refuses a missing, a short and a garbled table
+       (``build/signoff/int-logic``, logic). ``tests/test_logic_training.py`` checks that the bench stops
+       on a missing, short or unknown table.
    * - DR22
      - moderate
      - The first lane's predicted sampling phase was 2.2 to 5.2 ps later than the measured one at all six

@@ -302,17 +302,38 @@ Strobe centring
 ---------------
 
 Centring uses the reference bit (D3 unless REFERENCE names another) with every deskew code at 64. It
-sweeps the strobe code from 0 up, one gate step a code, and finds the first run of codes in which both
-samplers of the reference bit are error-free. It records where each sampler's own run around it opens
-and closes. It does this at trim 0 and at trim 15. The difference between the two samplers' centres,
-in half codes, is a straight line against the trim, and the trim that brings it nearest to zero is
-chosen. A third sweep at that trim gives the strobe code, midway between the two samplers' centres.
+sweeps the strobe code from 0 up, one gate step a code, and records each sampler's own runs of
+error-free codes, up to four a sampler. The rising-edge sampler's runs come from the even bits of the
+word and the falling-edge sampler's from the odd bits. The eye repeats every UI along the sweep, so
+centring pairs the two runs, one of each sampler, that lie closest in code. The two windows need not
+overlap at any trim. In the link model at ss_cold, with the strobe's offset and duty-cycle error at their
+limits, they lie apart at trim 15.
 
-An edge counts only where a failing code lies beside it inside the range. Where only the opening or only
-the closing edges of both samplers were seen, the offset comes from those alone. So centring works with
-a strobe range that holds a little more than one UI. Centring fails with cause 3 when a sweep finds no
-run open on both samplers, or no pair of edges at the first two trims. Each sweep stops as soon as both
-samplers' runs have closed.
+It does this at trim 0 and at trim 15. The difference between the two samplers' centres, in half codes,
+is a straight line against the trim, and the trim that brings it nearest to zero is chosen. A third
+sweep at that trim gives the strobe code, midway between the two samplers' centres.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep
+     - Trim
+     - Result
+   * - 1
+     - 0
+     - Gap between the closest pair's centres
+   * - 2
+     - 15
+     - Gap again, then the trim where the line crosses zero
+   * - 3
+     - the solved trim
+     - Strobe code midway between the pair's centres
+
+An edge of a run counts only where a failing code lies beside it inside the range. The gap of a pair
+comes from the edges that both runs have, so a run cut by either end of the range still pairs with its
+neighbour. Where a whole run is in the pair, the strobe code is placed from it and the gap. A sweep stops
+at the first pair of whole runs that overlap, and otherwise at code 63. Centring fails with cause 3 when a
+sweep finds no pair.
 
 Deskew and alignment
 --------------------
@@ -383,7 +404,7 @@ Synthesis
 
 ``make synth`` reads the RTL with Yosys (``read_slang``), synthesises it, fails on any latch, and maps it to
 the kit's slow (SS) RVT libraries with the flow's don't-use cells left out. The netlist and the cell
-report go to ``build/synth/``. The last run gave 7,003 cells, 1,230 of them flip-flops, in about 20 s.
+report go to ``build/synth/``. The last run gave 7,885 cells, 1,326 of them flip-flops, in about 20 s.
 
 Testbench
 ---------
@@ -411,6 +432,8 @@ bits. It then runs edge cases on tables that it writes with the model's own tabl
 
 - eye centres at the first and the last deskew code
 - a falling eye 6 ps later and 7 ps earlier than the rising one, which the trim must take out
+- narrow eyes of 10 ps whose two samplers' windows lie 13 ps apart at trim 8, which centring must pair
+  and the trim must join
 - lanes whose eyes lie whole UIs apart, which the bit-slip must align
 - a bit whose eye never opens, on D5, on the reference bit, and on D3 with D5 as the reference
 - an absent strobe, which must time out with cause 1 within eight cycles of TIMEOUT

@@ -80,6 +80,11 @@ to the nearer end of its 1e-12 window (negative outside it), and ``timing_margin
 sampler over all seeds. A training that does not reach the run state counts as a residual of 0.5 UI for
 every bit.
 
+With the offset and the duty-cycle error at their limits, the reference bit's two samplers fire up to
+about 14 ps apart at trim 8 and further at one end of the trim, which at ss_cold is more than the bit's
+training window. Strobe centring in the logic finds each sampler's own run of passing codes and pairs the
+two closest runs, so it trains although the two windows do not overlap at that end.
+
 Inputs at a corner
 ------------------
 
@@ -154,13 +159,66 @@ Outputs
    * - ``data_delay_first_ps``, ``data_delay_last_ps``, ``deskew_step_max_ps``
      - pad-to-sampler delay at deskew codes 0 and 127, and the largest step
    * - ``strobe_rise_ps``, ``strobe_fall_ps``, ``strobe_range_ps``, ``trim_range_ps``
-     - strobe path at code 32 and trim 8, its range over the codes, and the trim's range of clk against clkb
+     - strobe path at code 32 and trim 8, its range over the codes, and the trim's range of clk's rising edge
+       against clkb's
    * - ``strobe_offset_shift_ps``, ``strobe_crosstalk_jitter_ps``
      - the strobe edge's move for 12 mV of offset, and for the neighbours' worst pull
    * - ``amplifier_gain``, ``data_pwd_ps``, ``strobe_dce_ps``, ``aperture_ps``, ``sampler_lag_ps``
      - transistor figures with no mismatch
    * - ``cpu_*_s``, ``cpu_s``
      - CPU seconds of each block run and of the whole bench
+
+Results
+-------
+
+The bench trained all 20 skew seeds at every corner. The rows for tt, ss_hot and ff_cold are from
+``make tables`` (``runs/model.txt``), and those for ss_cold and ff_hot from one run of the bench at both
+(``runs/model_corners.txt``). Every figure is from the model, built from schematic runs of the blocks.
+The residual skew meets its limit of 0.1 UI at every corner. The timing margin is an estimate that assumes
+1 ps rms jitter and 1 mV rms noise, and it meets its stretch aim of 0.2 UI at no corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``residual_skew_ui``
+     - ``timing_margin_ui``
+     - ``contour_min_ui``
+     - ``trim_range_ps``
+     - ``cpu_s``
+   * - tt
+     - 0.0714
+     - -0.0084
+     - 0.1250
+     - 11.48
+     - 228.1
+   * - ss_hot
+     - 0.0720
+     - -0.0465
+     - 0.0788
+     - 16.61
+     - 201.0
+   * - ss_cold
+     - 0.0805
+     - -0.4497
+     - 0
+     - 16.53
+     - 279.7
+   * - ff_cold
+     - 0.0850
+     - -0.2191
+     - 0.0153
+     - 7.17
+     - 244.5
+   * - ff_hot
+     - 0.0784
+     - 0.0107
+     - 0.1657
+     - 7.78
+     - 221.7
+
+At ss_cold the narrowest 1e-12 window at the samplers is closed under these assumptions, and that corner
+gives the lowest margin.
 
 Using it from the lane
 ----------------------

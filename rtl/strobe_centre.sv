@@ -18,130 +18,160 @@ module strobe_centre (
   localparam logic [2:0] IDLE  = 3'd0;
   localparam logic [2:0] STEP  = 3'd1;
   localparam logic [2:0] WAIT  = 3'd2;
-  localparam logic [2:0] EVAL  = 3'd3;
-  localparam logic [2:0] SOLVE = 3'd4;
-  localparam logic [2:0] LAST  = 3'd5;
+  localparam logic [2:0] PAIR  = 3'd3;
+  localparam logic [2:0] EVAL  = 3'd4;
+  localparam logic [2:0] SOLVE = 3'd5;
+  localparam logic [2:0] LAST  = 3'd6;
+
+  // Runs kept for each sampler in one sweep, enough for the 3.1 UI of the slowest corner
+  localparam int RUNS = 4;
 
   logic [2:0] phase;
   logic [1:0] pass;
 
-  // first run open on both samplers, and each sampler's run that holds it
-  logic       both_before;
-  logic       both_failed;
-  logic [5:0] both_run;
-  logic       both_run_valid;
-  logic       found;
-  logic [5:0] both_start;
-  logic [5:0] both_end;
-  logic       both_complete;
-  logic       even_before;
-  logic       odd_before;
-  logic       even_failed;
-  logic       odd_failed;
-  logic [5:0] even_run;
-  logic [5:0] odd_run;
-  logic       even_run_valid;
-  logic       odd_run_valid;
-  logic [5:0] even_start;
-  logic [5:0] odd_start;
-  logic       starts_valid;
-  logic [5:0] even_end;
-  logic [5:0] odd_end;
-  logic       even_closed;
-  logic       odd_closed;
+  // Each sampler's runs of passing codes in the current sweep
+  // A run's fields sit at index side*RUNS + slot; a sampler's count at side*3
+  logic [1:0]          was_ok;
+  logic [1:0]          failed;
+  logic [11:0]         open_start;
+  logic [1:0]          open_known;
+  logic [2*RUNS*6-1:0] run_start;
+  logic [2*RUNS*6-1:0] run_end;
+  logic [2*RUNS-1:0]   start_known;
+  logic [2*RUNS-1:0]   end_known;
+  logic [5:0]          runs;
+  logic [1:0]          ok;
+  logic [1:0]          closing;
+  logic [2:0]          even_slot;
+  logic [2:0]          odd_slot;
+  logic [2:0]          best_even_slot;
+  logic [2:0]          best_odd_slot;
+  logic                meets;
 
-  // edges of the run at the end of a sweep
-  logic       seen;
-  logic [5:0] eye_start;
-  logic [5:0] eye_end;
-  logic       eye_complete;
-  logic [5:0] eye_even_start;
-  logic [5:0] eye_odd_start;
-  logic       eye_starts;
-  logic       eye_ends;
-  logic [6:0] even_sum;
-  logic [6:0] odd_sum;
+  // Pair search over every even run against every odd run
+  logic [3:0]         pair;
+  logic [1:0]         even_index;
+  logic [1:0]         odd_index;
+  logic               starts_common;
+  logic               ends_common;
+  logic               candidate_valid;
+  logic signed [8:0]  candidate_gap;
+  logic [8:0]         candidate_size;
+  logic               candidate_better;
+  logic               best_valid;
+  logic signed [8:0]  best_gap;
+  logic [8:0]         best_size;
+  logic               best_both;
+  logic [1:0]         best_even;
+  logic [1:0]         best_odd;
+  logic [6:0]         even_sum;
+  logic [6:0]         odd_sum;
+  logic               even_complete;
+  logic               odd_complete;
+  logic signed [10:0] quarter;
+  logic [5:0]         centre_code;
 
-  // trim solution
-  logic signed [7:0]  start_gap;
-  logic signed [7:0]  end_gap;
-  logic signed [7:0]  delta;
-  logic signed [7:0]  delta_low;
-  logic signed [8:0]  slope;
-  logic signed [12:0] residue;
-  logic [11:0]        best;
-  logic [11:0]        residue_size;
+  // Trim solution
+  logic signed [8:0]  gap_low;
+  logic signed [9:0]  slope;
+  logic signed [13:0] residue;
+  logic [13:0]        residue_size;
+  logic [13:0]        smallest;
   logic [3:0]         trial;
   logic [3:0]         best_trim;
 
-  logic       both_ok;
-  logic       closing;
-  logic       finished;
-  logic [5:0] previous_code;
+  assign ok      = {odd_ok, even_ok};
+  assign closing = was_ok & (~ok | ((code == 6'd63) ? 2'b11 : 2'b00));
 
-  assign both_ok       = even_ok && odd_ok;
-  assign previous_code = code - 6'd1;
-  assign closing       = !found && !both_ok && both_before;
-  assign finished      = closing ? (!even_ok && !odd_ok)
-                                 : (found && (even_closed || !even_ok) && (odd_closed || !odd_ok));
+  // A whole run that closes on the other sampler's last whole run and overlaps it is a pair
+  always_comb begin
+    logic [2:0] other;
+    logic [5:0] other_start;
+    logic [5:0] other_end;
+    meets = 1'b0;
+    for (int side = 0; side < 2; side++) begin
+      other       = 3'(RUNS * (1 - side)) + {1'b0, runs[3*(1 - side) +: 2] - 2'd1};
+      other_start = run_start[6*other +: 6];
+      other_end   = run_end[6*other +: 6];
+      if (was_ok[side] && !ok[side] && open_known[side] && runs[3*(1 - side) +: 3] != 3'd0
+          && start_known[other] && end_known[other]
+          && open_start[6*side +: 6] <= other_end && other_start < code)
+        meets = 1'b1;
+    end
+  end
 
-  // Take the locked run, or the one still open at the last code
-  assign seen           = found || both_before;
-  assign eye_start      = found ? both_start : both_run;
-  assign eye_end        = found ? both_end : 6'd63;
-  assign eye_complete   = found && both_complete;
-  assign eye_even_start = found ? even_start : even_run;
-  assign eye_odd_start  = found ? odd_start : odd_run;
-  assign eye_starts     = found ? starts_valid : (even_run_valid && odd_run_valid);
-  assign eye_ends       = found && even_closed && odd_closed;
-  assign even_sum       = 7'(eye_even_start) + 7'(even_end);
-  assign odd_sum        = 7'(eye_odd_start) + 7'(odd_end);
+  // Gap between a pair's centres in half codes, even less odd, from the edges both runs have
+  assign even_index      = pair[3:2];
+  assign odd_index       = pair[1:0];
+  assign even_slot       = {1'b0, even_index};
+  assign odd_slot        = 3'(RUNS) + {1'b0, odd_index};
+  assign starts_common   = start_known[even_slot] && start_known[odd_slot];
+  assign ends_common     = end_known[even_slot] && end_known[odd_slot];
+  assign candidate_valid = {1'b0, even_index} < runs[2:0] && {1'b0, odd_index} < runs[5:3]
+                           && (starts_common || ends_common);
+  always_comb begin
+    logic signed [8:0] start_gap;
+    logic signed [8:0] end_gap;
+    start_gap = 9'(run_start[6*even_slot +: 6]) - 9'(run_start[6*odd_slot +: 6]);
+    end_gap   = 9'(run_end[6*even_slot +: 6]) - 9'(run_end[6*odd_slot +: 6]);
+    if (starts_common && ends_common)
+      candidate_gap = start_gap + end_gap;
+    else if (starts_common)
+      candidate_gap = start_gap <<< 1;
+    else
+      candidate_gap = end_gap <<< 1;
+  end
+  assign candidate_size   = candidate_gap[8] ? 9'(-candidate_gap) : 9'(candidate_gap);
+  assign candidate_better = candidate_valid
+                            && (!best_valid || candidate_size < best_size
+                                || (candidate_size == best_size && starts_common && ends_common && !best_both));
 
-  // Offset of the two samplers in half codes, from both edges where both were seen
-  assign start_gap    = 8'(eye_even_start) - 8'(eye_odd_start);
-  assign end_gap      = 8'(even_end) - 8'(odd_end);
-  assign delta        = (eye_starts && eye_ends) ? start_gap + end_gap
-                      : eye_starts ? start_gap <<< 1 : end_gap <<< 1;
-  assign residue_size = residue[12] ? 12'(-residue) : residue[11:0];
+  // Middle of the best pair in quarter codes, from a whole run where the pair has one
+  assign best_even_slot = {1'b0, best_even};
+  assign best_odd_slot  = 3'(RUNS) + {1'b0, best_odd};
+  assign even_sum       = 7'(run_start[6*best_even_slot +: 6]) + 7'(run_end[6*best_even_slot +: 6]);
+  assign odd_sum        = 7'(run_start[6*best_odd_slot +: 6]) + 7'(run_end[6*best_odd_slot +: 6]);
+  assign even_complete  = start_known[best_even_slot] && end_known[best_even_slot];
+  assign odd_complete   = start_known[best_odd_slot] && end_known[best_odd_slot];
+  assign quarter        = even_complete && odd_complete ? 11'(even_sum) + 11'(odd_sum)
+                        : even_complete ? (11'(even_sum) <<< 1) - 11'(best_gap)
+                        : odd_complete  ? (11'(odd_sum) <<< 1) + 11'(best_gap)
+                        : 11'(even_sum) + 11'(odd_sum);
+  assign centre_code    = quarter < 0 ? 6'd0 : quarter > 11'sd252 ? 6'd63 : 6'((quarter + 11'sd2) >>> 2);
+
+  assign residue_size = residue[13] ? 14'(-residue) : 14'(residue);
 
   always_ff @(posedge clk or posedge reset)
     if (reset) begin
-      phase          <= IDLE;
-      pass           <= '0;
-      request        <= 1'b0;
-      code           <= '0;
-      trim           <= '0;
-      done           <= 1'b0;
-      fail           <= 1'b0;
-      both_before    <= 1'b0;
-      both_failed    <= 1'b0;
-      both_run       <= '0;
-      both_run_valid <= 1'b0;
-      found          <= 1'b0;
-      both_start     <= '0;
-      both_end       <= '0;
-      both_complete  <= 1'b0;
-      even_before    <= 1'b0;
-      odd_before     <= 1'b0;
-      even_failed    <= 1'b0;
-      odd_failed     <= 1'b0;
-      even_run       <= '0;
-      odd_run        <= '0;
-      even_run_valid <= 1'b0;
-      odd_run_valid  <= 1'b0;
-      even_start     <= '0;
-      odd_start      <= '0;
-      starts_valid   <= 1'b0;
-      even_end       <= '0;
-      odd_end        <= '0;
-      even_closed    <= 1'b0;
-      odd_closed     <= 1'b0;
-      delta_low      <= '0;
-      slope          <= '0;
-      residue        <= '0;
-      best           <= '0;
-      trial          <= '0;
-      best_trim      <= '0;
+      phase       <= IDLE;
+      pass        <= '0;
+      request     <= 1'b0;
+      code        <= '0;
+      trim        <= '0;
+      done        <= 1'b0;
+      fail        <= 1'b0;
+      was_ok      <= '0;
+      failed      <= '0;
+      open_start  <= '0;
+      open_known  <= '0;
+      run_start   <= '0;
+      run_end     <= '0;
+      start_known <= '0;
+      end_known   <= '0;
+      runs        <= '0;
+      pair        <= '0;
+      best_valid  <= 1'b0;
+      best_gap    <= '0;
+      best_size   <= '0;
+      best_both   <= 1'b0;
+      best_even   <= '0;
+      best_odd    <= '0;
+      gap_low     <= '0;
+      slope       <= '0;
+      residue     <= '0;
+      smallest    <= '0;
+      trial       <= '0;
+      best_trim   <= '0;
     end else begin
       request <= 1'b0;
       done    <= 1'b0;
@@ -163,125 +193,108 @@ module strobe_centre (
             request <= 1'b1;
             phase   <= WAIT;
             if (code == 6'd0) begin
-              both_before <= 1'b0;
-              both_failed <= 1'b0;
-              found       <= 1'b0;
-              even_before <= 1'b0;
-              odd_before  <= 1'b0;
-              even_failed <= 1'b0;
-              odd_failed  <= 1'b0;
-              even_closed <= 1'b0;
-              odd_closed  <= 1'b0;
+              was_ok <= '0;
+              failed <= '0;
+              runs   <= '0;
             end
           end
 
           WAIT:
             if (step_done) begin
-              // Lock the first run open on both samplers when it closes
-              if (both_ok && !both_before) begin
-                both_run       <= code;
-                both_run_valid <= both_failed;
-              end
-              if (closing) begin
-                found         <= 1'b1;
-                both_start    <= both_run;
-                both_end      <= previous_code;
-                both_complete <= both_run_valid;
-                even_start    <= even_run;
-                odd_start     <= odd_run;
-                starts_valid  <= even_run_valid && odd_run_valid;
-                if (!even_ok) begin
-                  even_end    <= previous_code;
-                  even_closed <= 1'b1;
+              for (int side = 0; side < 2; side++) begin
+                // Open a run; its start is an edge only after a failing code
+                if (ok[side] && !was_ok[side]) begin
+                  open_start[6*side +: 6] <= code;
+                  open_known[side]        <= failed[side];
                 end
-                if (!odd_ok) begin
-                  odd_end    <= previous_code;
-                  odd_closed <= 1'b1;
+
+                // Keep a run when it closes, or when the sweep ends inside it
+                if (runs[3*side +: 3] < 3'(RUNS)) begin
+                  if (closing[side]) begin
+                    run_start[6*(RUNS*side + runs[3*side +: 2]) +: 6] <= open_start[6*side +: 6];
+                    start_known[RUNS*side + runs[3*side +: 2]]        <= open_known[side];
+                    run_end[6*(RUNS*side + runs[3*side +: 2]) +: 6]   <= ok[side] ? code : code - 6'd1;
+                    end_known[RUNS*side + runs[3*side +: 2]]          <= !ok[side];
+                    runs[3*side +: 3]                                 <= runs[3*side +: 3] + 3'd1;
+                  end else if (ok[side] && code == 6'd63) begin
+                    run_start[6*(RUNS*side + runs[3*side +: 2]) +: 6] <= code;
+                    start_known[RUNS*side + runs[3*side +: 2]]        <= failed[side];
+                    run_end[6*(RUNS*side + runs[3*side +: 2]) +: 6]   <= code;
+                    end_known[RUNS*side + runs[3*side +: 2]]          <= 1'b0;
+                    runs[3*side +: 3]                                 <= runs[3*side +: 3] + 3'd1;
+                  end
                 end
               end
+              was_ok <= ok;
+              failed <= failed | ~ok;
 
-              // Follow each sampler's own run to its end
-              if (found && !even_ok && !even_closed) begin
-                even_end    <= previous_code;
-                even_closed <= 1'b1;
-              end
-              if (found && !odd_ok && !odd_closed) begin
-                odd_end    <= previous_code;
-                odd_closed <= 1'b1;
-              end
-
-              // Track where each sampler's run began, and whether a failing code came first
-              if (even_ok && !even_before) begin
-                even_run       <= code;
-                even_run_valid <= even_failed;
-              end
-              if (odd_ok && !odd_before) begin
-                odd_run       <= code;
-                odd_run_valid <= odd_failed;
-              end
-              if (!both_ok)
-                both_failed <= 1'b1;
-              if (!even_ok)
-                even_failed <= 1'b1;
-              if (!odd_ok)
-                odd_failed <= 1'b1;
-              both_before <= both_ok;
-              even_before <= even_ok;
-              odd_before  <= odd_ok;
-
-              // Stop once both samplers' runs have closed
-              if (code == 6'd63 || finished)
-                phase <= EVAL;
-              else begin
+              // Stop at the first overlapping pair of whole runs, or at the last code
+              if (code == 6'd63 || meets) begin
+                pair       <= '0;
+                best_valid <= 1'b0;
+                phase      <= PAIR;
+              end else begin
                 code  <= code + 6'd1;
                 phase <= STEP;
               end
             end
 
+          PAIR: begin
+            // Take the two runs closest in code, since the eye repeats every UI
+            if (candidate_better) begin
+              best_valid <= 1'b1;
+              best_gap   <= candidate_gap;
+              best_size  <= candidate_size;
+              best_both  <= starts_common && ends_common;
+              best_even  <= even_index;
+              best_odd   <= odd_index;
+            end
+            pair <= pair + 4'd1;
+            if (pair == 4'd15)
+              phase <= EVAL;
+          end
+
           EVAL:
-            if (!seen || (pass != 2'd2 && !eye_starts && !eye_ends)) begin
+            if (!best_valid) begin
               fail  <= 1'b1;
               phase <= IDLE;
             end else
               case (pass)
                 2'd0: begin
                   // Sweep again at the other end of the trim
-                  delta_low <= delta;
-                  pass      <= 2'd1;
-                  code      <= '0;
-                  trim      <= 4'd15;
-                  phase     <= STEP;
+                  gap_low <= best_gap;
+                  pass    <= 2'd1;
+                  code    <= '0;
+                  trim    <= 4'd15;
+                  phase   <= STEP;
                 end
                 2'd1: begin
-                  // Solve for the trim at which both samplers' edges coincide
-                  slope   <= 9'(delta) - 9'(delta_low);
-                  residue <= (13'(delta_low) <<< 4) - 13'(delta_low);
-                  best    <= 12'hfff;
-                  trial   <= '0;
-                  phase   <= SOLVE;
+                  // Solve for the trim at which the two centres coincide
+                  slope    <= 10'(best_gap) - 10'(gap_low);
+                  residue  <= (14'(gap_low) <<< 4) - 14'(gap_low);
+                  smallest <= 14'h3fff;
+                  trial    <= '0;
+                  phase    <= SOLVE;
                 end
                 default: begin
-                  // Centre the strobe in the run, between both samplers' centres where both were seen
-                  if (eye_complete && eye_starts && eye_ends)
-                    code <= 6'((9'(even_sum) + 9'(odd_sum) + 9'd2) >> 2);
-                  else
-                    code <= 6'((7'(eye_start) + 7'(eye_end)) >> 1);
+                  // Centre the strobe between the two samplers' centres
+                  code    <= centre_code;
                   request <= 1'b1;
                   phase   <= LAST;
                 end
               endcase
 
           SOLVE: begin
-            if (residue_size < best) begin
-              best      <= residue_size;
+            if (residue_size < smallest) begin
+              smallest  <= residue_size;
               best_trim <= trial;
             end
-            residue <= residue + 13'(slope);
+            residue <= residue + 14'(slope);
             trial   <= trial + 4'd1;
             if (trial == 4'd15) begin
               pass  <= 2'd2;
               code  <= '0;
-              trim  <= (residue_size < best) ? trial : best_trim;
+              trim  <= (residue_size < smallest) ? trial : best_trim;
               phase <= STEP;
             end
           end

@@ -29,6 +29,26 @@ Cslave slave vss {cwire*cscale}
 Cslavefb slavefb vss {cwire*cscale}
 .ends
 
+.subckt deser_latch d clk clkb q vdd vss
+
+* Pass d while clk is high
+Nltn d clk latch vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: half a period to follow d
+Nltp d clkb latch vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: half a period to follow d
+Nlip latchb latch vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: drives the output stage and keeper
+Nlin latchb latch vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: drives the output stage and keeper
+Nlfbp latchfb latchb vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: keeper
+Nlfbn latchfb latchb vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: keeper
+Nlkn latchfb clkb latch vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: keeper pass gate
+Nlkp latchfb clk latch vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: keeper pass gate
+Nlqp q latchb vdd vdd pmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: drives two flop inputs and a wire
+Nlqn q latchb vss vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: drives two flop inputs and a wire
+
+* Wire load on local nets
+Clatch latch vss {cwire*cscale}
+Clatchb latchb vss {cwire*cscale}
+Clatchfb latchfb vss {cwire*cscale}
+.ends
+
 .subckt deser_buffer a y vdd vss
 Npa ab a vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: light load on the sampler output
 Nna ab a vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: light load on the sampler output
@@ -45,9 +65,11 @@ Xbuffere qe even vdd vss deser_buffer
 Xbuffero qo oddin vdd vss deser_buffer
 
 * Align the odd bit to rising clk edges
-* qo is retimed on the rising edge, so the pair changes just after clk rises and the divided clocks,
-* which leave the divider a large fraction of a clk period later, sample it near its middle.
-Xodd oddin clk clkb odd vdd vss deser_flop
+* qo passes a latch that is open while clk is high, so the pair changes just after clk rises and the
+* divided clocks, which leave the divider a large fraction of a clk period later, sample it near its
+* middle. A flop that took qo on rising clk had no setup margin at ss_hot, least of all at the low
+* trim codes, while the latch lets a late qo through and closes well before qo changes again.
+Xodd oddin clk clkb odd vdd vss deser_latch
 
 * Split pairs on both c2 edges
 Xfirst0 odd c2b c2 first0 vdd vss deser_flop

@@ -1,330 +1,369 @@
 * Deskew delay cell
 
 .subckt dly_inv in out vdd vss
-Np out in vdd vdd pmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: 1.3 ps a code step at ff_cold with 1.7 fF elements
-Nn out in vss vss nmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; same as the PMOS, rise and fall within 10 %
+Np out in vdd vdd pmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: the only load on c2c's output
+Nn out in vss vss nmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; as the PMOS
 .ends
 
-* Tie the plate to the node while the element is off. A floating plate keeps the
-* charge of its last on state and loads the next falling edge through the switch,
-* so the delay would depend on the code history.
-.subckt dly_load node en vdd vss
-Nsw bottom en vss vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: switch RC about 3 ps, short against the edge
-Nkeep bottom en node vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: only sets the plate's level, adds little load
-Cload node bottom {1.7f*cscale}
+.subckt dly_fine in out vdd vss
+Np out in vdd vdd pmos_lvt nfin=8 l=21n asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; 8 fins: edge under 20 ps at ss_hot with three units on
+Nn out in vss vss nmos_lvt nfin=8 l=21n asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; as the PMOS
+.ends
+
+* Tie the plate to the node while the element is off, so that it holds no charge from
+* its last on state and the delay does not depend on the code history.
+.subckt dly_load node en vdd vss c=1f sw=4
+Nsw bottom en vss vss nmos_lvt nfin={sw} l=21n asej={junction_area(sw)} adej={junction_area(sw)} psej={junction_perimeter(sw)} pdej={junction_perimeter(sw)} ; 2.5 to 3 fins a fF: the plate follows the edge
+Nkeep bottom en node vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: only sets the plate's level
+Cload node bottom {c*cscale}
 Cbottom bottom vss {cwire*cscale}
 .ends
 
-* Trim the first and last lines' elements. Line 1 switches on beside unloaded
-* stages and weighs 10 % less than the others, line 7 beside loaded ones and
-* weighs 10 % more, at ss_hot and at ff_cold alike.
-.subckt dly_load_first node en vdd vss
-Nsw bottom en vss vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: as the element
-Nkeep bottom en node vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: as the element
-Cload node bottom {1.89f*cscale}
-Cbottom bottom vss {cwire*cscale}
+* Coarse stage with its fixed wire load
+.subckt dly_stage in out vdd vss
+Np out in vdd vdd pmos_lvt nfin=8 l=21n asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; 8 fins: mismatch pulse-width distortion inside 6 ps over the chain
+Nn out in vss vss nmos_lvt nfin=8 l=21n asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; as the PMOS
+Cload out vss {1.8f*cscale} ; 1.8 fF: two stages span the fine section at every corner
 .ends
 
-.subckt dly_load_last node en vdd vss
-Nsw bottom en vss vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: as the element
-Nkeep bottom en node vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: as the element
-Cload node bottom {1.53f*cscale}
-Cbottom bottom vss {cwire*cscale}
+* Two stages from one tap to the next
+.subckt dly_segment in out vdd vss
+X1 in m vdd vss dly_stage
+X2 m out vdd vss dly_stage
 .ends
 
-* Trim the b2 element, because it sits between the b3 pair and the half and quarter
-* elements and switches on beside them.
-.subckt dly_load_bit2 node en vdd vss
-Nsw bottom en vss vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: as the element
-Nkeep bottom en node vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: as the element
-Cload node bottom {1.55f*cscale}
-Cbottom bottom vss {cwire*cscale}
+* One tap, passed inverted while its enable is high
+* The enable's NMOS is strong and its PMOS weak, so the gate passes the tap from about 0.3 V
+* on the filtered enable and ignores a blink below that.
+.subckt dly_leg tap en out vdd vss
+Nnt out tap x vss nmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; 3 fins: every node under 20 ps at ss_hot
+Nne x en vss vss nmos_slvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: on well before the enable settles
+Npt out tap vdd vdd pmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: rising edge as fast as the falling one
+Npe out en vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: holds the output high while off
 .ends
 
-* Size the half and quarter loads above their ratio, because the fixed bottom-plate
-* load takes a larger share of a small capacitor.
-.subckt dly_load_half node en vdd vss
-Nsw bottom en vss vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: half the element
-Nkeep bottom en node vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: as the element
-Cload node bottom {0.87f*cscale}
-Cbottom bottom vss {cwire*cscale}
+* Three-input gates built as three stacks with the inputs rotated, so that each input takes every
+* place in a stack and every tap reaches the output through the same load
+.subckt dly_nand3 a b c out vdd vss
+Nn0a out a x01 vss nmos_slvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin in each of three stacks: falls as fast as the legs
+Nn0b x01 b x02 vss nmos_slvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as Nn0a
+Nn0c x02 c vss vss nmos_slvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as Nn0a
+Nn1a out b x11 vss nmos_slvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin in each of three stacks: falls as fast as the legs
+Nn1b x11 c x12 vss nmos_slvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as Nn1a
+Nn1c x12 a vss vss nmos_slvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as Nn1a
+Nn2a out c x21 vss nmos_slvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin in each of three stacks: falls as fast as the legs
+Nn2b x21 a x22 vss nmos_slvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as Nn2a
+Nn2c x22 b vss vss nmos_slvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as Nn2a
+Npa out a vdd vdd pmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: one pulls up alone
+Npb out b vdd vdd pmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: one pulls up alone
+Npc out c vdd vdd pmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: one pulls up alone
 .ends
 
-.subckt dly_load_quarter node en vdd vss
-Nsw bottom en vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: a quarter of the element
-Nkeep bottom en node vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: as the element
-Cload node bottom {0.62f*cscale}
-Cbottom bottom vss {cwire*cscale}
+.subckt dly_nor3 a b c out vdd vss
+Np0a out a x01 vdd pmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins in each of three stacks: drives the latches' gates
+Np0b x01 b x02 vdd pmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; as Np0a
+Np0c x02 c vdd vdd pmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; as Np0a
+Np1a out b x11 vdd pmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins in each of three stacks: drives the latches' gates
+Np1b x11 c x12 vdd pmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; as Np1a
+Np1c x12 a vdd vdd pmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; as Np1a
+Np2a out c x21 vdd pmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins in each of three stacks: drives the latches' gates
+Np2b x21 a x22 vdd pmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; as Np2a
+Np2c x22 b vdd vdd pmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; as Np2a
+Nna out a vss vss nmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: one pulls down alone
+Nnb out b vss vss nmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: one pulls down alone
+Nnc out c vss vss nmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: one pulls down alone
 .ends
 
-.subckt dly_stage in out en vdd vss
-Xinv in out vdd vss dly_inv
-Xload out en vdd vss dly_load
+* Nine gated taps; the output is low while the enabled tap is high
+.subckt dly_select t0 e0 t1 e1 t2 e2 t3 e3 t4 e4 t5 e5 t6 e6 t7 e7 t8 e8 outb vdd vss
+X0 t0 e0 g0 vdd vss dly_leg
+X1 t1 e1 g1 vdd vss dly_leg
+X2 t2 e2 g2 vdd vss dly_leg
+X3 t3 e3 g3 vdd vss dly_leg
+X4 t4 e4 g4 vdd vss dly_leg
+X5 t5 e5 g5 vdd vss dly_leg
+X6 t6 e6 g6 vdd vss dly_leg
+X7 t7 e7 g7 vdd vss dly_leg
+X8 t8 e8 g8 vdd vss dly_leg
+Xh0 g0 g1 g2 h0 vdd vss dly_nand3
+Xh1 g3 g4 g5 h1 vdd vss dly_nand3
+Xh2 g6 g7 g8 h2 vdd vss dly_nand3
+Xo h0 h1 h2 outb vdd vss dly_nor3
+Cg0 g0 vss {cwire*cscale}
+Cg1 g1 vss {cwire*cscale}
+Cg2 g2 vss {cwire*cscale}
+Cg3 g3 vss {cwire*cscale}
+Cg4 g4 vss {cwire*cscale}
+Cg5 g5 vss {cwire*cscale}
+Cg6 g6 vss {cwire*cscale}
+Cg7 g7 vss {cwire*cscale}
+Cg8 g8 vss {cwire*cscale}
+Ch0 h0 vss {cwire*cscale}
+Ch1 h1 vss {cwire*cscale}
+Ch2 h2 vss {cwire*cscale}
 .ends
 
-.subckt dly_stage_first in out en vdd vss
-Xinv in out vdd vss dly_inv
-Xload out en vdd vss dly_load_first
+* Output of one polarity: set when both selections of its own taps pass a high tap, reset when
+* both of the other polarity's do, and held in between
+* Only rising taps move it, through parallel devices only, so every tap reaches it through the same
+* gates; a code step that moves one selection while an edge runs between taps can delay or
+* hasten that edge but never reverse the output.
+.subckt dly_latch setae setbe resa resb out vdd vss
+Npa1 u1 setae vdd vdd pmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; 3 fins: both stacks split so that either selection may come last
+Npb1 x setbe u1 vdd pmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; as Npa1
+Npb2 u2 setbe vdd vdd pmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; as Npa1
+Npa2 x setae u2 vdd pmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; as Npa1
+Nna1 d1 resa vss vss nmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; as Npa1
+Nnb1 x resb d1 vss nmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; as Npa1
+Nnb2 d2 resb vss vss nmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; as Npa1
+Nna2 x resa d2 vss nmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; as Npa1
+Nyp y x vdd vdd pmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: light load on the latch
+Nyn y x vss vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; as Nyp
+Nkp1 x y k1 vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin, stacked: holds the level between set and reset
+Nkp2 k1 y vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as Nkp1
+Nkn1 x y k2 vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as Nkp1
+Nkn2 k2 y vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as Nkp1
+Nop out y vdd vdd pmos_lvt nfin=6 l=21n asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} ; 6 fins: drives both samplers' input pairs
+Non out y vss vss nmos_lvt nfin=6 l=21n asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} ; as Nop
+Cx x vss {cwire*cscale}
+Cy y vss {cwire*cscale}
 .ends
 
-.subckt dly_stage_last in out en vdd vss
-Xinv in out vdd vss dly_inv
-Xload out en vdd vss dly_load_last
+.subckt dly_turn in out vdd vss
+Np out in vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: as fast as a selection's output
+Nn out in vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as the PMOS
 .ends
 
-.subckt dly_stage_bit2 in out en vdd vss
-Xinv in out vdd vss dly_inv
-Xload out en vdd vss dly_load_bit2
+.subckt dly_inv1 in out vdd vss
+Np out in vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
+Nn out in vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
 .ends
 
-.subckt dly_stage_fine in out b1 b0 vdd vss
-Xinv in out vdd vss dly_inv
-Xhalf out b1 vdd vss dly_load_half
-Xquarter out b0 vdd vss dly_load_quarter
+* Enables of an even tap from the three literals of its code pair
+* The tap's own enable rises fast and falls slowly, so that a selection that moves holds its
+* old tap until the new one is on. The copy for the odd enables falls fast and rises slowly, so
+* that an odd enable that must stay off never sees both inputs of one of its terms high at once.
+.subckt dly_evenline a b c out slow vdd vss
+Nna m a x1 vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: the new enable comes on within 15 ps
+Nnb x1 b x2 vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; as Nna
+Nnc x2 c vss vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; as Nna
+Npa m a vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
+Npb m b vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
+Npc m c vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
+Nop out m vdd vdd pmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; 3 fins: rises in about 10 ps
+Non1 out m x3 vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin, stacked: falls in about 100 ps
+Non2 x3 m vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as Non1
+Nsp1 slow m x4 vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin, stacked: rises late
+Nsp2 x4 m vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as Nsp1
+Nsn slow m vss vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: falls early
+Chold out vss {2f*cscale} ; 2 fF: sets the slow fall
+Cslow slow vss {0.5f*cscale} ; 0.5 fF: sets the late rise
+Cx1 x1 vss {cwire*cscale}
+Cx2 x2 vss {cwire*cscale}
+Cx3 x3 vss {cwire*cscale}
+Cx4 x4 vss {cwire*cscale}
+Cm m vss {cwire*cscale}
 .ends
 
-.subckt dly_chain in out b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 vdd vss
-
-* Loaded stages
-* Each line has two elements on odd and two on even stages, so rising and falling
-* edges see the same loads. The binary elements sit together in stages 15 to 18.
-X1 in n1 t1 vdd vss dly_stage_first
-X2 n1 n2 t2 vdd vss dly_stage
-X3 n2 n3 t3 vdd vss dly_stage
-X4 n3 n4 t4 vdd vss dly_stage
-X5 n4 n5 t5 vdd vss dly_stage
-X6 n5 n6 t6 vdd vss dly_stage
-X7 n6 n7 t7 vdd vss dly_stage_last
-X8 n7 n8 t7 vdd vss dly_stage_last
-X9 n8 n9 t6 vdd vss dly_stage
-X10 n9 n10 t5 vdd vss dly_stage
-X11 n10 n11 t4 vdd vss dly_stage
-X12 n11 n12 t3 vdd vss dly_stage
-X13 n12 n13 t2 vdd vss dly_stage
-X14 n13 n14 t1 vdd vss dly_stage_first
-X15 n14 n15 b3 vdd vss dly_stage
-X16 n15 n16 b3 vdd vss dly_stage
-X17 n16 n17 b2 vdd vss dly_stage_bit2
-X18 n17 n18 b1 b0 vdd vss dly_stage_fine
-X19 n18 n19 t1 vdd vss dly_stage_first
-X20 n19 n20 t2 vdd vss dly_stage
-X21 n20 n21 t3 vdd vss dly_stage
-X22 n21 n22 t4 vdd vss dly_stage
-X23 n22 n23 t5 vdd vss dly_stage
-X24 n23 n24 t6 vdd vss dly_stage
-X25 n24 n25 t7 vdd vss dly_stage_last
-X26 n25 n26 t7 vdd vss dly_stage_last
-X27 n26 n27 t6 vdd vss dly_stage
-X28 n27 n28 t5 vdd vss dly_stage
-X29 n28 n29 t4 vdd vss dly_stage
-X30 n29 n30 t3 vdd vss dly_stage
-X31 n30 n31 t2 vdd vss dly_stage
-X32 n31 n32 t1 vdd vss dly_stage_first
-
-* Output buffer
-Xpre n32 n33 vdd vss dly_inv
-Npout out n33 vdd vdd pmos_slvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: drives the sampler input pairs
-Nnout out n33 vss vss nmos_slvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: as the PMOS
-
-* Wire loads
-Cn1 n1 vss {cwire*cscale}
-Cn2 n2 vss {cwire*cscale}
-Cn3 n3 vss {cwire*cscale}
-Cn4 n4 vss {cwire*cscale}
-Cn5 n5 vss {cwire*cscale}
-Cn6 n6 vss {cwire*cscale}
-Cn7 n7 vss {cwire*cscale}
-Cn8 n8 vss {cwire*cscale}
-Cn9 n9 vss {cwire*cscale}
-Cn10 n10 vss {cwire*cscale}
-Cn11 n11 vss {cwire*cscale}
-Cn12 n12 vss {cwire*cscale}
-Cn13 n13 vss {cwire*cscale}
-Cn14 n14 vss {cwire*cscale}
-Cn15 n15 vss {cwire*cscale}
-Cn16 n16 vss {cwire*cscale}
-Cn17 n17 vss {cwire*cscale}
-Cn18 n18 vss {cwire*cscale}
-Cn19 n19 vss {cwire*cscale}
-Cn20 n20 vss {cwire*cscale}
-Cn21 n21 vss {cwire*cscale}
-Cn22 n22 vss {cwire*cscale}
-Cn23 n23 vss {cwire*cscale}
-Cn24 n24 vss {cwire*cscale}
-Cn25 n25 vss {cwire*cscale}
-Cn26 n26 vss {cwire*cscale}
-Cn27 n27 vss {cwire*cscale}
-Cn28 n28 vss {cwire*cscale}
-Cn29 n29 vss {cwire*cscale}
-Cn30 n30 vss {cwire*cscale}
-Cn31 n31 vss {cwire*cscale}
-Cn32 n32 vss {cwire*cscale}
-Cn33 n33 vss {cwire*cscale}
+* Late-rising copies of c3 and its complement for the odd enables
+.subckt dly_bitline in out outb vdd vss
+Nip m in vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
+Nin m in vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
+Nop1 out m x1 vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin, stacked: rises late
+Nop2 x1 m vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as Nop1
+Non out m vss vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: falls early
+Nbp1 outb in x2 vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin, stacked: rises late
+Nbp2 x2 in vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as Nbp1
+Nbn outb in vss vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: falls early
+Cout out vss {0.5f*cscale} ; 0.5 fF: sets the late rise
+Coutb outb vss {0.5f*cscale} ; as Cout
+Cx1 x1 vss {cwire*cscale}
+Cx2 x2 vss {cwire*cscale}
+Cm m vss {cwire*cscale}
 .ends
 
-.subckt dly_decode c0 c1 c2 c3 c4 c5 c6 b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 vdd vss
+* Enable of an odd tap: a and not c, or b and c
+* When the even enables move, this enable loses one term before the other arrives; it falls
+* slowly enough to ride that gap out with its tap still passed.
+.subckt dly_oddline a b c cb out vdd vss
+Nna m a x1 vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
+Nncb x1 cb vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
+Nnb m b x2 vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
+Nnc x2 c vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
+Npa y a vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
+Npcb y cb vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
+Npb m b y vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
+Npc m c y vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
+Nop out m vdd vdd pmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; 3 fins: rises in about 15 ps
+Non1 out m x3 vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin, stacked: falls in about 100 ps
+Non2 x3 m vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as Non1
+Chold out vss {2f*cscale} ; 2 fF: sets the slow fall
+Cx1 x1 vss {cwire*cscale}
+Cx2 x2 vss {cwire*cscale}
+Cx3 x3 vss {cwire*cscale}
+Cy y vss {cwire*cscale}
+Cm m vss {cwire*cscale}
+.ends
 
-* Binary bits
-* Build each first stage as a three-high stack, so that the binary lines switch
-* as late and as slowly as the decoded lines. A code step then turns the elements
-* of a boundary on and off together, and an edge in flight sees little excursion.
-Npb0x b0p1 c0 vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: matches the NOR3 pull-up
-Npb0y b0p2 c0 b0p1 vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: matches the NOR3 pull-up
-Npb0z b0b c0 b0p2 vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: matches the NOR3 pull-up
-Nnb0x b0n1 c0 vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: matches the NAND3 pull-down
-Nnb0y b0n2 c0 b0n1 vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: matches the NAND3 pull-down
-Nnb0z b0b c0 b0n2 vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: matches the NAND3 pull-down
-Npb0d b0 b0b vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: 4 switch and keeper fins
-Nnb0d b0 b0b vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: 4 switch and keeper fins
-Npb1x b1p1 c1 vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: matches the NOR3 pull-up
-Npb1y b1p2 c1 b1p1 vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: matches the NOR3 pull-up
-Npb1z b1b c1 b1p2 vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: matches the NOR3 pull-up
-Nnb1x b1n1 c1 vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: matches the NAND3 pull-down
-Nnb1y b1n2 c1 b1n1 vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: matches the NAND3 pull-down
-Nnb1z b1b c1 b1n2 vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: matches the NAND3 pull-down
-Npb1d b1 b1b vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: 6 switch and keeper fins
-Nnb1d b1 b1b vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: 6 switch and keeper fins
-Npb2x b2p1 c2 vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: matches the NOR3 pull-up
-Npb2y b2p2 c2 b2p1 vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: matches the NOR3 pull-up
-Npb2z b2b c2 b2p2 vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: matches the NOR3 pull-up
-Nnb2x b2n1 c2 vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: matches the NAND3 pull-down
-Nnb2y b2n2 c2 b2n1 vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: matches the NAND3 pull-down
-Nnb2z b2b c2 b2n2 vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: matches the NAND3 pull-down
-Npb2d b2 b2b vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: 10 switch and keeper fins
-Nnb2d b2 b2b vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: 10 switch and keeper fins
-Npb3x b3p1 c3 vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: matches the NOR3 pull-up
-Npb3y b3p2 c3 b3p1 vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: matches the NOR3 pull-up
-Npb3z b3b c3 b3p2 vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: matches the NOR3 pull-up
-Nnb3x b3n1 c3 vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: matches the NAND3 pull-down
-Nnb3y b3n2 c3 b3n1 vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: matches the NAND3 pull-down
-Nnb3z b3b c3 b3n2 vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: matches the NAND3 pull-down
-Npb3d b3 b3b vdd vdd pmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: 18 switch and keeper fins
-Nnb3d b3 b3b vss vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: 18 switch and keeper fins
-
-* Line 1 is c6 | c5 | c4
-Np1x t1m1 c6 vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-Np1y t1m2 c5 t1m1 vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-Np1z t1b c4 t1m2 vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-Nn1x t1b c6 vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-Nn1y t1b c5 vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-Nn1z t1b c4 vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-
-* Line 2 is c6 | c5
-Np2x t2m1 c6 vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-Np2y t2b c5 t2m1 vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-Nn2x t2b c6 vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-Nn2y t2b c5 vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-
-* Line 3 is c6 | c5 & c4
-Np3x t3m1 c6 vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-Np3y t3b c5 t3m1 vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-Np3z t3b c4 t3m1 vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-Nn3x t3b c6 vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-Nn3y t3b c5 t3m2 vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-Nn3z t3m2 c4 vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-
-* Line 4 is c6
-Np4x t4b c6 vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-Nn4x t4b c6 vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-
-* Line 5 is c6 & (c5 | c4)
-Np5x t5b c6 vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-Np5y t5m1 c5 vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-Np5z t5b c4 t5m1 vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-Nn5x t5m2 c6 vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-Nn5y t5b c5 t5m2 vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-Nn5z t5b c4 t5m2 vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-
-* Line 6 is c6 & c5
-Np6x t6b c6 vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-Np6y t6b c5 vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-Nn6x t6m1 c6 vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-Nn6y t6b c5 t6m1 vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-
-* Line 7 is c6 & c5 & c4
-Np7x t7b c6 vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-Np7y t7b c5 vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-Np7z t7b c4 vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-Nn7x t7m1 c6 vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-Nn7y t7m2 c5 t7m1 vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-Nn7z t7b c4 t7m2 vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
-
-* Line drivers
-* Size every line driver at about ten switch and keeper fins a fin, as the binary ones.
-Npt1 t1 t1b vdd vdd pmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: 40 switch and keeper fins
-Nnt1 t1 t1b vss vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: 40 switch and keeper fins
-Npt2 t2 t2b vdd vdd pmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: 40 switch and keeper fins
-Nnt2 t2 t2b vss vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: 40 switch and keeper fins
-Npt3 t3 t3b vdd vdd pmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: 40 switch and keeper fins
-Nnt3 t3 t3b vss vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: 40 switch and keeper fins
-Npt4 t4 t4b vdd vdd pmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: 40 switch and keeper fins
-Nnt4 t4 t4b vss vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: 40 switch and keeper fins
-Npt5 t5 t5b vdd vdd pmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: 40 switch and keeper fins
-Nnt5 t5 t5b vss vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: 40 switch and keeper fins
-Npt6 t6 t6b vdd vdd pmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: 40 switch and keeper fins
-Nnt6 t6 t6b vss vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: 40 switch and keeper fins
-Npt7 t7 t7b vdd vdd pmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: 40 switch and keeper fins
-Nnt7 t7 t7b vss vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: 40 switch and keeper fins
-
-* Wire loads
-Cb0p1 b0p1 vss {cwire*cscale}
-Cb0p2 b0p2 vss {cwire*cscale}
-Cb0n1 b0n1 vss {cwire*cscale}
-Cb0n2 b0n2 vss {cwire*cscale}
-Cb1p1 b1p1 vss {cwire*cscale}
-Cb1p2 b1p2 vss {cwire*cscale}
-Cb1n1 b1n1 vss {cwire*cscale}
-Cb1n2 b1n2 vss {cwire*cscale}
-Cb2p1 b2p1 vss {cwire*cscale}
-Cb2p2 b2p2 vss {cwire*cscale}
-Cb2n1 b2n1 vss {cwire*cscale}
-Cb2n2 b2n2 vss {cwire*cscale}
-Cb3p1 b3p1 vss {cwire*cscale}
-Cb3p2 b3p2 vss {cwire*cscale}
-Cb3n1 b3n1 vss {cwire*cscale}
-Cb3n2 b3n2 vss {cwire*cscale}
-Cb0b b0b vss {cwire*cscale}
-Cb1b b1b vss {cwire*cscale}
-Cb2b b2b vss {cwire*cscale}
-Cb3b b3b vss {cwire*cscale}
-Ct1b t1b vss {cwire*cscale}
-Ct2b t2b vss {cwire*cscale}
-Ct3b t3b vss {cwire*cscale}
-Ct4b t4b vss {cwire*cscale}
-Ct5b t5b vss {cwire*cscale}
-Ct6b t6b vss {cwire*cscale}
-Ct7b t7b vss {cwire*cscale}
-Ct1m1 t1m1 vss {cwire*cscale}
-Ct1m2 t1m2 vss {cwire*cscale}
-Ct2m1 t2m1 vss {cwire*cscale}
-Ct3m1 t3m1 vss {cwire*cscale}
-Ct3m2 t3m2 vss {cwire*cscale}
-Ct5m1 t5m1 vss {cwire*cscale}
-Ct5m2 t5m2 vss {cwire*cscale}
-Ct6m1 t6m1 vss {cwire*cscale}
-Ct7m1 t7m1 vss {cwire*cscale}
-Ct7m2 t7m2 vss {cwire*cscale}
+* Tap enables from the upper four code bits
+* e<m> enables even tap 2m, used at codes 2m and 2m+1; o<m> enables odd tap 2m-1, used at codes
+* 2m-1 and 2m. A code step moves one selection by two taps, and the other must hold still;
+* the filters keep what the other bits do in the few ps of a step from reaching the taps.
+.subckt dly_decode c3 c4 c5 c6 e0 e1 e2 e3 e4 e5 e6 e7 o0 o1 o2 o3 o4 o5 o6 o7 o8 vdd vss
+Xc4 c4 c4b vdd vss dly_inv1
+Xc5 c5 c5b vdd vss dly_inv1
+Xc6 c6 c6b vdd vss dly_inv1
+Xc3 c3 c3s c3bs vdd vss dly_bitline
+Xe0 c4b c5b c6b e0 s0 vdd vss dly_evenline
+Xe1 c4 c5b c6b e1 s1 vdd vss dly_evenline
+Xe2 c4b c5 c6b e2 s2 vdd vss dly_evenline
+Xe3 c4 c5 c6b e3 s3 vdd vss dly_evenline
+Xe4 c4b c5b c6 e4 s4 vdd vss dly_evenline
+Xe5 c4 c5b c6 e5 s5 vdd vss dly_evenline
+Xe6 c4b c5 c6 e6 s6 vdd vss dly_evenline
+Xe7 c4 c5 c6 e7 s7 vdd vss dly_evenline
+Xo0 s0 vss c3s c3bs o0 vdd vss dly_oddline
+Xo1 s1 s0 c3s c3bs o1 vdd vss dly_oddline
+Xo2 s2 s1 c3s c3bs o2 vdd vss dly_oddline
+Xo3 s3 s2 c3s c3bs o3 vdd vss dly_oddline
+Xo4 s4 s3 c3s c3bs o4 vdd vss dly_oddline
+Xo5 s5 s4 c3s c3bs o5 vdd vss dly_oddline
+Xo6 s6 s5 c3s c3bs o6 vdd vss dly_oddline
+Xo7 s7 s6 c3s c3bs o7 vdd vss dly_oddline
+Xo8 vss s7 c3s c3bs o8 vdd vss dly_oddline
+Cc4b c4b vss {cwire*cscale}
+Cc5b c5b vss {cwire*cscale}
+Cc6b c6b vss {cwire*cscale}
 .ends
 
 .subckt dly inp inn c0 c1 c2 c3 c4 c5 c6 outp outn vdd vss
 
-* Code decoder
-Xdecode c0 c1 c2 c3 c4 c5 c6 b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 vdd vss dly_decode
+* Tap enables
+Xdecode c3 c4 c5 c6 e0 e1 e2 e3 e4 e5 e6 e7 o0 o1 o2 o3 o4 o5 o6 o7 o8 vdd vss dly_decode
 
-* Matched chains
-Xpos inp outp b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 vdd vss dly_chain
-Xneg inn outn b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 vdd vss dly_chain
+* Chain from inp: fine stages, then a tap every two stages
+Xinp inp ap vdd vss dly_inv
+Xf1p ap f1p vdd vss dly_fine
+Xf2p f1p f2p vdd vss dly_fine
+Xf3p f2p f3p vdd vss dly_fine
+Xf4p f3p k0p vdd vss dly_fine
+Xu2ap f1p c2 vdd vss dly_load c=2.75f sw=7 ; 2.75 fF on each of two stages: four fine steps
+Xu2bp f2p c2 vdd vss dly_load c=2.75f sw=7 ; as Xu2ap
+Xu1p f3p c1 vdd vss dly_load c=2.75f sw=7 ; two fine steps
+Xu0p k0p c0 vdd vss dly_load c=1.38f sw=4 ; one fine step
+Xs0p k0p k2p vdd vss dly_segment
+Xs1p k2p k4p vdd vss dly_segment
+Xs2p k4p k6p vdd vss dly_segment
+Xs3p k6p k8p vdd vss dly_segment
+Xs4p k8p k10p vdd vss dly_segment
+Xs5p k10p k12p vdd vss dly_segment
+Xs6p k12p k14p vdd vss dly_segment
+Xs7p k14p k16p vdd vss dly_segment
+Xs8p k16p k18p vdd vss dly_segment
+Xs9p k18p k20p vdd vss dly_segment
+Xs10p k20p k22p vdd vss dly_segment
+Xs11p k22p k24p vdd vss dly_segment
+Xs12p k24p k26p vdd vss dly_segment
+Xs13p k26p k28p vdd vss dly_segment
+Xs14p k28p k30p vdd vss dly_segment
+Xs15p k30p k32p vdd vss dly_segment
+Xendp k32p kendp vdd vss dly_stage
+
+* Chain from inn: fine stages, then a tap every two stages
+Xinn inn an vdd vss dly_inv
+Xf1n an f1n vdd vss dly_fine
+Xf2n f1n f2n vdd vss dly_fine
+Xf3n f2n f3n vdd vss dly_fine
+Xf4n f3n k0n vdd vss dly_fine
+Xu2an f1n c2 vdd vss dly_load c=2.75f sw=7 ; as chain p
+Xu2bn f2n c2 vdd vss dly_load c=2.75f sw=7 ; as chain p
+Xu1n f3n c1 vdd vss dly_load c=2.75f sw=7 ; as chain p
+Xu0n k0n c0 vdd vss dly_load c=1.38f sw=4 ; as chain p
+Xs0n k0n k2n vdd vss dly_segment
+Xs1n k2n k4n vdd vss dly_segment
+Xs2n k4n k6n vdd vss dly_segment
+Xs3n k6n k8n vdd vss dly_segment
+Xs4n k8n k10n vdd vss dly_segment
+Xs5n k10n k12n vdd vss dly_segment
+Xs6n k12n k14n vdd vss dly_segment
+Xs7n k14n k16n vdd vss dly_segment
+Xs8n k16n k18n vdd vss dly_segment
+Xs9n k18n k20n vdd vss dly_segment
+Xs10n k20n k22n vdd vss dly_segment
+Xs11n k22n k24n vdd vss dly_segment
+Xs12n k24n k26n vdd vss dly_segment
+Xs13n k26n k28n vdd vss dly_segment
+Xs14n k28n k30n vdd vss dly_segment
+Xs15n k30n k32n vdd vss dly_segment
+Xendn k32n kendn vdd vss dly_stage
+
+* Taps of chain n: even ones to one selection, odd ones to the other
+Xevenp k2n e0 k6n e1 k10n e2 k14n e3 k18n e4 k22n e5 k26n e6 k30n e7 vss vss evenp vdd vss dly_select
+Xoddp k0n o0 k4n o1 k8n o2 k12n o3 k16n o4 k20n o5 k24n o6 k28n o7 k32n o8 oddp vdd vss dly_select
+
+* Taps of chain p: even ones to one selection, odd ones to the other
+Xevenn k2p e0 k6p e1 k10p e2 k14p e3 k18p e4 k22p e5 k26p e6 k30p e7 vss vss evenn vdd vss dly_select
+Xoddn k0p o0 k4p o1 k8p o2 k12p o3 k16p o4 k20p o5 k24p o6 k28p o7 k32p o8 oddn vdd vss dly_select
+
+* Outputs
+Xteven evenp evenpb vdd vss dly_turn
+Xtodd oddp oddpb vdd vss dly_turn
+Xtevenn evenn evennb vdd vss dly_turn
+Xtoddn oddn oddnb vdd vss dly_turn
+Xlatchp evenp oddp evennb oddnb outp vdd vss dly_latch
+Xlatchn evenn oddn evenpb oddpb outn vdd vss dly_latch
 
 * Wire loads
-Cb0 b0 vss {cwire*cscale}
-Cb1 b1 vss {cwire*cscale}
-Cb2 b2 vss {cwire*cscale}
-Cb3 b3 vss {cwire*cscale}
-Ct1 t1 vss {cwire*cscale}
-Ct2 t2 vss {cwire*cscale}
-Ct3 t3 vss {cwire*cscale}
-Ct4 t4 vss {cwire*cscale}
-Ct5 t5 vss {cwire*cscale}
-Ct6 t6 vss {cwire*cscale}
-Ct7 t7 vss {cwire*cscale}
+Cap ap vss {cwire*cscale}
+Cf1p f1p vss {cwire*cscale}
+Cf2p f2p vss {cwire*cscale}
+Cf3p f3p vss {cwire*cscale}
+Ck0p k0p vss {cwire*cscale}
+Ck2p k2p vss {cwire*cscale}
+Ck4p k4p vss {cwire*cscale}
+Ck6p k6p vss {cwire*cscale}
+Ck8p k8p vss {cwire*cscale}
+Ck10p k10p vss {cwire*cscale}
+Ck12p k12p vss {cwire*cscale}
+Ck14p k14p vss {cwire*cscale}
+Ck16p k16p vss {cwire*cscale}
+Ck18p k18p vss {cwire*cscale}
+Ck20p k20p vss {cwire*cscale}
+Ck22p k22p vss {cwire*cscale}
+Ck24p k24p vss {cwire*cscale}
+Ck26p k26p vss {cwire*cscale}
+Ck28p k28p vss {cwire*cscale}
+Ck30p k30p vss {cwire*cscale}
+Ck32p k32p vss {cwire*cscale}
+Ckendp kendp vss {cwire*cscale}
+Can an vss {cwire*cscale}
+Cf1n f1n vss {cwire*cscale}
+Cf2n f2n vss {cwire*cscale}
+Cf3n f3n vss {cwire*cscale}
+Ck0n k0n vss {cwire*cscale}
+Ck2n k2n vss {cwire*cscale}
+Ck4n k4n vss {cwire*cscale}
+Ck6n k6n vss {cwire*cscale}
+Ck8n k8n vss {cwire*cscale}
+Ck10n k10n vss {cwire*cscale}
+Ck12n k12n vss {cwire*cscale}
+Ck14n k14n vss {cwire*cscale}
+Ck16n k16n vss {cwire*cscale}
+Ck18n k18n vss {cwire*cscale}
+Ck20n k20n vss {cwire*cscale}
+Ck22n k22n vss {cwire*cscale}
+Ck24n k24n vss {cwire*cscale}
+Ck26n k26n vss {cwire*cscale}
+Ck28n k28n vss {cwire*cscale}
+Ck30n k30n vss {cwire*cscale}
+Ck32n k32n vss {cwire*cscale}
+Ckendn kendn vss {cwire*cscale}
+Cevenp evenp vss {cwire*cscale}
+Coddp oddp vss {cwire*cscale}
+Cevenn evenn vss {cwire*cscale}
+Coddn oddn vss {cwire*cscale}
+Cevenpb evenpb vss {cwire*cscale}
+Coddpb oddpb vss {cwire*cscale}
+Cevennb evennb vss {cwire*cscale}
+Coddnb oddnb vss {cwire*cscale}
 .ends

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import lane  # noqa: E402
+import lane_parts  # noqa: E402
 from ranzel import prbs, spice  # noqa: E402
 
 UI = lane.UI
@@ -23,43 +24,6 @@ def square(time, period, delay, low=0.0, high=VDD, edge=5e-12):
     points = prbs.pwl(bits, period / 2, edge, low, high, delay)
     times, values = zip(*points)
     return np.interp(time, times, values, left=values[0])
-
-
-def test_matched_delay_finds_a_known_delay():
-    time = np.arange(0, 3e-9, 0.25e-12)
-    start = square(time, 2 * UI, 0.2e-9, -0.1, 0.1)
-    end = square(time, 2 * UI, 0.2e-9 + 37e-12)
-    table = {"time": time, "start": start, "end": end}
-    delay = lane.matched_delay(table, "start", "end", 0.0, VDD / 2)
-    assert delay == pytest.approx(37e-12, abs=0.3e-12)
-
-
-def test_matched_delay_rising_edges_only_and_glitch_ignored():
-    time = np.arange(0, 3e-9, 0.25e-12)
-    start = square(time, 2 * UI, 0.3e-9, -0.1, 0.1)
-    end = square(time, 2 * UI, 0.3e-9 + 61e-12)
-    # a power-up glitch ahead of the first pad edge
-    end[(time > 50e-12) & (time < 60e-12)] = VDD
-    table = {"time": time, "start": start, "end": end}
-    rising = lane.matched_delay(table, "start", "end", 0.0, VDD / 2, direction=+1)
-    assert rising == pytest.approx(61e-12, abs=0.3e-12)
-
-
-def test_matched_delay_longer_than_a_unit_interval():
-    time = np.arange(0, 3e-9, 0.25e-12)
-    start = np.where(time < 0.5e-9, -0.1, square(time, 2 * UI, 0.5e-9, -0.1, 0.1))
-    start[time < 0.5e-9] = -0.1
-    late = 0.5e-9 + 3.4 * UI
-    end = np.where(time < late, 0.0, square(time, 2 * UI, late))
-    table = {"time": time, "start": start, "end": end}
-    assert lane.matched_delay(table, "start", "end", 0.0, VDD / 2) == pytest.approx(3.4 * UI, abs=1e-12)
-
-
-def test_matched_delay_without_toggles_fails():
-    time = np.arange(0, 1e-9, 1e-12)
-    table = {"time": time, "start": square(time, 2 * UI, 0.1e-9, -0.1, 0.1), "end": np.zeros_like(time)}
-    with pytest.raises(spice.SimulationError):
-        lane.matched_delay(table, "start", "end", 0.0, VDD / 2)
 
 
 START = 4.8e-9
@@ -81,11 +45,6 @@ def test_measured_phase(offset):
 def test_measured_phase_wraps_round_the_unit_interval():
     phase = lane.measured_phase(phase_table(0.99), VDD, START)
     assert min(phase, 1 - phase) == pytest.approx(0.01, abs=0.01)
-
-
-def test_phase_of_wraps():
-    assert lane.phase_of(300e-12, 300e-12 - 0.25 * UI) == pytest.approx(0.25)
-    assert lane.phase_of(300e-12, 300e-12 + 0.25 * UI) == pytest.approx(0.75)
 
 
 def word_table(bits):
@@ -142,13 +101,13 @@ def test_energy_per_bit_counts_the_strobe_share():
 def test_positive_charge():
     time = np.linspace(0, 10 * lane.STROBE_PERIOD, 20001)
     current = 1e-3 * np.sin(2 * np.pi * time / lane.STROBE_PERIOD)
-    charge = lane.positive_charge({"time": time, "i": current}, "i", 0.0, 10)
+    charge = lane_parts.positive_charge({"time": time, "i": current}, "i", 0.0, 10)
     assert charge == pytest.approx(1e-3 * lane.STROBE_PERIOD / np.pi, rel=1e-3)
 
 
 def test_positive_charge_rejects_garbled_input():
     with pytest.raises((ValueError, KeyError)):
-        lane.positive_charge({"time": np.array([0.0, 1.0])}, "i", 0.0, 1)
+        lane_parts.positive_charge({"time": np.array([0.0, 1.0])}, "i", 0.0, 1)
 
 
 # Bring-up and compared groups
@@ -205,30 +164,6 @@ def test_first_bits_rejects_an_edge_before_the_pads():
         lane.first_bits(np.array([0.2e-9]), 0.3e-9, 0)
 
 
-# Deskew cell at two codes
-
-def code_table(lane_delay, last_delay, edges=(0.5e-9, 1.3e-9)):
-    time = np.arange(0, 2.1e-9, 0.5e-12)
-
-    def step(delay):
-        wave = -np.ones_like(time)
-        wave[(time >= edges[0] + delay) & (time < edges[1] + delay)] = 1.0
-        return wave
-    return {"time": time, "input": step(10e-12), "lane": step(10e-12 + lane_delay), "last": step(10e-12 + last_delay)}
-
-
-def test_code_difference_known_answer():
-    assert lane.code_difference(code_table(300e-12, 420e-12), (0.5e-9, 1.3e-9)) == pytest.approx(120e-12, abs=1e-12)
-    assert lane.code_difference(code_table(420e-12, 300e-12), (0.5e-9, 1.3e-9)) == pytest.approx(-120e-12, abs=1e-12)
-
-
-def test_code_difference_missing_output_fails():
-    table = code_table(300e-12, 420e-12)
-    table["last"] = -np.ones_like(table["time"])
-    with pytest.raises(spice.SimulationError):
-        lane.code_difference(table, (0.5e-9, 1.3e-9))
-
-
 def test_time_points(tmp_path):
     log = tmp_path / "lane.log"
     log.write_text("Transient timepoints = 7527\nAccepted timepoints = 7527\nRejected timepoints = 3\n")
@@ -245,3 +180,169 @@ def test_breakless_keeps_every_corner():
     values = [float(word) for word in text[len("pwl(time,"):-1].replace("+", " ").replace(",", " ").split()]
     assert np.allclose(values[0::2], [time for time, _ in points], rtol=1e-9, atol=0)
     assert np.allclose(values[1::2], [value for _, value in points])
+
+
+# Clock phases of each sampler
+
+def two_clock_table(clk_offset, clkb_offset):
+    """Data crossings every UI at the sampler input, clk and clkb rising at their own offsets from them."""
+    time = np.arange(START - 0.2e-9, START + 3e-9, 0.25e-12)
+    return {"time": time, "sampler_in": square(time, 2 * UI, 0.0, -VDD, VDD),
+            "v(clk_d3)": square(time, 2 * UI, clk_offset * UI), "v(clkb_d3)": square(time, 2 * UI, clkb_offset * UI)}
+
+
+@pytest.mark.parametrize("clk, clkb", [(0.3, 0.6), (0.6, 0.3)])
+def test_edge_phases_keep_each_clock_apart(clk, clkb):
+    phases = lane.edge_phases(two_clock_table(clk, clkb), VDD, START)
+    assert lane.circular_mean(phases["clk"]) == pytest.approx(clk, abs=0.01)
+    assert lane.circular_mean(phases["clkb"]) == pytest.approx(clkb, abs=0.01)
+    assert lane.measured_phase(two_clock_table(clk, clkb), VDD, START) == pytest.approx(0.45, abs=0.01)
+
+
+def test_edge_phases_without_clkb_fails():
+    table = two_clock_table(0.3, 0.6)
+    table["v(clkb_d3)"] = np.zeros_like(table["time"])
+    with pytest.raises(spice.SimulationError):
+        lane.edge_phases(table, VDD, START)
+
+
+def test_circular_mean():
+    assert lane.circular_mean([0.3, 0.5]) == pytest.approx(0.4)
+    mean = lane.circular_mean([0.95, 0.05])
+    assert min(mean, 1 - mean) == pytest.approx(0.0, abs=1e-9)
+    assert lane.circular_mean([0.9, 0.96]) == pytest.approx(0.93)
+
+
+@pytest.mark.parametrize("phases", [[], [0.2, np.nan], [0.0, 0.5]])
+def test_circular_mean_rejects_garbled_phases(phases):
+    with pytest.raises(ValueError):
+        lane.circular_mean(phases)
+
+
+def test_phase_difference_both_orders_and_wrap():
+    assert lane.phase_difference(0.45, 0.50) == pytest.approx(0.05)
+    assert lane.phase_difference(0.50, 0.45) == pytest.approx(-0.05)
+    assert lane.phase_difference(0.95, 0.05) == pytest.approx(0.10)
+    with pytest.raises(ValueError):
+        lane.phase_difference(0.5, float("nan"))
+
+
+def test_predicted_phase_takes_the_reference_bit(monkeypatch):
+    phases = np.zeros((8, 2))
+    phases[:, :] = 0.1 * UI
+    phases[lane.REFERENCE_BIT] = (0.40 * UI, 0.52 * UI)
+    seen = {}
+
+    def nominal(figures, codes, strobe_code, trim):
+        seen.update(codes=list(codes), strobe_code=strobe_code, trim=trim)
+        return phases
+    monkeypatch.setattr(lane.timing, "nominal_phases", nominal)
+    assert lane.predicted_phase(None, [9] * 8, 13, 2) == pytest.approx(0.46)
+    assert seen == {"codes": [9] * 8, "strobe_code": 13, "trim": 2}
+
+
+# Model against transistors
+
+def test_agreement_known_answers_in_both_orders():
+    assert lane.agreement(0.080, 0.100) == pytest.approx(20.0)
+    assert lane.agreement(0.120, 0.100) == pytest.approx(20.0)
+    assert lane.agreement(0.100, 0.080) == pytest.approx(25.0)
+    assert lane.agreement(0.0866, 0.0866) == 0.0
+
+
+@pytest.mark.parametrize("model, transistors", [(0.08, 0.0), (0.08, -0.01), (float("nan"), 0.08),
+                                                (0.08, None), ("80", 0.08), (True, 0.08)])
+def test_agreement_rejects_garbled_heights(model, transistors):
+    with pytest.raises(ValueError):
+        lane.agreement(model, transistors)
+
+
+# Latency at the slowest deskew code
+
+def test_deskew_extra_takes_the_slowest_code():
+    delays = 150e-12 + 3e-12 * np.arange(128)
+    assert lane.deskew_extra(delays, 25) == pytest.approx(3e-12 * 102)
+    assert lane.deskew_extra(delays, 127) == 0.0
+    # a code that is not the last may be the slowest
+    delays[100] = delays[-1] + 5e-12
+    assert lane.deskew_extra(delays, 127) == pytest.approx(5e-12)
+
+
+@pytest.mark.parametrize("code", [-1, 128])
+def test_deskew_extra_rejects_a_code_outside_the_table(code):
+    with pytest.raises(ValueError):
+        lane.deskew_extra(150e-12 + 3e-12 * np.arange(128), code)
+
+
+def test_deskew_extra_rejects_a_garbled_table():
+    delays = 150e-12 + 3e-12 * np.arange(128)
+    delays[7] = np.nan
+    with pytest.raises(ValueError):
+        lane.deskew_extra(delays, 25)
+
+
+# Codes from training
+
+def result(state="run", strobe_code=13, trim=0, complete=True):
+    return lane.training.TrainingResult(complete=complete, state=state, cause="none" if state == "run" else
+                                        "no strobe eye", lane=3, strobe_code=strobe_code, trim=trim, codes=[25] * 8,
+                                        slips=[0] * 8, checks={})
+
+
+def test_trained_codes_pass_a_trained_link(monkeypatch, tmp_path):
+    seen = {}
+
+    def train(tables, skews, seed, folder):
+        seen.update(skews=skews, seed=seed)
+        return result()
+    monkeypatch.setattr(lane.training, "train", train)
+    found = lane.trained_codes(tmp_path / "tables", tmp_path / "training", 64, 16)
+    assert (found.codes[lane.REFERENCE_BIT], found.strobe_code, found.trim) == (25, 13, 0)
+    assert seen == {"skews": [0] * 8, "seed": lane.TRAINING_SEED}
+
+
+@pytest.mark.parametrize("failed", [result(state="centre"), result(complete=False), result(strobe_code=64),
+                                    result(trim=16)])
+def test_trained_codes_fail_an_untrained_link(monkeypatch, tmp_path, failed):
+    monkeypatch.setattr(lane.training, "train", lambda *arguments: failed)
+    with pytest.raises(spice.SimulationError):
+        lane.trained_codes(tmp_path / "tables", tmp_path / "training", 64, 16)
+
+
+# Crossings of a toggling pattern
+
+def changes_of(bits, origin, delay):
+    """Crossing times into every bit that differs from the one before."""
+    bits = np.asarray(bits)
+    return np.array([origin + n * UI + delay for n in range(1, bits.size) if bits[n] != bits[n - 1]])
+
+
+def test_toggling_crossings_keep_the_ends_of_alternating_bits():
+    bits = np.array([0, 0, 1, 0, 1, 1, 1, 0, 1, 1, 0, 0])
+    origin, delay = 0.4e-9, 176e-12
+    crossings = changes_of(bits, origin, delay) + 3e-12
+    kept = lane.toggling_crossings(crossings, bits, origin, delay, history=2)
+    # bits 1 to 3, 2 to 4 and 6 to 8 alternate
+    assert np.allclose(kept, origin + np.array([3, 4, 8]) * UI + delay + 3e-12)
+    assert lane.toggling_crossings(crossings, bits, origin, delay, history=1).size == crossings.size
+
+
+def test_toggling_crossings_fail_when_they_miss_the_changes():
+    bits = prbs.prbs7(60)
+    origin, delay = 0.4e-9, 176e-12
+    crossings = changes_of(bits, origin, delay)
+    with pytest.raises(spice.SimulationError):
+        lane.toggling_crossings(crossings, bits, origin, delay + 3 * UI)
+    with pytest.raises(spice.SimulationError):
+        lane.toggling_crossings(np.array([]), bits, origin, delay)
+
+
+def test_edge_phases_count_only_the_given_crossings():
+    table = two_clock_table(0.3, 0.6)
+    crossings = lane.sampler_crossings(table, START)
+    every = lane.edge_phases(table, VDD, START)
+    chosen = lane.edge_phases(table, VDD, START, crossings[::4])
+    assert 0 < chosen["clk"].size < every["clk"].size
+    assert lane.circular_mean(chosen["clk"]) == pytest.approx(0.3, abs=0.01)
+    with pytest.raises(spice.SimulationError):
+        lane.edge_phases(table, VDD, START, np.array([START - 1e-9]))

@@ -69,6 +69,21 @@ def test_trim_takes_out_a_falling_eye_offset(image, tmp_path):
     assert abs(error[REFERENCE, 0] - error[REFERENCE, 1]) <= 1000 + 1
 
 
+@pytest.mark.parametrize("offset, trims", [(12e-12, (1, 2)), (-12e-12, (13, 14))])
+def test_trim_joins_windows_that_lie_apart_at_the_nominal_trim(image, tmp_path, offset, trims):
+    # 10 ps windows 13 ps apart at trim 8, which the trim brings within 1 ps of each other
+    tables = training.synthetic_tables(eye_width=10e-12, rise_fall_offset=offset)
+    skews = training.random_skews(21)
+    nominal = training.sampling_phases(tables, skews, [64] * 8, 32, 8)
+    assert abs(nominal[REFERENCE, 0] - nominal[REFERENCE, 1]) > 10000
+    result = training.train(tables, skews, 6, tmp_path, image=image)
+    assert result.trained, (result.state, result.cause)
+    assert result.trim in trims
+    error = training.sampling_phases(tables, skews, result.codes, result.strobe_code, result.trim)
+    assert abs(error[REFERENCE, 0] - error[REFERENCE, 1]) <= 1000 + 1
+    assert result.checks["gate_violations"] == 0
+
+
 def test_windows_either_side_of_a_crossing_keep_the_bits_in_order(image, tmp_path):
     # The rising window starts 0.98 UI after the crossing and the falling one wraps to 0.002 UI
     tables = training.synthetic_tables(eye_start=76.5e-12, rise_fall_offset=1.8e-12)

@@ -1,4 +1,4 @@
-"""Deskew mismatch bench measurements"""
+"""Mismatch bench measurements"""
 
 import sys
 from pathlib import Path
@@ -10,12 +10,64 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import deskew_mismatch as mismatch  # noqa: E402
+import mismatch  # noqa: E402
 from ranzel import measure, spice  # noqa: E402
 
-CELL = (ROOT / "spice" / "dly.sp").read_text()
 VDD = 0.7
 PS = 1e-12
+
+# A cell of two subcircuits beside one it does not use
+NETLIST = """* test cells
+.subckt tinv a y vdd vss
+Np y a vdd vdd pmos_lvt nfin=2 l=21n
+Nn y a vss vss nmos_lvt nfin=4 l=21n
+.ends
+.subckt other a y vdd vss
+Np y a vdd vdd pmos_lvt nfin=2 l=21n
+Nn y a vss vss nmos_lvt nfin=2 l=21n
+.ends
+.subckt dly inp inn outp outn vdd vss
+X1 inp outn vdd vss tinv
+X2 inn outp vdd vss tinv
+Cwire outp vss 1f
+.ends
+"""
+
+
+# Netlist
+
+def test_cell_subckts_follow_the_instances():
+    assert mismatch.cell_subckts(NETLIST) == {"dly", "tinv"}
+
+
+def test_cell_subckts_fail_on_a_missing_subcircuit():
+    with pytest.raises(spice.SimulationError):
+        mismatch.cell_subckts(NETLIST.replace(".subckt tinv ", ".subckt tbuf "))
+
+
+def test_mismatch_goes_on_the_cell_only():
+    print("mismatch on the cell's transistors")
+    text, count = mismatch.with_cell_mismatch(NETLIST)
+    blocks = mismatch.subckt_blocks(text)
+    assert count == 2
+    assert blocks["tinv"].count("delvtrand") == 2
+    assert "delvtrand" not in blocks["other"] and "delvtrand" not in blocks["dly"]
+    assert "sqrt(2/max(4, 2))" in blocks["tinv"]
+
+
+# Stimulus and deck
+
+def test_pattern_holds_single_bit_pulses_of_both_levels():
+    points, end = mismatch.pattern_points(VDD)
+    time = np.arange(0, end, 0.25 * PS)
+    times, values = zip(*points)
+    wave = np.interp(time, times, values)
+    crossings, directions = measure.crossings(time, wave, VDD / 2)
+    widths = np.diff(crossings)
+    assert wave[0] == 0.0 and directions[0] == 1
+    single = np.isclose(widths, mismatch.UI, atol=0.01 * PS)
+    assert np.any(single & (directions[:-1] > 0)) and np.any(single & (directions[:-1] < 0))
+    assert widths.max() >= 2 * mismatch.UI - 0.01 * PS
 
 
 def corner(tmp_path):
@@ -23,14 +75,18 @@ def corner(tmp_path):
             "netlist": Path("netlist.sp")}
 
 
-def source_table():
-    points, data_start, data_stop = mismatch.stimulus(VDD)
-    tstop = mismatch.stop_time(data_stop + mismatch.TAIL)
-    time = np.arange(0, tstop + 1e-12, 0.25e-12)
-    times, values = zip(*points)
-    dinp = np.interp(time, times, values)
-    return time, dinp, VDD - dinp
+def test_seed_goes_ahead_of_the_corner_header(tmp_path):
+    deck = mismatch.deck(corner(tmp_path), "cells.sp", 7, 2e-9, {}).splitlines()
+    seed = deck.index(".option seed=7")
+    assert seed < deck.index(".include header.inc")
 
+
+def test_clean_deck_has_no_seed(tmp_path):
+    deck = mismatch.deck(corner(tmp_path), "cells.sp", None, 2e-9, {})
+    assert ".option seed" not in deck
+
+
+# Width errors
 
 def delayed(time, wave, rise_delay, fall_delay, edge=10e-12):
     """A copy of wave whose rising and falling mid-crossings move by their own delays."""
@@ -44,61 +100,47 @@ def delayed(time, wave, rise_delay, fall_delay, edge=10e-12):
     return np.interp(time, times, values)
 
 
-# Pulse widths
-
-def test_widths_measure_each_pulse_from_the_first_clock_edge():
-    print("pulse widths of the stimulus")
-    time, dinp, _ = source_table()
-    starts, levels, widths = mismatch.widths(time, dinp, VDD)
-
-    # The first edge ramps up to LEAD, so the first pulse is half an edge longer than the rest.
-    assert starts[0] == pytest.approx(mismatch.LEAD - mismatch.SOURCE_EDGE / 2, abs=0.1 * PS)
-    assert levels[0] == 1
-    half = 0.5 / mismatch.STROBE_HZ
-    inner = widths[1:2 * mismatch.CLOCK_CYCLES - 1]
-    assert inner == pytest.approx(np.full(inner.size, half), abs=0.01 * PS)
-    assert list(levels[1:5]) == [-1, 1, -1, 1]
+def table_of(rise_delay, fall_delay):
+    points, end = mismatch.pattern_points(VDD)
+    time = np.arange(0, end + 0.6e-9, 0.25 * PS)
+    times, values = zip(*points)
+    dinp = np.interp(time, times, values)
+    doutp = delayed(time, dinp, rise_delay, fall_delay)
+    return time, {"v(dinp)": dinp, "v(dinn)": VDD - dinp, "v(doutp)": doutp, "v(doutn)": VDD - doutp}
 
 
-def test_widths_fail_on_a_nan():
-    time, dinp, _ = source_table()
-    dinp[5000] = np.nan
-    with pytest.raises(ValueError):
-        mismatch.widths(time, dinp, VDD)
+@pytest.mark.parametrize("gap", [3 * PS, -3 * PS])
+def test_width_errors_keep_the_sign_of_each_pulse(gap):
+    print(f"width errors with the rising edge {gap / PS:+.0f} ps later")
+    time, table = table_of(400 * PS + gap, 400 * PS)
+    errors, delays, senses = mismatch.width_errors(time, table, 0.0)
+    assert np.abs(errors) == pytest.approx(np.full(errors.size, abs(gap)), abs=0.02 * PS)
+    highs = errors[senses[:-1] > 0]
+    assert highs == pytest.approx(np.full(highs.size, -gap), abs=0.02 * PS)
+    assert delays[senses > 0] == pytest.approx(np.full(np.sum(senses > 0), 400 * PS + gap), abs=0.02 * PS)
 
 
-# Pulse-width error of one seed
-
-def run_seed(tmp_path, monkeypatch, table):
-    monkeypatch.setattr(mismatch, "run_retrying", lambda *args, **kwargs: "")
-    monkeypatch.setattr(mismatch.spice, "load_wrdata", lambda *args, **kwargs: table)
-    return mismatch.run_seed(corner(tmp_path), CELL, 1)
-
-
-def seed_table(stretch_p, stretch_n, delay=40e-12):
-    """Outputs whose high pulses are stretch_p and stretch_n wider than at the input."""
-    time, dinp, dinn = source_table()
-    return {"time": time, "dinp": dinp, "dinn": dinn,
-            "doutp": delayed(time, dinp, delay, delay + stretch_p),
-            "doutn": delayed(time, dinn, delay, delay + stretch_n),
-            "current": np.full_like(time, 1.5e-3)}
-
-
-@pytest.mark.parametrize("stretch", [(1 * PS, -2 * PS), (-2 * PS, 1 * PS)])
-def test_seed_keeps_the_sign_of_the_worse_side(tmp_path, monkeypatch, stretch):
-    print(f"seed with high pulses stretched by {stretch[0] / PS:+.0f} and {stretch[1] / PS:+.0f} ps")
-    clock, data, power, count = run_seed(tmp_path, monkeypatch, seed_table(*stretch))
-    assert clock == pytest.approx(-2 * PS, abs=0.02 * PS)
-    assert data == pytest.approx(2 * PS, abs=0.02 * PS)
-    assert power == pytest.approx(1.5e-3 * VDD, rel=1e-3)
-    assert count > 0
-
-
-def test_seed_fails_on_a_lost_pulse(tmp_path, monkeypatch):
-    table = seed_table(0.0, 0.0)
-    time = table["time"]
-    starts, levels, _ = mismatch.widths(time, table["doutp"], VDD)
-    gap = (time > starts[4] - 5 * PS) & (time < starts[6] - 5 * PS)
-    table["doutp"][gap] = 0.0
+def test_width_errors_fail_on_a_lost_pulse():
+    time, table = table_of(400 * PS, 400 * PS)
+    crossings, _ = measure.crossings(time, table["v(doutp)"], VDD / 2)
+    hold = (time > crossings[1] - 2 * PS) & (time < crossings[3] + 2 * PS)
+    table["v(doutp)"] = np.where(hold, table["v(doutp)"][np.searchsorted(time, crossings[1] - 2 * PS)],
+                                 table["v(doutp)"])
+    table["v(doutn)"] = VDD - table["v(doutp)"]
     with pytest.raises(spice.SimulationError):
-        run_seed(tmp_path, monkeypatch, table)
+        mismatch.width_errors(time, table, 0.0)
+
+
+# Worst seed
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_widest_error_is_the_largest_magnitude_in_either_order(order):
+    errors = [0.5 * PS, -4.0 * PS, 3.0 * PS][::order]
+    assert mismatch.widest(errors) == pytest.approx(4.0 * PS)
+    assert mismatch.widest({1: 1.0 * PS, 2: 2.5 * PS}.values()) == pytest.approx(2.5 * PS)
+
+
+@pytest.mark.parametrize("errors", [[], [1.0 * PS, float("nan")]])
+def test_widest_error_fails_without_a_finite_error(errors):
+    with pytest.raises(ValueError):
+        mismatch.widest(errors)

@@ -251,6 +251,18 @@ def test_clock_skew_grows_as_clk_comes_later():
         parts.clock_skew(time, late, reference, VDD / 2, 1.1e-9, 1.2e-9)
 
 
+def test_sampling_skew_reads_the_rising_edges_of_both_clocks():
+    time, clock, clockb = clocks(interval=2e-12)
+    assert parts.sampling_skew(time, clock, clockb, VDD / 2, 0.0, 1.2e-9) == pytest.approx(-2e-12, abs=0.05e-12)
+    assert parts.sampling_skew(time, clockb, clock, VDD / 2, 0.0, 1.2e-9) == pytest.approx(2e-12, abs=0.05e-12)
+    time, clock, clockb = clocks(interval=-3e-12)
+    assert parts.sampling_skew(time, clock, clockb, VDD / 2, 0.0, 1.2e-9) == pytest.approx(3e-12, abs=0.05e-12)
+    time, clock, clockb = clocks(high=4e-12)
+    assert parts.sampling_skew(time, clock, clockb, VDD / 2, 0.0, 1.2e-9) == pytest.approx(0.0, abs=0.05e-12)
+    with pytest.raises(spice.SimulationError):
+        parts.sampling_skew(time, clock, clockb, VDD / 2, 1.2e-9, 1.3e-9)
+
+
 def test_worst_seed_picks_the_largest_magnitude_in_either_order():
     assert parts.worst_seed({1: 1e-12, 2: -3e-12, 3: 2e-12}) == (2, -3e-12)
     assert parts.worst_seed({3: 2e-12, 2: -3e-12, 1: 1e-12}) == (2, -3e-12)

@@ -17,5 +17,6 @@ the fine range from 6.9 ps down to 4.1 ps at tt against the whole cell.
 The deskew composition also needs each tap multiplexer's delay from the position of the selected input: a
 development version of the cell passed tap 0 of a multiplexer 6 to 8 ps faster than tap 4 at tt, through
 the positions of its gates. With that delay from a run of one multiplexer, the composed deskew delay agreed
-with runs of the whole cell within 1.1 ps at codes 0, 65, 66, 71 and 127 against code 64. These checks were
+with runs of the whole cell within 1.1 ps at codes 0, 65, 66, 71 and 127 against code 64, and on a later
+version of the cell within 0.3 ps at codes 0, 71 and 127, all at tt. These checks were
 made once, outside the bench, on development versions of both cells; the model bench does not repeat them.

@@ -1,0 +1,193 @@
+"""Mismatch bench of the data and strobe delays"""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from ranzel import measure, mismatch, prbs, spice  # noqa: E402
+import deskew  # noqa: E402
+
+SEEDS = range(1, 11)
+CODE = deskew.CODES - 1
+UI = deskew.UI
+START = 150e-12
+# Ten bits of PRBS7: a single high bit after a low run, a single low bit between high runs
+PATTERN_OFFSET = 67
+PATTERN_BITS = 10
+TAIL = 0.6e-9
+
+# Two seeds whose edges land within this of each other did not change the draw.
+SAME_DRAW = 0.01e-12
+
+
+def cell_subckts(text, top="dly"):
+    """Names of the subcircuits that a cell instantiates, itself included."""
+    found, pending = set(), [top]
+    blocks = subckt_blocks(text)
+    while pending:
+        name = pending.pop()
+        if name in found:
+            continue
+        if name not in blocks:
+            raise spice.SimulationError(f"the netlist holds no subcircuit {name}")
+        found.add(name)
+        for line in blocks[name].splitlines()[1:]:
+            words = line.split(";")[0].split()
+            if words and words[0][0] in "xX":
+                pending.append([word for word in words[1:] if "=" not in word][-1].lower())
+    return found
+
+
+def subckt_blocks(text):
+    """Every subcircuit's text from .subckt to .ends, by lower-case name."""
+    return {match[1].lower(): match[0] for match in
+            re.finditer(r"(?ims)^\.subckt\s+(\S+)\b.*?^\.ends\b[^\n]*", text)}
+
+
+def with_cell_mismatch(text, top="dly"):
+    """The netlist with a threshold shift on every transistor of one cell and of nothing else."""
+    blocks = subckt_blocks(text)
+    count = 0
+    for name in cell_subckts(text, top):
+        shifted, found = mismatch.with_mismatch(blocks[name]) if "nfin=" in blocks[name] else (blocks[name], 0)
+        text = text.replace(blocks[name], shifted.rstrip("\n"))
+        count += found
+    return text, count
+
+
+def pattern_points(vdd):
+    bits = prbs.prbs7(PATTERN_OFFSET + PATTERN_BITS)[PATTERN_OFFSET:]
+    if bits[0]:
+        raise ValueError("the pattern must start low")
+    points = prbs.pwl(bits, UI, deskew.SOURCE_EDGE, 0.0, vdd, start=START - UI / 2)
+    return [(0.0, 0.0)] + points, START - UI / 2 + PATTERN_BITS * UI
+
+
+def deck(corner, netlist, seed, stop, levels):
+    vdd = corner["vdd"]
+    points, _ = pattern_points(vdd)
+    complement = [(time, vdd - level) for time, level in points]
+    start = " ".join(f"v(xdut.{net})={level:.4g}" for net, level in sorted(levels.items()))
+    lines = [f"* Data path mismatch at {corner['name']}, " + (f"seed {seed}" if seed else "no mismatch")]
+
+    # ngspice keeps the first seed option of a deck, and the corner header holds one already.
+    if seed:
+        lines.append(mismatch.seed_option(seed))
+    return "\n".join(lines + [
+        f".include {corner['header']}",
+        f".include {netlist}",
+        f".include {deskew.BENCH_CELLS}",
+        f"Vsupply vdd 0 {vdd}",
+        f"Vsrcp srcp 0 {prbs.pwl_text(points)}",
+        f"Vsrcn srcn 0 {prbs.pwl_text(complement)}",
+        deskew.code_sources([(0.0, CODE)], vdd),
+        deskew.BENCH,
+        f".ic v(ap)=0 v(an)={vdd:g} v(dinp)=0 v(dinn)={vdd:g} {start}",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "option klu",
+        "set filetype=binary",
+        f"tran {deskew.STEP:g} {stop:.6e} 0 {deskew.MAX_STEP:g} uic",
+        "write wave.raw v(dinp) v(dinn) v(doutp) v(doutn)",
+        "rusage time",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def width_errors(time, table, after):
+    """Each data pulse's width at the cell's output less its width at the input, differentially."""
+    inputs, in_senses = deskew.differential_crossings(time, table["v(dinp)"], table["v(dinn)"], after)
+    outputs, out_senses = deskew.differential_crossings(time, table["v(doutp)"], table["v(doutn)"], after)
+    if inputs.size < 2 or outputs.size != inputs.size or np.any(out_senses != in_senses):
+        raise spice.SimulationError(f"{inputs.size} edges went in and {outputs.size} came out")
+    delays = outputs - inputs
+    if np.any(delays <= 0):
+        raise spice.SimulationError("an edge left the cell before it entered")
+    return np.diff(delays), delays, in_senses
+
+
+def widest(errors):
+    """The largest width error in magnitude over pulses or seeds."""
+    errors = np.asarray(list(errors), dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise ValueError("no width error to judge")
+    return float(np.max(np.abs(errors)))
+
+
+def run(corner, netlist, seed, levels, label):
+    vdd = corner["vdd"]
+    _, end = pattern_points(vdd)
+    stop = end + TAIL
+    folder = Path(corner["folder"]) / label
+    spice.run(deck(corner, netlist, seed, stop, levels), folder, label, outputs=["wave.raw"])
+    table = deskew.read_raw(folder / "wave.raw")
+    if table["time"][-1] < stop - 1e-12:
+        raise spice.SimulationError(f"{label}: the run ended early")
+    return width_errors(table["time"], table, START - deskew.SOURCE_EDGE)
+
+
+def strobe_duty():
+    """The strobe path's duty-cycle function, written beside this bench."""
+    import strobe_parts
+    return strobe_parts.strobe_duty_cycle
+
+
+def main():
+    started = deskew.cpu_seconds()
+    corner = spice.corner()
+    name = corner["name"]
+    vdd = corner["vdd"]
+    text = Path(corner["netlist"]).read_text()
+    levels = deskew.chain_levels(text, vdd)
+
+    # Data path at the last code, first with no mismatch
+    errors, clean, _ = run(corner, corner["netlist"], None, levels, "clean")
+    clean_pwd = widest(errors)
+    spice.progress(f"mismatch: data at code {CODE}, {name}, no mismatch: delay {np.mean(clean) * 1e12:.1f} ps, "
+                   f"widest width error {clean_pwd * 1e12:.2f} ps")
+    by_seed, previous = {}, None
+    for seed in SEEDS:
+        shifted, count = with_cell_mismatch(text)
+        netlist = Path(corner["folder"]) / f"cells_seed{seed}.spice"
+        netlist.write_text(shifted)
+        errors, delays, senses = run(corner, netlist, seed, levels, f"seed{seed}")
+        if previous is not None and np.max(np.abs(delays - previous)) < SAME_DRAW:
+            raise spice.SimulationError(f"seeds {seed - 1} and {seed} gave the same delays, so the seed did not "
+                                        "reach the draw")
+        previous = delays
+        pwd = by_seed[seed] = widest(errors)
+        spice.progress(f"mismatch: seed {seed}, {count} transistor lines of dly shifted: delay "
+                       f"{np.mean(delays) * 1e12:.1f} ps, rising less falling "
+                       f"{(np.mean(delays[senses > 0]) - np.mean(delays[senses < 0])) * 1e12:+.2f} ps, "
+                       f"widest width error {pwd * 1e12:.2f} ps")
+    print(f"data_pwd_clean_ps = {clean_pwd * 1e12:.3f}")
+    worst = widest(by_seed.values())
+    spice.progress(f"mismatch: worst seed {max(by_seed, key=by_seed.get)}, {worst * 1e12:.2f} ps")
+    print(f"data_pwd_ps = {worst * 1e12:.3f}")
+    data_cpu = deskew.cpu_seconds() - started
+
+    # Strobe duty-cycle error at the sampler clock pins, first with no mismatch
+    duty_cycle = strobe_duty()
+    clean_duty = duty_cycle(corner, Path(corner["folder"]) / "strobe")
+    duty = duty_cycle(corner, Path(corner["folder"]) / "strobe", seeds=SEEDS)
+    print(f"strobe_dce_clean_ps = {clean_duty['duty_error_ps']:.3f}")
+    print(f"strobe_dce_ps = {duty['duty_error_ps']:.3f}")
+    spice.progress(f"mismatch: CPU {deskew.cpu_seconds() - started:.0f} s, of which the data path {data_cpu:.0f} s "
+                   f"and the strobe path {clean_duty['cpu_s'] + duty['cpu_s']:.0f} s")
+    print(f"cpu_s = {deskew.cpu_seconds() - started:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        spice.progress(f"mismatch: {error}")
+        sys.exit(1)

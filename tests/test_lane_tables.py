@@ -1,0 +1,61 @@
+"""Tests of the lane's model tables"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import lane_parts  # noqa: E402
+from model import tables  # noqa: E402
+from model.figures import UI, CornerFigures, StepResponses  # noqa: E402
+
+PER_UI = 128
+DT = UI / PER_UI
+
+
+def figures(**changes):
+    """A single-pole channel and flat delays, with the mismatch limits at their defaults."""
+    time = np.arange(60 * PER_UI) * DT
+    own = np.where(time >= 5 * UI, 0.2 * (1 - np.exp(-(time - 5 * UI) / (UI / 3))), 0.0)
+    quiet = np.zeros_like(own)
+    steps = StepResponses(dt=DT, own=own, data_neighbour=quiet, strobe_neighbour=quiet, bench_aggressor=quiet,
+                          zero_level=-own[-1] / 2)
+    values = dict(corner="tt", responses=steps, data_delay=np.linspace(150e-12, 400e-12, 128),
+                  strobe_rise=np.full((64, 16), 600e-12), strobe_fall=np.full((64, 16), 602e-12),
+                  amplifier_gain=5.0, data_pwd=0.5e-12, strobe_dce=2e-12, aperture=0.1e-12, jitter_rms=0.0)
+    values.update(changes)
+    return CornerFigures(**values)
+
+
+def test_tables_without_mismatch_keep_the_measured_strobe(tmp_path):
+    given = figures()
+    _, written = lane_parts.model_tables(given, tmp_path, "tests/test_lane_tables.py", mismatch=False)
+    assert np.array_equal(written["strobe_rise"], tables.femtoseconds(given.strobe_rise))
+    assert np.array_equal(written["strobe_fall"], tables.femtoseconds(given.strobe_fall))
+    assert np.array_equal(tables.read(tmp_path / "tables")["strobe_rise"], written["strobe_rise"])
+    assert given.offset == pytest.approx(12e-3) and given.dce_limit == pytest.approx(5e-12)
+
+
+def test_tables_at_the_limits_move_both_strobe_edges(tmp_path):
+    given = figures()
+    _, limits = lane_parts.model_tables(given, tmp_path / "limits", "tests/test_lane_tables.py")
+    _, nominal = lane_parts.model_tables(given, tmp_path / "nominal", "tests/test_lane_tables.py", mismatch=False)
+    # The duty-cycle error grows to its 5 ps limit with the sign it has, and the offset adds to it
+    rise = (limits["strobe_rise"] - nominal["strobe_rise"]).mean()
+    fall = (limits["strobe_fall"] - nominal["strobe_fall"]).mean()
+    assert rise < -100 and fall > 3000 + 100
+    assert fall - rise == pytest.approx(3000 + 2 * -rise, abs=2)
+    # the offset at 0 mV and no pulse-width limit open the eye windows at least as wide
+    assert np.all(nominal["eye"][..., 1] >= limits["eye"][..., 1])
+
+
+def test_settling_lead_holds_only_the_short_hop():
+    assert lane_parts.settling_lead(lane_parts.MODES["long"]) == 0
+    lead = lane_parts.settling_lead(lane_parts.MODES["short"])
+    arrival = lane_parts.channel_delay(lane_parts.MODES["short"]) + lead * UI
+    assert lead == 4 and arrival > lane_parts.PATH_SETTLE + 0.1e-9

@@ -66,6 +66,8 @@ The ngspice ladder's single-bit pulse (1 UI of 78.125 ps, 15 ps edges, 50 Ω per
 
 The long ladder has 2392 elements: 20 lossy sections and 160 lossless lines. The first ladder, with 140 plain LC sections in place of the lines, had 5312. A 13 ns transient of the long ladder alone, all four pairs driven with PRBS7 through 50 Ω at a 0.5 ps step and with `klu`, took 37 s of CPU against 71 s for the first ladder, one run after the other on this shared machine. In a 2 ns transient of the whole lane at tt (2177 time points at a 1 ps step), the lane took 170 s of CPU against 191 s with the first ladder, run the same way.
 
+Keep every transient step through a ladder shorter than its shortest lossless line, 3.52 ps in the short ladder and 6.85 ps in the long one. With a longer step, ngspice extrapolates the delayed wave of a line from its last stored points, and the error enters as a source that the integration method does not damp. The `driver_cm` bench showed this as a common-mode ring of about 1 mV near 22.5 GHz on the short channel at a 10 ps step, gone at 3 ps (see the note on the driver's common-mode bench in doc/failures).
+
 ## Pulse responses
 
 `channel.pulse.pulse_responses(channel, ui, edge, source=...)` returns the differential voltage at every receiving pair for one bit on the source pair, including the crosstalk pulses. The source is a 1 V differential Thevenin trapezoid whose edges take `edge` from 0 to 100 %. You can set `source_resistance` and `load_resistance` per conductor, for example a large source resistance for the current-mode driver. The response must settle within `duration`, because the inverse FFT wraps around.
