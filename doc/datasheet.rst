@@ -192,7 +192,8 @@ are printed at all eight slew codes, and the table gives their range.
 
 The specification asks for an edge of 22 ps or less at the fastest code, 35 ps or more at the slowest, a
 swing of 200 to 300 mVppd and a common mode of 0.30 to 0.40 V, at every corner, and every corner meets
-them. Note that code 7 gives edges longer than a UI at the slow corners, so the short-hop lane uses code 3.
+them. Code 7 gives edges longer than a UI at the slow corners, and codes 3 and above close the short hop's
+pad eye at 12.8 Gb/s, so the short-hop lane runs at code 1 (``doc/failures/lane-short-slew-code.rst``).
 
 Before the predriver was widened the fast edge was 22.9 ps at ss_hot and 22.81 ps at ss 0.665 V, 100 °C with
 fast passives.
@@ -638,159 +639,336 @@ or divider error, with a clock duty error of at most 2.79 ps.
 Lane
 ----
 
-Run: bench ``lane_long`` at tt (``runs/lane_long_tt.txt``) and at ss_hot and ss_cold in one run
-(``runs/lane_long_slow.txt``), transistors (schematic). D3 and the strobe run as transistors from the far
-die's predriver to the deser outputs, through the channel's ladder, with D2 and D4 as current-mode bench
-sources with their own PRBS7 on the coupled line. The other seven bits load every clock line with their
-clock-pin charge, measured at the same corner. These runs use ``sdly`` and the clkbuf trim, with the first
-lane's ``dly`` on the data path. The strobe code comes from the bench's own runs of the pad-to-sampler
-delays, not from the logic's training on the model, and D3's deskew code is 64. Each run simulates 188 bits
-and compares 128 of them after bring-up, which proves no low error rate. The fast corners have not been run
-with these cells.
+Run: bench ``lane_long`` at every corner (``runs/lane_long.txt``) and bench ``lane_short`` at tt
+(``runs/lane_short.txt``), transistors (schematic). Each run first simulates the lane's blocks at its corner
+and builds the link model's tables from them. Those tables keep the strobe's offset and duty-cycle error at
+their measured values, because the transistor lane has no mismatch. The RTL then trains in Icarus on the
+tables with zero skew on every bit. D3 and the strobe run as transistors at D3's trained deskew code and at
+the trained strobe code and trim, from the far die's predriver through the channel's ladder to the deser
+outputs. D2 and D4 are current-mode bench sources with their own PRBS7 on the coupled line, and the other
+seven bits load every clock line with their clock-pin charge, measured at the same corner. The drivers run
+at slew code 0 on the long channel and at code 1 on the short hop.
+
+Each run simulates 188 bits and compares 128 of them after the bring-up, which takes the first 60. That
+shows the lane working but proves no low error rate. ss_hot, tt and ss_cold ran one corner a run, ff_cold
+and ff_hot ran in one run, and the short hop ran at tt. All six runs had the present cells, with the
+coarse-and-fine ``dly``, the widened ``clkbuf`` and the deser's odd-bit latch. Every table in this section
+comes from the run folders named in the first one.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Run folder
      - Errors
-     - Bits compared
-     - Pad eye (mVppd)
-     - Pad eye (UI)
-     - Energy (pJ/bit)
-     - Strobe code
-     - Phase, predicted (UI)
-     - Phase, measured (UI)
-     - Latency (ns)
+     - Bits compared of simulated
+     - Pad eye height (mVppd)
+     - Pad eye width (UI)
+     - Model eye height (mVppd)
+     - Model against transistors (%)
    * - tt, long
+     - ``build/signoff/lane2-latch-long-tt``
      - 0
-     - 128
-     - 86.3
-     - 0.714
-     - 0.268
-     - 34
-     - 0.500
-     - 0.471
-     - 3.462
+     - 128 of 188
+     - 86.31
+     - 0.7142
+     - 84.96
+     - 1.57
    * - ss_hot, long
-     - 25
-     - 128
-     - 80.2
-     - 0.654
-     - 0.239
-     - 41
-     - 0.520
-     - 0.335
-     - 3.711
-   * - ss_cold, long
-     - 5
-     - 128
-     - 66.3
-     - 0.690
-     - 0.233
-     - 41
-     - 0.486
-     - 0.452
-     - 3.630
-
-The latency runs from the pad crossing that starts a word's first bit to the rdclk edge at which the
-word's output register holds it. The transistor part at tt is 3.344 ns, of which 1.241 ns is from the pad
-to the deser output and 1.471 ns from the pad to the rdclk edge that takes the group. The worst bit-slip
-adds three rdclk edges from the RTL in Icarus, and deskew code 127 adds 117.8 ps over code 64. At tt the
-run took 1245 CPU seconds, 537 of them in block runs and 704 in the transient.
-
-The first lane, before the junction areas, ``sdly`` and the trim, gave the figures below (``make corners``
-and ``make lane-short``). Its ss_hot run is in ``runs/lane_long_ss_hot.txt``, and the others are in the
-committed history of ``runs/lane_long.txt`` and ``runs/lane_short.txt``, which now hold later runs. Each run
-simulated 197 bits and compared 144.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Errors
-     - Bits compared
-     - Pad eye (mVppd)
-     - Pad eye (UI)
-     - Energy (pJ/bit)
-     - Strobe code
-     - Phase, predicted (UI)
-     - Phase, measured (UI)
-   * - tt, long
+     - ``build/signoff/lane2-latch-long-ss_hot``
      - 0
-     - 144
-     - 85.6
-     - 0.73
-     - 0.217
-     - 59
-     - 0.485
-     - 0.439
-   * - ss_hot, long
-     - 12
-     - 144
-     - 81.7
-     - 0.70
-     - 0.191
-     - 57
-     - 0.536
-     - 0.478
+     - 128 of 188
+     - 80.24
+     - 0.6539
+     - 82.23
+     - 2.48
    * - ss_cold, long
-     - 2
-     - 144
-     - 66.3
-     - 0.70
-     - 0.186
-     - 58
-     - 0.491
-     - 0.463
+     - ``build/signoff/lane2-latch-long-ss_cold``
+     - 0
+     - 128 of 188
+     - 66.29
+     - 0.6903
+     - 64.04
+     - 3.40
    * - ff_cold, long
+     - ``build/signoff/int-lane-ff``
      - 0
-     - 144
-     - 77.7
-     - 0.71
-     - 0.247
-     - 64
-     - 0.481
-     - 0.430
+     - 128 of 188
+     - 79.54
+     - 0.7003
+     - 74.12
+     - 6.82
    * - ff_hot, long
+     - ``build/signoff/int-lane-ff``
      - 0
-     - 144
-     - 103.5
-     - 0.72
-     - 0.261
-     - 62
-     - 0.504
-     - 0.458
+     - 128 of 188
+     - 105.98
+     - 0.7177
+     - 106.67
+     - 0.65
    * - tt, short
+     - ``build/signoff/lane2-final-short-tt``
      - 0
-     - 144
-     - 240.8
-     - 0.79
-     - 0.234
-     - 59
-     - 0.485
-     - 0.419
+     - 128 of 188
+     - 225.25
+     - 0.7154
+     - 223.91
+     - 0.60
 
-The specification asks, on the long channel, for no errors over 127 PRBS7 bits at every corner, a pad eye
-of at least 50 mVppd and 0.55 UI at the slow corner, at most 0.6 pJ per data bit at typical and a latency
-of at most 5 ns. The eye, energy and latency rows are met in both lanes, and the error row is missed at
-ss_hot and ss_cold. In the first lane the errors came from the delay line, which lost single-UI pulses on
-one of its two chains there, so the sampler input sat at 0 V for part of a UI. The cause of the errors with
-the present cells has not been isolated.
+Both eyes are taken over every simulated bit after the first 12, the model's for the same bit pattern as
+the transistors'. The last column is the difference of the two eye heights as a share of the transistors'.
+No row holds the model's eye width, which is 0.682 to 0.711 UI on the long channel and 0.906 UI on the
+short hop, against 0.654 to 0.718 UI and 0.715 UI on the transistors.
 
-The energy counts the D3 driver and predriver, D3's receiver slice, and one eighth of the strobe's driver,
-receiver slice, clock buffer, divider and clock lines and of both bias blocks. In the present lane at tt
-the D3 driver takes 1.96 mW, the D3 slice 0.49 mW, the strobe's driver 2.08 mW and its receiver 5.50 mW
-before sharing (``runs/lane_long_tt.txt``). In the first lane the D3 driver took 1.90 mW, the D3 slice
-0.44 mW and the strobe path and bias 3.53 mW.
+The specification asks, on the long channel, for no errors over at least 127 PRBS7 bits at every corner, a
+pad eye of at least 50 mVppd and 0.55 UI at the slow corners, at most 0.6 pJ per data bit at typical, a
+latency of at most 5 ns and a model within 20 % of the transistors. On the short hop it asks for no errors
+over at least 127 bits at typical. Every one of these rows is met in the runs above.
 
-The predicted phase is the strobe path's delay less the data path's, from the bench's block runs. The
-measured one is the mean phase of the sampler clock edges after the data crossings at the sampler input in
-the lane. In the first lane the two differed by 0.03 to 0.06 UI on the long channel, with the block runs
-driving the pads from a bench source with 35 ps edges rather than through the channel. In the present runs
-they differ by 0.03 UI at tt and ss_cold and by 0.19 UI (14.5 ps) at ss_hot, against a budget line of 3 ps.
-The cause of either gap has not been isolated.
+Codes and sampling phase
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-Eye at the receiver pads and at the sampler input, long channel, tt (``make lane``):
+The deskew codes are those that the training set for all eight bits. Only D3 runs on the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Deskew codes, D0 to D7
+     - Strobe code
+     - Trim
+     - Phase, predicted (UI)
+     - Phase, measured (UI)
+     - Measured less predicted (ps)
+     - Phase over every crossing (UI)
+   * - tt, long
+     - 25 on every bit
+     - 11
+     - 7
+     - 0.4484
+     - 0.4345
+     - -1.09
+     - 0.3800
+   * - ss_hot, long
+     - 8, 8, 8, 9, 9, 8, 8, 8
+     - 10
+     - 7
+     - 0.4247
+     - 0.4169
+     - -0.61
+     - 0.3408
+   * - ss_cold, long
+     - 33, 32, 32, 32, 32, 32, 32, 33
+     - 12
+     - 6
+     - 0.4760
+     - 0.4624
+     - -1.06
+     - 0.3996
+   * - ff_cold, long
+     - 65, 67, 67, 66, 66, 67, 67, 65
+     - 14
+     - 7
+     - 0.4843
+     - 0.4677
+     - -1.30
+     - 0.4193
+   * - ff_hot, long
+     - 17, 18, 18, 17, 17, 18, 18, 17
+     - 11
+     - 7
+     - 0.4432
+     - 0.4341
+     - -0.71
+     - 0.3810
+   * - tt, short
+     - 25 on every bit
+     - 44
+     - 6
+     - 0.4591
+     - 0.4700
+     - +0.85
+     - 0.3681
+
+The predicted phase is the model's sampling phase of D3 at the trained codes, the mean of both samplers,
+from path delays that the channel's own pad waveform drives. The measured phase is the mean phase of the
+rising clk and clkb edges at D3's sampler clock pins after the last data crossing at the sampler input. It
+counts only the crossings that end a 0-1-0 or 1-0-1 pattern, about a quarter of them, because the model's
+phases run from the crossing of a toggling pattern. Through the line a crossing after a run of equal bits
+comes later, so over every crossing the phase is 0.048 to 0.076 UI (3.8 to 5.9 ps) earlier on the long
+channel and 0.102 UI on the short hop.
+
+The timing budget gives 3 ps to the difference between the predicted and the measured phase, and every run
+is within it. Each sampler alone is further off. On the long channel the rising-edge sampler's clk edge
+comes 2.5 to 4.0 ps earlier than predicted and the falling-edge sampler's clkb edge 0.5 to 1.7 ps later. On
+the short hop they come 0.9 ps earlier and 2.8 ps later.
+
+Latency and energy
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Latency (ns)
+     - Lane at D3's code (ns)
+     - Slowest deskew code adds (ps)
+     - Pad to the taking rdclk edge (ns)
+     - Energy (pJ/bit)
+   * - tt, long
+     - 3.328
+     - 3.131
+     - 197.6
+     - 1.258
+     - 0.283
+   * - ss_hot, long
+     - 3.499
+     - 3.165
+     - 333.4
+     - 1.293
+     - 0.249
+   * - ss_cold, long
+     - 3.444
+     - 3.204
+     - 239.9
+     - 1.331
+     - 0.242
+   * - ff_cold, long
+     - 3.218
+     - 3.135
+     - 82.6
+     - 1.262
+     - 0.324
+   * - ff_hot, long
+     - 3.252
+     - 3.084
+     - 167.8
+     - 1.211
+     - 0.340
+   * - tt, short
+     - 3.323
+     - 3.126
+     - 197.6
+     - 1.253
+     - 0.311
+
+The latency runs from the pad crossing that starts a word's first bit to the rdclk edge at which the word's
+output register holds it. The transistors give the time to the rdclk edge that takes the deser's group, and
+``word_deser`` in Icarus adds its cycles at every bit-slip. The worst of them, at slip 0 in every run, gives
+the lane's figure at D3's code. The latency adds to it the model's extra data delay from D3's code to the
+slowest deskew code, so the row holds the worst case even though the trained code lies near the middle.
+
+The energy per data bit counts D3's driver and receiver slice and one eighth of the strobe's driver, of its
+receiver path and of both bias blocks, over the compared bits at 12.8 Gb/s. The strobe's receiver path
+holds the amplifier, converter, gate, ``sdly``, ``clkbuf`` and divider, which drive the clock lines. The
+table gives the supply power of each part before sharing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - D3 driver and predriver (mW)
+     - D3 receiver slice (mW)
+     - Strobe driver and predriver (mW)
+     - Strobe receiver path (mW)
+     - Bias, each die (mW)
+   * - tt, long
+     - 1.96
+     - 0.80
+     - 2.08
+     - 4.46
+     - 0.145
+   * - ss_hot, long
+     - 1.75
+     - 0.70
+     - 1.85
+     - 3.89
+     - 0.121
+   * - ss_cold, long
+     - 1.66
+     - 0.71
+     - 1.75
+     - 3.87
+     - 0.126
+   * - ff_cold, long
+     - 2.19
+     - 0.96
+     - 2.33
+     - 5.34
+     - 0.164
+   * - ff_hot, long
+     - 2.40
+     - 0.91
+     - 2.56
+     - 5.37
+     - 0.162
+   * - tt, short
+     - 2.11
+     - 0.81
+     - 2.25
+     - 5.97
+     - 0.145
+
+CPU time
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Block runs and model tables (s)
+     - Training in Icarus (s)
+     - Lane transient (s)
+     - Whole run (s)
+   * - tt, long
+     - 203.8
+     - 1.7
+     - 742.9
+     - 950.6
+   * - ss_hot, long
+     - 192.4
+     - 1.1
+     - 831.2
+     - 1027.2
+   * - ss_cold, long
+     - 266.0
+     - 1.3
+     - 788.5
+     - 1058.5
+   * - ff_cold, long
+     - 186.8
+     - 3.1
+     - 869.5
+     - 1061.8
+   * - ff_hot, long
+     - 189.2
+     - 2.7
+     - 850.9
+     - 1045.1
+   * - tt, short
+     - 213.2
+     - 3.1
+     - 847.6
+     - 1066.8
+
+Every transient took 7367 time points at its 2 ps step limit, with none rejected. A lane run is held to 16
+CPU minutes (960 s), and only the long channel at tt keeps to it. The other long-channel runs took 1027 to
+1062 s and the short hop 1067 s, so the lane's CPU time stays open in ``signoff/pending``
+(lane-block-time).
+
+Earlier runs with the odd-bit flop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the deser's odd-bit latch, ``lane_long`` ran at tt, ss_hot and ss_cold with the earlier retime
+flop, and at ff_cold and ff_hot with the latch (``build/signoff/lane2-final-long-<corner>``, schematic, in
+``runs/lane_long.txt``). Those five runs also had the self-biased ``c2c`` that was later withdrawn
+(``doc/failures/crossed-rxfe-duty-cycle.rst``), and their other cells were the present ones. They read
+23 errors in 128 bits at ss_hot and none at the other four corners. Every error lay on a bit of the falling-edge sampler, which had decided it correctly, and the
+flop's master missed the late bit at the rising clk edge (``doc/failures/lane-odd-retime.rst``). The
+present run at ss_hot trained to the same codes and read no error.
+
+Eye at the receiver pads and at the sampler input, long channel, tt. The plot is from the present lane's run
+at tt (``build/signoff/lane2-latch-long-tt``), with 128 bits compared of 188 simulated, and ``make lane`` draws it again.
 
 .. image:: img/eye_long_tt.png
 

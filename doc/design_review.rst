@@ -46,9 +46,11 @@ First review
        to 39 ps off centre.
      - Measured pad-to-sampler delays of the data path at the deskew code and of the strobe path at the
        strobe codes, with the lane's own loads. D3 leaves the far die with no skew against the strobe.
-     - ``lane_long`` prints the predicted phase beside the measured one at every corner. They differ by
-       0.03 to 0.06 UI on the schematic. The codes come from the lane's own block runs until the logic's
-       training exists.
+     - ``lane_long`` trains the RTL in Icarus on the model's tables of its corner, built from its own
+       block runs with the lane's loads and no skew on any bit, and runs D3 on transistors at the codes
+       found. The measured sampling phase lies 0.61 to 1.30 ps before the predicted one at the five
+       corners (``runs/lane_long.txt``, schematic) and 0.85 ps after it on the short hop at tt
+       (``runs/lane_short.txt``). Both read 0 errors in 128 bits (DR13, DR22).
    * - DR4
      - serious
      - Centring the strobe before deskew needs a window common to all eight bits, which exists in only 0.6
@@ -86,15 +88,21 @@ First review
      - Termination switch of at most 3 % of a leg, pulse responses at least 32 UI long, and a leg trim if
        the eye rows miss at ss_hot.
      - ``rxfe`` bench prints the switch resistance at every corner, at most 1.29 ohm (ss_hot).
-       ``lane_long`` eye rows at ss_hot, 81.7 mVppd and 0.70 UI on the schematic. Model agreement is not
-       built yet.
+       ``lane_long`` gives a pad eye of 80.24 mVppd and 0.654 UI at ss_hot and 66.29 mVppd and 0.690 UI
+       at ss_cold (``build/signoff/lane2-latch-long-ss_hot`` and ``build/signoff/lane2-latch-long-ss_cold``,
+       schematic), so the leg trim was not added. The model's pad eye is within 0.65 to 6.82 % of the
+       transistors' at the five corners and 0.60 % on the short hop at tt (row model_agreement, at most
+       20 %).
    * - DR8
      - moderate
      - Faults aimed at a five-corner lane row repeat the lane's block work at every corner, so CI takes 24
        to 46 minutes against its aim of 30.
      - Block runs inside a bench stay under 2 CPU minutes a corner, and faults aim at short benches.
-     - CI wall time, recorded in the README: 32 minutes on 8 cores for the first lane, over the aim of
-       30. One fault, ``word_sync_reset``, is written, and the other three are not.
+     - CI wall time, recorded in the README. A whole CI run on a clean clone of commit 776f922 took 36
+       minutes (222 CPU minutes) on 8 cores, over the aim of 30, and its six lane runs of 976 to 1122 CPU s,
+       five deskew runs of 573 to 620 s and three mismatch runs of 414 to 421 s are most of it
+       (``runs/ci.txt``, ci-time in ``signoff/pending``). One fault, ``word_sync_reset``, is written, and the other
+       three are not.
    * - DR9
      - moderate
      - With -30 dB from D3 and D4, both switching at the strobe's crossing move every sampling instant by
@@ -127,8 +135,10 @@ First review
        ss and their power was missing from the energy row.
      - Every clock line crosses the slices as an RC ladder loaded with the other seven bits' clock-pin
        charge, and that power is in the strobe's share.
-     - ``lane_long`` measures the clock-pin charge at its corner and loads each line with it; energy
-       (0.217 pJ/bit at tt on the schematic) and PRBS rows.
+     - ``lane_long`` measures the clock-pin charge at its corner and loads each line with it, and the
+       strobe's share of the energy holds that power. The energy is 0.283 pJ/bit at tt
+       (``build/signoff/lane2-latch-long-tt``, schematic), and the PRBS rows are met at every corner
+       (``runs/lane_long.txt``).
 
 Second review
 -------------
@@ -209,10 +219,11 @@ the schematic, the logic in Icarus or the model.
        codes, each stage at its largest load, and its largest step at 3.36 ps there (``deskew`` bench,
        row dly_edge, schematic). It lost or added no pulse at any corner. On the strobe path ``sdly`` has
        its slowest stage edge at 19.1 ps and its largest step at 3.94 ps at ss_hot (row sdly_edge).
-       ``lane_long`` with the new ``sdly`` and the first lane's ``dly`` gave 0 errors at tt
-       (``runs/lane_long_tt.txt``), 25 at ss_hot and 5 at ss_cold (``runs/lane_long_slow.txt``), each in
-       128 bits compared of 188 simulated (schematic). The case stays open until the lane meets
-       prbs_long, which ``signoff/pending`` lists.
+       ``lane_long`` with these cells and the deser's odd-bit latch reads 0 errors in 128 bits compared
+       of 188 simulated at all five corners (``runs/lane_long.txt``, schematic), so prbs_long is met.
+       With the earlier odd-bit flop and a trial ``c2c`` it read 23 errors at ss_hot, all on bits that
+       the falling-edge sampler had decided correctly (``doc/failures/lane-odd-retime.rst``). A run of
+       128 bits proves no low error rate.
    * - DR14
      - serious
      - Over ten seeds at 15 mV the 32-stage chain distorted a data pulse by up to 27 ps at ss_cold and the
@@ -255,10 +266,14 @@ the schematic, the logic in Icarus or the model.
        flow nor faults.
      - A lane run held to a CPU budget, and each run prints its CPU time. Faults go on short benches or on
        rows held at tt.
-     - The lane at tt took 1245 CPU s (``runs/lane_long_tt.txt``), of it 537 s of block runs and 704 s of
-       transient, over the budget of 960 s. The ``deskew`` bench takes 612 to 682 CPU s a corner and the
-       ``mismatch`` bench 466 to 480 s, against 180 s for a block bench, and the ``model`` bench 201 to
-       280 s, within its 300 s. The CI time of this tree is not recorded yet.
+     - ``lane_long`` took 951 CPU s at tt and 1027 to 1062 s at the other corners
+       (``runs/lane_long.txt``), of which block runs and tables took 187 to 266 s and the transient 743
+       to 870 s. ``lane_short`` took 1067 s at tt (``runs/lane_short.txt``). Only the long channel at tt
+       is within the budget of 960 s, and the rest stays open as lane-block-time in ``signoff/pending``.
+       Each transient takes 7367 time points at its 2 ps step limit, none rejected. The ``deskew`` bench
+       takes 612 to 682 CPU s a corner and the ``mismatch`` bench 466 to 480 s, against 180 s for a block
+       bench, and the ``model`` bench 201 to 280 s, within its 300 s. The present tree has no recorded CI
+       run (DR8).
    * - DR18
      - serious
      - Only the switched part of a loaded stage adds range, so the revised chains gave 65 to 100 ps at
@@ -278,9 +293,11 @@ the schematic, the logic in Icarus or the model.
      - ``ranzel/mismatch.py`` gives each transistor line a threshold shift with a sigma of 15 mV times
        the square root of 2/nfin, and ``tests/test_mismatch.py`` checks that every transistor gets one.
        The ``offset`` and ``mismatch`` benches use it. ``rxamp`` is now one device a side with the same
-       gain and bandwidth at tt as the 32-unit version (``rxfe``, schematic). The lane at tt simulated
-       188 bits in 1245 CPU s (``runs/lane_long_tt.txt``), over the 16 minutes. The CI time is not
-       recorded yet.
+       gain and bandwidth at tt as the 32-unit version (``rxfe``, schematic). The lane simulates 188
+       bits in 951 to 1062 CPU s at the five corners and in 1067 s on the short hop
+       (``runs/lane_long.txt``, ``runs/lane_short.txt``), over the 16 minutes everywhere but the long
+       channel at tt (lane-block-time in ``signoff/pending``). In the CI run of commit 776f922 a lane
+       run took 976 to 1122 CPU s (``runs/ci.txt``, DR8).
    * - DR20
      - serious
      - With one code per bit, the strobe's duty-cycle error and its offset leave each sampler 0.13 UI from
@@ -314,15 +331,21 @@ the schematic, the logic in Icarus or the model.
        runs, with no budget line for it.
      - Path-delay runs driven by the channel's own pad waveform, and a budget line of 3 ps between
        predicted and measured phase.
-     - ``lane_long`` prints both phases. They are 0.4999 and 0.4714 UI at tt (``runs/lane_long_tt.txt``),
-       0.52 and 0.3347 UI at ss_hot and 0.4859 and 0.4518 UI at ss_cold (schematic). The ss_hot gap of
-       14.5 ps is far over the 3 ps. ``lane_short`` has not been run again.
+     - ``lane_long`` and ``lane_short`` print both phases, from path-delay runs driven by the channel's
+       pad waveform at the corner. Measured less predicted is -1.09 ps at tt, -0.61 ps at ss_hot, -1.06
+       ps at ss_cold, -1.30 ps at ff_cold and -0.71 ps at ff_hot on the long channel
+       (``runs/lane_long.txt``) and +0.85 ps on the short hop at tt (``runs/lane_short.txt``), all
+       schematic and within the 3 ps. The measured phase counts the crossings that end a 0-1-0 or 1-0-1
+       pattern, as the model's phases run from a toggling pattern. Each sampler alone lies further off.
+       On the long channel the rising-edge sampler's edge comes 2.5 to 4.0 ps earlier than predicted and
+       the falling-edge sampler's 0.5 to 1.7 ps later. The short hop has run at tt only.
    * - DR23
      - moderate
      - The lane's bit sits near mid-code with no bit-slip, so its latency is about 0.76 ns under the worst
        case and the row would pass without that case being measured.
      - The row holds the lane's figure plus the extra delay of the last deskew code and the cycles of the
        largest bit-slip.
-     - ``lane_long`` prints latency_ns with both added, 3.462 ns at tt (``runs/lane_long_tt.txt``), 3.711
-       ns at ss_hot and 3.630 ns at ss_cold (schematic, with the logic's cycles from the RTL in Icarus),
-       against 5 ns.
+     - ``lane_long`` prints latency_ns with both added, the worst of ``word_deser``'s bit-slips in Icarus
+       and the model's extra delay to the slowest deskew code, 82.6 to 333.4 ps. It is 3.328 ns at tt,
+       3.499 ns at ss_hot, 3.444 ns at ss_cold, 3.218 ns at ff_cold and 3.252 ns at ff_hot
+       (``runs/lane_long.txt``, schematic, with the logic's cycles from the RTL in Icarus), against 5 ns.

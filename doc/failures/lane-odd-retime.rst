@@ -22,5 +22,7 @@ cleared ss_cold, but ss_hot keeps its errors with ``oddin`` 20 ps ahead of clk.
 
 The deser now retimes the odd bit in a latch that is open while clk is high, as the failure note
 "Odd-bit retiming flop short of setup time at ss_hot" describes. With it the lane reads 0 errors in
-128 bits at ss_hot at the same codes (build/signoff/lane2-latch-long-ss_hot). The lane has not been
-rerun with the latch at ff_cold and ff_hot; it reads 0 errors at tt and ss_cold with it.
+128 bits at ss_hot at the same codes (build/signoff/lane2-latch-long-ss_hot). It also reads 0 errors
+at tt and ss_cold with it (build/signoff/lane2-latch-long-tt, -ss_cold), and at ff_cold and ff_hot in one
+run (build/signoff/int-lane-ff). Note that the runs with the flop also had a trial self-biased c2c, since
+withdrawn, so the latch runs differ from them in c2c as well as in the retime.

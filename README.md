@@ -39,7 +39,7 @@ The datasheet in `doc/datasheet.rst` has the figures at every corner, and `doc/m
 | bench `lane_long`, as above | Eye height at the pads, model against transistors over the same bits | model and transistors | 1.57 % | 6.82 % (ff_cold) | at most 20 % |
 | bench `lane_long`, as above | Energy per data bit, strobe path shared over eight bits | transistors | 0.283 pJ/bit | 0.340 pJ/bit (ff_hot) | at most 0.6 pJ/bit at tt |
 | bench `lane_long`, as above | Latency, with the last deskew code and the largest bit-slip | transistors, with the logic's cycles from the RTL | 3.328 ns | 3.499 ns (ss_hot) | at most 5 ns |
-| bench `lane_long`, as above | Sampling phase of D3, predicted by the model less measured | model and transistors | -1.09 ps | -1.30 ps (ff_cold) | within 3 ps (timing budget) |
+| bench `lane_long`, as above | Sampling phase of D3, measured less predicted by the model | model and transistors | -1.09 ps | -1.30 ps (ff_cold) | within 3 ps (timing budget) |
 | bench `lane_short` at tt (`runs/lane_short.txt`), short hop, 188 bits simulated | Bit errors; bits compared; eye at the pads; model agreement | transistors | 0; 128; 225.3 mVppd, 0.715 UI; 0.60 % | run at tt only | 0 errors over at least 127 bits at tt |
 | `make blocks`, bench `driver` | Driver edge at the fastest code | transistors | 14.57 ps | 19.93 ps (ss_hot) | at most 22 ps |
 | `make blocks`, bench `driver` | Driver edge at the slowest code | transistors | 84.05 ps | 41.49 ps (ff_cold) | at least 35 ps |
@@ -73,7 +73,8 @@ runs, with no skew on any bit, and then runs D3 and the strobe on transistors at
 code and trim that the logic found. Those tables leave the strobe's offset and duty-cycle error at their
 measured values with no mismatch, as the transistor lane has none. ss_hot, tt and ss_cold ran one corner a
 run and ff_cold and ff_hot in one run, each with the present cells. A lane run took 951 to 1062 CPU
-seconds, of which the transient took 743 to 831, against 960 for the whole run.
+seconds, of which the transient took 743 to 870, against 960 for the whole run, and the short hop's run at
+tt took 1067.
 
 The `capture`, `clocking`, `deskew` and `mismatch` rows are from the present cells, with the
 coarse-and-fine `dly`, the clkbuf with wider third stages and the deser's odd-bit latch. The clocking
@@ -92,10 +93,8 @@ trim 8, which centring pairs and the trim joins.
 
 Not built yet: the logic's OpenROAD flow, and with it the flow's input constraints from the deser outputs,
 training on the short hop, three of the four planted faults, the termination-off mode, the report of margins
-with doubled wire loads, and a deskew run that completes at all four crossings and covers `sdly` and the
-trim there. The deskew, mismatch and lane benches and a whole CI run take longer than their budgets.
-`signoff/pending` lists each of them and every row that is not met, among them prbs_long and the six rows
-of the flow.
+with doubled wire loads, and a converter that holds its duty-cycle budget at the crossing of ss_hot with fast passives. The deskew, mismatch and lane benches and a whole CI run take longer than their budgets.
+`signoff/pending` lists each of them and every row that is not met, among them the six rows of the flow.
 
 ## Getting started
 
@@ -152,11 +151,11 @@ and passives in `benches/crossed.toml`. `make tables` runs the model at tt, ss_h
 printed output, failures included, is kept in `runs/`, which lists each file with the command that made
 it.
 
-A whole run of `.ci/run` on a clean clone of commit 806e2af, with an empty HOME, took 40 minutes (202 CPU
-minutes) on 8 cores, against an aim of 30, while two design runs were loading the same machine. Its
-verdict was `SIGNOFF FAIL` on one row, deskew_monotonic at ff_hot (-0.057 ps from code 0 to code 1), with
-the first lane's `dly`. The coarse-and-fine `dly` has replaced it, and its smallest step at ff_hot is 0.98
-ps. The present tree has no recorded CI run.
+A whole run of `.ci/run` on a clean clone of commit 776f922, with an empty HOME, took 36 minutes (222 CPU
+minutes) on 8 cores, against an aim of 30. Its verdict was `SIGNOFF OPEN`: every row was met except the
+six rows of the logic's flow, which is not written yet and stands in `signoff/pending`, and the stretch
+timing margin, which is printed and gates nothing. The figures of every bench in that run are in
+`runs/ci.txt`.
 
 ## Layout of the repository
 

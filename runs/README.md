@@ -13,3 +13,4 @@ schematic netlists on the kit's models, and the model's figures from the link mo
 | `model_corners.txt` | `signoff sim signoff/ranzel.toml model --corner ss_cold,ff_hot -j 2 --out build/signoff/model-corners` | model at ss_cold and ff_hot, 20 skew seeds each, the corners that `make tables` leaves out |
 | `lane_long.txt` | `signoff sim signoff/ranzel.toml lane_long --corner C --out FOLDER` | lane_long at every corner, the figures copied from each run's log with its run folder; the first line says which deser each run had, and the last runs (ff_cold and ff_hot, `build/signoff/int-lane-ff`) are the printed output of one run at both corners |
 | `lane_short.txt` | `signoff sim signoff/ranzel.toml lane_short --corner tt --out FOLDER` | lane_short at tt with the deser's odd-bit latch, the figures copied from the run's log with its run folder |
+| `ci.txt` | `.ci/run` of commit 776f922 on a clean clone | every bench that `signoff run` ran, at each of its corners, the figures copied from each run's log |
