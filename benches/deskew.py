@@ -1,7 +1,6 @@
 """Deskew cell bench"""
 
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from ranzel import measure, prbs, spice  # noqa: E402
+from ranzel.spice import cpu_seconds  # noqa: E402, F401
 
 CODES = 128
 FINE = 8
@@ -91,26 +91,11 @@ Cdoutn doutn 0 {cwire*cscale}
 """
 
 
-def cpu_seconds():
-    """CPU time of this process and of every ngspice run that it waited for."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 # Netlist structure
 
 def read_subckts(text):
     """Subcircuits as name -> (ports, [words of each element line]), comments and parameters removed."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = spice.netlist_lines(text)
     subckts, current = {}, None
     for line in lines:
         words = line.split()

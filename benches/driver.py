@@ -1,6 +1,5 @@
 """Driver bench"""
 
-import resource
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from ranzel import measure, prbs, spice  # noqa: E402
+from ranzel.spice import cpu_seconds  # noqa: E402, F401
 
 UI = 78.125e-12
 SOURCE_EDGE = 20e-12
@@ -156,13 +156,6 @@ def run_prbs(corner):
     # average the supply over the period
     current = -np.trapezoid(table["ifast"][window], time[window]) / (time[window][-1] - time[window][0])
     print(f"power_mw = {current * vdd * 1e3:.4f}")
-
-
-def cpu_seconds():
-    """CPU time of this process and of every ngspice run that it waited for."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():

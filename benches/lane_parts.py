@@ -1,7 +1,6 @@
 """Block runs of the lane and the link model"""
 
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from ranzel import measure, prbs, spice  # noqa: E402
+from ranzel.spice import cpu_seconds  # noqa: E402, F401
 
 UI = 78.125e-12
 STROBE_PERIOD = 2 * UI
@@ -50,13 +50,6 @@ PREAMBLE = 3
 
 FAR_SUPPLIES = ("txd", "txs", "txb", "bench", "term")
 NEAR_SUPPLIES = ("rxd", "rxs", "rxb", "benchrx")
-
-
-def cpu_seconds():
-    """CPU time of this process and of every simulator run that it waited for."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def header(corner, channel=None):
@@ -746,15 +739,7 @@ def body_lines(path, name):
 def read_subckts(path):
     """The subcircuits of a SPICE file: name -> (ports, instances), an instance being (name, nets, model)."""
     text = Path(path).read_text()
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = spice.netlist_lines(text)
     subckts = {}
     current = None
     for line in lines:

@@ -1,7 +1,6 @@
 """Strobe path parts for the deskew and mismatch benches"""
 
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from ranzel import measure, mismatch, prbs, spice  # noqa: E402
+from ranzel.spice import cpu_seconds  # noqa: E402, F401
 
 UI = 78.125e-12
 PERIOD = 2 * UI
@@ -47,26 +47,11 @@ GATE_OPENS = 0.2e-9
 TRIM_PERIODS = 2
 
 
-def cpu_seconds():
-    """CPU time of this process and of every ngspice run that it waited for."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 # Netlist structure
 
 def read_subckts(text):
     """Subcircuits of a netlist: name -> (ports, [(instance, nets, model, parameters)])."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = spice.netlist_lines(text)
     subckts = {}
     current = None
     for line in lines:

@@ -57,3 +57,17 @@ def test_corner_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(spice.SimulationError):
         spice.corner()
+
+
+def test_netlist_lines_joins_continuations_and_drops_comments():
+    text = "* title\n.subckt inv a y vdd vss\nNp y a vdd vdd pmos_lvt ; 2 fins\n+ nfin=2\n\n  * note\nNn y a vss vss nmos_lvt nfin=1\n.ends\n"
+    assert [line.split() for line in spice.netlist_lines(text)] == [line.split() for line in [
+        ".subckt inv a y vdd vss",
+        "Np y a vdd vdd pmos_lvt nfin=2",
+        "Nn y a vss vss nmos_lvt nfin=1",
+        ".ends",
+    ]]
+
+
+def test_netlist_lines_of_an_empty_netlist_are_empty():
+    assert spice.netlist_lines("* only a title\n; nothing else\n") == []
