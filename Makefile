@@ -6,7 +6,7 @@ CONFIG := signoff/ranzel.toml
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all deps channel test lane lane-short corners blocks crossed synth tables signoff clean
+.PHONY: all deps channel test lane lane-short corners blocks crossed wireloads wireload-leg synth tables signoff clean
 
 all: channel
 
@@ -68,6 +68,26 @@ crossed: channel
 	    --out build/signoff/crossed-$$bench >> runs/crossed.txt 2>&1; \
 	done
 	cat runs/crossed.txt
+
+# Every transistor row's bench at the first estimate of the wire loads and at twice it, and the
+# eye, energy and step benches at one and a half times it at tt and ss_hot, outside CI. Each leg
+# runs its benches at the corners that their rows name, and writes runs/wireload_FACTOR[_PART].txt.
+WIRELOAD_BENCHES := lane_long lane_short model model_short deskew mismatch driver driver_cm capture clocking offset
+WIRELOAD_JOBS ?= 8
+
+wireloads: channel
+	$(MAKE) wireload-leg FACTOR=1
+	$(MAKE) wireload-leg FACTOR=2
+	$(MAKE) wireload-leg FACTOR=1.5 BENCHES="lane_long deskew" CORNERS=tt,ss_hot
+
+FACTOR ?= 2
+BENCHES ?= $(WIRELOAD_BENCHES)
+PART ?=
+wireload-leg: channel
+	mkdir -p runs
+	-$(SIGNOFF) sim $(CONFIG) $(BENCHES) -D wireload=$(FACTOR) $(if $(CORNERS),--corner $(CORNERS)) \
+	  -j $(WIRELOAD_JOBS) --out build/signoff/wireload-$(FACTOR)$(PART) > runs/wireload_$(FACTOR)$(PART).txt 2>&1
+	cat runs/wireload_$(FACTOR)$(PART).txt
 
 # Logic synthesis for ASAP7 at the slow corner; fails on any latch or error
 LIBERTY := $(FLOW_HOME)/platforms/asap7/lib/NLDM

@@ -132,7 +132,7 @@ def step_source(name, node, vdd, times, first):
     return "\n".join([
         f"V{name} {name}_src 0 pwl({text})",
         f"X{name} {name}_src {node} vddbench 0 bench_buffer",
-        f"C{name}_wire {node} 0 {{1f*cscale}}",
+        f"C{name}_wire {node} 0 {{1f*wireload*cscale}}",
     ])
 
 
@@ -172,7 +172,7 @@ def bit_slice(supply, suffix="tap"):
         f"Xfall dp dn clkb_pin qo qob {supply} 0 sampler",
         f"Xdeser qe qo deser_clk deser_clkb c2_pin c2b_pin c4_pin c4b_pin d0 d1 d2 d3 d4 d5 d6 d7 {supply} 0 deser",
         *[f"Xnext{k} d{k} vddbench 0 bench_flop_input" for k in range(8)],
-        "Crdclk c8 0 {5f*cscale}",
+        "Crdclk c8 0 {cline*cscale}",  # rdclk: one slice of line to the logic
     ])
 
 

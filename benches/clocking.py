@@ -64,8 +64,8 @@ def main():
         # the strobe delay cell, whose 17 groups would double the CPU time of this run.
         f"Xbuffer gatep gaten {parts.trim_pins(parts.NOMINAL_TRIM, 'vddclock')} clk clkb vddclock 0 clkbuf",
         "Xdivider clk clkb rst c2 c2b c4 c4b c8 vddclock 0 clkdiv",
-        "Calive alive 0 {2f*cscale}",
-        "Crdclk c8 0 {5f*cscale}",
+        "Calive alive 0 {2f*wireload*cscale}",
+        "Crdclk c8 0 {cline*cscale}",  # rdclk: one slice of line to the logic
         parts.line_instances(cfar, "pin"),
         *[f"Cpin_{net} {net}_pin 0 {load[net.rstrip('b')]:.5g}" for net in parts.CLOCK_LINES],
         counter_start(),

@@ -838,8 +838,8 @@ def strobe_segments(corner, folder, code, stop=0.8e-9):
         "Xsn src_n in vdd 0 bench_buffer second=16",
         f"Xsd {cell_nets} sdly",
         f"Xbuf {buffer_nets} clkbuf",
-        "Ck k 0 {20f*cscale}",
-        "Ckb kb 0 {20f*cscale}",
+        "Ck k 0 {20f*wireload*cscale}",  # the clock lines and their pins
+        "Ckb kb 0 {20f*wireload*cscale}",
     ])
     outside = {"inp": "ip", "inn": "in", "outp": "op", "outn": "on"}
     probes = {"cell_in": "v(ip)-v(in)", "cell_out": "v(op)-v(on)"}

@@ -590,7 +590,7 @@ def pin_charges(corner, folder):
         "Xfall dp dn bit_clkb qo qob vdd 0 sampler",
         "Xdes qe qo bit_clk bit_clkb c2 c2b c4 c4b d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 deser",
         *[f"Xd{k} d{k} vdd 0 bench_flop_input" for k in range(8)],
-        "Cc8 c8 0 {5f*cscale}",
+        "Cc8 c8 0 {cline*cscale}",  # rdclk: one slice of line to the logic
     ])
     names = ["i(vbit_clk)", "i(vbit_clkb)", "i(vdiv_clk)", "i(vdiv_clkb)"]
     table, cpu = simulate(deck, folder, "pin_charge", names, stop, limits=(4e-12, 3e-12, 2e-12))
