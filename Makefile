@@ -79,6 +79,7 @@ wireloads: channel
 	$(MAKE) wireload-leg FACTOR=1
 	$(MAKE) wireload-leg FACTOR=2
 	$(MAKE) wireload-leg FACTOR=1.5 BENCHES="lane_long deskew" CORNERS=tt,ss_hot
+	$(MAKE) wireload-report
 
 FACTOR ?= 2
 BENCHES ?= $(WIRELOAD_BENCHES)
@@ -88,6 +89,10 @@ wireload-leg: channel
 	-$(SIGNOFF) sim $(CONFIG) $(BENCHES) -D wireload=$(FACTOR) $(if $(CORNERS),--corner $(CORNERS)) \
 	  -j $(WIRELOAD_JOBS) --out build/signoff/wireload-$(FACTOR)$(PART) > runs/wireload_$(FACTOR)$(PART).txt 2>&1
 	cat runs/wireload_$(FACTOR)$(PART).txt
+
+# Margin report of the legs in runs/, written to doc/wire_loads.rst with its plot, failing on any missing figure
+wireload-report:
+	$(PYTHON) -m ranzel.wireloads runs/wireload_*.txt
 
 # Logic synthesis for ASAP7 at the slow corner; fails on any latch or error
 LIBERTY := $(FLOW_HOME)/platforms/asap7/lib/NLDM

@@ -47,6 +47,13 @@ VERNIER = np.concatenate([np.arange(-21e-12, 5e-12, 1.5e-12), np.arange(UI - 21e
 PATH_SETTLE = 0.35e-9
 LANDMARK_BIT = 6
 PREAMBLE = 3
+# The landmark pulse is two bits wide, because on the short hop at the slow corners a lone 1
+# after the pause reaches the deep taps of dly as a runt and vanishes, and the landmark slips.
+LANDMARK_WIDTH = 2
+# Delays are read from the ninth crossing after the landmark on. The pause moves the strobe
+# path's delays through sdly and clkbuf by up to 22 ps for the next four strobe cycles.
+SETTLING_EDGES = 8
+STEADY_EDGES = 2
 
 FAR_SUPPLIES = ("txd", "txs", "txb", "bench", "term")
 NEAR_SUPPLIES = ("rxd", "rxs", "rxb", "benchrx")
@@ -434,25 +441,43 @@ def landmark_delays(time, start_wave, end_wave, start_level, end_level):
     return delays, senses, int(polarity[0])
 
 
-def edge_delays(time, start_wave, end_wave, start_level, end_level, start_sense, end_sense=+1):
+def edge_delays(time, start_wave, end_wave, start_level, end_level, start_sense, end_sense=+1,
+                settling=SETTLING_EDGES):
     """Delay from start crossings of start_sense to the end crossings of end_sense that they lead to.
 
     Where the path inverts, an end crossing of end_sense follows a start crossing of the other
-    sense, and its delay is taken from the start crossing just before that cause.
+    sense, and its delay is taken from the start crossing just before that cause. The first
+    settling crossings after the landmark are left out.
     """
     delays, senses, polarity = landmark_delays(time, start_wave, end_wave, start_level, end_level)
     wanted = np.flatnonzero(senses * polarity == end_sense)
+    if wanted.size == 0:
+        raise spice.SimulationError("no end crossing of the wanted sense came through the path")
     if senses[wanted[0]] == start_sense:
-        return delays[wanted]
+        return delays[wanted[wanted >= settling]]
     starts, _ = measure.crossings(time, start_wave, start_level)
     causes = starts[np.flatnonzero(np.diff(starts) > 2.5 * UI)[0] + 1:]
-    wanted = wanted[wanted > 0]
+    wanted = wanted[wanted >= max(settling, 1)]
     return delays[wanted] + causes[wanted] - causes[wanted - 1]
 
 
+def steady_delays(name, delays, senses, settling=SETTLING_EDGES, least=STEADY_EDGES):
+    """Delays and senses past the first settling crossings, with at least least of each sense."""
+    delays, senses = np.asarray(delays)[settling:], np.asarray(senses)[settling:]
+    for sense in (+1, -1):
+        found = np.count_nonzero(senses == sense)
+        if found < least:
+            raise spice.SimulationError(f"{name}: {found} edges of sense {sense:+d} past the landmark pulse, "
+                                        f"fewer than {least}")
+    return delays, senses
+
+
 def path_pattern(count):
-    """Bits of the path run: high, two falling edges to open the strobe gate, a 3-UI pause, then toggling."""
-    return np.concatenate([np.array([1, 0, 1, 0, 0, 0], dtype=np.uint8), prbs.clock_bits(count - LANDMARK_BIT)])
+    """Bits of the path run: high, two falling edges to open the strobe gate, a 3-UI pause, the
+    landmark pulse of LANDMARK_WIDTH bits, then toggling."""
+    landmark = np.ones(LANDMARK_WIDTH - 1, dtype=np.uint8)
+    return np.concatenate([np.array([1, 0, 1, 0, 0, 0], dtype=np.uint8), landmark,
+                           prbs.clock_bits(count - LANDMARK_BIT - landmark.size)])
 
 
 def settling_lead(mode):
@@ -520,8 +545,13 @@ def path_delays(corner, folder, mode, cfar, charge, deskew_code, strobe_code, tr
     time = time[keep]
     pad_d, pad_s = table["pad_d"][keep], table["pad_s"][keep]
     data, data_senses, _ = landmark_delays(time, pad_d, table["sampler_in"][keep], 0.0, 0.0)
+    data, data_senses = steady_delays("the data path", data, data_senses)
     rise = edge_delays(time, pad_s, table["v(clk_d3)"][keep], 0.0, vdd / 2, +1)
     fall = edge_delays(time, pad_s, table["v(clkb_d3)"][keep], 0.0, vdd / 2, -1)
+    for name, delays in (("clk", rise), ("clkb", fall)):
+        if delays.size < STEADY_EDGES:
+            raise spice.SimulationError(f"{name}: {delays.size} edges past the landmark pulse, fewer than "
+                                        f"{STEADY_EDGES}")
 
     # Sense at the strobe delay's input of the edge that makes clk rise
     _, _, to_delay = landmark_delays(time, pad_s, table["delay_in"][keep], 0.0, vdd / 2)
@@ -899,7 +929,28 @@ def unwrapped_delays(time, start_wave, end_wave, start_level, end_level, start_d
     return ends, delay
 
 
-def trim_delays(corner, folder, cfar, measured=(0, 1, 2, 4, 8, 15), periods_a_trim=2):
+# Hold each trim for four strobe periods. A trim load switched in starts from its floating level, and
+# with doubled wire loads it took three periods to settle at ss_hot, so two left 3.2 ps of error in
+# the composed trims. A composition error above a picosecond fails the run.
+TRIM_PERIODS = 4
+TRIM_COMPOSITION_LIMIT = 1e-12
+
+
+def composed_trims(found, bits, check):
+    """Every trim of each output composed from trim 0 and the trims of one bit, and the largest
+    error of the composition at the trim check, which was measured as well; over the limit fails."""
+    composed, error = {}, 0.0
+    for name, per_trim in found.items():
+        every = compose_bits(per_trim[0], [per_trim[1 << bit] - per_trim[0] for bit in range(bits)])
+        composed[name] = every
+        error = max(error, abs(every[check] - per_trim[check]))
+    if error > TRIM_COMPOSITION_LIMIT:
+        raise spice.SimulationError(f"the clock buffer's trims compose with {error * 1e12:.2f} ps of error at trim "
+                                    f"{check}, over {TRIM_COMPOSITION_LIMIT * 1e12:.0f} ps")
+    return composed, error
+
+
+def trim_delays(corner, folder, cfar, measured=(0, 1, 2, 4, 8, 15), periods_a_trim=TRIM_PERIODS):
     """clkbuf delay from its input to clk and to clkb rising at every trim, under the lane's loads.
 
     A clock runs through the buffer while the trim steps through measured, one every
@@ -981,12 +1032,7 @@ def trim_delays(corner, folder, cfar, measured=(0, 1, 2, 4, 8, 15), periods_a_tr
         found[name] = per_trim
 
     # Compose every trim from its bits
-    composed, error = {}, 0.0
-    for name, per_trim in found.items():
-        every = compose_bits(per_trim[0], [per_trim[1 << bit] - per_trim[0] for bit in range(bits)])
-        composed[name] = every
-        check = measured[-1]
-        error = max(error, abs(every[check] - per_trim[check]))
+    composed, error = composed_trims(found, bits, measured[-1])
     return composed, error, cpu
 
 
@@ -1074,7 +1120,7 @@ def caught_span(phases, decided):
 REFERENCE = {"deskew_code": 64, "strobe_code": 32, "trim": TRIM_MIDDLE}
 STROBE_BITS_MASK = 63
 # The whole strobe path against its delay cell alone, with room to spare, sets the path run's length
-PATH_WINDOW = 1.4
+PATH_WINDOW = 1.45
 
 
 def corner_figures(corner, folder, mode):
@@ -1123,7 +1169,8 @@ def corner_figures(corner, folder, mode):
     spice.progress(f"  aperture {aperture * 1e12:.2f} ps, sampling instant {lag * 1e12:.2f} ps after the clock")
 
     spice.progress("path delays through the channel")
-    window = PATH_WINDOW * max(cell_total.values()) + 2 * STROBE_PERIOD
+    window = (PATH_WINDOW * max(cell_total.values())
+              + (LANDMARK_WIDTH + SETTLING_EDGES + 2 * STEADY_EDGES - 1.5) * UI)
     path, record["cpu_path"] = path_delays(corner, folder, mode, cfar, charge, REFERENCE["deskew_code"],
                                            REFERENCE["strobe_code"], REFERENCE["trim"], window, structure)
     spice.progress(f"  data {path['data'] * 1e12:.1f} ps, strobe rise {path['strobe_rise'] * 1e12:.1f} ps, "

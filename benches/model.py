@@ -22,7 +22,10 @@ SEEDS = range(1, 21)
 SKEW_SPREAD = 0.5
 CELLS = ("bias", "predrv", "drv", "rxterm", "rxamp", "c2c", "dly", "sdly", "stbgate", "clkbuf", "clkdiv", "sampler",
          "deser")
-GENERATOR = "benches/model.py, the link model bench (make tables copies its tables to tests/cases/tables)"
+GENERATORS = {
+    "long": "benches/model.py, the link model bench (make tables copies its tables to tests/cases/tables)",
+    "short": "benches/model.py --mode short, the link model bench on the short hop",
+}
 
 
 def train_seeds(tables_folder, folder, seeds=SEEDS):
@@ -125,22 +128,24 @@ def trace_plot(result, seed, corner, path):
 
 def main():
     parser = argparse.ArgumentParser()
+    parser.add_argument("--mode", choices=sorted(lane_parts.MODES), default="long")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="skew seeds from 1 (a check uses 20)")
     arguments = parser.parse_args()
+    mode = lane_parts.MODES[arguments.mode]
     corner = spice.corner()
     folder = corner["folder"]
     netlist = corner["netlist"].read_text().lower()
     missing = [cell for cell in CELLS if f".subckt {cell} " not in netlist]
     if missing:
         raise spice.SimulationError(f"the netlist holds no {', '.join(missing)}")
-    spice.progress(f"model at {corner['name']}")
+    spice.progress(f"model {arguments.mode} at {corner['name']}")
 
     # Run the blocks and make the figures
-    figures, _, record = lane_parts.corner_figures(corner, folder, lane_parts.MODES["long"])
+    figures, _, record = lane_parts.corner_figures(corner, folder, mode)
     model_figures.save(figures, folder / "figures.npz")
 
     # Write the tables
-    found, written = lane_parts.model_tables(figures, folder, GENERATOR)
+    found, written = lane_parts.model_tables(figures, folder, GENERATORS[arguments.mode])
     spice.progress(f"tables written to {folder / 'tables'}")
 
     # Train over the skew seeds

@@ -44,7 +44,9 @@ PATH_LONGEST = 0.6e-9
 GATE_OPENS = 0.2e-9
 
 # Trim run
-TRIM_PERIODS = 2
+# A trim load that switches in starts from its floating level, and at doubled wire loads it takes
+# three periods to settle at ss_hot, so each trim is held for four.
+TRIM_PERIODS = 4
 
 
 # Netlist structure
@@ -634,7 +636,7 @@ def trim_figures(corner, folder):
     """Range and steps of the clkbuf trim: clk's edges against clkb's at the sampler pins, over 16 codes.
 
     A 6.4 GHz clock runs through the buffer, from the bench buffers as from the strobe delay
-    cell's 32-fin outputs, while the trim steps every two periods, and each trim is read once
+    cell's 32-fin outputs, while the trim steps every TRIM_PERIODS periods, and each trim is read once
     its step has reached the pins. The skew is the mean of clk's crossings less clkb's
     opposite crossings, so it grows as the trim delays clk; the sampling figures take the
     rising edges alone, on which the samplers fire. Both are against trim 8.

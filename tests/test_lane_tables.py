@@ -59,3 +59,46 @@ def test_settling_lead_holds_only_the_short_hop():
     lead = lane_parts.settling_lead(lane_parts.MODES["short"])
     arrival = lane_parts.channel_delay(lane_parts.MODES["short"]) + lead * UI
     assert lead == 4 and arrival > lane_parts.PATH_SETTLE + 0.1e-9
+
+
+# Clock buffer trims composed from their bits
+
+def trims_of(weights, base=40e-12, error=0.0):
+    """Measured trims 0, one bit each and 15 for outputs whose bits add weights; trim 15 off by error."""
+    measured = {0: base, **{1 << bit: base + weight for bit, weight in enumerate(weights)}}
+    measured[15] = base + sum(weights) + error
+    return measured
+
+
+def test_composed_trims_known_answer():
+    print("clk bits 0.5, 1, 2 and 4 ps; clkb the same bits falling")
+    found = {"clk": trims_of([0.5e-12, 1e-12, 2e-12, 4e-12]), "clkb": trims_of([-0.5e-12, -1e-12, -2e-12, -4e-12])}
+    composed, error = lane_parts.composed_trims(found, 4, 15)
+    assert error == pytest.approx(0.0, abs=1e-18)
+    assert composed["clk"][5] == pytest.approx(42.5e-12)
+    assert composed["clkb"][10] == pytest.approx(35e-12)
+    assert np.all(np.diff(composed["clk"]) > 0)
+
+
+@pytest.mark.parametrize("late", [0, 1])
+def test_composed_trims_report_the_worse_output(late):
+    print(f"0.3 ps and 0.8 ps of error, the larger on output {late}")
+    errors = [0.3e-12, 0.8e-12] if late else [0.8e-12, 0.3e-12]
+    found = {"clk": trims_of([1e-12] * 4, error=errors[0]), "clkb": trims_of([1e-12] * 4, error=errors[1])}
+    _, error = lane_parts.composed_trims(found, 4, 15)
+    assert error == pytest.approx(0.8e-12)
+
+
+def test_composed_trims_fail_when_the_trims_do_not_add():
+    print("3.2 ps of error at trim 15, the unsettled trims of a two-period hold")
+    found = {"clk": trims_of([1e-12] * 4, error=-3.2e-12), "clkb": trims_of([1e-12] * 4)}
+    with pytest.raises(lane_parts.spice.SimulationError, match="3.20 ps"):
+        lane_parts.composed_trims(found, 4, 15)
+
+
+def test_composed_trims_fail_on_a_missing_trim():
+    print("trim 4 not measured")
+    found = {"clk": trims_of([1e-12] * 4)}
+    del found["clk"][4]
+    with pytest.raises(KeyError):
+        lane_parts.composed_trims(found, 4, 15)

@@ -188,6 +188,60 @@ def test_edge_delays_through_an_inverting_path(invert):
     assert fall == pytest.approx(np.full(fall.size, expected), abs=0.1 * PS)
 
 
+def shifted_wave(time, bits, start, low, high, shifts, edge=4 * PS):
+    """NRZ wave of bits with the transition at bit boundary k moved by shifts[k]."""
+    wave = np.full(time.size, high if bits[0] else low, dtype=float)
+    for k in np.flatnonzero(np.diff(bits)) + 1:
+        moment = start + k * UI + shifts.get(int(k), 0.0)
+        step = np.clip((time - moment) / edge + 0.5, 0.0, 1.0)
+        wave += (high - low) * (int(bits[k]) - int(bits[k - 1])) * step
+    return wave
+
+
+def test_path_pattern_has_a_wide_landmark_pulse():
+    assert lane_parts.path_pattern(12).tolist() == [1, 0, 1, 0, 0, 0, 1, 1, 0, 1, 0, 1]
+    bits = lane_parts.path_pattern(40)
+    landmark = lane_parts.LANDMARK_BIT
+    assert bits[landmark - 3:landmark].tolist() == [0, 0, 0]
+    assert bits[landmark:landmark + lane_parts.LANDMARK_WIDTH].tolist() == [1] * lane_parts.LANDMARK_WIDTH
+
+
+@pytest.mark.parametrize("invert", [False, True])
+def test_edge_delays_leave_out_the_settling_edges(invert):
+    time = np.arange(0, 4e-9, 0.25 * PS)
+    bits = lane_parts.path_pattern(34)
+    pads = landmark_wave(time, bits, 0.4e-9, -0.1, 0.1)
+    delay = 300 * PS
+    # the pause moves the first edges after the landmark at the end, alternately later and earlier
+    landmark = lane_parts.LANDMARK_BIT
+    boundaries = [landmark] + [landmark + lane_parts.LANDMARK_WIDTH + k for k in range(lane_parts.SETTLING_EDGES - 1)]
+    shifts = {boundary: (-1) ** k * (8 - k / 2) * PS for k, boundary in enumerate(boundaries)}
+    end = shifted_wave(time, 1 - bits if invert else bits, 0.4e-9 + delay, 0.0, VDD, shifts)
+    expected = delay + UI if invert else delay
+    for sense in (+1, -1):
+        found = lane_parts.edge_delays(time, pads, end, 0.0, VDD / 2, sense, sense)
+        assert found.size >= lane_parts.STEADY_EDGES
+        assert found == pytest.approx(np.full(found.size, expected), abs=0.1 * PS)
+
+    # kept in, the settling edges move the delays
+    every = np.concatenate([lane_parts.edge_delays(time, pads, end, 0.0, VDD / 2, sense, sense, settling=0)
+                            for sense in (+1, -1)])
+    assert np.abs(every - expected).max() > 5 * PS
+
+
+def test_steady_delays_drop_the_settling_edges_and_need_both_senses():
+    settling = lane_parts.SETTLING_EDGES
+    senses = np.resize([1, -1], settling + 4)
+    delays = np.concatenate([np.full(settling, 9.0), [5.0, 6.0, 5.5, 6.5]]) * PS
+    kept, kept_senses = lane_parts.steady_delays("path", delays, senses)
+    assert kept == pytest.approx(np.array([5.0, 6.0, 5.5, 6.5]) * PS)
+    assert kept_senses.tolist() == [1, -1, 1, -1]
+    with pytest.raises(spice.SimulationError, match="fewer than"):
+        lane_parts.steady_delays("path", delays[:-1], senses[:-1])
+    with pytest.raises(spice.SimulationError, match="fewer than"):
+        lane_parts.steady_delays("path", [], [])
+
+
 def test_landmark_delays_fail_without_a_gap_or_on_late_settling():
     time = np.arange(0, 4e-9, 0.25 * PS)
     pads = clock(time, 2 * UI, 0.5e-9, -0.1, 0.1)
