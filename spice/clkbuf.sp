@@ -17,8 +17,8 @@ Cbottom bottom vss {cwire*cscale}
 * Trim code buffers
 * The clk side takes the code's loads and the clkb side the complement's, plus a small
 * load that is always on, so that code 8 loads both sides alike and is the nominal zero.
-* Each code step moves clk's rising edge about 1.1 ps later against clkb's at the slow
-* corners: code 0 puts it about 9 ps ahead and code 15 about 8 ps behind.
+* Each code step moves clk's rising edge about 1.0 ps later against clkb's at the slow
+* corners: code 0 puts it about 8 ps ahead and code 15 about 7 ps behind.
 Xt0a t0 t0b vdd vss clkbuf_inv nfin=1 pfin=1 ; 1 fin: one logic input
 Xt1a t1 t1b vdd vss clkbuf_inv nfin=1 pfin=1 ; as Xt0a
 Xt2a t2 t2b vdd vss clkbuf_inv nfin=1 pfin=1 ; as Xt0a
@@ -29,33 +29,35 @@ Xt2b t2b t2c vdd vss clkbuf_inv nfin=2 pfin=2 ; as Xt0b
 Xt3b t3b t3c vdd vss clkbuf_inv nfin=2 pfin=2 ; as Xt0b
 
 * Taper up in four stages
-* The last stage has 47 p-fins against 40 n-fins. With equal fins the falling edge at the sampler
+* The last stage has 94 p-fins against 80 n-fins. With equal fins the falling edge at the sampler
 * pins led the rising one by 4.5 ps at ss_hot, which shows up as clk against clkb skew.
 Xp1 inp p1 vdd vss clkbuf_inv nfin=12 pfin=12 ; 12 fins: mismatch duty-cycle error, light load on the delay cell
-Xp2 p1 p2 vdd vss clkbuf_inv nfin=16 pfin=16 ; 16 fins: drives Xp3 and the hold
-Xp3 p2 p3 vdd vss clkbuf_inv nfin=16 pfin=20 ; 16 and 20 fins: with the loads on p3, sets the trim step; 20 p-fins move both edges of clk alike
-Xp4 p3 clk vdd vss clkbuf_inv nfin=40 pfin=47 ; 40 and 47 fins: 45 fF of line and 16 clock pins
+Xp2 p1 p2 vdd vss clkbuf_inv nfin=20 pfin=20 ; 20 fins: drives Xp3 and the hold
+Xp3 p2 p3 vdd vss clkbuf_inv nfin=32 pfin=40 ; 32 and 40 fins: a fanout of 2.4 into Xp4; with the loads on p3, sets the trim step; 40 p-fins move both edges of clk alike
+Xp4 p3 clk vdd vss clkbuf_inv nfin=80 pfin=94 ; 80 and 94 fins: 90 fF of line and 16 clock pins
 Xn1 inn n1 vdd vss clkbuf_inv nfin=12 pfin=12 ; matches Xp1
-Xn2 n1 n2 vdd vss clkbuf_inv nfin=16 pfin=16 ; matches Xp2
-Xn3 n2 n3 vdd vss clkbuf_inv nfin=16 pfin=20 ; matches Xp3
-Xn4 n3 clkb vdd vss clkbuf_inv nfin=40 pfin=47 ; matches Xp4
+Xn2 n1 n2 vdd vss clkbuf_inv nfin=20 pfin=20 ; matches Xp2
+Xn3 n2 n3 vdd vss clkbuf_inv nfin=32 pfin=40 ; matches Xp3
+Xn4 n3 clkb vdd vss clkbuf_inv nfin=80 pfin=94 ; matches Xp4
 
 * Pull the two phases together ahead of the trim
 Xhold1p p1 n1 vdd vss clkbuf_inv nfin=3 pfin=3 ; 3 fins: a quarter of Xp1
 Xhold1n n1 p1 vdd vss clkbuf_inv nfin=3 pfin=3 ; matches Xhold1p
-Xhold2p p2 n2 vdd vss clkbuf_inv nfin=4 pfin=4 ; 4 fins: a quarter of Xp2
-Xhold2n n2 p2 vdd vss clkbuf_inv nfin=4 pfin=4 ; matches Xhold2p
+Xhold2p p2 n2 vdd vss clkbuf_inv nfin=5 pfin=5 ; 5 fins: a quarter of Xp2
+Xhold2n n2 p2 vdd vss clkbuf_inv nfin=5 pfin=5 ; matches Xhold2p
 
 * Trim loads on the last stage's input
-Xclk0 p3 t0c vdd vss clkbuf_load c=0.763f sw=4 ; one unit
-Xclk1 p3 t1c vdd vss clkbuf_load c=1.31f sw=6 ; two units
-Xclk2 p3 t2c vdd vss clkbuf_load c=2.41f sw=10 ; four units
-Xclk3 p3 t3c vdd vss clkbuf_load c=4.63f sw=20 ; eight units
-Xclkb0 n3 t0b vdd vss clkbuf_load c=0.763f sw=4 ; one unit
-Xclkb1 n3 t1b vdd vss clkbuf_load c=1.31f sw=6 ; two units
-Xclkb2 n3 t2b vdd vss clkbuf_load c=2.41f sw=10 ; four units
-Xclkb3 n3 t3b vdd vss clkbuf_load c=4.63f sw=20 ; eight units
-Xclkboffset n3 vdd vdd vss clkbuf_load c=0.38f sw=1 ; always on: makes code 8 the point where both sides load alike
+* An element that is off still leaves the wire on its plate on the node, so each capacitor carries
+* that wire on top of its binary weight, set at the sign-off wire loads.
+Xclk0 p3 t0c vdd vss clkbuf_load c={1.063f+cwire} sw=8 ; one unit
+Xclk1 p3 t1c vdd vss clkbuf_load c={2.100f+cwire} sw=12 ; two units
+Xclk2 p3 t2c vdd vss clkbuf_load c={4.147f+cwire} sw=20 ; four units
+Xclk3 p3 t3c vdd vss clkbuf_load c={8.277f+cwire} sw=40 ; eight units
+Xclkb0 n3 t0b vdd vss clkbuf_load c={1.063f+cwire} sw=8 ; one unit
+Xclkb1 n3 t1b vdd vss clkbuf_load c={2.100f+cwire} sw=12 ; two units
+Xclkb2 n3 t2b vdd vss clkbuf_load c={4.147f+cwire} sw=20 ; four units
+Xclkb3 n3 t3b vdd vss clkbuf_load c={8.277f+cwire} sw=40 ; eight units
+Xclkboffset n3 vdd vdd vss clkbuf_load c=0.76f sw=2 ; always on: makes code 8 the point where both sides load alike
 
 * Wire load on local nets
 Cp1 p1 vss {cwire*cscale}

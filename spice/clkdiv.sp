@@ -34,8 +34,8 @@ Cslave slave vss {cwire*cscale}
 Csnor snor vss {cwire*cscale}
 .ends
 
-.subckt clkdiv_inv a y vdd vss nfin=2
-Np y a vdd vdd pmos_lvt nfin={nfin} l=21n asej={junction_area(nfin)} adej={junction_area(nfin)} psej={junction_perimeter(nfin)} pdej={junction_perimeter(nfin)} ; size set per instance
+.subckt clkdiv_inv a y vdd vss nfin=2 pfin=2
+Np y a vdd vdd pmos_lvt nfin={pfin} l=21n asej={junction_area(pfin)} adej={junction_area(pfin)} psej={junction_perimeter(pfin)} pdej={junction_perimeter(pfin)} ; size set per instance
 Nn y a vss vss nmos_lvt nfin={nfin} l=21n asej={junction_area(nfin)} adej={junction_area(nfin)} psej={junction_perimeter(nfin)} pdej={junction_perimeter(nfin)} ; size set per instance
 .ends
 
@@ -47,14 +47,38 @@ Nzerop zero select y vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={jun
 .ends
 
 .subckt clkdiv_driver a ab y yb vdd vss
-Xat a at vdd vss clkdiv_inv nfin=3 ; 3 fins: light load on the flop output
-Xab ab abt vdd vss clkdiv_inv nfin=3 ; matches Xat
-Xholdt at abt vdd vss clkdiv_inv nfin=1 ; 1 fin: pulls the two phases together
-Xholdb abt at vdd vss clkdiv_inv nfin=1 ; matches Xholdt
-Xyt at y vdd vss clkdiv_inv nfin=12 ; 12 fins: 45 fF of line and eight deser blocks
-Xyb abt yb vdd vss clkdiv_inv nfin=12 ; matches Xyt
+Xat a at vdd vss clkdiv_inv nfin=3 pfin=4 ; 3 and 4 fins: light load on the flop output
+Xab ab abt vdd vss clkdiv_inv nfin=3 pfin=4 ; matches Xat
+Xholdt at abt vdd vss clkdiv_inv nfin=2 pfin=2 ; 2 fins: pulls the two phases together
+Xholdb abt at vdd vss clkdiv_inv nfin=2 pfin=2 ; matches Xholdt
+
+* Delay the divided clocks by two light stages
+* At the sign-off wire loads the samplers decide up to 15 ps later, and the deser's even-bit flops
+* lost setup time against c2. These stages move c2 and c4 about 15 ps later at ss_hot.
+Xdelay1t at delay1t vdd vss clkdiv_inv nfin=3 pfin=4 ; 3 and 4 fins: delay stage
+Xdelay1b abt delay1b vdd vss clkdiv_inv nfin=3 pfin=4 ; matches Xdelay1t
+Xdelay2t delay1t delay2t vdd vss clkdiv_inv nfin=3 pfin=4 ; as Xdelay1t
+Xdelay2b delay1b delay2b vdd vss clkdiv_inv nfin=3 pfin=4 ; matches Xdelay2t
+
+* Taper up to the line
+Xtaper1t delay2t taper1t vdd vss clkdiv_inv nfin=6 pfin=8 ; 6 and 8 fins: a fanout of 2.3
+Xtaper1b delay2b taper1b vdd vss clkdiv_inv nfin=6 pfin=8 ; matches Xtaper1t
+Xtaper2t taper1t taper2t vdd vss clkdiv_inv nfin=14 pfin=18 ; 14 and 18 fins: a fanout of 2.3
+Xtaper2b taper1b taper2b vdd vss clkdiv_inv nfin=14 pfin=18 ; matches Xtaper2t
+Xyt taper2t y vdd vss clkdiv_inv nfin=32 pfin=40 ; 32 and 40 fins: 90 fF of line and eight deser blocks
+Xyb taper2b yb vdd vss clkdiv_inv nfin=32 pfin=40 ; matches Xyt
+
+* Wire load on local nets
 Cat at vss {cwire*cscale}
 Cabt abt vss {cwire*cscale}
+Cdelay1t delay1t vss {cwire*cscale}
+Cdelay1b delay1b vss {cwire*cscale}
+Cdelay2t delay2t vss {cwire*cscale}
+Cdelay2b delay2b vss {cwire*cscale}
+Ctaper1t taper1t vss {cwire*cscale}
+Ctaper1b taper1b vss {cwire*cscale}
+Ctaper2t taper2t vss {cwire*cscale}
+Ctaper2b taper2b vss {cwire*cscale}
 .ends
 
 .subckt clkdiv clk clkb rst c2 c2b c4 c4b c8 vdd vss
@@ -62,7 +86,7 @@ Cabt abt vss {cwire*cscale}
 * Release reset on falling strobe edges
 * Reset is asserted at once and released two clk falling edges later, so the first divider edge is
 * always a whole low phase after release, even when rst falls during a high phase.
-Xrstinv rst rstb vdd vss clkdiv_inv nfin=1 ; 1 fin: reset path, never timed
+Xrstinv rst rstb vdd vss clkdiv_inv nfin=1 pfin=1 ; 1 fin: reset path, never timed
 Xsync1 vdd clkb clk rst rstb sync1 sync1b vdd vss clkdiv_flop
 Xsync2 sync1 clkb clk rst rstb run runb vdd vss clkdiv_flop
 
@@ -71,15 +95,15 @@ Xdiv2 state2b clk clkb runb run state2 state2b vdd vss clkdiv_flop
 Xmux4 state2 state2b state4b state4 next4 vdd vss clkdiv_mux
 Xdiv4 next4 clk clkb runb run state4 state4b vdd vss clkdiv_flop
 Xcarryn state2 state4 carryb vdd vss clkdiv_nand
-Xcarry carryb carry vdd vss clkdiv_inv nfin=1 ; 1 fin: one mux select
+Xcarry carryb carry vdd vss clkdiv_inv nfin=1 pfin=1 ; 1 fin: one mux select
 Xmux8 carry carryb state8b state8 next8 vdd vss clkdiv_mux
 Xdiv8 next8 clk clkb runb run state8 state8b vdd vss clkdiv_flop
 
 * Drive the deser lines and rdclk
 Xdrive2 state2 state2b c2 c2b vdd vss clkdiv_driver
 Xdrive4 state4 state4b c4 c4b vdd vss clkdiv_driver
-Xrd1 state8 rd vdd vss clkdiv_inv nfin=2 ; 2 fins: light load on the flop output
-Xrd2 rd c8 vdd vss clkdiv_inv nfin=6 ; 6 fins: rdclk into the logic clock tree input
+Xrd1 state8 rd vdd vss clkdiv_inv nfin=2 pfin=2 ; 2 fins: light load on the flop output
+Xrd2 rd c8 vdd vss clkdiv_inv nfin=6 pfin=6 ; 6 fins: rdclk into the logic clock tree input
 
 * Wire load on local nets
 Crstb rstb vss {cwire*cscale}
