@@ -57,11 +57,12 @@ Operating conditions
      - +20 %
      - -10 %
 
-Every local net carries 0.15 fF of wire (``cwire`` in ``spice/ranzel.inc``). The bench supplies the 100 µA
-reference current into ``bias`` on each die and the 6.4 GHz strobe source clock. Every transistor
-carries junction areas and perimeters from one per-fin rule in ``spice/ranzel.inc``. Each fin has a
-source and a drain region one fin pitch of 27 nm wide and 33 nm long, and the perimeter counts both sides
-along the fin and the outer edge.
+Every local net carries 0.3 fF of wire (``cwire`` in ``spice/ranzel.inc``), and each 25 µm section of the
+six clock lines 10 fF (``cline``), twice the first estimate of 0.15 fF and 5 fF. Every figure here from a
+run at another wire load says so. The bench supplies the 100 µA reference current into ``bias`` on each
+die and the 6.4 GHz strobe source clock. Every transistor carries junction areas and perimeters from one
+per-fin rule in ``spice/ranzel.inc``. Each fin has a source and a drain region one fin pitch of 27 nm wide
+and 33 nm long, and the perimeter counts both sides along the fin and the outer edge.
 
 Blocks
 ------
@@ -116,11 +117,12 @@ Blocks
      - inp inn t0 .. t3 clk clkb vdd vss
      - Drives the 16 sampler clock pins across the nine slices. The trim t3..t0 switches binary loads on
        the input of clk's last stage and their complement on clkb's, so it moves the rising clk edge
-       against the rising clkb edge by about 1.1 ps a code at the slow corners. Code 8 is the nominal zero.
+       against the rising clkb edge by about 1 ps a code at the slow corners. Code 8 is the nominal zero.
+       Its last stage drives each line with 80 n and 94 p fins.
    * - ``clkdiv``
      - clk clkb rst c2 c2b c4 c4b c8 vdd vss
      - Divides by 2, 4 and 8. rst is asserted asynchronously and released through two flops on falling
-       clk edges. c8 is rdclk.
+       clk edges. c8 is rdclk. c2, c2b, c4 and c4b leave through line drivers of 32 n and 40 p fins.
    * - ``sampler``
      - dp dn clk q qb vdd vss
      - StrongARM latch with an SR latch behind it.
@@ -195,6 +197,10 @@ swing of 200 to 300 mVppd and a common mode of 0.30 to 0.40 V, at every corner, 
 them. Code 7 gives edges longer than a UI at the slow corners, and codes 3 and above close the short hop's
 pad eye at 12.8 Gb/s, so the short-hop lane runs at code 1 (``doc/failures/lane-short-slew-code.rst``).
 
+These figures are at the first estimate of the wire loads. The sign-off leg at twice them
+(``runs/wireload_2.txt``) gives the same figures within 0.05 ps, 1 mV of swing and 0.2 mV of ripple, with
+a fast edge of 19.97 ps at ss_hot.
+
 Before the predriver was widened the fast edge was 22.9 ps at ss_hot and 22.81 ps at ss 0.665 V, 100 °C with
 fast passives.
 
@@ -236,15 +242,18 @@ loads. Each corner took 55 to 66 CPU seconds.
      - 6.0 to 8.2
 
 The specification asks for a phase margin of at least 45 degrees and an overshoot of at most 30 %, and
-every corner meets both. The smallest margin (ff_cold) and the largest overshoot (ss_hot) are both on the
-long channel. At the four crossings of ``make crossed`` (run folders ``build/signoff/crossed-driver`` and
-``build/signoff/crossed-driver_cm``, schematic) every driver and driver_cm row is met, with a fast edge of at
-most 19.87 ps, a phase margin of at least 57.1 degrees and an overshoot of at most 22.05 %.
+every corner meets both. The table is at the first estimate of the wire loads, and the sign-off leg
+(``runs/wireload_2.txt``) gives the same figures within 0.1 degree and 0.02 %. The smallest margin
+(ff_cold) and the largest overshoot (ss_hot) are both on the long channel. At the four crossings of ``make
+crossed`` (run folders ``build/signoff/crossed-driver`` and ``build/signoff/crossed-driver_cm``,
+schematic) every driver and driver_cm row is met, with a fast edge of at most 19.87 ps, a phase margin of
+at least 57.1 degrees and an overshoot of at most 22.05 %.
 
 Receiver front end
 ------------------
 
-Run: ``signoff sim signoff/ranzel.toml rxfe`` at every corner, transistors (schematic) with junction areas.
+Run: ``signoff sim signoff/ranzel.toml rxfe`` at every corner, transistors (schematic) with junction areas,
+at the first estimate of the wire loads. The bench has not run at the sign-off loads.
 Gain and bandwidth are the lowest of input common modes of 0.30 V, vdd/2 and 0.40 V, with ``c2c`` as the
 load. The duty error is measured at the ``c2c`` output with a 100 mVppd PRBS7 at 12.8 Gb/s and the pads at
 vdd/2. Each corner took 13.5 to 15.2 CPU seconds.
@@ -306,18 +315,19 @@ corner. With junction areas the bandwidth fell from 29 to 62 GHz in the first la
 GHz, and the gain did not change. At tt the amplifier with one device a side gives the same 17.02 dB and
 19.64 GHz as the earlier version of 32 parallel units, at a 0.30 V input common mode. At ss_hot with 0.8
 times the resistors and 0.9 times the capacitors (``make crossed``, ``build/signoff/crossed-rxfe``) the
-converter's outputs have 3.97 ps of duty-cycle error and 4.02 ps of edge spread, against 2 ps and 4 ps in the
-budgets. A self-biased converter that took this to 0.67 ps raised the strobe's duty-cycle error with
+converter's outputs have 3.97 ps of duty-cycle error and 4.02 ps of edge spread, against 2 ps and 4 ps in
+the budgets. A self-biased converter that took this to 0.67 ps raised the strobe's duty-cycle error with
 mismatch to 7.97 to 17.18 ps, so it was withdrawn (``doc/failures/crossed-rxfe-duty-cycle.rst``).
 
 Receiver offset
 ---------------
 
-Run: ``signoff sim signoff/ranzel.toml offset --corner tt`` (``runs/offset.txt``), transistors (schematic)
-with seeded threshold mismatch on the amplifier, converter and samplers. For each seed a ramp finds the
-converter's crossing, decisions are counted at eight levels 1.25 mV apart with 2.475 mV rms of seeded input
-noise, and a cumulative normal is fitted to the counts. The data receiver's figure is that of its worse
-sampler. The strobe receiver's figure is taken at its converter. The run took 133.7 CPU seconds.
+Run: bench ``offset`` at tt (``runs/wireload_2.txt``, run folder ``build/signoff/wireload-2``),
+transistors (schematic) with seeded threshold mismatch on the amplifier, converter and samplers. For each
+seed a ramp finds the converter's crossing, decisions are counted at eight levels 1.25 mV apart with 2.475
+mV rms of seeded input noise, and a cumulative normal is fitted to the counts. The data receiver's figure
+is that of its worse sampler. The strobe receiver's figure is taken at its converter. The run took 88.8
+CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -327,26 +337,28 @@ sampler. The strobe receiver's figure is taken at its converter. The run took 13
      - Standard deviation over ten seeds (mV)
      - Limit (mV)
    * - Data
-     - 5.885
-     - 3.31
+     - 5.91
+     - 3.419
      - 12
    * - Strobe
-     - 6.086
-     - 4.505
+     - 5.83
+     - 4.443
      - 12
 
 The two samplers of a data bit differ by 1.58 mV, within a counting error of about 0.8 mV. The
-``rxfe_offset`` run at tt gives 5.252 mV and 6.64 mV of hysteresis in 3.7 CPU seconds.
+``rxfe_offset`` run at tt, at the first estimate of the wire loads, gives 5.252 mV and 6.64 mV of
+hysteresis in 3.7 CPU seconds.
 
 Deskew delay line
 -----------------
 
-Run: bench ``deskew`` at every corner (run folders ``build/signoff/dly2-deskew-<corner>``), transistors
-(schematic). The line is driven by ``c2c`` and loaded by two samplers. One sweep of 24.6 ns takes the code
-through all 128 values, measures 259 edges and probes the 134 stage nets for their 20-80 % edges. The delay
-is the mean of the rising and the falling edge, which agree within 0.26 ps at the checked codes. With data
-running, the sweep also steps the code up and down across each of the 15 coarse boundaries, and the bench
-counts extra, missing and runt pulses at the outputs. Each corner took 612 to 682 CPU seconds.
+Run: bench ``deskew`` at every corner (``runs/wireload_2.txt``, run folder ``build/signoff/wireload-2``),
+transistors (schematic). The line is driven by ``c2c`` and loaded by two samplers. One sweep of 24.6 ns
+takes the code through all 128 values, measures 259 edges and probes the 134 stage nets for their 20-80 %
+edges. The delay is the mean of the rising and the falling edge, which agree within 0.42 ps at the checked
+codes. With data running, the sweep also steps the code up and down across each of the 15 coarse
+boundaries, and the bench counts extra, missing and runt pulses at the outputs. Each corner took 425 to
+465 CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -361,49 +373,49 @@ counts extra, missing and runt pulses at the outputs. Each corner took 612 to 68
      - Slowest stage edge (ps)
      - Pulses lost or added
    * - tt
-     - 99.9
-     - 246.2
-     - 2.75
-     - 1.42
-     - 1.42 to 2.06
-     - 2.64 to 2.75
-     - 11.9
+     - 109.0
+     - 249.9
+     - 3.70
+     - 1.51
+     - 1.51 to 2.09
+     - 3.58 to 3.70
+     - 13.1
      - 0
    * - ss_hot
-     - 137.0
-     - 359.2
-     - 3.36
-     - 1.76
-     - 1.96 to 3.36
-     - 1.76 to 1.83
-     - 17.2
+     - 151.1
+     - 365.6
+     - 3.40
+     - 2.08
+     - 2.08 to 3.40
+     - 3.26 to 3.32
+     - 19.0
      - 0
    * - ss_cold
-     - 121.5
-     - 320.6
-     - 2.96
-     - 1.03
-     - 2.15 to 2.96
-     - 1.03 to 1.09
-     - 13.7
+     - 134.0
+     - 326.1
+     - 3.00
+     - 2.22
+     - 2.22 to 3.00
+     - 2.42 to 2.55
+     - 14.8
      - 0
    * - ff_cold
-     - 75.4
-     - 172.6
-     - 3.21
-     - 0.89
-     - 0.89 to 1.41
-     - 2.99 to 3.21
-     - 9.5
+     - 81.0
+     - 175.1
+     - 3.76
+     - 0.84
+     - 0.84 to 1.36
+     - 3.68 to 3.76
+     - 10.4
      - 0
    * - ff_hot
-     - 85.1
-     - 193.8
-     - 3.70
-     - 0.98
-     - 0.98 to 1.45
-     - 3.62 to 3.70
-     - 11.4
+     - 91.3
+     - 196.4
+     - 4.34
+     - 0.97
+     - 0.97 to 1.48
+     - 4.28 to 4.34
+     - 12.4
      - 0
 
 The specification asks for a step of at most 5 ps, a range of at least 80 ps and a monotonic code, and the
@@ -413,9 +425,9 @@ little more than one tap at the slow corners, where the step across a coarse bou
 a little less at the fast corners, where it is the largest.
 
 Pulse-width distortion of single-UI data pulses through the line at code 127 comes from the ``mismatch``
-bench at tt, ss_hot and ss_cold (``runs/mismatch.txt``, transistors, schematic). It runs the data path once
-with no mismatch and then with ten fixed seeds of threshold mismatch on the transistors of ``dly``, at
-15 mV times the square root of 2/nfin. The fast corners were not run.
+bench at tt, ss_hot and ss_cold (``runs/wireload_2.txt``, transistors, schematic). It runs the data path
+once with no mismatch and then with ten fixed seeds of threshold mismatch on the transistors of ``dly``,
+at 15 mV times the square root of 2/nfin. The fast corners were not run.
 
 .. list-table::
    :header-rows: 1
@@ -425,35 +437,37 @@ with no mismatch and then with ten fixed seeds of threshold mismatch on the tran
      - Distortion, no mismatch (ps)
      - Distortion, worst of ten seeds (ps)
    * - tt
-     - 345.1
-     - 0.06
-     - 2.63 (seed 4)
+     - 358.9
+     - 0.02
+     - 2.77 (seed 4)
    * - ss_hot
-     - 494.9
-     - 0.23
-     - 4.26 (seed 10)
+     - 516.8
+     - 0.38
+     - 4.63 (seed 10)
    * - ss_cold
-     - 440.6
-     - 0.06
-     - 3.87 (seed 10)
+     - 460.2
+     - 0.13
+     - 4.16 (seed 10)
 
 The budgets are 2 ps with no mismatch and 6 ps worst of ten seeds, and both are met at the three corners.
 
-At the four crossings of ``make crossed`` the bench stops before it reports, because the crossings' deskew
-netlist holds no ``sdly``, so no deskew row is measured there (``build/signoff/crossed-deskew``). Before it
-stopped, the ``dly`` sweep printed no lost or added pulse at any crossing, a largest step of at most 3.72 ps,
-a range of at least 189.7 ps and a slowest stage edge of at most 16.2 ps.
+At the four crossings of ``make crossed``, at the first estimate of the wire loads, the bench stops before
+it reports, because the crossings' deskew netlist holds no ``sdly``, so no deskew row is measured there
+(``build/signoff/crossed-deskew``). Before it stopped, the ``dly`` sweep printed no lost or added pulse at
+any crossing, a largest step of at most 3.72 ps, a range of at least 189.7 ps and a slowest stage edge of
+at most 16.2 ps.
 
 Strobe delay and trim
 ---------------------
 
-Run: bench ``deskew`` at every corner (run folders ``build/signoff/dly2-deskew-<corner>``), transistors
-(schematic), whose ``sdly`` and trim parts call ``benches/strobe_parts.py``. ``sdly`` is driven by the
-converter through ``stbgate`` and loaded by ``clkbuf``. Its figures at every code are composed from runs at
-codes 0, 63, 42 and 21 and checked at code 31, where they agree within 0.13 ps. The trim runs each code for
-two strobe periods and reads the rising clk edge against the rising clkb edge, the two edges on which the
-samplers fire, against code 8. The last column gives the span of the mean of both edges. These parts took
-45 to 53 CPU seconds of each corner's run.
+Run: bench ``deskew`` at every corner (``runs/wireload_2.txt``, run folder ``build/signoff/wireload-2``),
+transistors (schematic), whose ``sdly`` and trim parts call ``benches/strobe_parts.py``. ``sdly`` is
+driven by the converter through ``stbgate`` and loaded by ``clkbuf``. Its figures at every code are
+composed from runs at codes 0, 63, 42 and 21 and checked at code 31, where they agree within 0.07 ps. The
+trim runs each code for four strobe periods, so that a load switched in has settled
+(``doc/failures/trim-settle-wire-load.rst``), and reads the rising clk edge against the rising clkb edge,
+the two edges on which the samplers fire, against code 8. The last column gives the span of the mean of
+both edges. These parts took 35 to 42 CPU seconds of each corner's run.
 
 .. list-table::
    :header-rows: 1
@@ -464,69 +478,71 @@ samplers fire, against code 8. The last column gives the span of the mean of bot
      - sdly smallest step (ps)
      - Slowest stage 20-80 % edge (ps)
      - Trim span of the rising edges against code 8 (ps)
-     - Trim largest step (ps)
-     - Trim smallest step (ps)
+     - Trim largest step of the rising edges (ps)
+     - Trim smallest step of the rising edges (ps)
      - Trim span, mean of both edges (ps)
    * - tt
-     - 150.2
-     - 2.68
-     - 2.08
+     - 149.1
+     - 2.69
+     - 2.03
      - 12.5
-     - -6.13 to +5.27
-     - 0.84
-     - 0.71
-     - 11.23
+     - -5.69 to +4.99
+     - 0.76
+     - 0.67
+     - 10.38
    * - ss_hot
-     - 237.9
-     - 3.94
-     - 2.93
-     - 19.1
-     - -8.89 to +7.85
-     - 1.19
-     - 1.07
-     - 17.20
+     - 236.1
+     - 3.87
+     - 2.88
+     - 19.2
+     - -8.30 to +7.40
+     - 1.14
+     - 0.97
+     - 16.00
    * - ss_cold
-     - 212.3
-     - 3.60
-     - 3.06
-     - 15.3
-     - -8.81 to +7.77
-     - 1.15
-     - 1.07
-     - 16.17
+     - 210.7
+     - 3.58
+     - 3.07
+     - 15.4
+     - -8.14 to +7.25
+     - 1.06
+     - 0.94
+     - 14.96
    * - ff_cold
-     - 92.6
-     - 2.00
-     - 1.32
-     - 8.5
-     - -3.90 to +3.29
-     - 0.60
+     - 92.0
+     - 1.79
+     - 1.23
+     - 8.6
+     - -3.60 to +3.14
+     - 0.53
+     - 0.38
+     - 6.30
+   * - ff_hot
+     - 104.7
+     - 1.79
+     - 1.33
+     - 10.3
+     - -3.82 to +3.28
+     - 0.54
      - 0.43
      - 6.86
-   * - ff_hot
-     - 105.9
-     - 1.84
-     - 1.22
-     - 10.2
-     - -4.22 to +3.58
-     - 0.66
-     - 0.44
-     - 7.63
 
 The plan asks for an ``sdly`` range of at least 86 ps at the fast corners, a step of at most 4.5 ps and a
 stage edge of at most 25 ps at the slow corners, and a trim of about 8 ps each way in steps of at most 1.2
 ps at the slow corners. ``sdly`` meets them at every corner, and the ``sdly_edge`` row (at most 25 ps) is
-met with 19.1 ps at ss_hot. The trim moves the rising edges by 7.77 to 8.89 ps each way at the slow corners
-in steps of at most 1.19 ps, and it is monotonic at every corner. Its third stages carry 20 PMOS fins so that
-each load moves both edges of clk alike (``doc/failures/clkbuf-trim-rising-edges.rst``).
+met with 19.2 ps at ss_hot. The trim moves the rising edges by 7.25 to 8.30 ps each way at the slow
+corners in steps of at most 1.14 ps, and it is monotonic at every corner. Its third stages carry 40 PMOS
+fins so that each load moves both edges of clk alike (``doc/failures/clkbuf-trim-rising-edges.rst``). Its
+four trim elements were set again at the sign-off wire loads, from the weights that the doubled buffer
+measured at ss_hot, because the wire on an element's plate does not scale with its weight
+(``doc/failures/clkbuf-trim-wire-load.rst``, ``doc/failures/clock-drivers-wire-load.rst``).
 
 The strobe's duty-cycle error is the largest error of the sampling intervals at the sampler clock pins,
 rising clk to rising clkb and back, through ``c2c``, ``stbgate``, ``sdly`` at code 63 and ``clkbuf`` at trim
 8. The ``mismatch`` bench gives it with no mismatch and worst of ten fixed seeds at tt, ss_hot and ss_cold
-(``runs/mismatch.txt``, transistors, schematic), with threshold mismatch on the 214 transistors of the
-strobe path at 15 mV times the square root of 2/nfin. The ff_cold figure with no mismatch is from a trim run
-of ``benches/strobe_parts.py`` (``build/signoff/centre-trim``). The budgets are 2 ps with no mismatch and 5 ps
-worst of ten seeds.
+(``runs/wireload_2.txt``, transistors, schematic), with threshold mismatch on the 214 transistors of the
+strobe path at 15 mV times the square root of 2/nfin. The fast corners are not run. The budgets are 2 ps
+with no mismatch and 5 ps worst of ten seeds.
 
 .. list-table::
    :header-rows: 1
@@ -536,38 +552,38 @@ worst of ten seeds.
      - Duty-cycle error, worst of ten seeds (ps)
      - High phase of clk against half a period, no mismatch (ps)
    * - tt
-     - 0.17
-     - 1.77 (seed 6)
-     - -1.43
+     - 0.15
+     - 1.81 (seed 6)
+     - -1.60
    * - ss_hot
-     - 0.26
-     - 3.25 (seed 6)
-     - -2.69
+     - 0.25
+     - 3.50 (seed 6)
+     - -2.92
    * - ss_cold
-     - 0.16
-     - 2.51 (seed 6)
-     - -1.83
+     - 0.14
+     - 2.67 (seed 6)
+     - -2.13
    * - ff_cold
-     - 0.13
      - not run
-     - -1.03
+     - not run
+     - not run
    * - ff_hot
      - not run
      - not run
      - not run
 
 Both budgets are met where they were run. The samplers fire on the rising edges alone, so the high phase,
-up to 2.69 ps short of half a period at ss_hot, does not enter the sampling intervals. It does enter the
+up to 2.92 ps short of half a period at ss_hot, does not enter the sampling intervals. It does enter the
 ``clocking`` bench's duty figure below.
 
 Strobe clocking and capture
 ---------------------------
 
-Run: benches ``capture`` and ``clocking`` at every corner (run folders ``build/signoff/cap2-capture`` and
-``build/signoff/cap2-clocking``), transistors (schematic), with the deser's odd-bit latch and the widened
-``clkbuf``. ``capture`` runs 128 PRBS7 bits at 12.8 Gb/s through two samplers and ``deser``, clocked
-through ``clkbuf``, the clock lines and ``clkdiv``, and found no error at any corner in 101 to 161 CPU
-seconds a corner.
+Run: benches ``capture`` and ``clocking`` at every corner (``runs/wireload_2.txt``, run folder
+``build/signoff/wireload-2``), transistors (schematic), with the deser's odd-bit latch and the clock
+drivers of the sign-off wire loads. ``capture`` runs 128 PRBS7 bits at 12.8 Gb/s through two samplers and
+``deser``, clocked through ``clkbuf``, the clock lines and ``clkdiv``, and found no error at any corner in
+94 to 143 CPU seconds a corner.
 
 .. list-table::
    :header-rows: 1
@@ -578,37 +594,45 @@ seconds a corner.
      - Sampler clock to q (ps)
    * - tt
      - 0
-     - 232.9
-     - 26.5
+     - 235.4
+     - 30.7
    * - ss_hot
      - 0
-     - 200.4
-     - 36.7
+     - 211.5
+     - 51.1
    * - ss_cold
      - 0
-     - 209.2
-     - 34.2
+     - 215.8
+     - 41.8
    * - ff_cold
      - 0
-     - 254.0
-     - 17.9
+     - 257.2
+     - 23.6
    * - ff_hot
      - 0
-     - 250.3
-     - 20.4
+     - 250.5
+     - 24.7
 
-With the earlier odd-bit flop and the widened ``clkbuf``, ``capture`` read 5 errors in 128 bits at ss_hot,
-all on odd bits, because the flop had too little setup time for the falling-edge sampler's latest outputs.
-The latch lets a late bit through while clk is high and closes before the next one arrives. Its smallest
-margins are 91.6 ps from input change to close at ss_hot with trim 0 and 23.7 ps from close to the next
-input change at ff_cold with trim 15 (``doc/failures/deser-odd-retime-setup.rst``).
+At twice the wire loads the earlier clock drivers left the clock edges slow, and ``capture`` read 26 errors
+at ss_hot and 10 at ss_cold, ``clocking`` 4 and 3 divider errors. The last stages of ``clkbuf`` were
+doubled, and the line drivers of ``clkdiv`` went from 12 to 32 n and 40 p fins behind a taper and two
+delay stages, which keep the even bit's setup at the deser's c2 flops at 50.8 ps at ss_hot
+(``doc/failures/clock-drivers-wire-load.rst``). The samplers' own nets carry twice the wire too, so a
+decision now takes up to 51.1 ps at ss_hot, against 36.7 ps at the first estimate.
 
-``clocking`` opens the gate with the divider reset held and releases it 17 strobe cycles later, and took 59
-to 79 CPU seconds a corner. At every corner there were no runt pulses and no divider errors, and alive
-divided the ungated strobe by 64. The duty-cycle figure is the worst of the sampling intervals and the high
-phases. At ss_hot it rose from 1.85 ps with the earlier ``clkbuf`` to 3.63 ps. With the widened buffer the
-high phase of clk at the pins is 2.69 ps short of half a period at ss_hot, while the sampling intervals stay
-within 0.26 ps of it (``mismatch`` bench, no mismatch). No row of the specification holds the high phase.
+With the earlier odd-bit flop and the widened ``clkbuf``, at the first estimate of the wire loads,
+``capture`` read 5 errors in 128 bits at ss_hot, all on odd bits, because the flop had too little setup
+time for the falling-edge sampler's latest outputs. The latch lets a late bit through while clk is high
+and closes before the next one arrives. Its smallest margins are 91.6 ps from input change to close at
+ss_hot with trim 0 and 23.7 ps from close to the next input change at ff_cold with trim 15
+(``doc/failures/deser-odd-retime-setup.rst``).
+
+``clocking`` opens the gate with the divider reset held and releases it 17 strobe cycles later, and took
+69 to 79 CPU seconds a corner. At every corner there were no runt pulses and no divider errors, and alive
+divided the ungated strobe by 64. The duty-cycle figure is the worst of the sampling intervals and the
+high phases, 3.61 ps at ss_hot. The high phase of clk at the pins is 2.92 ps short of half a period at
+ss_hot, while the sampling intervals stay within 0.25 ps of it (``mismatch`` bench, no mismatch). No row
+of the specification holds the high phase.
 
 .. list-table::
    :header-rows: 1
@@ -617,43 +641,44 @@ within 0.26 ps of it (``mismatch`` bench, no mismatch). No row of the specificat
      - Clock skew (ps)
      - Clock duty error (ps)
    * - tt
-     - 1.81
-     - 2.22
+     - 1.78
+     - 2.49
    * - ss_hot
-     - 3.12
-     - 3.63
+     - 3.33
+     - 3.61
    * - ss_cold
-     - 2.01
-     - 2.65
+     - 2.54
+     - 3.01
    * - ff_cold
-     - 1.10
-     - 2.07
+     - 1.28
+     - 1.94
    * - ff_hot
-     - 1.50
-     - 2.05
+     - 1.27
+     - 1.92
 
-At the four crossings of ``make crossed`` (run folders ``build/signoff/crossed-capture`` and
-``build/signoff/crossed-clocking``, schematic) capture found no error in 128 bits and clocking no runt pulse
-or divider error, with a clock duty error of at most 2.79 ps.
+At the four crossings of ``make crossed``, at the first estimate of the wire loads and with the earlier
+clock drivers (run folders ``build/signoff/crossed-capture`` and ``build/signoff/crossed-clocking``,
+schematic) capture found no error in 128 bits and clocking no runt pulse or divider error, with a clock
+duty error of at most 2.79 ps.
 
 Lane
 ----
 
-Run: bench ``lane_long`` at every corner (``runs/lane_long.txt``) and bench ``lane_short`` at tt
-(``runs/lane_short.txt``), transistors (schematic). Each run first simulates the lane's blocks at its corner
-and builds the link model's tables from them. Those tables keep the strobe's offset and duty-cycle error at
-their measured values, because the transistor lane has no mismatch. The RTL then trains in Icarus on the
-tables with zero skew on every bit. D3 and the strobe run as transistors at D3's trained deskew code and at
-the trained strobe code and trim, from the far die's predriver through the channel's ladder to the deser
-outputs. D2 and D4 are current-mode bench sources with their own PRBS7 on the coupled line, and the other
-seven bits load every clock line with their clock-pin charge, measured at the same corner. The drivers run
-at slew code 0 on the long channel and at code 1 on the short hop.
+Run: bench ``lane_long`` at every corner and bench ``lane_short`` at tt (``runs/wireload_2.txt``, run
+folder ``build/signoff/wireload-2``), transistors (schematic) at the sign-off wire loads. Each run first
+simulates the lane's blocks at its corner and builds the link model's tables from them. Those tables keep
+the strobe's offset and duty-cycle error at their measured values, because the transistor lane has no
+mismatch. The RTL then trains in Icarus on the tables with zero skew on every bit. D3 and the strobe run
+as transistors at D3's trained deskew code and at the trained strobe code and trim, from the far die's
+predriver through the channel's ladder to the deser outputs. D2 and D4 are current-mode bench sources with
+their own PRBS7 on the coupled line, and the other seven bits load every clock line with their clock-pin
+charge, measured at the same corner. The drivers run at slew code 0 on the long channel and at code 1 on
+the short hop.
 
 Each run simulates 188 bits and compares 128 of them after the bring-up, which takes the first 60. That
-shows the lane working but proves no low error rate. ss_hot, tt and ss_cold ran one corner a run, ff_cold
-and ff_hot ran in one run, and the short hop ran at tt. All six runs had the present cells, with the
-coarse-and-fine ``dly``, the widened ``clkbuf`` and the deser's odd-bit latch. Every table in this section
-comes from the run folders named in the first one.
+shows the lane working but proves no low error rate. All six runs were one run of ``make wireload-leg
+FACTOR=2`` with the present cells, among them the clock drivers of the sign-off wire loads. Every table in
+this section comes from that run.
 
 .. list-table::
    :header-rows: 1
@@ -667,63 +692,65 @@ comes from the run folders named in the first one.
      - Model eye height (mVppd)
      - Model against transistors (%)
    * - tt, long
-     - ``build/signoff/lane2-latch-long-tt``
+     - ``build/signoff/wireload-2``
      - 0
      - 128 of 188
-     - 86.31
-     - 0.7142
-     - 84.96
-     - 1.57
+     - 86.36
+     - 0.7136
+     - 85.01
+     - 1.56
    * - ss_hot, long
-     - ``build/signoff/lane2-latch-long-ss_hot``
-     - 0
+     - ``build/signoff/wireload-2``
+     - 1
      - 128 of 188
-     - 80.24
-     - 0.6539
-     - 82.23
-     - 2.48
+     - 80.00
+     - 0.6521
+     - 82.14
+     - 2.67
    * - ss_cold, long
-     - ``build/signoff/lane2-latch-long-ss_cold``
+     - ``build/signoff/wireload-2``
      - 0
      - 128 of 188
-     - 66.29
-     - 0.6903
-     - 64.04
-     - 3.40
+     - 66.19
+     - 0.6897
+     - 64.01
+     - 3.28
    * - ff_cold, long
-     - ``build/signoff/int-lane-ff``
+     - ``build/signoff/wireload-2``
      - 0
      - 128 of 188
-     - 79.54
-     - 0.7003
-     - 74.12
-     - 6.82
+     - 79.51
+     - 0.7004
+     - 74.13
+     - 6.76
    * - ff_hot, long
-     - ``build/signoff/int-lane-ff``
+     - ``build/signoff/wireload-2``
      - 0
      - 128 of 188
-     - 105.98
-     - 0.7177
-     - 106.67
-     - 0.65
+     - 105.93
+     - 0.7175
+     - 106.64
+     - 0.66
    * - tt, short
-     - ``build/signoff/lane2-final-short-tt``
+     - ``build/signoff/wireload-2``
      - 0
      - 128 of 188
-     - 225.25
-     - 0.7154
-     - 223.91
-     - 0.60
+     - 224.97
+     - 0.7129
+     - 223.86
+     - 0.50
 
 Both eyes are taken over every simulated bit after the first 12, the model's for the same bit pattern as
 the transistors'. The last column is the difference of the two eye heights as a share of the transistors'.
 No row holds the model's eye width, which is 0.682 to 0.711 UI on the long channel and 0.906 UI on the
-short hop, against 0.654 to 0.718 UI and 0.715 UI on the transistors.
+short hop, against 0.652 to 0.718 UI and 0.713 UI on the transistors.
 
 The specification asks, on the long channel, for no errors over at least 127 PRBS7 bits at every corner, a
 pad eye of at least 50 mVppd and 0.55 UI at the slow corners, at most 0.6 pJ per data bit at typical, a
 latency of at most 5 ns and a model within 20 % of the transistors. On the short hop it asks for no errors
-over at least 127 bits at typical. Every one of these rows is met in the runs above.
+over at least 127 bits at typical. Every one of these rows is met in the runs above but prbs_long. At
+ss_hot the long channel read 1 error in 128 bits, a lone weak 1 after four 0s that the data path lost ahead of the samplers (``doc/failures/lane-lone-pulse-wire-load.rst``), so prbs_long is missed at the sign-off wire loads. At the first estimate of the wire loads, with the
+earlier clock drivers, the same bench read no error at any corner (``runs/lane_long.txt``).
 
 Codes and sampling phase
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -742,66 +769,67 @@ The deskew codes are those that the training set for all eight bits. Only D3 run
      - Measured less predicted (ps)
      - Phase over every crossing (UI)
    * - tt, long
-     - 25 on every bit
-     - 11
-     - 7
-     - 0.4484
-     - 0.4345
-     - -1.09
-     - 0.3800
-   * - ss_hot, long
-     - 8, 8, 8, 9, 9, 8, 8, 8
-     - 10
-     - 7
-     - 0.4247
-     - 0.4169
-     - -0.61
-     - 0.3408
-   * - ss_cold, long
-     - 33, 32, 32, 32, 32, 32, 32, 33
-     - 12
-     - 6
-     - 0.4760
-     - 0.4624
-     - -1.06
-     - 0.3996
-   * - ff_cold, long
-     - 65, 67, 67, 66, 66, 67, 67, 65
+     - 26, 25, 25, 26, 26, 25, 25, 26
      - 14
      - 7
-     - 0.4843
-     - 0.4677
-     - -1.30
-     - 0.4193
-   * - ff_hot, long
-     - 17, 18, 18, 17, 17, 18, 18, 17
-     - 11
+     - 0.4385
+     - 0.4290
+     - -0.75
+     - 0.3737
+   * - ss_hot, long
+     - 10 on every bit
+     - 13
      - 7
-     - 0.4432
-     - 0.4341
-     - -0.71
-     - 0.3810
+     - 0.4238
+     - 0.4335
+     - +0.76
+     - 0.3556
+   * - ss_cold, long
+     - 33, 34, 34, 33, 33, 34, 34, 33
+     - 15
+     - 5
+     - 0.4682
+     - 0.4521
+     - -1.26
+     - 0.3857
+   * - ff_cold, long
+     - 65, 66, 66, 65, 65, 66, 66, 65
+     - 16
+     - 6
+     - 0.4681
+     - 0.4572
+     - -0.85
+     - 0.4088
+   * - ff_hot, long
+     - 17 on every bit
+     - 12
+     - 7
+     - 0.4191
+     - 0.4063
+     - -1.00
+     - 0.3527
    * - tt, short
      - 25 on every bit
-     - 44
-     - 6
-     - 0.4591
-     - 0.4700
-     - +0.85
-     - 0.3681
+     - 46
+     - 7
+     - 0.4388
+     - 0.4486
+     - +0.77
+     - 0.3456
 
 The predicted phase is the model's sampling phase of D3 at the trained codes, the mean of both samplers,
 from path delays that the channel's own pad waveform drives. The measured phase is the mean phase of the
 rising clk and clkb edges at D3's sampler clock pins after the last data crossing at the sampler input. It
 counts only the crossings that end a 0-1-0 or 1-0-1 pattern, about a quarter of them, because the model's
 phases run from the crossing of a toggling pattern. Through the line a crossing after a run of equal bits
-comes later, so over every crossing the phase is 0.048 to 0.076 UI (3.8 to 5.9 ps) earlier on the long
-channel and 0.102 UI on the short hop.
+comes later, so over every crossing the phase is 0.048 to 0.078 UI (3.8 to 6.1 ps) earlier on the long
+channel and 0.103 UI on the short hop.
 
 The timing budget gives 3 ps to the difference between the predicted and the measured phase, and every run
 is within it. Each sampler alone is further off. On the long channel the rising-edge sampler's clk edge
-comes 2.5 to 4.0 ps earlier than predicted and the falling-edge sampler's clkb edge 0.5 to 1.7 ps later. On
-the short hop they come 0.9 ps earlier and 2.8 ps later.
+comes 2.4 to 4.2 ps earlier than predicted at four corners and 0.3 ps later at ss_hot, and the
+falling-edge sampler's clkb edge 0.8 to 1.4 ps later. On the short hop they come 0.6 ps earlier and 2.3 ps
+later.
 
 Latency and energy
 ~~~~~~~~~~~~~~~~~~
@@ -816,41 +844,41 @@ Latency and energy
      - Pad to the taking rdclk edge (ns)
      - Energy (pJ/bit)
    * - tt, long
-     - 3.328
-     - 3.131
-     - 197.6
-     - 1.258
-     - 0.283
+     - 3.348
+     - 3.150
+     - 198.8
+     - 1.277
+     - 0.294
    * - ss_hot, long
-     - 3.499
-     - 3.165
-     - 333.4
-     - 1.293
-     - 0.249
+     - 3.532
+     - 3.196
+     - 336.2
+     - 1.324
+     - 0.260
    * - ss_cold, long
-     - 3.444
-     - 3.204
-     - 239.9
-     - 1.331
-     - 0.242
+     - 3.473
+     - 3.232
+     - 241.4
+     - 1.360
+     - 0.254
    * - ff_cold, long
-     - 3.218
-     - 3.135
-     - 82.6
-     - 1.262
-     - 0.324
+     - 3.230
+     - 3.145
+     - 84.6
+     - 1.272
+     - 0.334
    * - ff_hot, long
-     - 3.252
-     - 3.084
-     - 167.8
-     - 1.211
-     - 0.340
+     - 3.264
+     - 3.094
+     - 170.1
+     - 1.221
+     - 0.351
    * - tt, short
-     - 3.323
-     - 3.126
-     - 197.6
-     - 1.253
-     - 0.311
+     - 3.342
+     - 3.142
+     - 200.6
+     - 1.269
+     - 0.322
 
 The latency runs from the pad crossing that starts a word's first bit to the rdclk edge at which the word's
 output register holds it. The transistors give the time to the rdclk edge that takes the deser's group, and
@@ -874,39 +902,39 @@ table gives the supply power of each part before sharing.
      - Bias, each die (mW)
    * - tt, long
      - 1.96
-     - 0.80
+     - 0.83
      - 2.08
-     - 4.46
+     - 5.38
      - 0.145
    * - ss_hot, long
      - 1.75
-     - 0.70
+     - 0.73
      - 1.85
-     - 3.89
+     - 4.77
      - 0.121
    * - ss_cold, long
      - 1.66
-     - 0.71
+     - 0.74
      - 1.75
-     - 3.87
+     - 4.79
      - 0.126
    * - ff_cold, long
      - 2.19
-     - 0.96
+     - 0.98
      - 2.33
-     - 5.34
+     - 6.21
      - 0.164
    * - ff_hot, long
      - 2.40
-     - 0.91
+     - 0.94
      - 2.56
-     - 5.37
+     - 6.24
      - 0.162
    * - tt, short
      - 2.11
-     - 0.81
+     - 0.84
      - 2.25
-     - 5.97
+     - 6.84
      - 0.145
 
 CPU time
@@ -921,40 +949,41 @@ CPU time
      - Lane transient (s)
      - Whole run (s)
    * - tt, long
-     - 203.8
-     - 1.7
-     - 742.9
-     - 950.6
+     - 232.5
+     - 2.0
+     - 599.9
+     - 836.1
    * - ss_hot, long
-     - 192.4
-     - 1.1
-     - 831.2
-     - 1027.2
+     - 219.5
+     - 1.7
+     - 598.7
+     - 822.0
    * - ss_cold, long
-     - 266.0
-     - 1.3
-     - 788.5
-     - 1058.5
+     - 281.9
+     - 1.4
+     - 660.4
+     - 945.7
    * - ff_cold, long
-     - 186.8
-     - 3.1
-     - 869.5
-     - 1061.8
+     - 219.1
+     - 2.6
+     - 639.3
+     - 862.6
    * - ff_hot, long
-     - 189.2
-     - 2.7
-     - 850.9
-     - 1045.1
+     - 216.9
+     - 2.3
+     - 604.2
+     - 825.4
    * - tt, short
-     - 213.2
-     - 3.1
-     - 847.6
-     - 1066.8
+     - 244.9
+     - 2.5
+     - 595.3
+     - 844.6
 
 Every transient took 7367 time points at its 2 ps step limit, with none rejected. A lane run is held to 16
-CPU minutes (960 s), and only the long channel at tt keeps to it. The other long-channel runs took 1027 to
-1062 s and the short hop 1067 s, so the lane's CPU time stays open in ``signoff/pending``
-(lane-block-time).
+CPU minutes (960 s), and every run above keeps to it. At the first estimate of the wire loads the
+long-channel runs took 951 to 1062 s and the short hop 1067 s (``runs/lane_long.txt``,
+``runs/lane_short.txt``), and in the CI run of commit 776f922 976 to 1122 s (``runs/ci.txt``), so the
+lane's CPU time stands in ``signoff/pending`` (lane-block-time).
 
 Earlier runs with the odd-bit flop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -963,12 +992,15 @@ Before the deser's odd-bit latch, ``lane_long`` ran at tt, ss_hot and ss_cold wi
 flop, and at ff_cold and ff_hot with the latch (``build/signoff/lane2-final-long-<corner>``, schematic, in
 ``runs/lane_long.txt``). Those five runs also had the self-biased ``c2c`` that was later withdrawn
 (``doc/failures/crossed-rxfe-duty-cycle.rst``), and their other cells were the present ones. They read
-23 errors in 128 bits at ss_hot and none at the other four corners. Every error lay on a bit of the falling-edge sampler, which had decided it correctly, and the
+23 errors in 128 bits at ss_hot and none at the other four corners. Every error lay on a bit of the
+falling-edge sampler, which had decided it correctly, and the
 flop's master missed the late bit at the rising clk edge (``doc/failures/lane-odd-retime.rst``). The
-present run at ss_hot trained to the same codes and read no error.
+run with the latch at ss_hot, at the first estimate of the wire loads, trained to the same codes and read no
+error.
 
-Eye at the receiver pads and at the sampler input, long channel, tt. The plot is from the present lane's run
-at tt (``build/signoff/lane2-latch-long-tt``), with 128 bits compared of 188 simulated, and ``make lane`` draws it again.
+Eye at the receiver pads and at the sampler input, long channel, tt. The plot is from the lane's run at tt
+at the sign-off wire loads (``build/signoff/wireload-2``, schematic), with 128 bits compared of 188
+simulated, and ``make lane`` draws it again.
 
 .. image:: img/eye_long_tt.png
 
@@ -978,9 +1010,10 @@ Logic
 The logic is synthesisable SystemVerilog under ``rtl/``, with ``ranzel_logic`` as its top, and its guide is
 ``doc/logic.rst``. ``make synth`` maps it with Yosys onto the kit's slow RVT libraries in 7,885 cells, 1,326
 of them flip-flops, with no latch. The ``logic`` bench runs 75 cases in Icarus around a behavioural front
-end (logic, not transistors, run folder ``build/signoff/int-logic``, 160.5 CPU seconds), and none fails.
+end (logic, not transistors, run folder ``build/signoff/s3-logic``, 128.1 CPU seconds), and none fails.
 Its 60 trainings, 20 skew seeds on each of the tables that ``make tables`` wrote from the model at tt,
-ss_hot and ff_cold, leave a residual skew of at most 0.0714, 0.0720 and 0.0850 UI. Its 15 edge cases, on
+ss_hot and ff_cold at the sign-off wire loads (``runs/model.txt``), leave a residual skew of at most
+0.0745, 0.0619 and 0.0925 UI. Its 15 edge cases, on
 tables written with the model's functions, include two samplers' windows 10 ps wide and 13 ps apart at trim
 8, which strobe centring pairs and the trim brings to 1.0 ps apart. The ``reset`` bench finds no unknown
 output among 349 checked after reset.
@@ -1173,11 +1206,11 @@ that a whole bring-up takes 4,000 to 5,000 ``clk`` cycles.
 Channels
 --------
 
-Run: ``python3 -m channel.build`` (model, scikit-rf). Both channels are RLGC ladders with skin and dielectric
-loss, a 1 nH bond wire and a 150 fF pad at each end of every conductor. The ngspice ladder's pulse response
-agrees with an inverse FFT of the scikit-rf S21 within 0.1 % of the peak (``tests/test_channel.py``). The
-plain sections between lossy ones run as one lossless line a conductor, which took the long channel's
-ladder from 5312 to 2392 elements.
+Run: ``python3 -m channel.build`` (model, scikit-rf). Both channels are RLGC ladders with skin and
+dielectric loss, a 1 nH bond wire and a 150 fF pad at each end of every conductor. The ngspice ladder's
+pulse response agrees with an inverse FFT of the scikit-rf S21 within 0.1 % of the peak
+(``tests/test_channel.py``). The plain sections between lossy ones run as one lossless line a conductor,
+which took the long channel's ladder from 5312 to 2392 elements.
 
 .. list-table::
    :header-rows: 1

@@ -29,16 +29,16 @@ First review
        range at the fast corners.
      - A 7-bit code whose top three bits drive seven equal units, so the step stays near the mean.
      - ``deskew`` bench at every corner (rows deskew_step, deskew_range, deskew_monotonic). The
-       coarse-and-fine ``dly`` of DR18 meets all three, with a largest step of 3.70 ps at ff_hot and a
-       smallest of 0.89 ps at ff_cold (``build/signoff/dly2-deskew-<corner>``, schematic).
+       coarse-and-fine ``dly`` of DR18 meets all three, with a largest step of 4.34 ps at ff_hot and a
+       smallest of 0.84 ps at ff_cold (``runs/wireload_2.txt``, schematic).
    * - DR2
      - serious
      - At ff_cold a range of 1.02 UI holds only parts of two eyes when a bit's eye centre lies near code 0,
        so centring lands 0.12 to 0.14 UI off and residual skew fails for about half of all skew draws.
      - Range of at least 1 UI plus the widest eye at the fast corners, now 2 UI after R1.
-     - ``deskew`` range at ff_cold and ff_hot, 172.6 and 193.8 ps (schematic). The model bench's
-       residual_skew over 20 seeds is at most 0.085 UI at the five corners (``runs/model.txt``,
-       ``runs/model_corners.txt``, model).
+     - ``deskew`` range at ff_cold and ff_hot, 175.1 and 196.4 ps (schematic). The model bench's
+       residual_skew over 20 seeds is at most 0.0925 UI at the five corners (model). Both are from
+       ``runs/wireload_2.txt``.
    * - DR3
      - serious
      - The model's sampling phase left out the strobe's gate, buffer, wire and loads (40 to 60 ps at the
@@ -48,9 +48,10 @@ First review
        strobe codes, with the lane's own loads. D3 leaves the far die with no skew against the strobe.
      - ``lane_long`` trains the RTL in Icarus on the model's tables of its corner, built from its own
        block runs with the lane's loads and no skew on any bit, and runs D3 on transistors at the codes
-       found. The measured sampling phase lies 0.61 to 1.30 ps before the predicted one at the five
-       corners (``runs/lane_long.txt``, schematic) and 0.85 ps after it on the short hop at tt
-       (``runs/lane_short.txt``). Both read 0 errors in 128 bits (DR13, DR22).
+       found. The measured sampling phase lies 0.75 to 1.26 ps before the predicted one at four corners
+       and 0.76 ps after it at ss_hot on the long channel, and 0.77 ps after it on the short hop at tt
+       (``runs/wireload_2.txt``, schematic). The short hop and the long channel at four corners read 0
+       errors in 128 bits, and the long channel at ss_hot 1 (DR13, DR22).
    * - DR4
      - serious
      - Centring the strobe before deskew needs a window common to all eight bits, which exists in only 0.6
@@ -58,9 +59,9 @@ First review
      - Centre the strobe on one reference bit with every deskew code at mid-range, then deskew each bit,
        then align the lanes with the bit-slip.
      - The logic bench trains over 20 skew seeds at tt, ss_hot and ff_cold on the tables of
-       ``make tables`` (logic). All 60 trainings pass, with a worst residual of 0.085 UI (ff_cold), and
-       so do its 15 edge cases (``build/signoff/int-logic``). The model's residual_skew after the same
-       training is at most 0.085 UI at the five corners, with no training failed (model).
+       ``make tables`` (logic). All 60 trainings pass, with a worst residual of 0.0925 UI (ff_cold), and
+       so do its 15 edge cases (``build/signoff/s3-logic``, on the tables of the sign-off wire loads). The model's residual_skew after the same training is at most 0.0925 UI at the five
+       corners, with no training failed (``runs/wireload_2.txt``, model).
    * - DR5
      - serious
      - A binary code step from 31 to 32 switches six loads; an edge in flight sees a mix of old and new
@@ -88,11 +89,10 @@ First review
      - Termination switch of at most 3 % of a leg, pulse responses at least 32 UI long, and a leg trim if
        the eye rows miss at ss_hot.
      - ``rxfe`` bench prints the switch resistance at every corner, at most 1.29 ohm (ss_hot).
-       ``lane_long`` gives a pad eye of 80.24 mVppd and 0.654 UI at ss_hot and 66.29 mVppd and 0.690 UI
-       at ss_cold (``build/signoff/lane2-latch-long-ss_hot`` and ``build/signoff/lane2-latch-long-ss_cold``,
-       schematic), so the leg trim was not added. The model's pad eye is within 0.65 to 6.82 % of the
-       transistors' at the five corners and 0.60 % on the short hop at tt (row model_agreement, at most
-       20 %).
+       ``lane_long`` gives a pad eye of 80.00 mVppd and 0.652 UI at ss_hot and 66.19 mVppd and 0.690 UI
+       at ss_cold (``runs/wireload_2.txt``, schematic), so the leg trim was not added. The model's pad eye
+       is within 0.66 to 6.76 % of the transistors' at the five corners and 0.50 % on the short hop at
+       tt (row model_agreement, at most 20 %).
    * - DR8
      - moderate
      - Faults aimed at a five-corner lane row repeat the lane's block work at every corner, so CI takes 24
@@ -101,8 +101,9 @@ First review
      - CI wall time, recorded in the README. A whole CI run on a clean clone of commit 776f922 took 36
        minutes (222 CPU minutes) on 8 cores, over the aim of 30, and its six lane runs of 976 to 1122 CPU s,
        five deskew runs of 573 to 620 s and three mismatch runs of 414 to 421 s are most of it
-       (``runs/ci.txt``, ci-time in ``signoff/pending``). One fault, ``word_sync_reset``, is written, and the other
-       three are not.
+       (``runs/ci.txt``, ci-time in ``signoff/pending``). That run was at the first estimate of the wire
+       loads. Three faults are written, ``word_sync_reset`` and the circuit faults of DR29 and DR30, and
+       the layout fault is not.
    * - DR9
      - moderate
      - With -30 dB from D3 and D4, both switching at the strobe's crossing move every sampling instant by
@@ -111,24 +112,25 @@ First review
        strobe into the model and the budget.
      - Channel tests of both coupling figures. The model takes the strobe's crosstalk jitter from the
        D3-to-strobe response, 1.85 to 2.09 ps at the five corners, and narrows each sampler's window by
-       it (model).
+       it (``runs/wireload_2.txt``, model).
    * - DR10
      - moderate
      - With equal predriver capacitors the PMOS gates cross where both switches are off, the tail
        collapses for part of each slow edge and the common mode moves about 65 mV.
      - Make-before-break predriver, whose slew capacitors act only on the gate that turns its switch off.
      - ``driver`` bench prints the tail node minimum and the common-mode ripple over PRBS7 at the slowest
-       code, at least 0.437 V and at most 57.7 mV (ff_cold) on the schematic.
+       code, at least 0.436 V (ss_hot) and at most 59.0 mV (ff_cold) on the schematic
+       (``runs/wireload_2.txt``). The planted fault of DR30 checks that a swapped predriver is caught.
    * - DR11
      - moderate
      - The timing budget ignored that offset and noise narrow the eye at the decision level, and that the
        strobe's own offset moves each edge by 4.7 ps.
      - Budget the margin at the decision level, count the strobe's offset as duty-cycle error, and train on
        both edges' errors.
-     - The ``offset`` bench gives 5.885 mV for the data receiver and 6.086 mV for the strobe, worst of
-       ten seeds at tt (``runs/offset.txt``, schematic). The model's timing_margin, an estimate at the
-       decision level with 12 mV of offset, lies between -0.450 UI (ss_cold) and +0.011 UI (ff_hot),
-       short of its 0.2 UI stretch aim at every corner (model).
+     - The ``offset`` bench gives 5.91 mV for the data receiver and 5.83 mV for the strobe, worst of
+       ten seeds at tt (schematic). The model's timing_margin, an estimate at the decision level with
+       12 mV of offset, lies between -0.442 UI (ss_cold) and +0.007 UI (ff_hot), short of its 0.2 UI
+       stretch aim at every corner (model). Both are from ``runs/wireload_2.txt``.
    * - DR12
      - moderate
      - Only D3's deser loaded c2 and c4 in the lane, so the tree's capture edges came 20 to 40 ps early at
@@ -136,9 +138,9 @@ First review
      - Every clock line crosses the slices as an RC ladder loaded with the other seven bits' clock-pin
        charge, and that power is in the strobe's share.
      - ``lane_long`` measures the clock-pin charge at its corner and loads each line with it, and the
-       strobe's share of the energy holds that power. The energy is 0.283 pJ/bit at tt
-       (``build/signoff/lane2-latch-long-tt``, schematic), and the PRBS rows are met at every corner
-       (``runs/lane_long.txt``).
+       strobe's share of the energy holds that power. The energy is 0.294 pJ/bit at tt, and the PRBS
+       rows are met at every corner but ss_hot, where the long channel read 1 error in 128 bits
+       (``runs/wireload_2.txt``, schematic, DR13).
 
 Second review
 -------------
@@ -157,16 +159,17 @@ Second review
      - On the short hop at a fast corner, with D3 unskewed and another bit half a UI late, the eyes of that
        bit fall at -6 to 58 ps and 72 to 136 ps of deskew delay, and a 130 ps range holds neither whole.
      - Delay range of at least 2 UI (157 ps) at the fast corners.
-     - ``deskew`` range at ff_cold and ff_hot, 172.6 and 193.8 ps with the coarse-and-fine ``dly``
-       (schematic). Short-hop training has not been run at any corner.
+     - ``deskew`` range at ff_cold and ff_hot, 175.1 and 196.4 ps with the coarse-and-fine ``dly``
+       (schematic). ``model_short`` trains the short hop at every corner and leaves at most 0.0622 UI
+       of residual skew (model, DR28). Both are from ``runs/wireload_2.txt``.
    * - R2
      - serious
      - rdclk toggles on a c4 edge, and deser outputs that change on the same edge race the logic's flops,
        so some lanes or corners take a mix of old and new bits while every row passes.
      - The deser outputs change on the c4 edge midway between rdclk edges. The flow's input constraints
        against c8 are to be taken from the transistors at the slow and fast corners.
-     - ``capture`` bench prints the smallest time from a deser output change to an rdclk edge, 200.4 ps
-       at ss_hot and 232.9 ps at tt (``build/signoff/cap2-capture``, schematic). The lane samples the
+     - ``capture`` bench prints the smallest time from a deser output change to an rdclk edge, 211.5 ps
+       at ss_hot and 235.4 ps at tt (``runs/wireload_2.txt``, schematic). The lane samples the
        outputs just ahead of each rdclk edge. The flow constraints are not built yet.
    * - R3
      - moderate
@@ -174,9 +177,9 @@ Second review
        budget holds and no bench measures.
      - Draw thresholds in the delay line as well, and print the worst duty-cycle and data pulse-width
        errors over fixed seeds.
-     - ``mismatch`` bench over ten seeds at tt, ss_hot and ss_cold (``runs/mismatch.txt``, schematic).
-       The data pulse-width distortion through ``dly`` at code 127 is at most 4.26 ps (ss_hot) against 6
-       ps, and the strobe's duty-cycle error at the sampler clock pins at most 3.25 ps (ss_hot) against 5
+     - ``mismatch`` bench over ten seeds at tt, ss_hot and ss_cold (``runs/wireload_2.txt``, schematic).
+       The data pulse-width distortion through ``dly`` at code 127 is at most 4.63 ps (ss_hot) against 6
+       ps, and the strobe's duty-cycle error at the sampler clock pins at most 3.50 ps (ss_hot) against 5
        ps (rows data_pwd and strobe_dce). The model and the timing budget take both at these limits. The
        fast corners are not run.
    * - R4
@@ -187,9 +190,9 @@ Second review
        settled.
      - ``driver_cm`` bench at every corner into the bench load and both channels, terminated. The first
        loop had 23 degrees of phase margin on the long channel at tt. After the fix the worst overshoot
-       is 22.2 % (long channel, ss_hot) and the smallest phase margin 60.7 degrees (long channel,
+       is 22.19 % (long channel, ss_hot) and the smallest phase margin 60.6 degrees (long channel,
        ff_cold), on the schematic, and every load settles within the bench's drift check
-       (``build/signoff/blocks-driver_cm``).
+       (``runs/wireload_2.txt``).
 
 Revision after the first lane
 -----------------------------
@@ -215,15 +218,17 @@ the schematic, the logic in Icarus or the model.
        switched its inner nodes with edges up to 27 ps at ss_hot, and its largest step was 6.1 ps there.
      - Every stage's 20-80 % edge at most 20 ps at the slow corners with its largest load, more and lighter
        stages, and a step of at most 4.5 ps by design.
-     - The coarse-and-fine ``dly`` has its slowest stage edge at 17.2 ps (ss_hot) over a sweep of all 128
-       codes, each stage at its largest load, and its largest step at 3.36 ps there (``deskew`` bench,
+     - The coarse-and-fine ``dly`` has its slowest stage edge at 19.0 ps (ss_hot) over a sweep of all 128
+       codes, each stage at its largest load, and its largest step at 3.40 ps there (``deskew`` bench,
        row dly_edge, schematic). It lost or added no pulse at any corner. On the strobe path ``sdly`` has
-       its slowest stage edge at 19.1 ps and its largest step at 3.94 ps at ss_hot (row sdly_edge).
-       ``lane_long`` with these cells and the deser's odd-bit latch reads 0 errors in 128 bits compared
-       of 188 simulated at all five corners (``runs/lane_long.txt``, schematic), so prbs_long is met.
-       With the earlier odd-bit flop and a trial ``c2c`` it read 23 errors at ss_hot, all on bits that
-       the falling-edge sampler had decided correctly (``doc/failures/lane-odd-retime.rst``). A run of
-       128 bits proves no low error rate.
+       its slowest stage edge at 19.2 ps and its largest step at 3.87 ps at ss_hot (row sdly_edge).
+       ``lane_long`` with these cells, the deser's odd-bit latch and the clock drivers of DR25 reads 0
+       errors in 128 bits compared of 188 simulated at tt, ss_cold, ff_cold and ff_hot, and 1 error at
+       ss_hot, a lone weak 1 after four 0s that the data path lost ahead of the samplers (``doc/failures/lane-lone-pulse-wire-load.rst``), so prbs_long is missed at the
+       sign-off loads (``runs/wireload_2.txt``, schematic). At the first estimate of the wire loads it
+       read 0 errors at all five corners (``runs/lane_long.txt``). With the earlier odd-bit flop and a
+       trial ``c2c`` it read 23 errors at ss_hot, all on bits that the falling-edge sampler had decided
+       correctly (``doc/failures/lane-odd-retime.rst``). A run of 128 bits proves no low error rate.
    * - DR14
      - serious
      - Over ten seeds at 15 mV the 32-stage chain distorted a data pulse by up to 27 ps at ss_cold and the
@@ -232,10 +237,10 @@ the schematic, the logic in Icarus or the model.
      - Budgets of 6 ps of pulse-width distortion through ``dly`` and 5 ps of strobe duty-cycle error at
        the sampler pins, worst of ten seeds. A separate, shorter strobe delay ``sdly``. Wide devices.
      - The ``mismatch`` bench gives the worst of ten seeds at tt, ss_hot and ss_cold
-       (``runs/mismatch.txt``, schematic). The data pulse-width distortion through the coarse-and-fine
-       ``dly`` at code 127 is 2.63, 4.26 and 3.87 ps, within 6 ps (row data_pwd). The strobe's duty-cycle
-       error at the sampler clock pins is 1.77, 3.25 and 2.51 ps, within 5 ps (row strobe_dce). With no
-       mismatch they are at most 0.23 and 0.26 ps. The model takes both at their limits, and its timing
+       (``runs/wireload_2.txt``, schematic). The data pulse-width distortion through the coarse-and-fine
+       ``dly`` at code 127 is 2.77, 4.63 and 4.16 ps, within 6 ps (row data_pwd). The strobe's duty-cycle
+       error at the sampler clock pins is 1.81, 3.50 and 2.67 ps, within 5 ps (row strobe_dce). With no
+       mismatch they are at most 0.38 and 0.25 ps. The model takes both at their limits, and its timing
        margin misses its stretch aim at every corner (DR11).
    * - DR15
      - serious
@@ -245,9 +250,9 @@ the schematic, the logic in Icarus or the model.
        the Icarus bench reads them with ``$readmemh`` around a behavioural front end.
      - The ``logic`` and ``model`` benches exist. ``make tables`` writes the model's tables of tt, ss_hot
        and ff_cold into ``tests/cases/tables/`` (``runs/model.txt``). The logic bench runs 75 cases, 60
-       trainings on those tables and 15 edge cases, and fails none (``build/signoff/int-logic``, logic).
-       The model's residual skew and timing margin are recorded at all five corners (``runs/model.txt``,
-       ``runs/model_corners.txt``).
+       trainings on those tables and 15 edge cases, and fails none (``build/signoff/s3-logic``, logic).
+       The model's residual skew and timing margin are recorded at all five corners
+       (``runs/wireload_2.txt``).
    * - DR16
      - serious
      - The netlists carried no junction areas and the kit's model cards leave them at zero, so every delay,
@@ -256,9 +261,9 @@ the schematic, the logic in Icarus or the model.
        fails on a transistor without them.
      - Every transistor carries them from the rule in ``spice/ranzel.inc``, and ``tests/test_junctions.py``
        checks the netlists. With them the ``rxfe`` bandwidth fell from 29 to 62 GHz to at least 14.3 GHz,
-       and the predriver's fast edge at ss_hot grew to 22.9 ps until its data inverter was widened (19.93
-       ps, ``make blocks``, schematic). The driver, driver_cm, capture, clocking and rxfe benches ran
-       again at every corner. The coarse-and-fine ``dly`` carries them as well, and every figure of it in
+       and the predriver's fast edge at ss_hot grew to 22.9 ps until its data inverter was widened (19.97
+       ps at the sign-off wire loads, ``runs/wireload_2.txt``, schematic). The driver, driver_cm,
+       capture, clocking and rxfe benches ran again at every corner. The coarse-and-fine ``dly`` carries them as well, and every figure of it in
        this review is with them.
    * - DR17
      - moderate
@@ -266,14 +271,14 @@ the schematic, the logic in Icarus or the model.
        flow nor faults.
      - A lane run held to a CPU budget, and each run prints its CPU time. Faults go on short benches or on
        rows held at tt.
-     - ``lane_long`` took 951 CPU s at tt and 1027 to 1062 s at the other corners
-       (``runs/lane_long.txt``), of which block runs and tables took 187 to 266 s and the transient 743
-       to 870 s. ``lane_short`` took 1067 s at tt (``runs/lane_short.txt``). Only the long channel at tt
-       is within the budget of 960 s, and the rest stays open as lane-block-time in ``signoff/pending``.
-       Each transient takes 7367 time points at its 2 ps step limit, none rejected. The ``deskew`` bench
-       takes 612 to 682 CPU s a corner and the ``mismatch`` bench 466 to 480 s, against 180 s for a block
-       bench, and the ``model`` bench 201 to 280 s, within its 300 s. The present tree has no recorded CI
-       run (DR8).
+     - ``lane_long`` took 822 to 946 CPU s at the five corners, of which block runs and tables took 217
+       to 282 s and the transient 599 to 660 s, and ``lane_short`` 845 s at tt (``runs/wireload_2.txt``).
+       Every run is within the budget of 960 s, where at the first estimate of the wire loads only the long
+       channel at tt was (``runs/lane_long.txt``), and the CI run of DR8 took 976 to 1122 s
+       (lane-block-time in ``signoff/pending``). Each transient takes 7367 time points at its 2 ps
+       step limit, none rejected. The ``deskew`` bench takes 425 to 465 CPU s a corner and the
+       ``mismatch`` bench 380 to 405 s, against 180 s for a block bench, and the ``model`` bench 175 to
+       229 s, within its 300 s. The present tree has no recorded CI run (DR8).
    * - DR18
      - serious
      - Only the switched part of a loaded stage adds range, so the revised chains gave 65 to 100 ps at
@@ -281,10 +286,11 @@ the schematic, the logic in Icarus or the model.
      - ``dly`` becomes a tapped coarse chain behind a thermometer-selected multiplexer and a short fine
        section. ``sdly`` counts its range from the switched part alone.
      - The coarse-and-fine ``dly`` has 32 coarse stages tapped every two, two tap multiplexers and four
-       fine stages with switched loads. It spans 172.6 ps at ff_cold and 193.8 ps at ff_hot, over the 156
-       ps, with a largest step of 3.36 ps at ss_hot and 2.96 ps at ss_cold, under 4.5 ps (``deskew``
-       bench, schematic). ``sdly`` spans 92.6 ps at ff_cold and 105.9 ps at ff_hot, over its 86 ps. The
-       model's residual skew after training is at most 0.085 UI over the five corners (model).
+       fine stages with switched loads. It spans 175.1 ps at ff_cold and 196.4 ps at ff_hot, over the 156
+       ps, with a largest step of 3.40 ps at ss_hot and 3.00 ps at ss_cold, under 4.5 ps (``deskew``
+       bench, schematic). ``sdly`` spans 92.0 ps at ff_cold and 104.7 ps at ff_hot, over its 86 ps. The
+       model's residual skew after training is at most 0.0925 UI over the five corners (model). All are
+       from ``runs/wireload_2.txt``.
    * - DR19
      - serious
      - Delay cells of parallel unit instances would take a lane run to 24 to 42 CPU minutes.
@@ -294,26 +300,28 @@ the schematic, the logic in Icarus or the model.
        the square root of 2/nfin, and ``tests/test_mismatch.py`` checks that every transistor gets one.
        The ``offset`` and ``mismatch`` benches use it. ``rxamp`` is now one device a side with the same
        gain and bandwidth at tt as the 32-unit version (``rxfe``, schematic). The lane simulates 188
-       bits in 951 to 1062 CPU s at the five corners and in 1067 s on the short hop
-       (``runs/lane_long.txt``, ``runs/lane_short.txt``), over the 16 minutes everywhere but the long
-       channel at tt (lane-block-time in ``signoff/pending``). In the CI run of commit 776f922 a lane
-       run took 976 to 1122 CPU s (``runs/ci.txt``, DR8).
+       bits in 822 to 946 CPU s at the five corners and in 845 s on the short hop
+       (``runs/wireload_2.txt``), within the 16 minutes. In the CI run of commit 776f922 a lane run took
+       976 to 1122 CPU s (``runs/ci.txt``, DR8, lane-block-time in ``signoff/pending``).
    * - DR20
      - serious
      - With one code per bit, the strobe's duty-cycle error and its offset leave each sampler 0.13 UI from
        its eye centre, over the 0.1 UI of residual skew.
      - A 4-bit clk-to-clkb trim in ``clkbuf`` of about 8 ps each way at the slow corners, set by
        ``strobe_centre``.
-     - The rising edges on which the samplers fire span -8.89 to +7.85 ps at ss_hot and -8.81 to +7.77 ps
-       at ss_cold against trim 8, in steps of at most 1.19 ps (``deskew`` bench, schematic), after the
-       third stages of ``clkbuf`` were widened (``doc/failures/clkbuf-trim-rising-edges.rst``).
+     - The rising edges on which the samplers fire span -8.30 to +7.40 ps at ss_hot and -8.14 to +7.25 ps
+       at ss_cold against trim 8, in steps of at most 1.14 ps (``deskew`` bench, ``runs/wireload_2.txt``,
+       schematic), with the third stages of ``clkbuf`` widened
+       (``doc/failures/clkbuf-trim-rising-edges.rst``) and its trim elements set again for the sign-off
+       loads (DR25).
        ``strobe_centre`` pairs each sampler's own runs of passing codes, so it trains when the two
        samplers' windows do not overlap (``doc/failures/strobe-centre-apart-windows.rst``). The logic
        bench's case "samplers' windows apart at trim 8", with windows 10 ps wide and 13 ps apart, passes
-       with the samplers 1.0 ps apart after the trim (``build/signoff/int-logic``, logic). The strobe's
-       offset is 6.086 mV at tt (``runs/offset.txt``, schematic). With the offset at 12 mV and the
-       duty-cycle error at 5 ps, the model's residual skew is at most 0.085 UI at the five corners
-       (model).
+       with the samplers 1.0 ps apart after the trim (``build/signoff/int-logic``, logic, on the tables of the
+       first wire-load estimate; the case builds its own tables and passes again in ``build/signoff/s3-logic``). The strobe's
+       offset is 5.83 mV at tt (schematic). With the offset at 12 mV and the duty-cycle error at 5 ps,
+       the model's residual skew is at most 0.0925 UI at the five corners (model). Both are from
+       ``runs/wireload_2.txt``.
    * - DR21
      - moderate
      - The logic bench had no corners and no model tables in a clean clone, and a check written with ``!=``
@@ -323,7 +331,7 @@ the schematic, the logic in Icarus or the model.
      - ``make tables`` ran the model at tt, ss_hot and ff_cold and wrote their tables under
        ``tests/cases/tables/`` (``runs/model.txt``). The logic bench reads them and fails none of its 75
        cases, among them its own checks that it refuses a missing, a short and a garbled table
-       (``build/signoff/int-logic``, logic). ``tests/test_logic_training.py`` checks that the bench stops
+       (``build/signoff/s3-logic``, logic). ``tests/test_logic_training.py`` checks that the bench stops
        on a missing, short or unknown table.
    * - DR22
      - moderate
@@ -332,13 +340,14 @@ the schematic, the logic in Icarus or the model.
      - Path-delay runs driven by the channel's own pad waveform, and a budget line of 3 ps between
        predicted and measured phase.
      - ``lane_long`` and ``lane_short`` print both phases, from path-delay runs driven by the channel's
-       pad waveform at the corner. Measured less predicted is -1.09 ps at tt, -0.61 ps at ss_hot, -1.06
-       ps at ss_cold, -1.30 ps at ff_cold and -0.71 ps at ff_hot on the long channel
-       (``runs/lane_long.txt``) and +0.85 ps on the short hop at tt (``runs/lane_short.txt``), all
-       schematic and within the 3 ps. The measured phase counts the crossings that end a 0-1-0 or 1-0-1
-       pattern, as the model's phases run from a toggling pattern. Each sampler alone lies further off.
-       On the long channel the rising-edge sampler's edge comes 2.5 to 4.0 ps earlier than predicted and
-       the falling-edge sampler's 0.5 to 1.7 ps later. The short hop has run at tt only.
+       pad waveform at the corner. Measured less predicted is -0.75 ps at tt, +0.76 ps at ss_hot, -1.26
+       ps at ss_cold, -0.85 ps at ff_cold and -1.00 ps at ff_hot on the long channel and +0.77 ps on the
+       short hop at tt (``runs/wireload_2.txt``), all schematic and within the 3 ps. The measured phase
+       counts the crossings that end a 0-1-0 or 1-0-1 pattern, as the model's phases run from a toggling
+       pattern. Each sampler alone lies further off.
+       On the long channel the rising-edge sampler's edge comes 2.4 to 4.2 ps earlier than predicted at
+       four corners and 0.3 ps later at ss_hot, and the falling-edge sampler's 0.8 to 1.4 ps later. The
+       short hop has run at tt only.
    * - DR23
      - moderate
      - The lane's bit sits near mid-code with no bit-slip, so its latency is about 0.76 ns under the worst
@@ -346,6 +355,103 @@ the schematic, the logic in Icarus or the model.
      - The row holds the lane's figure plus the extra delay of the last deskew code and the cycles of the
        largest bit-slip.
      - ``lane_long`` prints latency_ns with both added, the worst of ``word_deser``'s bit-slips in Icarus
-       and the model's extra delay to the slowest deskew code, 82.6 to 333.4 ps. It is 3.328 ns at tt,
-       3.499 ns at ss_hot, 3.444 ns at ss_cold, 3.218 ns at ff_cold and 3.252 ns at ff_hot
-       (``runs/lane_long.txt``, schematic, with the logic's cycles from the RTL in Icarus), against 5 ns.
+       and the model's extra delay to the slowest deskew code, 84.6 to 336.2 ps. It is 3.348 ns at tt,
+       3.532 ns at ss_hot, 3.473 ns at ss_cold, 3.230 ns at ff_cold and 3.264 ns at ff_hot
+       (``runs/wireload_2.txt``, schematic, with the logic's cycles from the RTL in Icarus), against 5 ns.
+
+Revision for the layout step's doubled wire loads
+-------------------------------------------------
+
+Ahead of layout, every estimated wire load is signed off at twice its first estimate, 0.3 fF on each net
+inside a block and 10 fF on each 25 µm section of the six clock lines, 90 fF a line. The first run at
+these loads, on the cells of commit d7c2434, failed rows that the first estimate had met, and the cases
+below came from it and from the runs that followed. No limit of the specification was eased. Every figure
+in the last column is from ``runs/wireload_2.txt`` (run folder ``build/signoff/wireload-2``, the
+present cells at the sign-off loads) unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR24
+     - serious
+     - Every wire load in the netlists is an estimate, and a margin that holds at the estimate can fail
+       once layout adds wire. At twice the estimate ``lane_long`` lost 40 of 128 bits at ss_hot and 32
+       at ss_cold, while every transistor row had passed at the estimate.
+     - Sign off at twice the estimate, chosen by the ``wireload`` entry of the sign-off configuration.
+       ``make wireloads`` runs every transistor row's bench at 1 and 2 times the estimate and
+       ``lane_long`` and ``deskew`` at 1.5 times it at tt and ss_hot, and ``python3 -m ranzel.wireloads``
+       writes ``doc/wire_loads.rst`` and its plot from the three legs.
+     - Every transistor row is met at twice the estimate except prbs_long. ``lane_long`` read 1 error in
+       128 bits at ss_hot, a lone weak 1 after four 0s that the data path lost ahead of the samplers (``doc/failures/lane-lone-pulse-wire-load.rst``), and 0 at the
+       other four corners (schematic). The pad eye is at least 66.19 mVppd (ss_cold) and 0.652 UI
+       (ss_hot), the energy 0.294 pJ/bit at tt and the largest deskew step 4.34 ps (ff_hot). The other
+       legs are in ``runs/wireload_1.txt`` and ``runs/wireload_1.5.txt``, and the report compares them.
+   * - DR25
+     - serious
+     - A clock line at twice the estimate carries 90 fF. The divider's line drivers swung c2 only from
+       0.08 to 0.44 V at ss_hot, and clk rose in 58.5 ps at the sampler pins. ``capture`` read 26 errors
+       in 128 bits at ss_hot and 10 at ss_cold, ``clocking`` 4 and 3 divider errors, and the strobe's
+       duty-cycle error with mismatch reached 5.75 ps.
+     - ``clkbuf``'s last two stages doubled and its trim elements set again from measured weights, and
+       ``clkdiv``'s line drivers raised from 12 to 32 n and 40 p fins behind a taper and two delay
+       stages that keep the even bit's setup at the deser (``doc/failures/clock-drivers-wire-load.rst``,
+       ``doc/failures/clkbuf-trim-wire-load.rst``).
+     - ``capture`` reads 0 errors in 128 bits at every corner, with a sampler clock to q of 51.1 ps at
+       ss_hot. ``clocking`` finds no divider error or runt pulse. The strobe's duty-cycle error is at most
+       3.50 ps (ss_hot, worst of ten seeds), and the trim steps the rising edges by 0.94 to 1.14 ps at
+       the slow corners (schematic).
+   * - DR26
+     - serious
+     - A trim load that switches in starts from its floating level and, with twice the wire, settles in
+       three strobe periods. The model's trim run held each trim two periods, missed the measured trim
+       15 by 3.19 ps at ss_hot, and the logic trained the trim to 0, which caused the lane's 40 and 32
+       errors of DR24.
+     - Hold each trim four periods in the model's trim run and in the ``deskew`` bench's trim part, and
+       fail the run on a composition error over 1 ps (``doc/failures/trim-settle-wire-load.rst``).
+     - The ``model`` and ``model_short`` benches compose trim 15 within 0.03 to 0.21 ps at the five
+       corners (each corner's ``command.log``, model), and the lane trained trims 5 to 7.
+   * - DR27
+     - serious
+     - The path run read the strobe's first crossings after its 3-UI pause, while ``sdly`` and ``clkbuf``
+       were still settling, and on the short hop at ss_hot a lone landmark pulse vanished in ``dly``. The
+       first ``model_short`` run gave the strobe -14.0 ps of duty-cycle error at ss_cold and missed the
+       residual skew with 0.1159 UI, and on the long channel 12 of 20 trainings at ss_cold found no
+       deskew eye.
+     - A landmark pulse two bits wide, delays read from the ninth crossing after it on, and a run that
+       fails without two settled crossings of each sense (``doc/failures/model-path-settling.rst``).
+     - Every training of ``model`` and ``model_short`` reaches the run state at the five corners. The
+       model's strobe duty-cycle error with no mismatch lies between -2.12 ps (ss_cold) and +0.79 ps,
+       and its residual skew is at most 0.0925 UI (ff_cold, model).
+   * - DR28
+     - serious
+     - Training on the short hop, the case that the 2 UI delay range is sized for (R1), had not run at
+       any corner, so a fault of range or training there would pass every row.
+     - The ``model`` bench's short mode, ``model_short``, on the short hop's channel at slew code 1, and
+       the row residual_skew_short of at most 0.1 UI at every corner.
+     - ``model_short`` trains all 20 skew seeds at each corner and leaves 0.0570 UI at tt, 0.0542 UI at
+       ss_hot, 0.0491 UI at ss_cold, 0.0617 UI at ff_cold and 0.0622 UI at ff_hot (model), in 199 to 265
+       CPU s a corner.
+   * - DR29
+     - moderate
+     - Two code bits crossed at the tap decoder of ``dly`` select the taps of coarse codes 2 to 5 and 10
+       to 13 out of order, so the delay is no longer monotonic in its code and training may settle on a
+       wrong tap.
+     - The planted fault ``tests/faults/dly_crossed_code_bits.patch``, applied to a copy, which
+       ``spec:residual_skew`` must catch.
+     - A faults run at the sign-off loads before the last mends, in a scratch copy that was not kept,
+       gave a residual skew with the fault of 0.1766 UI at tt, 0.1545 UI at ss_hot, 0.1440 UI at ff_cold
+       and 0.1821 UI at ff_hot, against 0.076 to 0.088 UI clean (model).
+   * - DR30
+     - moderate
+     - A predriver whose gate-driver pull-up and pull-down sizes are swapped lets the slew capacitors slow
+       the edge that turns each switch on, the case that the make-before-break predriver of DR10 removes.
+     - The planted fault ``tests/faults/predrv_slow_turn_on.patch``, applied to a copy, which
+       ``spec:driver_swing`` must catch.
+     - The same faults run gave a driver swing with the fault of 176.2 mVppd at ss_hot and 193.1 mVppd
+       at ss_cold, against at least 218.7 mVppd clean and a limit of 200 mVppd (schematic).

@@ -8,6 +8,10 @@ logic bench trains on in Icarus; and, after that training, the residual skew of 
 of the timing margin at a bit error rate of 1e-12. The model lives in ``model/``, the block runs that feed
 it in ``benches/lane_parts.py``, and the ``model`` bench that runs both in ``benches/model.py``.
 
+The bench models the long channel at slew code 0 by default. With ``--mode short`` (the ``model_short``
+bench) it builds the same figures on the short hop's channel at slew code 1, the code that the short-hop
+lane uses, and trains on those tables.
+
 Every figure it prints is from the model, made from schematic netlists (no layout). A rate from it is an
 estimate that assumes Gaussian jitter of 1 ps rms and Gaussian noise of 1 mV rms at the pads.
 
@@ -104,12 +108,14 @@ function, ``lane_parts.corner_figures``.
    * - Pad-to-sampler delay of D3 at deskew code 64, pad-to-clock-pin delays of the strobe at code 32 and
        trim 8, every probed node of both delay cells
      - ``path_delays``: far die, channel, D3's slice (its deser as its clock-pin charge) and the strobe
-       slice with the lane's clock lines, each pad driven by the channel's own waveform
+       slice with the lane's clock lines, each pad driven by the channel's own waveform, with the settled
+       read below
    * - Strobe delay at every code
      - ``strobe_segments`` at code 31, with the path run at code 32: each switched group's delay with its
        loads on and off
    * - Trim of the clock buffer
-     - ``trim_delays``: trims 0, 1, 2, 4, 8 under a running clock, the rest composed, trim 15 as a check
+     - ``trim_delays``: trims 0, 1, 2, 4, 8 under a running clock, each held four strobe periods, the rest
+       composed, trim 15 as a check that fails the run if the composition misses it by over 1 ps
    * - Deskew delay at every code
      - ``decoder_selects``, ``fine_delays`` and ``select_positions``: the taps each coarse code selects,
        the fine section at every fine code, and one tap multiplexer's delay from each input position;
@@ -118,6 +124,13 @@ function, ``lane_parts.corner_figures``.
      - ``sampler_window``: a vernier of 1-UI pulses against the clock
    * - Offset, data pulse-width distortion, strobe duty-cycle error with mismatch
      - not simulated here; their limits (12 mV, 6 ps, 5 ps) are used, since they need ten mismatch seeds
+
+The path run sends a 3-UI pause and then a landmark pulse two bits wide, and traces every delay from the
+landmark's rising edge. A lone 1 after the pause reaches the last taps of ``dly`` as a runt on the short
+hop at the slow corners and vanishes, which would pair each crossing with a later one. The pause also
+moves the strobe path's delay for about four strobe cycles, so the delays are read from the ninth
+crossing after the landmark on, and the run fails unless at least two settled crossings of each sense
+come through (``doc/failures/model-path-settling.rst``).
 
 A delay at any code is the path run's delay at its reference code plus the change that the smaller runs
 give between the two codes. The deskew change adds the fine section's change to the change of the later
@@ -130,6 +143,9 @@ Running it
 Run the bench at one corner while you work::
 
     signoff sim signoff/ranzel.toml model --corner tt --out build/signoff/model-dev
+
+Run ``model_short`` in the same way for the short hop. Its command is ``python3 benches/model.py --mode
+short``.
 
 Its run folder holds ``figures.npz`` (every input, readable with ``model.figures.load``), ``tables/``,
 ``bathtub.png``, ``training_trace.png`` and a folder of each block run. ``make tables`` runs the bench at
@@ -171,54 +187,88 @@ Outputs
 Results
 -------
 
-The bench trained all 20 skew seeds at every corner. The rows for tt, ss_hot and ff_cold are from
-``make tables`` (``runs/model.txt``), and those for ss_cold and ff_hot from one run of the bench at both
-(``runs/model_corners.txt``). Every figure is from the model, built from schematic runs of the blocks.
-The residual skew meets its limit of 0.1 UI at every corner. The timing margin is an estimate that assumes
-1 ps rms jitter and 1 mV rms noise, and it meets its stretch aim of 0.2 UI at no corner.
+The ``model`` and ``model_short`` benches trained all 20 skew seeds at every corner, in one run of ``make
+wireload-leg FACTOR=2`` at the sign-off wire loads (``runs/wireload_2.txt``, run folder
+``build/signoff/wireload-2``). Every figure is from the model, built from schematic runs of the blocks.
+``make tables`` gave the same figures at tt, ss_hot and ff_cold, apart from the CPU time
+(``runs/model.txt``). The residual skew
+meets its limit of 0.1 UI at every corner on both channels. The timing margin is an estimate that assumes
+1 ps rms jitter and 1 mV rms noise, and it meets its stretch aim of 0.2 UI at no corner of the long
+channel and at every corner of the short hop.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Corner and channel
      - ``residual_skew_ui``
      - ``timing_margin_ui``
      - ``contour_min_ui``
      - ``trim_range_ps``
      - ``cpu_s``
-   * - tt
-     - 0.0714
-     - -0.0084
-     - 0.1250
-     - 11.48
-     - 228.1
-   * - ss_hot
-     - 0.0720
-     - -0.0465
-     - 0.0788
-     - 16.61
-     - 201.0
-   * - ss_cold
-     - 0.0805
-     - -0.4497
+   * - tt, long
+     - 0.0745
+     - -0.0143
+     - 0.1253
+     - 10.67
+     - 200.3
+   * - ss_hot, long
+     - 0.0619
+     - -0.0331
+     - 0.0750
+     - 15.98
+     - 174.8
+   * - ss_cold, long
+     - 0.0761
+     - -0.4421
      - 0
-     - 16.53
-     - 279.7
-   * - ff_cold
-     - 0.0850
-     - -0.2191
-     - 0.0153
-     - 7.17
-     - 244.5
-   * - ff_hot
-     - 0.0784
-     - 0.0107
-     - 0.1657
-     - 7.78
-     - 221.7
+     - 15.57
+     - 228.8
+   * - ff_cold, long
+     - 0.0925
+     - -0.2238
+     - 0.0104
+     - 6.63
+     - 195.4
+   * - ff_hot, long
+     - 0.0830
+     - 0.0068
+     - 0.1643
+     - 7.09
+     - 209.7
+   * - tt, short
+     - 0.0570
+     - 0.4816
+     - 0.5957
+     - 10.67
+     - 265.4
+   * - ss_hot, short
+     - 0.0542
+     - 0.4530
+     - 0.5612
+     - 15.98
+     - 221.5
+   * - ss_cold, short
+     - 0.0491
+     - 0.4443
+     - 0.5424
+     - 15.57
+     - 239.9
+   * - ff_cold, short
+     - 0.0617
+     - 0.4599
+     - 0.5833
+     - 6.63
+     - 239.4
+   * - ff_hot, short
+     - 0.0622
+     - 0.5087
+     - 0.6331
+     - 7.09
+     - 199.3
 
-At ss_cold the narrowest 1e-12 window at the samplers is closed under these assumptions, and that corner
-gives the lowest margin.
+At ss_cold the narrowest 1e-12 window at the samplers on the long channel is closed under these
+assumptions, and that corner gives the lowest margin. The short hop has no crosstalk in its channel model,
+so its strobe crosstalk jitter is zero.
 
 Using it from the lane
 ----------------------

@@ -2,7 +2,7 @@ Clock buffer trim steps uneven at doubled wire loads
 ====================================================
 
 At twice the first estimate of the wire loads, the deskew bench's trim part gave steps of 0.72 to
-1.53 ps at ss_hot (``build/signoff/wireload-2``, schematic), against at most 1.2 ps at the slow corners
+1.53 ps at ss_hot (the first run of ``make wireload-leg FACTOR=2``, on the cells of commit d7c2434, whose run folder the later legs replaced, schematic), against at most 1.2 ps at the slow corners
 in the timing budget, where the first estimate had given 1.11 to 1.19 ps. The largest step was the one
 from trim 7 to trim 8, where the heaviest element turns on as the three lighter ones turn off.
 

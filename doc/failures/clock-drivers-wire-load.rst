@@ -4,8 +4,7 @@ Clock lines too slow at doubled wire loads
 ``clkbuf`` drives the clk and clkb lines to the 16 sampler clock pins, and the line drivers of
 ``clkdiv`` drive c2, c2b, c4 and c4b to the eight deser blocks. Each line crosses the nine slices as
 nine 25 um sections. At twice the first estimate of the wire loads a line carries 90 fF of wire instead
-of 45 fF, and three rows that the first estimate met then failed (``make wireload-leg FACTOR=2``, run
-folder ``build/signoff/wireload-2``, schematic).
+of 45 fF, and three rows that the first estimate met then failed (the first run of ``make wireload-leg FACTOR=2``, on the cells of commit d7c2434, whose run folder the later legs replaced, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +157,7 @@ unchanged, at 4.63 ps worst (ss_hot). The supply of ``clkbuf`` and ``clkdiv`` dr
 the ``capture`` bench instead of 1.13 mW, about 0.004 pJ more a data bit when shared over eight bits.
 
 The trim part of the ``deskew`` bench, run alone on each corner's netlist from
-``build/signoff/wireload-2`` with the new cells in place, steps clk against clkb by 1.04 to 1.11 ps at
+that first run with the new cells in place, steps clk against clkb by 1.04 to 1.11 ps at
 ss_hot over -8.55 to +7.45 ps, and by 0.96 to 1.01 ps at ss_cold over -7.97 to +6.99 ps. The rising
 edges step by 0.97 to 1.14 ps and 0.94 to 1.06 ps. At tt the steps are 0.67 to 0.71 ps over -5.53 to
 +4.85 ps, and at ff_cold 0.40 to 0.45 ps over -3.37 to +2.93 ps. At the first estimate of the wire

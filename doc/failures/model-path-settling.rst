@@ -31,8 +31,7 @@ largest step is 3.50 ps and the pulse-width distortion 0.17 ps. Rerun on the sam
 ``build/signoff/short-model-headclk``), the bench met the row at every corner with 0.0544 to 0.0661 UI,
 and its path run took 157 CPU s at tt in place of 122 s. The runs are in ``runs/model_short.txt``.
 
-The long line had the same unsettled read. With doubled wire loads (``make wireload-leg FACTOR=2``, run
-folder ``build/signoff/wireload-2``) the ``model`` bench at ss_cold gave the strobe -14.2 ps of
+The long line had the same unsettled read. With doubled wire loads (the first run of ``make wireload-leg FACTOR=2``, on the cells of commit d7c2434, whose run folder the later legs replaced) the ``model`` bench at ss_cold gave the strobe -14.2 ps of
 duty-cycle error, and 12 of its 20 trainings found no deskew eye. After the fix, and on the present cells,
 all 20 trained there and left at most 0.0846 UI (``runs/model_corners.txt``). The long line's figures
 therefore move with the fix as well.

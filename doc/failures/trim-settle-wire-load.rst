@@ -2,7 +2,7 @@ Clock buffer trims read before they settled, at doubled wire loads
 ===================================================================
 
 With every wire load doubled, ``lane_long`` lost 40 of 128 bits at ss_hot and 32 at ss_cold
-(``make wireload-leg FACTOR=2``, run folder ``build/signoff/wireload-2``, schematic, 188 bits simulated
+(the first run of ``make wireload-leg FACTOR=2``, on the cells of commit d7c2434, whose run folder the later legs replaced, schematic, 188 bits simulated
 a corner). The logic had trained the trim to 0, the end of its range, at both slow corners, and the
 lane measured the rising-edge sampler 0.13 UI ahead of the falling-edge one where the model had
 predicted them 0.02 UI apart.

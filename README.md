@@ -33,68 +33,75 @@ The datasheet in `doc/datasheet.rst` has the figures at every corner, and `doc/m
 
 | Run | Figure | Source | tt | Worst corner | Limit |
 |---|---|---|---|---|---|
-| bench `lane_long` at every corner (`runs/lane_long.txt`), long channel, 188 bits simulated, codes and trim from the logic's training on the model | Bit errors, PRBS7 through pads and channel | transistors | 0 | 0 at every corner | 0 |
+| bench `lane_long` at every corner (`runs/wireload_2.txt`, `build/signoff/wireload-2`), long channel, 188 bits simulated and 128 compared, codes and trim from the logic's training on the model | Bit errors, PRBS7 through pads and channel | transistors | 0 | 1 (ss_hot), missed, and 0 at the other four | 0 |
 | bench `lane_long`, as above | Bits compared | transistors | 128 of 188 simulated | 128 of 188 | at least 127 |
-| bench `lane_long`, as above | Eye at the receiver pads | transistors | 86.3 mVppd, 0.714 UI | 66.3 mVppd (ss_cold), 0.654 UI (ss_hot) | at least 50 mVppd and 0.55 UI at the slow corners |
-| bench `lane_long`, as above | Eye height at the pads, model against transistors over the same bits | model and transistors | 1.57 % | 6.82 % (ff_cold) | at most 20 % |
-| bench `lane_long`, as above | Energy per data bit, strobe path shared over eight bits | transistors | 0.283 pJ/bit | 0.340 pJ/bit (ff_hot) | at most 0.6 pJ/bit at tt |
-| bench `lane_long`, as above | Latency, with the last deskew code and the largest bit-slip | transistors, with the logic's cycles from the RTL | 3.328 ns | 3.499 ns (ss_hot) | at most 5 ns |
-| bench `lane_long`, as above | Sampling phase of D3, measured less predicted by the model | model and transistors | -1.09 ps | -1.30 ps (ff_cold) | within 3 ps (timing budget) |
-| bench `lane_short` at tt (`runs/lane_short.txt`), short hop, 188 bits simulated | Bit errors; bits compared; eye at the pads; model agreement | transistors | 0; 128; 225.3 mVppd, 0.715 UI; 0.60 % | run at tt only | 0 errors over at least 127 bits at tt |
-| `make blocks`, bench `driver` | Driver edge at the fastest code | transistors | 14.57 ps | 19.93 ps (ss_hot) | at most 22 ps |
-| `make blocks`, bench `driver` | Driver edge at the slowest code | transistors | 84.05 ps | 41.49 ps (ff_cold) | at least 35 ps |
-| `make blocks`, bench `driver` | Driver swing into 100 Ω | transistors | 245.1 to 246.2 mVppd | 218.7 to 284.7 mVppd | 200 to 300 mVppd |
-| `make blocks`, bench `driver` | Driver common mode | transistors | 0.349 to 0.350 V | 0.333 to 0.364 V | 0.30 to 0.40 V |
-| bench `driver_cm` at every corner (`build/signoff/blocks-driver_cm`), bench load and both terminated channels | Common-mode loop phase margin and overshoot | transistors | at least 65.1 deg, at most 13.39 % | 60.7 deg (ff_cold), 22.2 % (ss_hot) | at least 45 deg, at most 30 % |
-| `make crossed`, benches `driver` and `driver_cm` (`build/signoff/crossed-driver`, `build/signoff/crossed-driver_cm`) | Driver at the four crossings | transistors | | fast edge 19.87 ps, margin 57.1 deg, overshoot 22.05 % | as above |
-| bench `capture` at every corner (`build/signoff/cap2-capture`), 128 PRBS7 bits compared a corner | Errors through samplers and deser | transistors | 0 | 0 at every corner | 0 |
-| bench `capture`, as above | Deser output change to rdclk edge; sampler clock to q | transistors | 232.9 ps; 26.5 ps | 200.4 ps; 36.7 ps (ss_hot) | |
-| bench `clocking` at every corner (`build/signoff/cap2-clocking`) | Runt pulses; divider errors | transistors | 0; 0 | 0; 0 at every corner | 0 |
-| bench `clocking`, as above | Clock skew; duty-cycle error, worst of sampling intervals and high phases | transistors | 1.81 ps; 2.22 ps | 3.12 ps; 3.63 ps (ss_hot) | |
-| bench `rxfe` | Gain; bandwidth, worst over three input common modes | transistors | 17.0 dB; 17.4 GHz | 14.6 dB (ss_cold); 14.3 GHz (ff_hot) | |
-| bench `offset` (`runs/offset.txt`), worst of ten seeds | Offset of the data and the strobe receivers | transistors | 5.885 mV and 6.086 mV | run at tt only | at most 12 mV |
-| bench `deskew` at every corner (`build/signoff/dly2-deskew-<corner>`), `dly` over all 128 codes | Largest step; smallest step | transistors | 2.75 ps; 1.42 ps | 3.70 ps (ff_hot), 3.36 ps at ss_hot; 0.89 ps (ff_cold) | at most 5 ps, and 4.5 ps at the slow corners by design; at least 0 |
-| bench `deskew`, as above | Range | transistors | 246.2 ps | 172.6 ps (ff_cold) | at least 80 ps, and 156 ps at the fast corners by design |
-| bench `deskew`, as above | Slowest 20-80 % stage edge of `dly` | transistors | 11.9 ps | 17.2 ps (ss_hot) | at most 20 ps |
+| bench `lane_long`, as above | Eye at the receiver pads | transistors | 86.4 mVppd, 0.714 UI | 66.2 mVppd (ss_cold), 0.652 UI (ss_hot) | at least 50 mVppd and 0.55 UI at the slow corners |
+| bench `lane_long`, as above | Eye height at the pads, model against transistors over the same bits | model and transistors | 1.56 % | 6.76 % (ff_cold) | at most 20 % |
+| bench `lane_long`, as above | Energy per data bit, strobe path shared over eight bits | transistors | 0.294 pJ/bit | 0.351 pJ/bit (ff_hot) | at most 0.6 pJ/bit at tt |
+| bench `lane_long`, as above | Latency, with the last deskew code and the largest bit-slip | transistors, with the logic's cycles from the RTL | 3.348 ns | 3.532 ns (ss_hot) | at most 5 ns |
+| bench `lane_long`, as above | Sampling phase of D3, measured less predicted by the model | model and transistors | -0.75 ps | -1.26 ps (ss_cold) | within 3 ps (timing budget) |
+| bench `lane_short` at tt (`runs/wireload_2.txt`, `build/signoff/wireload-2`), short hop, 188 bits simulated and 128 compared | Bit errors; bits compared; eye at the pads; model agreement | transistors | 0; 128; 225.0 mVppd, 0.713 UI; 0.50 % | run at tt only | 0 errors over at least 127 bits at tt |
+| bench `driver` at every corner (`runs/wireload_2.txt`, `build/signoff/wireload-2`) | Driver edge at the fastest code | transistors | 14.60 ps | 19.97 ps (ss_hot) | at most 22 ps |
+| bench `driver`, as above | Driver edge at the slowest code | transistors | 84.07 ps | 41.52 ps (ff_cold) | at least 35 ps |
+| bench `driver`, as above | Driver swing into 100 Ω | transistors | 245.1 to 246.2 mVppd | 218.7 to 284.7 mVppd | 200 to 300 mVppd |
+| bench `driver`, as above | Driver common mode | transistors | 0.349 to 0.350 V | 0.333 to 0.364 V | 0.30 to 0.40 V |
+| bench `driver_cm` at every corner (`runs/wireload_2.txt`, `build/signoff/wireload-2`), bench load and both terminated channels | Common-mode loop phase margin and overshoot | transistors | at least 65.1 deg, at most 13.38 % | 60.6 deg (ff_cold), 22.19 % (ss_hot) | at least 45 deg, at most 30 % |
+| `make crossed`, benches `driver` and `driver_cm` (`runs/crossed.txt`), at the first estimate of the wire loads | Driver at the four crossings | transistors | | fast edge 19.87 ps, margin 57.1 deg, overshoot 22.05 % | as above |
+| bench `capture` at every corner (`runs/wireload_2.txt`, `build/signoff/wireload-2`), 128 PRBS7 bits compared a corner | Errors through samplers and deser | transistors | 0 | 0 at every corner | 0 |
+| bench `capture`, as above | Deser output change to rdclk edge; sampler clock to q | transistors | 235.4 ps; 30.7 ps | 211.5 ps; 51.1 ps (ss_hot) | |
+| bench `clocking` at every corner (`runs/wireload_2.txt`, `build/signoff/wireload-2`) | Runt pulses; divider errors | transistors | 0; 0 | 0; 0 at every corner | 0 |
+| bench `clocking`, as above | Clock skew; duty-cycle error, worst of sampling intervals and high phases | transistors | 1.78 ps; 2.49 ps | 3.33 ps; 3.61 ps (ss_hot) | |
+| bench `rxfe` at every corner, at the first estimate of the wire loads | Gain; bandwidth, worst over three input common modes | transistors | 17.0 dB; 17.4 GHz | 14.6 dB (ss_cold); 14.3 GHz (ff_hot) | |
+| bench `offset` at tt (`runs/wireload_2.txt`, `build/signoff/wireload-2`), worst of ten seeds | Offset of the data and the strobe receivers | transistors | 5.91 mV and 5.83 mV | run at tt only | at most 12 mV |
+| bench `deskew` at every corner (`runs/wireload_2.txt`, `build/signoff/wireload-2`), `dly` over all 128 codes | Largest step; smallest step | transistors | 3.70 ps; 1.51 ps | 4.34 ps (ff_hot), 3.40 ps at ss_hot; 0.84 ps (ff_cold) | at most 5 ps, and 4.5 ps at the slow corners by design; at least 0 |
+| bench `deskew`, as above | Range | transistors | 249.9 ps | 175.1 ps (ff_cold) | at least 80 ps, and 156 ps at the fast corners by design |
+| bench `deskew`, as above | Slowest 20-80 % stage edge of `dly` | transistors | 13.1 ps | 19.0 ps (ss_hot) | at most 20 ps |
 | bench `deskew`, as above, 259 edges with 15 code steps up and 15 down across the coarse boundaries | Pulses lost, added or cut short at the `dly` outputs | transistors | 0 | 0 at every corner | 0 |
-| bench `deskew`, `sdly` part | Range; largest step; slowest stage edge | transistors | 150.2 ps; 2.68 ps; 12.5 ps | 92.6 ps (ff_cold); 3.94 ps (ss_hot); 19.1 ps (ss_hot) | at least 86 ps at the fast corners; at most 4.5 ps at the slow; at most 25 ps |
-| bench `deskew`, `clkbuf` trim part | Span of the rising clk edge against the rising clkb edge, from code 8; largest step | transistors | -6.13 to +5.27 ps; 0.84 ps | -8.89 to +7.85 ps; 1.19 ps (ss_hot) | about 8 ps each way and at most 1.2 ps at the slow corners |
-| bench `mismatch` at tt, ss_hot and ss_cold (`runs/mismatch.txt`), worst of ten seeds | Data pulse-width distortion through `dly` at code 127 | transistors | 2.63 ps | 4.26 ps (ss_hot) | at most 6 ps |
-| bench `mismatch`, as above | Strobe duty-cycle error at the sampler clock pins | transistors | 1.77 ps | 3.25 ps (ss_hot) | at most 5 ps |
-| bench `mismatch`, as above, with no mismatch | Data pulse-width distortion; strobe duty-cycle error | transistors | 0.06 ps; 0.17 ps | 0.23 ps; 0.26 ps (ss_hot) | at most 2 ps each |
-| bench `model` at every corner (`runs/model.txt` from `make tables`, `runs/model_corners.txt`), 20 seeds of ±0.5 UI skew a corner | Residual skew after the logic's training | model from transistor runs, with the RTL in Icarus | 0.0714 UI | 0.0850 UI (ff_cold) | at most 0.1 UI |
-| bench `model`, as above | Timing margin at 1e-12, an estimate assuming 1 ps rms jitter and 1 mV rms noise | model | -0.008 UI | -0.450 UI (ss_cold), missed | at least 0.2 UI (stretch) |
-| bench `logic` on the tables of `make tables` (`build/signoff/int-logic`) | Failed cases: 60 trainings on the tables of tt, ss_hot and ff_cold and 15 edge cases | logic | 0 of 75 | run once, with no corner | 0 |
+| bench `deskew`, `sdly` part | Range; largest step; slowest stage edge | transistors | 149.1 ps; 2.69 ps; 12.5 ps | 92.0 ps (ff_cold); 3.87 ps (ss_hot); 19.2 ps (ss_hot) | at least 86 ps at the fast corners; at most 4.5 ps at the slow; at most 25 ps |
+| bench `deskew`, `clkbuf` trim part | Span of the rising clk edge against the rising clkb edge, from code 8; largest step | transistors | -5.69 to +4.99 ps; 0.76 ps | -8.30 to +7.40 ps; 1.14 ps (ss_hot) | about 8 ps each way and at most 1.2 ps at the slow corners |
+| bench `mismatch` at tt, ss_hot and ss_cold (`runs/wireload_2.txt`, `build/signoff/wireload-2`), worst of ten seeds | Data pulse-width distortion through `dly` at code 127 | transistors | 2.77 ps | 4.63 ps (ss_hot) | at most 6 ps |
+| bench `mismatch`, as above | Strobe duty-cycle error at the sampler clock pins | transistors | 1.81 ps | 3.50 ps (ss_hot) | at most 5 ps |
+| bench `mismatch`, as above, with no mismatch | Data pulse-width distortion; strobe duty-cycle error | transistors | 0.02 ps; 0.15 ps | 0.38 ps; 0.25 ps (ss_hot) | at most 2 ps each |
+| bench `model` at every corner (`runs/wireload_2.txt`, `build/signoff/wireload-2`), 20 seeds of ±0.5 UI skew a corner | Residual skew after the logic's training | model from transistor runs, with the RTL in Icarus | 0.0745 UI | 0.0925 UI (ff_cold) | at most 0.1 UI |
+| bench `model`, as above | Timing margin at 1e-12, an estimate assuming 1 ps rms jitter, 1 mV rms noise, and offset, pulse-width distortion and duty-cycle error at their limits | model | -0.014 UI | -0.442 UI (ss_cold), missed | at least 0.2 UI (stretch) |
+| bench `model_short` at every corner (`runs/wireload_2.txt`, `build/signoff/wireload-2`), short hop at slew code 1, 20 seeds of ±0.5 UI skew a corner | Residual skew after the logic's training | model from transistor runs, with the RTL in Icarus | 0.0570 UI | 0.0622 UI (ff_hot) | at most 0.1 UI |
+| bench `logic` (`build/signoff/s3-logic`) on the tables that `make tables` wrote at the sign-off loads | Failed cases: 60 trainings on the tables of tt, ss_hot and ff_cold and 15 edge cases | logic | 0 of 75 | run once, with no corner | 0 |
 | bench `reset` | Unknown outputs after reset, of 349 checked | logic | 0 | | 0 |
 | `make synth` | Cells; flip-flops; latches | logic, Yosys on the ASAP7 slow libraries | 7,885; 1,326; 0 | | no latch |
 
-The lane trains the RTL in Icarus on the model's tables of the corner, built from the lane's own block
-runs, with no skew on any bit, and then runs D3 and the strobe on transistors at the deskew code, strobe
-code and trim that the logic found. Those tables leave the strobe's offset and duty-cycle error at their
-measured values with no mismatch, as the transistor lane has none. ss_hot, tt and ss_cold ran one corner a
-run and ff_cold and ff_hot in one run, each with the present cells. A lane run took 951 to 1062 CPU
-seconds, of which the transient took 743 to 870, against 960 for the whole run, and the short hop's run at
-tt took 1067.
+Every wire load is signed off at twice its first estimate, 0.3 fF on each net inside a block and 10 fF on
+each 25 µm section of the six clock lines. The transistor and model rows above, except those that name
+another run, come from one run of `make wireload-leg FACTOR=2` on the present cells, which runs each bench
+at the corners that its rows name. Each lane run trains the RTL in Icarus on the model's tables of its
+corner, built from its own block runs with no skew on any bit, and then runs D3 and the strobe on
+transistors at the codes and trim that the logic found, simulating 188 bits and comparing 128. The long
+channel read no error at four corners, but at ss_hot it read 1 error in 128 bits, a lone weak 1 after four 0s that the data path lost ahead of the samplers (doc/failures/lane-lone-pulse-wire-load.rst), so the row `prbs_long` is missed at the sign-off loads. A run of 128
+bits proves no low error rate either way. A lane run took 822 to 946 CPU seconds, within its 960, and the
+deskew bench 425 to 465 and the mismatch bench 380 to 405 a corner, over the 180 of a block bench.
 
-The `capture`, `clocking`, `deskew` and `mismatch` rows are from the present cells, with the
-coarse-and-fine `dly`, the clkbuf with wider third stages and the deser's odd-bit latch. The clocking
-duty-cycle error rose to 3.63 ps at ss_hot with the new buffer, which shortens the high phase of both
-clocks, while the sampling intervals at the sampler pins stay within 0.26 ps with no mismatch. The `deskew`
-bench takes 612 to 682 CPU seconds a corner and the `mismatch` bench 466 to 480, against 180 for a block
-bench.
+The wire-load report in `doc/wire_loads.rst` sets each transistor row's figure at the first estimate
+beside its figure at twice it, from `runs/wireload_1.txt` and `runs/wireload_2.txt`, and its plot
+`doc/img/wire_loads.png` adds one and a half times the estimate for the eye, energy and deskew step at tt
+and ss_hot. `make wireloads` runs the three legs and writes it.
 
 The `model` bench builds the link model at a corner from its own transistor runs of the lane's blocks,
 writes the delay and eye tables, and trains the RTL on them in Icarus over 20 skew seeds. Every training
-reached the run state at all five corners, in 201 to 280 CPU seconds a corner. The timing margin assumes,
-besides the jitter and noise, the receiver offset, pulse-width distortion and duty-cycle error at their
-limits, and it misses the stretch aim at every corner. The `logic` bench trained all 60 seeds on the tables
-of `make tables` and passed its 15 edge cases, among them two samplers' windows that lie 13 ps apart at
-trim 8, which centring pairs and the trim joins.
+reached the run state at all five corners, in 175 to 229 CPU seconds a corner, and so did every training
+of `model_short` on the short hop. The timing margin assumes, besides the jitter and noise, the receiver
+offset, pulse-width distortion and duty-cycle error at their limits. It misses the stretch aim at every
+corner of the long channel and meets it on the short hop, with 0.444 to 0.509 UI. The `logic` bench trained all 60 seeds on the tables of `make tables` and passed its 15 edge cases,
+among them two samplers' windows that lie 13 ps apart at trim 8, which centring pairs and the trim joins.
+Its run (`build/signoff/s3-logic`, 128.1 CPU seconds) was on the tables that `make tables` wrote at the
+sign-off loads (`runs/model.txt`), and left a residual skew of at most 0.0745, 0.0619 and 0.0925 UI on the
+tables of tt, ss_hot and ff_cold.
 
-Not built yet: the logic's OpenROAD flow, and with it the flow's input constraints from the deser outputs,
-training on the short hop, three of the four planted faults, the termination-off mode, the report of margins
-with doubled wire loads, and a converter that holds its duty-cycle budget at the crossing of ss_hot with fast passives. The deskew, mismatch and lane benches and a whole CI run take longer than their budgets.
-`signoff/pending` lists each of them and every row that is not met, among them the six rows of the flow.
+Training on the short hop (`model_short`), the two circuit faults and the wire-load report are built. Not
+built yet are the logic's OpenROAD flow and, with it, the flow's input constraints from the deser outputs,
+the layout fault, which needs a layout, the termination-off mode, and a converter that holds its
+duty-cycle budget at the crossing of ss_hot with fast passives. The deskew and mismatch benches take
+longer than their CPU budgets, and so did the lane runs and the whole of the last CI run, of commit
+776f922. `signoff/pending` lists each of them and every row that is not met, among them the six rows of
+the flow.
 
 ## Getting started
 
@@ -104,7 +111,7 @@ that they need (numpy, scipy, scikit-rf, matplotlib and pytest) and build the ch
 first run.
 
 Run the long-channel lane at the typical corner. It prints its figures and writes the eye plot to
-`doc/img/eye_long_tt.png`. It took 951 CPU seconds at tt (`runs/lane_long.txt`), 743 of them in the
+`doc/img/eye_long_tt.png`. It took 836 CPU seconds at tt (`runs/wireload_2.txt`), 600 of them in the
 transient of the lane:
 
 ```
@@ -143,19 +150,21 @@ specification, which are locked in `signoff/ranzel.limits.toml`. Only a run whos
 make signoff
 ```
 
-One bench at one corner runs as `signoff sim signoff/ranzel.toml BENCH --corner tt`. The longer sweeps
-are make targets. `make corners` runs the long-channel lane at every corner, `make blocks` runs the
-driver, driver_cm, capture and clocking benches at every corner and the mismatch bench at tt, ss_hot and
-ss_cold, and `make crossed` runs six block benches at the four crossings of process, supply, temperature
-and passives in `benches/crossed.toml`. `make tables` runs the model at tt, ss_hot and ff_cold. Their
-printed output, failures included, is kept in `runs/`, which lists each file with the command that made
-it.
+One bench at one corner runs as `signoff sim signoff/ranzel.toml BENCH --corner tt`. The longer sweeps are
+make targets. `make corners` runs the long-channel lane at every corner, `make blocks` runs the driver,
+driver_cm, capture and clocking benches at every corner and the mismatch bench at tt, ss_hot and ss_cold,
+and `make crossed` runs six block benches at the four crossings of process, supply, temperature and
+passives in `benches/crossed.toml`. `make tables` runs the model at tt, ss_hot and ff_cold. `make
+wireloads` runs every transistor row's bench at the first estimate of the wire loads and at twice it, and
+the lane and deskew benches at one and a half times it, and writes the wire-load report. Add `-D
+wireload=1` to a `signoff sim` command to run it at the first estimate. Their printed output, failures
+included, is kept in `runs/`, which lists each file with the command that made it.
 
-A whole run of `.ci/run` on a clean clone of commit 776f922, with an empty HOME, took 36 minutes (222 CPU
-minutes) on 8 cores, against an aim of 30. Its verdict was `SIGNOFF OPEN`: every row was met except the
-six rows of the logic's flow, which is not written yet and stands in `signoff/pending`, and the stretch
-timing margin, which is printed and gates nothing. The figures of every bench in that run are in
-`runs/ci.txt`.
+A whole run of `.ci/run` on a clean clone of commit 776f922, at the first estimate of the wire loads and
+with an empty HOME, took 36 minutes (222 CPU minutes) on 8 cores, against an aim of 30. Its verdict was
+`SIGNOFF OPEN`: every row was met except the six rows of the logic's flow, which is not written yet and
+stands in `signoff/pending`, and the stretch timing margin, which is printed and gates nothing. The
+figures of every bench in that run are in `runs/ci.txt`.
 
 ## Layout of the repository
 

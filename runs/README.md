@@ -3,14 +3,26 @@
 Each file holds what the runs beside it printed, failures included. Transistor figures are from the
 schematic netlists on the kit's models, and the model's figures from the link model built on them.
 
-| File | Made by | Benches and corners |
-|---|---|---|
-| `blocks.txt` | `make blocks` (its four benches, each `signoff sim signoff/ranzel.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`) | driver, driver_cm, capture and clocking at every corner, one run a bench, with the deser's odd-bit latch, the wider third stages of `clkbuf` and the driver_cm bench's step limit on the channels |
-| `crossed.txt` | `make crossed` (each bench `signoff sim benches/crossed.toml BENCH` at the four crossings) | driver, driver_cm, rxfe, capture, clocking and deskew at the four crossings of `benches/crossed.toml`, one run a bench, with the same cells as `blocks.txt` and the coarse-and-fine `dly` |
-| `offset.txt` | `signoff sim signoff/ranzel.toml offset --corner tt` | offset at tt, ten seeds for the data receiver and ten for the strobe receiver |
-| `mismatch.txt` | `signoff sim signoff/ranzel.toml mismatch --corner tt,ss_hot,ss_cold --out build/signoff/int-mismatch`, the bench and corners of the last step of `make blocks` | mismatch at tt, ss_hot and ss_cold, ten seeds each for the data path through `dly` at its last code and for the strobe path to the sampler clock pins |
-| `model.txt` | `make tables` | model at tt, ss_hot and ff_cold, 20 skew seeds each, whose tables went to `tests/cases/tables/` |
-| `model_corners.txt` | `signoff sim signoff/ranzel.toml model --corner ss_cold,ff_hot -j 2 --out build/signoff/model-corners` | model at ss_cold and ff_hot, 20 skew seeds each, the corners that `make tables` leaves out |
-| `lane_long.txt` | `signoff sim signoff/ranzel.toml lane_long --corner C --out FOLDER` | lane_long at every corner, the figures copied from each run's log with its run folder; the first line says which deser each run had, and the last runs (ff_cold and ff_hot, `build/signoff/int-lane-ff`) are the printed output of one run at both corners |
-| `lane_short.txt` | `signoff sim signoff/ranzel.toml lane_short --corner tt --out FOLDER` | lane_short at tt with the deser's odd-bit latch, the figures copied from the run's log with its run folder |
-| `ci.txt` | `.ci/run` of commit 776f922 on a clean clone | every bench that `signoff run` ran, at each of its corners, the figures copied from each run's log |
+Every wire load is signed off at twice its first estimate, 0.3 fF on each net inside a block and 10 fF on
+each 25 µm section of a clock line. `wireload_2.txt` holds the current figures of every transistor row
+and of the model at every corner, and `model.txt` the current tables. The last column says which files
+describe loads or cells that are no longer current. They are kept as the record of those runs.
+
+`make wireloads` runs the three wire-load legs and then `python3 -m ranzel.wireloads runs/wireload_*.txt`,
+which writes `doc/wire_loads.rst` and `doc/img/wire_loads.png` from them.
+
+| File | Made by | Benches and corners | Loads and cells |
+|---|---|---|---|
+| `wireload_2.txt` | `make wireload-leg FACTOR=2`, one `signoff sim signoff/ranzel.toml` of all its benches with `-D wireload=2 --out build/signoff/wireload-2` | lane_long, lane_short, model, model_short, deskew, mismatch, driver, driver_cm, capture, clocking and offset, each bench at the corners that its rows name | Current. The sign-off wire loads and the present cells |
+| `wireload_1.txt` | `make wireload-leg FACTOR=1`, the same command with `-D wireload=1 --out build/signoff/wireload-1` | the same benches and corners | The first estimate of the wire loads, 0.15 fF a net and 5 fF a clock-line section, with the present cells |
+| `wireload_1.5.txt` | `make wireload-leg FACTOR=1.5 BENCHES="lane_long deskew" CORNERS=tt,ss_hot`, run folder `build/signoff/wireload-1.5` | lane_long and deskew at tt and ss_hot | One and a half times the first estimate, with the present cells |
+| `model.txt` | `make tables` | model at tt, ss_hot and ff_cold, 20 skew seeds each, whose tables went to `tests/cases/tables/` | Current. The sign-off wire loads and the present cells |
+| `model_corners.txt` | `signoff sim signoff/ranzel.toml model --corner ss_cold,ff_hot -j 2 --out build/signoff/model-corners` | model at ss_cold and ff_hot, 20 skew seeds each, the corners that `make tables` leaves out | The sign-off wire loads with the earlier `clkbuf` and `clkdiv`. `wireload_2.txt` holds the current figures |
+| `model_short.txt` | `signoff sim signoff/ranzel.toml model_short --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --out build/signoff/short-model` | model in short mode at every corner, 20 skew seeds each, and below it two earlier runs of the same command: one with the trim elements of `clkbuf` before they took their wire (`build/signoff/short-model-headclk`) and the first (`build/signoff/short-model-first`), which missed at ss_cold before the path run read settled crossings | The sign-off wire loads with the earlier `clkbuf` and `clkdiv`. `wireload_2.txt` holds the current figures |
+| `offset.txt` | `signoff sim signoff/ranzel.toml offset --corner tt` | offset at tt, ten seeds for the data receiver and ten for the strobe receiver | The first estimate of the wire loads. `wireload_2.txt` holds the current figures |
+| `mismatch.txt` | `signoff sim signoff/ranzel.toml mismatch --corner tt,ss_hot,ss_cold --out build/signoff/int-mismatch`, the bench and corners of the last step of `make blocks` | mismatch at tt, ss_hot and ss_cold, ten seeds each for the data path through `dly` at its last code and for the strobe path to the sampler clock pins | The first estimate of the wire loads with the earlier `clkbuf`. `wireload_2.txt` holds the current figures |
+| `blocks.txt` | `make blocks` (its four benches, each `signoff sim signoff/ranzel.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`) | driver, driver_cm, capture and clocking at every corner, one run a bench, with the deser's odd-bit latch, the wider third stages of `clkbuf` and the driver_cm bench's step limit on the channels | The first estimate of the wire loads with the earlier `clkbuf` and `clkdiv`. `wireload_2.txt` holds the current figures |
+| `crossed.txt` | `make crossed` (each bench `signoff sim benches/crossed.toml BENCH` at the four crossings) | driver, driver_cm, rxfe, capture, clocking and deskew at the four crossings of `benches/crossed.toml`, one run a bench, with the same cells as `blocks.txt` and the coarse-and-fine `dly` | The first estimate of the wire loads with the earlier `clkbuf` and `clkdiv`. It has not been run again |
+| `lane_long.txt` | `signoff sim signoff/ranzel.toml lane_long --corner C --out FOLDER` | lane_long at every corner, the figures copied from each run's log with its run folder; the first line says which deser each run had, and the last runs (ff_cold and ff_hot, `build/signoff/int-lane-ff`) are the printed output of one run at both corners | The first estimate of the wire loads with the earlier `clkbuf` and `clkdiv`. `wireload_2.txt` holds the current figures |
+| `lane_short.txt` | `signoff sim signoff/ranzel.toml lane_short --corner tt --out FOLDER` | lane_short at tt with the deser's odd-bit latch, the figures copied from the run's log with its run folder | The first estimate of the wire loads with the earlier `clkbuf` and `clkdiv`. `wireload_2.txt` holds the current figures |
+| `ci.txt` | `.ci/run` of commit 776f922 on a clean clone | every bench that `signoff run` ran, at each of its corners, the figures copied from each run's log | The first estimate of the wire loads with the earlier `clkbuf` and `clkdiv` |
