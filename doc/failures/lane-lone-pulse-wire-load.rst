@@ -23,4 +23,7 @@ jitter on its own test pattern (``build/signoff/s3-rxfe-1``, ``build/signoff/s3-
 Which stage swallows the pulse is not yet found; the next step is to probe the amplifier outputs,
 the converter outputs and each coarse tap of ``dly`` on this pulse at both loads.
 
+At one and a half times the first estimate the lane at ss_hot also read 1 error in 128 bits, and at tt
+none (``runs/wireload_1.5.txt``, ``build/signoff/wireload-1.5``, schematic).
+
 Not fixed. The row ``prbs_long`` stands in ``signoff/pending`` with this figure.
