@@ -102,7 +102,9 @@ First review
        minutes (222 CPU minutes) on 8 cores, over the aim of 30, and its six lane runs of 976 to 1122 CPU s,
        five deskew runs of 573 to 620 s and three mismatch runs of 414 to 421 s are most of it
        (``runs/ci.txt``, ci-time in ``signoff/pending``). That run was at the first estimate of the wire
-       loads. Three faults are written, ``word_sync_reset`` and the circuit faults of DR29 and DR30, and
+       loads. At the sign-off loads a whole run of commit 8d18dbd took 53 minutes (246 CPU minutes) on 8
+       cores while a wire-load leg shared the machine, with lane runs of 876 to 1031 CPU s (README).
+       Three faults are written, ``word_sync_reset`` and the circuit faults of DR29 and DR30, and
        the layout fault is not.
    * - DR9
      - moderate
@@ -446,7 +448,8 @@ present cells at the sign-off loads) unless the row names another run.
        ``spec:residual_skew`` must catch.
      - A faults run at the sign-off loads before the last mends, in a scratch copy that was not kept,
        gave a residual skew with the fault of 0.1766 UI at tt, 0.1545 UI at ss_hot, 0.1440 UI at ff_cold
-       and 0.1821 UI at ff_hot, against 0.076 to 0.088 UI clean (model).
+       and 0.1821 UI at ff_hot, against 0.076 to 0.088 UI clean (model). The faults check of the whole
+       ``.ci/run`` of commit 8d18dbd, on the present cells, passed with this fault caught.
    * - DR30
      - moderate
      - A predriver whose gate-driver pull-up and pull-down sizes are swapped lets the slew capacitors slow
@@ -454,4 +457,5 @@ present cells at the sign-off loads) unless the row names another run.
      - The planted fault ``tests/faults/predrv_slow_turn_on.patch``, applied to a copy, which
        ``spec:driver_swing`` must catch.
      - The same faults run gave a driver swing with the fault of 176.2 mVppd at ss_hot and 193.1 mVppd
-       at ss_cold, against at least 218.7 mVppd clean and a limit of 200 mVppd (schematic).
+       at ss_cold, against at least 218.7 mVppd clean and a limit of 200 mVppd (schematic). The faults
+       check of the whole ``.ci/run`` of commit 8d18dbd passed with this fault caught.

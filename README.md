@@ -160,11 +160,14 @@ the lane and deskew benches at one and a half times it, and writes the wire-load
 wireload=1` to a `signoff sim` command to run it at the first estimate. Their printed output, failures
 included, is kept in `runs/`, which lists each file with the command that made it.
 
-A whole run of `.ci/run` on a clean clone of commit 776f922, at the first estimate of the wire loads and
-with an empty HOME, took 36 minutes (222 CPU minutes) on 8 cores, against an aim of 30. Its verdict was
-`SIGNOFF OPEN`: every row was met except the six rows of the logic's flow, which is not written yet and
-stands in `signoff/pending`, and the stretch timing margin, which is printed and gates nothing. The
-figures of every bench in that run are in `runs/ci.txt`.
+A whole run of `.ci/run` on a clean clone of commit 8d18dbd, at the sign-off wire loads and with an
+empty HOME, took 53 minutes (246 CPU minutes) on 8 cores, against an aim of 30, while a wire-load leg
+shared the machine for most of it. pytest passed 561 tests, and the faults check caught all three planted
+faults. Its verdict was `SIGNOFF OPEN`: every row was met except `prbs_long` at ss_hot (1 error in 128
+bits) and the six rows of the logic's flow, which is not written yet, all of which stand in
+`signoff/pending`, and the stretch timing margin, which is printed and gates nothing. The run of commit
+776f922, at the first estimate of the wire loads and alone on the machine, took 36 minutes, and its
+figures are in `runs/ci.txt`.
 
 ## Layout of the repository
 
