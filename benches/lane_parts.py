@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from ranzel import measure, prbs, spice  # noqa: E402
 from ranzel.spice import cpu_seconds  # noqa: E402, F401
+from strobe_parts import TRIM_PERIODS  # noqa: E402
 
 UI = 78.125e-12
 STROBE_PERIOD = 2 * UI
@@ -929,10 +930,8 @@ def unwrapped_delays(time, start_wave, end_wave, start_level, end_level, start_d
     return ends, delay
 
 
-# Hold each trim for four strobe periods. A trim load switched in starts from its floating level, and
-# with doubled wire loads it took three periods to settle at ss_hot, so two left 3.2 ps of error in
-# the composed trims. A composition error above a picosecond fails the run.
-TRIM_PERIODS = 4
+# Hold each trim as long as the deskew bench's trim part does, since two periods left 3.2 ps of error
+# in the composed trims at doubled wire loads. A composition error above a picosecond fails the run.
 TRIM_COMPOSITION_LIMIT = 1e-12
 
 
