@@ -104,7 +104,7 @@ First review
        (``runs/ci.txt``, ci-time in ``signoff/pending``). That run was at the first estimate of the wire
        loads. At the sign-off loads a whole run of commit 8d18dbd took 53 minutes (246 CPU minutes) on 8
        cores while a wire-load leg shared the machine, with lane runs of 876 to 1031 CPU s (README).
-       Three faults are written, ``word_sync_reset`` and the circuit faults of DR29 and DR30, and
+       Three faults are written, ``word_sync_reset`` and the circuit faults of L6 and L7, and
        the layout fault is not.
    * - DR9
      - moderate
@@ -122,7 +122,7 @@ First review
      - Make-before-break predriver, whose slew capacitors act only on the gate that turns its switch off.
      - ``driver`` bench prints the tail node minimum and the common-mode ripple over PRBS7 at the slowest
        code, at least 0.436 V (ss_hot) and at most 59.0 mV (ff_cold) on the schematic
-       (``runs/wireload_2.txt``). The planted fault of DR30 checks that a swapped predriver is caught.
+       (``runs/wireload_2.txt``). The planted fault of L7 checks that a swapped predriver is caught.
    * - DR11
      - moderate
      - The timing budget ignored that offset and noise narrow the eye at the decision level, and that the
@@ -163,7 +163,7 @@ Second review
      - Delay range of at least 2 UI (157 ps) at the fast corners.
      - ``deskew`` range at ff_cold and ff_hot, 175.1 and 196.4 ps with the coarse-and-fine ``dly``
        (schematic). ``model_short`` trains the short hop at every corner and leaves at most 0.0622 UI
-       of residual skew (model, DR28). Both are from ``runs/wireload_2.txt``.
+       of residual skew (model, L5). Both are from ``runs/wireload_2.txt``.
    * - R2
      - serious
      - rdclk toggles on a c4 edge, and deser outputs that change on the same edge race the logic's flops,
@@ -224,7 +224,7 @@ the schematic, the logic in Icarus or the model.
        codes, each stage at its largest load, and its largest step at 3.40 ps there (``deskew`` bench,
        row dly_edge, schematic). It lost or added no pulse at any corner. On the strobe path ``sdly`` has
        its slowest stage edge at 19.2 ps and its largest step at 3.87 ps at ss_hot (row sdly_edge).
-       ``lane_long`` with these cells, the deser's odd-bit latch and the clock drivers of DR25 reads 0
+       ``lane_long`` with these cells, the deser's odd-bit latch and the clock drivers of L2 reads 0
        errors in 128 bits compared of 188 simulated at tt, ss_cold, ff_cold and ff_hot, and 1 error at
        ss_hot, a lone weak 1 after four 0s that the data path lost ahead of the samplers (``doc/failures/lane-lone-pulse-wire-load.rst``), so prbs_long is missed at the
        sign-off loads (``runs/wireload_2.txt``, schematic). At the first estimate of the wire loads it
@@ -315,7 +315,7 @@ the schematic, the logic in Icarus or the model.
        at ss_cold against trim 8, in steps of at most 1.14 ps (``deskew`` bench, ``runs/wireload_2.txt``,
        schematic), with the third stages of ``clkbuf`` widened
        (``doc/failures/clkbuf-trim-rising-edges.rst``) and its trim elements set again for the sign-off
-       loads (DR25).
+       loads (L2).
        ``strobe_centre`` pairs each sampler's own runs of passing codes, so it trains when the two
        samplers' windows do not overlap (``doc/failures/strobe-centre-apart-windows.rst``). The logic
        bench's case "samplers' windows apart at trim 8", with windows 10 ps wide and 13 ps apart, passes
@@ -367,7 +367,8 @@ Revision for the layout step's doubled wire loads
 Ahead of layout, every estimated wire load is signed off at twice its first estimate, 0.3 fF on each net
 inside a block and 10 fF on each 25 µm section of the six clock lines, 90 fF a line. The first run at
 these loads, on the cells of commit d7c2434, failed rows that the first estimate had met, and the cases
-below came from it and from the runs that followed. No limit of the specification was eased. Every figure
+below, numbered L1 to L7, came from it and from the runs that followed. No limit of the specification
+was eased. Every figure
 in the last column is from ``runs/wireload_2.txt`` (run folder ``build/signoff/wireload-2``, the
 present cells at the sign-off loads) unless the row names another run.
 
@@ -380,7 +381,7 @@ present cells at the sign-off loads) unless the row names another run.
      - Failing case
      - Fix
      - Test or run
-   * - DR24
+   * - L1
      - serious
      - Every wire load in the netlists is an estimate, and a margin that holds at the estimate can fail
        once layout adds wire. At twice the estimate ``lane_long`` lost 40 of 128 bits at ss_hot and 32
@@ -394,7 +395,7 @@ present cells at the sign-off loads) unless the row names another run.
        other four corners (schematic). The pad eye is at least 66.19 mVppd (ss_cold) and 0.652 UI
        (ss_hot), the energy 0.294 pJ/bit at tt and the largest deskew step 4.34 ps (ff_hot). The other
        legs are in ``runs/wireload_1.txt`` and ``runs/wireload_1.5.txt``, and the report compares them.
-   * - DR25
+   * - L2
      - serious
      - A clock line at twice the estimate carries 90 fF. The divider's line drivers swung c2 only from
        0.08 to 0.44 V at ss_hot, and clk rose in 58.5 ps at the sampler pins. ``capture`` read 26 errors
@@ -408,17 +409,17 @@ present cells at the sign-off loads) unless the row names another run.
        ss_hot. ``clocking`` finds no divider error or runt pulse. The strobe's duty-cycle error is at most
        3.50 ps (ss_hot, worst of ten seeds), and the trim steps the rising edges by 0.94 to 1.14 ps at
        the slow corners (schematic).
-   * - DR26
+   * - L3
      - serious
      - A trim load that switches in starts from its floating level and, with twice the wire, settles in
        three strobe periods. The model's trim run held each trim two periods, missed the measured trim
        15 by 3.19 ps at ss_hot, and the logic trained the trim to 0, which caused the lane's 40 and 32
-       errors of DR24.
+       errors of L1.
      - Hold each trim four periods in the model's trim run and in the ``deskew`` bench's trim part, and
        fail the run on a composition error over 1 ps (``doc/failures/trim-settle-wire-load.rst``).
      - The ``model`` and ``model_short`` benches compose trim 15 within 0.03 to 0.21 ps at the five
        corners (each corner's ``command.log``, model), and the lane trained trims 5 to 7.
-   * - DR27
+   * - L4
      - serious
      - The path run read the strobe's first crossings after its 3-UI pause, while ``sdly`` and ``clkbuf``
        were still settling, and on the short hop at ss_hot a lone landmark pulse vanished in ``dly``. The
@@ -430,7 +431,7 @@ present cells at the sign-off loads) unless the row names another run.
      - Every training of ``model`` and ``model_short`` reaches the run state at the five corners. The
        model's strobe duty-cycle error with no mismatch lies between -2.12 ps (ss_cold) and +0.79 ps,
        and its residual skew is at most 0.0925 UI (ff_cold, model).
-   * - DR28
+   * - L5
      - serious
      - Training on the short hop, the case that the 2 UI delay range is sized for (R1), had not run at
        any corner, so a fault of range or training there would pass every row.
@@ -439,7 +440,7 @@ present cells at the sign-off loads) unless the row names another run.
      - ``model_short`` trains all 20 skew seeds at each corner and leaves 0.0570 UI at tt, 0.0542 UI at
        ss_hot, 0.0491 UI at ss_cold, 0.0617 UI at ff_cold and 0.0622 UI at ff_hot (model), in 199 to 265
        CPU s a corner.
-   * - DR29
+   * - L6
      - moderate
      - Two code bits crossed at the tap decoder of ``dly`` select the taps of coarse codes 2 to 5 and 10
        to 13 out of order, so the delay is no longer monotonic in its code and training may settle on a
@@ -450,7 +451,7 @@ present cells at the sign-off loads) unless the row names another run.
        gave a residual skew with the fault of 0.1766 UI at tt, 0.1545 UI at ss_hot, 0.1440 UI at ff_cold
        and 0.1821 UI at ff_hot, against 0.076 to 0.088 UI clean (model). The faults check of the whole
        ``.ci/run`` of commit 8d18dbd, on the present cells, passed with this fault caught.
-   * - DR30
+   * - L7
      - moderate
      - A predriver whose gate-driver pull-up and pull-down sizes are swapped lets the slew capacitors slow
        the edge that turns each switch on, the case that the make-before-break predriver of DR10 removes.
