@@ -593,6 +593,13 @@ def main():
     print(f"trim_range_ps = {trim['trim_range_ps']:.2f}")
     print(f"trim_step_max_ps = {trim['trim_step_max_ps']:.3f}")
     print(f"trim_step_min_ps = {trim['trim_step_min_ps']:.3f}")
+
+    # Narrowest single pulse through dly
+    import dly_pulse
+    pulse = dly_pulse.pulse_figures(corner, corner["folder"] / "pulse")
+    print(f"dly_min_pulse_ps = {pulse['dly_min_pulse_ps']:.2f}")
+    print(f"dly_min_pulse_pwd_ps = {pulse['dly_min_pulse_pwd_ps']:.2f}")
+    print(f"dly_min_pulse_cpu_s = {pulse['cpu_s']:.1f}")
     spice.progress(f"deskew: CPU {cpu_seconds() - started:.0f} s, of which sdly {strobe['cpu_s']:.0f} s and trim "
                    f"{trim['cpu_s']:.0f} s")
     print(f"cpu_s = {cpu_seconds() - started:.1f}")

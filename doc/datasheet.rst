@@ -103,7 +103,8 @@ Blocks
        c2..c0 add up to seven fine steps, which together span about one tap. c6..c3 select two
        neighbouring taps, one through the multiplexer of the even taps and one through that of the odd
        taps. An output latch follows the later of the two, so a code step moves one selection while the
-       other holds its tap.
+       other holds its tap. In steady state a hold line from c3 lets the later selection move the latch
+       alone, and for about 0.25 ns after a step of c3 (ss_hot) both selections must agree.
    * - ``stbgate``
      - inp inn en outp outn alive vdd vss
      - Samples en on the strobe's low phase through two flops, so the gate never cuts a pulse. Each phase
@@ -352,13 +353,15 @@ hysteresis in 3.7 CPU seconds.
 Deskew delay line
 -----------------
 
-Run: bench ``deskew`` at every corner (``runs/wireload_2.txt``, run folder ``build/signoff/wireload-2``),
-transistors (schematic). The line is driven by ``c2c`` and loaded by two samplers. One sweep of 24.6 ns
-takes the code through all 128 values, measures 259 edges and probes the 134 stage nets for their 20-80 %
-edges. The delay is the mean of the rising and the falling edge, which agree within 0.42 ps at the checked
-codes. With data running, the sweep also steps the code up and down across each of the 15 coarse
-boundaries, and the bench counts extra, missing and runt pulses at the outputs. Each corner took 425 to
-465 CPU seconds.
+Run: ``signoff sim signoff/ranzel.toml deskew --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --out
+build/signoff/dly-deskew``, transistors (schematic). The line is driven by ``c2c`` and loaded by two
+samplers. One sweep of 24.6 ns takes the code through all 128 values, measures 259 edges and probes the
+134 stage nets for their 20-80 % edges. The delay is the mean of the rising and the falling edge, which
+agree within 0.32 ps at the checked codes. With data running, the sweep also steps the code up and down
+across each of the 15 coarse boundaries, and the bench counts extra, missing and runt pulses at the
+outputs. Each corner took 389 to 439 CPU seconds, of which the single pulses below took 64 to 91. An
+earlier run of the same cell on a quieter machine gave the same figures in 315 to 378 and 59 to 65 CPU
+seconds (``build/signoff/dly-deskew-first``).
 
 .. list-table::
    :header-rows: 1
@@ -373,49 +376,49 @@ boundaries, and the bench counts extra, missing and runt pulses at the outputs. 
      - Slowest stage edge (ps)
      - Pulses lost or added
    * - tt
-     - 109.0
-     - 249.9
+     - 101.8
+     - 249.7
      - 3.70
-     - 1.51
-     - 1.51 to 2.09
-     - 3.58 to 3.70
-     - 13.1
+     - 1.49
+     - 1.49 to 2.10
+     - 3.55 to 3.70
+     - 13.0
      - 0
    * - ss_hot
-     - 151.1
-     - 365.6
-     - 3.40
-     - 2.08
-     - 2.08 to 3.40
-     - 3.26 to 3.32
-     - 19.0
+     - 140.7
+     - 365.2
+     - 3.38
+     - 2.20
+     - 2.19 to 3.38
+     - 3.21 to 3.27
+     - 18.1
      - 0
    * - ss_cold
-     - 134.0
-     - 326.1
-     - 3.00
-     - 2.22
-     - 2.22 to 3.00
-     - 2.42 to 2.55
-     - 14.8
+     - 124.3
+     - 325.9
+     - 3.07
+     - 2.27
+     - 2.27 to 3.07
+     - 2.37 to 2.48
+     - 14.2
      - 0
    * - ff_cold
-     - 81.0
-     - 175.1
-     - 3.76
-     - 0.84
-     - 0.84 to 1.36
-     - 3.68 to 3.76
-     - 10.4
+     - 76.1
+     - 175.0
+     - 3.78
+     - 0.83
+     - 0.83 to 1.35
+     - 3.69 to 3.78
+     - 10.0
      - 0
    * - ff_hot
-     - 91.3
-     - 196.4
-     - 4.34
-     - 0.97
-     - 0.97 to 1.48
-     - 4.28 to 4.34
-     - 12.4
+     - 85.8
+     - 196.2
+     - 4.37
+     - 0.96
+     - 0.96 to 1.51
+     - 4.23 to 4.37
+     - 12.1
      - 0
 
 The specification asks for a step of at most 5 ps, a range of at least 80 ps and a monotonic code, and the
@@ -424,10 +427,52 @@ and a stage edge of at most 20 ps. The line meets all of them at every corner. T
 little more than one tap at the slow corners, where the step across a coarse boundary is the smallest, and
 a little less at the fast corners, where it is the largest.
 
+The same runs send lone 1s and lone 0s of 50 down to 30 ps at the source through the bench buffers and
+``c2c`` into the line at codes 0, 10, 63, 64 and 127, each after 60 ps of quiet, and measure each
+pulse's width at the line's input and whether it leaves as a whole pulse, with both crossings and both
+pins past 20 % and 80 % of the supply. The narrowest pulse is the narrowest input width at which every
+pulse of that width or wider came out whole at every one of these codes. The change is the output width
+less the input width of the pulse on that rung that changed most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Narrowest pulse (ps)
+     - Change (ps)
+     - Code that sets it
+   * - tt
+     - 33.0
+     - -7.87
+     - 63, 64 and 127 (30 ps lost or a runt)
+   * - ss_hot
+     - 46.0
+     - -14.73
+     - 63, 64 and 127 (42 ps lost or a runt)
+   * - ss_cold
+     - 42.0
+     - -5.93
+     - 127 (39 ps a runt)
+   * - ff_cold
+     - 30.0
+     - -0.89
+     - none, the narrowest sent
+   * - ff_hot
+     - 30.0
+     - -2.78
+     - none, the narrowest sent
+
+The ``dly_min_pulse`` row asks for 35 ps at every corner, and it is missed at ss_hot and ss_cold. At
+codes 0 and 10 the slow corners pass 42 ps (ss_hot) and 36 ps (ss_cold). At codes 63 and 127, fine code
+7, the chains themselves lose the pulse: the fine stages with all loads on narrow the copy that one chain
+carries as a low pulse at its taps, and the latch needs both chains' copies. Why code 64 at ss_hot loses
+the 42 ps pulse as well has not been traced.
+
 Pulse-width distortion of single-UI data pulses through the line at code 127 comes from the ``mismatch``
-bench at tt, ss_hot and ss_cold (``runs/wireload_2.txt``, transistors, schematic). It runs the data path
-once with no mismatch and then with ten fixed seeds of threshold mismatch on the transistors of ``dly``,
-at 15 mV times the square root of 2/nfin. The fast corners were not run.
+bench at tt, ss_hot and ss_cold (``signoff sim signoff/ranzel.toml mismatch --corner tt,ss_hot,ss_cold -j 2
+--out build/signoff/dly-mismatch``, transistors, schematic). It runs the data path once with no mismatch
+and then with ten fixed seeds of threshold mismatch on the transistors of ``dly``, at 15 mV times the
+square root of 2/nfin. The fast corners were not run.
 
 .. list-table::
    :header-rows: 1
@@ -437,19 +482,21 @@ at 15 mV times the square root of 2/nfin. The fast corners were not run.
      - Distortion, no mismatch (ps)
      - Distortion, worst of ten seeds (ps)
    * - tt
-     - 358.9
-     - 0.02
-     - 2.77 (seed 4)
+     - 351.5
+     - 0.06
+     - 3.71 (seed 6)
    * - ss_hot
-     - 516.8
-     - 0.38
-     - 4.63 (seed 10)
+     - 506.0
+     - 0.30
+     - 5.91 (seed 6)
    * - ss_cold
-     - 460.2
-     - 0.13
-     - 4.16 (seed 10)
+     - 450.3
+     - 0.14
+     - 5.35 (seed 5)
 
 The budgets are 2 ps with no mismatch and 6 ps worst of ten seeds, and both are met at the three corners.
+The margin at ss_hot is 0.09 ps. Before the hold lines the worst seed gave 4.63 ps there
+(``runs/wireload_2.txt``), and the cause of the increase has not been traced.
 
 At the four crossings of ``make crossed``, at the first estimate of the wire loads, the bench stops before
 it reports, because the crossings' deskew netlist holds no ``sdly``, so no deskew row is measured there
@@ -751,6 +798,10 @@ latency of at most 5 ns and a model within 20 % of the transistors. On the short
 over at least 127 bits at typical. Every one of these rows is met in the runs above but prbs_long. At
 ss_hot the long channel read 1 error in 128 bits, a lone weak 1 after four 0s that the data path lost ahead of the samplers (``doc/failures/lane-lone-pulse-wire-load.rst``), so prbs_long is missed at the sign-off wire loads. At the first estimate of the wire loads, with the
 earlier clock drivers, the same bench read no error at any corner (``runs/lane_long.txt``).
+With the rebuilt output latch of ``dly`` the long channel reads no error in 128 bits at ss_hot
+(``signoff sim signoff/ranzel.toml lane_long --corner ss_hot --out build/signoff/dly-lane``, transistors,
+schematic) and at ss_cold (``build/signoff/dly-lane-ss_cold``). The lane has not been rerun with it at tt
+and the fast corners.
 
 Codes and sampling phase
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -45,33 +45,33 @@ Npe out en vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_
 * Three-input gates built as three stacks with the inputs rotated, so that each input takes every
 * place in a stack and every tap reaches the output through the same load
 .subckt dly_nand3 a b c out vdd vss
-Nn0a out a x01 vss nmos_slvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin in each of three stacks: falls as fast as the legs
-Nn0b x01 b x02 vss nmos_slvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as Nn0a
-Nn0c x02 c vss vss nmos_slvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as Nn0a
-Nn1a out b x11 vss nmos_slvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin in each of three stacks: falls as fast as the legs
-Nn1b x11 c x12 vss nmos_slvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as Nn1a
-Nn1c x12 a vss vss nmos_slvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as Nn1a
-Nn2a out c x21 vss nmos_slvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin in each of three stacks: falls as fast as the legs
-Nn2b x21 a x22 vss nmos_slvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as Nn2a
-Nn2c x22 b vss vss nmos_slvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as Nn2a
-Npa out a vdd vdd pmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: one pulls up alone
-Npb out b vdd vdd pmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: one pulls up alone
-Npc out c vdd vdd pmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: one pulls up alone
+Nn0a out a x01 vss nmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins in each of three stacks: under 20 ps into the wider NOR
+Nn0b x01 b x02 vss nmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; as Nn0a
+Nn0c x02 c vss vss nmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; as Nn0a
+Nn1a out b x11 vss nmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins in each of three stacks: under 20 ps into the wider NOR
+Nn1b x11 c x12 vss nmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; as Nn1a
+Nn1c x12 a vss vss nmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; as Nn1a
+Nn2a out c x21 vss nmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins in each of three stacks: under 20 ps into the wider NOR
+Nn2b x21 a x22 vss nmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; as Nn2a
+Nn2c x22 b vss vss nmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; as Nn2a
+Npa out a vdd vdd pmos_slvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; 3 fins: one pulls up alone
+Npb out b vdd vdd pmos_slvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; 3 fins: one pulls up alone
+Npc out c vdd vdd pmos_slvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; 3 fins: one pulls up alone
 .ends
 
 .subckt dly_nor3 a b c out vdd vss
-Np0a out a x01 vdd pmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins in each of three stacks: drives the latches' gates
-Np0b x01 b x02 vdd pmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; as Np0a
-Np0c x02 c vdd vdd pmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; as Np0a
-Np1a out b x11 vdd pmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins in each of three stacks: drives the latches' gates
-Np1b x11 c x12 vdd pmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; as Np1a
-Np1c x12 a vdd vdd pmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; as Np1a
-Np2a out c x21 vdd pmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins in each of three stacks: drives the latches' gates
-Np2b x21 a x22 vdd pmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; as Np2a
-Np2c x22 b vdd vdd pmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; as Np2a
-Nna out a vss vss nmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: one pulls down alone
-Nnb out b vss vss nmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: one pulls down alone
-Nnc out c vss vss nmos_slvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: one pulls down alone
+Np0a out a x01 vdd pmos_slvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; 3 fins in each of three stacks: drives the latches' gates
+Np0b x01 b x02 vdd pmos_slvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; as Np0a
+Np0c x02 c vdd vdd pmos_slvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; as Np0a
+Np1a out b x11 vdd pmos_slvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; 3 fins in each of three stacks: drives the latches' gates
+Np1b x11 c x12 vdd pmos_slvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; as Np1a
+Np1c x12 a vdd vdd pmos_slvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; as Np1a
+Np2a out c x21 vdd pmos_slvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; 3 fins in each of three stacks: drives the latches' gates
+Np2b x21 a x22 vdd pmos_slvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; as Np2a
+Np2c x22 b vdd vdd pmos_slvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; as Np2a
+Nna out a vss vss nmos_slvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: one pulls down alone
+Nnb out b vss vss nmos_slvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: one pulls down alone
+Nnc out c vss vss nmos_slvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: one pulls down alone
 .ends
 
 * Nine gated taps; the output is low while the enabled tap is high
@@ -103,22 +103,30 @@ Ch1 h1 vss {cwire*cscale}
 Ch2 h2 vss {cwire*cscale}
 .ends
 
-* Output of one polarity: set when both selections of its own taps pass a high tap, reset when
-* both of the other polarity's do, and held in between
-* Only rising taps move it, through parallel devices only, so every tap reaches it through the same
-* gates; a code step that moves one selection while an edge runs between taps can delay or
-* hasten that edge but never reverse the output.
-.subckt dly_latch setae setbe resa resb out vdd vss
-Npa1 u1 setae vdd vdd pmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; 3 fins: both stacks split so that either selection may come last
-Npb1 x setbe u1 vdd pmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; as Npa1
-Npb2 u2 setbe vdd vdd pmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; as Npa1
-Npa2 x setae u2 vdd pmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; as Npa1
-Nna1 d1 resa vss vss nmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; as Npa1
-Nnb1 x resb d1 vss nmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; as Npa1
-Nnb2 d2 resb vss vss nmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; as Npa1
-Nna2 x resa d2 vss nmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; as Npa1
-Nyp y x vdd vdd pmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: light load on the latch
-Nyn y x vss vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; as Nyp
+* Output of one polarity: set while a selection of its own taps passes a high tap, reset while
+* the same selection of the other polarity's taps does, and held in between
+* In steady state the selection that holds the later tap moves the latch alone (the even one at
+* even coarse codes, the odd one at odd codes), because a hold line stands in for the other
+* selection in one set stack and one reset stack. A lone pulse then keeps its whole width instead
+* of the overlap of two taps. For a while after a step of c3 both hold lines are off, and both
+* selections must agree, as the leapfrog needs. Only rising taps move the latch, through parallel
+* devices only, so a code step that moves one selection while an edge runs between taps can delay
+* or hasten that edge but never reverse the output.
+.subckt dly_latch setae setbe resa resb holde holdeb holdo holdob out vdd vss
+Npa1 u1 setae vdd vdd pmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; 4 fins: both stacks split so that either selection may come last
+Nph1 u1 holdob vdd vdd pmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; 3 fins: stands in for the even selection while the odd one holds
+Npb1 x setbe u1 vdd pmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; as Npa1
+Npb2 u2 setbe vdd vdd pmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; as Npa1
+Nph2 u2 holdeb vdd vdd pmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; 3 fins: stands in for the odd selection while the even one holds
+Npa2 x setae u2 vdd pmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; as Npa1
+Nna1 d1 resa vss vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; as Npa1
+Nnh1 d1 holdo vss vss nmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; as Nph1
+Nnb1 x resb d1 vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; as Npa1
+Nnb2 d2 resb vss vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; as Npa1
+Nnh2 d2 holde vss vss nmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; as Nph2
+Nna2 x resa d2 vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; as Npa1
+Nyp y x vdd vdd pmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; 3 fins: a narrow pulse at the latch still drives the output stage fully
+Nyn y x vss vss nmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; as Nyp
 Nkp1 x y k1 vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin, stacked: holds the level between set and reset
 Nkp2 k1 y vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as Nkp1
 Nkn1 x y k2 vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as Nkp1
@@ -130,8 +138,8 @@ Cy y vss {cwire*cscale}
 .ends
 
 .subckt dly_turn in out vdd vss
-Np out in vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: as fast as a selection's output
-Nn out in vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as the PMOS
+Np out in vdd vdd pmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; 3 fins: a reset follows a set of the other latch within a gate delay
+Nn out in vss vss nmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; as the PMOS
 .ends
 
 .subckt dly_inv1 in out vdd vss
@@ -205,11 +213,11 @@ Cy y vss {cwire*cscale}
 Cm m vss {cwire*cscale}
 .ends
 
-* Tap enables from the upper four code bits
+* Tap enables and the latches' hold lines from the upper four code bits
 * e<m> enables even tap 2m, used at codes 2m and 2m+1; o<m> enables odd tap 2m-1, used at codes
 * 2m-1 and 2m. A code step moves one selection by two taps, and the other must hold still;
 * the filters keep what the other bits do in the few ps of a step from reaching the taps.
-.subckt dly_decode c3 c4 c5 c6 e0 e1 e2 e3 e4 e5 e6 e7 o0 o1 o2 o3 o4 o5 o6 o7 o8 vdd vss
+.subckt dly_decode c3 c4 c5 c6 e0 e1 e2 e3 e4 e5 e6 e7 o0 o1 o2 o3 o4 o5 o6 o7 o8 he heb ho hob vdd vss
 Xc4 c4 c4b vdd vss dly_inv1
 Xc5 c5 c5b vdd vss dly_inv1
 Xc6 c6 c6b vdd vss dly_inv1
@@ -231,15 +239,51 @@ Xo5 s5 s4 c3s c3bs o5 vdd vss dly_oddline
 Xo6 s6 s5 c3s c3bs o6 vdd vss dly_oddline
 Xo7 s7 s6 c3s c3bs o7 vdd vss dly_oddline
 Xo8 vss s7 c3s c3bs o8 vdd vss dly_oddline
+Xhold c3 he heb ho hob vdd vss dly_hold
 Cc4b c4b vss {cwire*cscale}
 Cc5b c5b vss {cwire*cscale}
 Cc6b c6b vss {cwire*cscale}
 .ends
 
+* Hold lines of the latches from c3
+* The even pair (he, heb) is on at even coarse codes and the odd pair (ho, hob) at odd ones. A
+* pair goes off within three gate delays of a c3 edge, before a new enable can pass its tap, and
+* comes on only once the moving selection has let go of its old tap, because a selection that
+* passes two taps alone could set and reset a latch at once. The slow edge is a stacked NMOS
+* discharging a plate, as in the enable lines, so that it follows their fall over the corners.
+.subckt dly_hold c3 he heb ho hob vdd vss
+Nbp c3b c3 vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
+Nbn c3b c3 vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
+Nep re c3b vdd vdd pmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; 3 fins: rises early
+Nen1 re c3b x1 vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin, stacked: falls late
+Nen2 x1 c3b vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as Nen1
+Nop ro c3 vdd vdd pmos_lvt nfin=3 l=21n asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; as Nep
+Non1 ro c3 x2 vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as Nen1
+Non2 x2 c3 vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as Nen1
+Nhep he re vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: switches late on the slow edge
+Nhen he re vss vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: falls early
+Nhec he c3 vss vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: takes he down on the c3 edge itself, ahead of the new even enable
+Nbep heb he vdd vdd pmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 2 fins: rises early
+Nben heb he vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; 1 fin: static control
+Nhop ho ro vdd vdd pmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as Nhep
+Nhon ho ro vss vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; as Nhen
+Nbop hob ho vdd vdd pmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; as Nbep
+Nbon hob ho vss vss nmos_lvt nfin=1 l=21n asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; as Nben
+Cre re vss {6f*cscale} ; 6 fF: holds the pair off until the old enable is below 0.2 V
+Cro ro vss {7f*cscale} ; 7 fF: the odd enables fall later than the even ones
+Cc3b c3b vss {cwire*cscale}
+Cx1 x1 vss {cwire*cscale}
+Cx2 x2 vss {cwire*cscale}
+Che he vss {cwire*cscale}
+Cheb heb vss {cwire*cscale}
+Cho ho vss {cwire*cscale}
+Chob hob vss {cwire*cscale}
+.ends
+
 .subckt dly inp inn c0 c1 c2 c3 c4 c5 c6 outp outn vdd vss
 
-* Tap enables
-Xdecode c3 c4 c5 c6 e0 e1 e2 e3 e4 e5 e6 e7 o0 o1 o2 o3 o4 o5 o6 o7 o8 vdd vss dly_decode
+* Tap enables and hold lines
+Xdecode c3 c4 c5 c6 e0 e1 e2 e3 e4 e5 e6 e7 o0 o1 o2 o3 o4 o5 o6 o7 o8 he heb ho hob vdd vss dly_decode
 
 * Chain from inp: fine stages, then a tap every two stages
 Xinp inp ap vdd vss dly_inv
@@ -310,8 +354,8 @@ Xteven evenp evenpb vdd vss dly_turn
 Xtodd oddp oddpb vdd vss dly_turn
 Xtevenn evenn evennb vdd vss dly_turn
 Xtoddn oddn oddnb vdd vss dly_turn
-Xlatchp evenp oddp evennb oddnb outp vdd vss dly_latch
-Xlatchn evenn oddn evenpb oddpb outn vdd vss dly_latch
+Xlatchp evenp oddp evennb oddnb he heb ho hob outp vdd vss dly_latch
+Xlatchn evenn oddn evenpb oddpb he heb ho hob outn vdd vss dly_latch
 
 * Wire loads
 Cap ap vss {cwire*cscale}

@@ -53,15 +53,16 @@ The datasheet in `doc/datasheet.rst` has the figures at every corner, and `doc/m
 | bench `clocking`, as above | Clock skew; duty-cycle error, worst of sampling intervals and high phases | transistors | 1.78 ps; 2.49 ps | 3.33 ps; 3.61 ps (ss_hot) | |
 | bench `rxfe` at every corner, at the first estimate of the wire loads | Gain; bandwidth, worst over three input common modes | transistors | 17.0 dB; 17.4 GHz | 14.6 dB (ss_cold); 14.3 GHz (ff_hot) | |
 | bench `offset` at tt (`runs/wireload_2.txt`, `build/signoff/wireload-2`), worst of ten seeds | Offset of the data and the strobe receivers | transistors | 5.91 mV and 5.83 mV | run at tt only | at most 12 mV |
-| bench `deskew` at every corner (`runs/wireload_2.txt`, `build/signoff/wireload-2`), `dly` over all 128 codes | Largest step; smallest step | transistors | 3.70 ps; 1.51 ps | 4.34 ps (ff_hot), 3.40 ps at ss_hot; 0.84 ps (ff_cold) | at most 5 ps, and 4.5 ps at the slow corners by design; at least 0 |
-| bench `deskew`, as above | Range | transistors | 249.9 ps | 175.1 ps (ff_cold) | at least 80 ps, and 156 ps at the fast corners by design |
-| bench `deskew`, as above | Slowest 20-80 % stage edge of `dly` | transistors | 13.1 ps | 19.0 ps (ss_hot) | at most 20 ps |
+| bench `deskew` at every corner (`signoff sim signoff/ranzel.toml deskew --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --out build/signoff/dly-deskew`), `dly` over all 128 codes | Largest step; smallest step | transistors | 3.70 ps; 1.49 ps | 4.37 ps (ff_hot), 3.38 ps at ss_hot; 0.83 ps (ff_cold) | at most 5 ps, and 4.5 ps at the slow corners by design; at least 0 |
+| bench `deskew`, as above | Range | transistors | 249.7 ps | 175.0 ps (ff_cold) | at least 80 ps, and 156 ps at the fast corners by design |
+| bench `deskew`, as above | Slowest 20-80 % stage edge of `dly` | transistors | 13.0 ps | 18.1 ps (ss_hot) | at most 20 ps |
 | bench `deskew`, as above, 259 edges with 15 code steps up and 15 down across the coarse boundaries | Pulses lost, added or cut short at the `dly` outputs | transistors | 0 | 0 at every corner | 0 |
-| bench `deskew`, `sdly` part | Range; largest step; slowest stage edge | transistors | 149.1 ps; 2.69 ps; 12.5 ps | 92.0 ps (ff_cold); 3.87 ps (ss_hot); 19.2 ps (ss_hot) | at least 86 ps at the fast corners; at most 4.5 ps at the slow; at most 25 ps |
+| bench `deskew`, as above, lone 1s and 0s of 50 down to 30 ps from `c2c` at codes 0, 10, 63, 64 and 127 | Narrowest pulse that leaves `dly` whole at every code, with every wider one | transistors | 33.0 ps | 46.0 ps (ss_hot), 42.0 ps at ss_cold | at most 35 ps (missed at the slow corners) |
+| bench `deskew` at every corner (`runs/wireload_2.txt`, `build/signoff/wireload-2`), `sdly` part | Range; largest step; slowest stage edge | transistors | 149.1 ps; 2.69 ps; 12.5 ps | 92.0 ps (ff_cold); 3.87 ps (ss_hot); 19.2 ps (ss_hot) | at least 86 ps at the fast corners; at most 4.5 ps at the slow; at most 25 ps |
 | bench `deskew`, `clkbuf` trim part | Span of the rising clk edge against the rising clkb edge, from code 8; largest step | transistors | -5.69 to +4.99 ps; 0.76 ps | -8.30 to +7.40 ps; 1.14 ps (ss_hot) | about 8 ps each way and at most 1.2 ps at the slow corners |
-| bench `mismatch` at tt, ss_hot and ss_cold (`runs/wireload_2.txt`, `build/signoff/wireload-2`), worst of ten seeds | Data pulse-width distortion through `dly` at code 127 | transistors | 2.77 ps | 4.63 ps (ss_hot) | at most 6 ps |
+| bench `mismatch` at tt, ss_hot and ss_cold (`signoff sim signoff/ranzel.toml mismatch --corner tt,ss_hot,ss_cold -j 2 --out build/signoff/dly-mismatch`), worst of ten seeds | Data pulse-width distortion through `dly` at code 127 | transistors | 3.71 ps | 5.91 ps (ss_hot) | at most 6 ps |
 | bench `mismatch`, as above | Strobe duty-cycle error at the sampler clock pins | transistors | 1.81 ps | 3.50 ps (ss_hot) | at most 5 ps |
-| bench `mismatch`, as above, with no mismatch | Data pulse-width distortion; strobe duty-cycle error | transistors | 0.02 ps; 0.15 ps | 0.38 ps; 0.25 ps (ss_hot) | at most 2 ps each |
+| bench `mismatch`, as above, with no mismatch | Data pulse-width distortion; strobe duty-cycle error | transistors | 0.06 ps; 0.15 ps | 0.30 ps; 0.25 ps (ss_hot) | at most 2 ps each |
 | bench `model` at every corner (`runs/wireload_2.txt`, `build/signoff/wireload-2`), 20 seeds of ±0.5 UI skew a corner | Residual skew after the logic's training | model from transistor runs, with the RTL in Icarus | 0.0745 UI | 0.0925 UI (ff_cold) | at most 0.1 UI |
 | bench `model`, as above | Timing margin at 1e-12, an estimate assuming 1 ps rms jitter, 1 mV rms noise, and offset, pulse-width distortion and duty-cycle error at their limits | model | -0.014 UI | -0.442 UI (ss_cold), missed | at least 0.2 UI (stretch) |
 | bench `model_short` at every corner (`runs/wireload_2.txt`, `build/signoff/wireload-2`), short hop at slew code 1, 20 seeds of ±0.5 UI skew a corner | Residual skew after the logic's training | model from transistor runs, with the RTL in Icarus | 0.0570 UI | 0.0622 UI (ff_hot) | at most 0.1 UI |
@@ -75,8 +76,9 @@ another run, come from one run of `make wireload-leg FACTOR=2` on the present ce
 at the corners that its rows name. Each lane run trains the RTL in Icarus on the model's tables of its
 corner, built from its own block runs with no skew on any bit, and then runs D3 and the strobe on
 transistors at the codes and trim that the logic found, simulating 188 bits and comparing 128. The long
-channel read no error at four corners, but at ss_hot it read 1 error in 128 bits, a lone weak 1 after four 0s that the data path lost ahead of the samplers (doc/failures/lane-lone-pulse-wire-load.rst), so the row `prbs_long` is missed at the sign-off loads. A run of 128
-bits proves no low error rate either way. A lane run took 822 to 946 CPU seconds, within its 960, and the
+channel read no error at four corners, but at ss_hot it read 1 error in 128 bits, a lone weak 1 after four 0s that the data path lost ahead of the samplers (doc/failures/lane-lone-pulse-wire-load.rst), so the row `prbs_long` was missed at the sign-off loads. With the rebuilt output latch of `dly` the
+lane reads no error at ss_hot and ss_cold (`build/signoff/dly-lane`, `build/signoff/dly-lane-ss_cold`),
+and it has not been rerun at the other corners. A run of 128 bits proves no low error rate either way. A lane run took 822 to 946 CPU seconds, within its 960, and the
 deskew bench 425 to 465 and the mismatch bench 380 to 405 a corner, over the 180 of a block bench.
 
 The wire-load report in `doc/wire_loads.rst` sets each transistor row's figure at the first estimate
