@@ -3,6 +3,7 @@
 import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -10,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+from strobe_parts import breakless  # noqa: E402
 from ranzel import measure, prbs, spice  # noqa: E402
 from ranzel.spice import cpu_seconds  # noqa: E402, F401
 
@@ -17,55 +19,50 @@ CODES = 128
 FINE = 8
 COARSE = CODES // FINE
 BITS = 7
+FINE_BITS = 3
 UI = 78.125e-12
 SOURCE_EDGE = 15e-12
 CODE_EDGE = 15e-12
 STEP = 1e-12
-# Against a 1 ps limit, a 2 ps limit reads the coarse boundary steps 0.19 to 0.25 ps high and
-# the fine steps within 0.09 ps at ff_cold, where the chain's stages are shortest.
+# Against a 1 ps limit, a 2 ps limit reads the coarse boundary steps 0.12 to 0.23 ps high and
+# the fine steps within 0.08 ps at ff_cold, where the chain's stages are shortest, and 0.07 to
+# 0.10 ps high and within 0.03 ps at ss_hot. 2.5 ps read a boundary step 0.36 ps high at ff_cold
+# and 3 ps 0.31 ps high at tt.
 MAX_STEP = 2e-12
 RETRY_STEPS = (1.0, 0.9, 0.8)
 BENCH_CELLS = ROOT / "benches" / "bench_cells.sp"
 
 # Sweep timing
 # The input toggles once for each code, in a Gray order inside each coarse value, so that a fine
-# step switches one bit. That bit changes once the last edge has left the stages it loads at the
-# slowest corner, and the next edge enters them a settling time after the change at the fastest.
-# At the end of a coarse value the fine bits go back to the first code as soon as the last
-# measured edge has left them. The coarse step waits until that edge has set the output at the
-# slowest corner, and the next measured edge reaches the old and new taps after their enables
-# have moved. Edges run every UI in between, so that every boundary is crossed upwards with a
-# clock running.
+# step switches one bit. That bit changes once the last edge has left the stages it loads, and
+# the next edge enters them a settling time after the change. At the end of a coarse value the
+# fine bits go back to the first code as soon as the last measured edge has left them. The
+# coarse step waits until that edge has set the output, and the next measured edge reaches the
+# old and new taps after their enables have moved. Edges run every UI in between, so that every
+# boundary is crossed upwards with a clock running. Every wait comes from the corner's own
+# timing run (timing_from_run), because tables shared by all corners go stale as the cell changes
+# and cost the fast corners the waits of the slow ones.
 START = 250e-12
 LEAD_EDGES = 2
 FINE_ORDER = (0, 1, 3, 2, 6, 4, 5, 7)
-
-# Times from the source edge at which an edge starts to move the nodes that each fine bit
-# loads (10 %, ff_cold, code 0) and has finished them (90 %, ss_hot, code 7)
-FINE_WINDOWS = {0: (45e-12, 104e-12), 1: (41e-12, 101e-12), 2: (32e-12, 82e-12)}
-
-# Edge arrival at tap s from the source edge, at ff_cold with fine code 0 (10 %), and the
-# output's crossing at ss_hot with fine code 7 for coarse value c: base and slope. Tap -1 is
-# the last fine stage and tap s the end of the coarse chain's segment s.
-TAP_EARLIEST = (54e-12, 10.8e-12)
-OUTPUT_LATEST = (195e-12, 23e-12)
-
-# Enables on (80 %) and off (0.3 V) after a code change, at ss_hot
-ENABLE_ON = 150e-12
-ENABLE_OFF = 150e-12
-MARGIN = 10e-12
+MARGIN = 5e-12
 
 # A switched load pulls its node by charge sharing when it turns on, and the stage restores the
-# node within this time after the change, counted to the next edge's earliest entry, to 0.1 ps
-# of delay at ss_hot. A shorter wait read code 6 there 1.6 ps early.
-FINE_SETTLE = {0: 10e-12, 1: 30e-12, 2: 50e-12}
+# node within this time after the change, counted to the next edge's entry at the same corner.
+# With these waits the sweep reads codes 0 to 23 at ss_hot within 0.37 ps of runs that hold each
+# code for 250 ps, and every step within 0.23 ps. Waits of 20, 30 and 40 ps read code 3 there
+# 0.9 ps early (doc/failures/deskew-corner-waits.rst).
+FINE_SETTLE = {0: 30e-12, 1: 45e-12, 2: 55e-12}
+
+# An enable counts as on at 90 % of the supply and off at 10 %. An old enable at 0.3 V, 45 % of
+# the supply at ss_hot, still passes part of its tap and moved the next edge by up to 0.5 ps.
+ENABLE_ON_LEVEL = 0.9
+ENABLE_OFF_LEVEL = 0.1
 
 # After the sweep, each boundary from the top is crossed down; the fine bits then move to the
-# next boundary's upper side while the enables settle. The last code is then 7, whose edges
-# have left the cell 0.2 ns after they start.
+# next boundary's upper side while the enables settle.
 BOUNDARY_SPACING = 2 * UI
 BOUNDARY_PHASE = UI / 2
-TAIL = 0.35e-9
 
 # Coarse changes move the enables, and the legs pass slow and partial edges while they ramp;
 # stage edges are read outside this long after each.
@@ -74,6 +71,37 @@ COARSE_SETTLE = 0.25e-9
 # A code's rising and falling delays agree by the cell's mirror symmetry; a gap beyond this
 # shows an edge that met a code change, an error of the schedule rather than a figure.
 PAIR_TOLERANCE = 0.5e-12
+
+# Timing run
+# One edge at code 0 and one at code 15, with the odd selection moving between them and the
+# even one after the second. The waits are long enough for ss_cold and are checked against the
+# run. A 3 ps step limit places its edges within about 1 ps of a 1 ps run.
+TIMING_CODES = (0, FINE + FINE - 1, 2 * FINE + FINE - 1)
+TIMING_CHANGE = 0.2e-9
+TIMING_SECOND = 0.4e-9
+TIMING_OUTPUT = 0.35e-9
+TIMING_TAIL = 0.3e-9
+TIMING_STEP = 3e-12
+
+
+class Timing(NamedTuple):
+    """Times from a source edge, at one corner, that the sweep schedule keeps to.
+
+    enter and leave map each fine bit to the earliest start of an edge at the nodes it loads
+    (fine code 0) and the latest end (fine code 7); taps holds the earliest arrival at each tap
+    from tap -1 on; output the latest output crossing at fine code 7 for each coarse value;
+    enable_on and enable_off the longest time from a coarse change to a new enable at
+    ENABLE_ON_LEVEL and an old one at ENABLE_OFF_LEVEL, as fractions of the supply.
+    """
+    enter: dict
+    leave: dict
+    taps: tuple
+    output: tuple
+    enable_on: float
+    enable_off: float
+
+    def tap(self, index):
+        return self.taps[index + 1]
 
 BENCH = """
 Xsourcep srcp ap vdd 0 bench_buffer
@@ -154,6 +182,79 @@ def data_nets(text, cell="dly", inputs=("inp", "inn"), rails=("vdd", "vss")):
     return sorted(node for node in reached - set(inputs) if pulled.get(node, set()) >= {"n", "p"})
 
 
+def cell_instances(text, cell="dly"):
+    """Instances of a cell's own body as (nets, ports of their subcircuit), names lower-case."""
+    subckts = read_subckts(text)
+    if cell not in subckts:
+        raise spice.SimulationError(f"the netlist holds no subcircuit {cell}")
+    found = []
+    for words in subckts[cell][1]:
+        if words[0][0] == "x":
+            ports = subckts.get(words[-1], ([], []))[0]
+            found.append((words[1:-1], ports))
+    return found
+
+
+def stage_depths(text, cell="dly", inputs=("inp", "inn"), rails=("vdd", "vss")):
+    """The fewest gates between the cell's inputs and every net that they reach."""
+    devices = transistors(read_subckts(text), cell)
+    depths = {net: 0 for net in inputs}
+    changed = True
+    while changed:
+        changed = False
+        for drain, gate, source, _ in devices:
+            if gate not in depths:
+                continue
+            for node in (drain, source):
+                if node not in rails and depths.get(node, depths[gate] + 2) > depths[gate] + 1:
+                    depths[node] = depths[gate] + 1
+                    changed = True
+    return depths
+
+
+def fine_loads(text, cell="dly"):
+    """The nets that each fine code bit loads: every net beside c<bit> on an instance that takes it."""
+    loads = {}
+    for bit in range(FINE_BITS):
+        pin = f"c{bit}"
+        loads[bit] = sorted({net for nets, _ in cell_instances(text, cell) if pin in nets
+                             for net in nets if net not in (pin, "vdd", "vss")})
+        if not loads[bit]:
+            raise spice.SimulationError(f"{cell}: no load is switched by {pin}")
+    return loads
+
+
+def selections(text, cell="dly", positions=COARSE + 1):
+    """Tap nets in chain order, both chains of each tap together, and the enable nets of the selections.
+
+    A selection is an instance whose subcircuit has tap ports t<k> with enable ports e<k>; a tap
+    tied to a rail is unused. Taps are ordered by their depth from the inputs, and there must be
+    as many depths as positions.
+    """
+    taps, enables = set(), set()
+    for nets, ports in cell_instances(text, cell):
+        if "t0" not in ports or "e0" not in ports:
+            continue
+        for port, net in zip(ports, nets):
+            if net in ("vdd", "vss"):
+                continue
+            if re.fullmatch(r"t\d+", port):
+                taps.add(net)
+            elif re.fullmatch(r"e\d+", port):
+                enables.add(net)
+    if not taps:
+        raise spice.SimulationError(f"{cell}: no tap selection found")
+    depths = stage_depths(text, cell)
+    missing = sorted(net for net in taps if net not in depths)
+    if missing:
+        raise spice.SimulationError(f"{cell}: the inputs do not reach taps {', '.join(missing)}")
+    levels = sorted({depths[net] for net in taps})
+    ordered = [sorted(net for net in taps if depths[net] == level) for level in levels]
+    if len(ordered) != positions:
+        raise spice.SimulationError(f"{cell}: {len(ordered)} tap positions, expected {positions}")
+    return ordered, sorted(enables)
+
+
 def probe_name(node):
     """The ngspice vector of a cell net in the bench, whose cell instance is Xdut."""
     return f"v(xdut.{node})" if node not in ("outp", "outn") else f"v(dout{node[-1]})"
@@ -231,41 +332,36 @@ def read_raw(path):
 
 # Schedule
 
-def linear(index, bounds):
-    base, slope = bounds
-    return base + slope * index
-
-
-def fine_spacing(bit):
+def fine_spacing(bit, timing):
     """Time from an edge to a change of one fine bit, and from that edge to the next."""
-    enter, leave = FINE_WINDOWS[bit]
-    change = leave + MARGIN
-    return change, max(UI, change + CODE_EDGE + FINE_SETTLE[bit] - enter)
+    change = timing.leave[bit] + MARGIN
+    return change, max(UI, change + CODE_EDGE + FINE_SETTLE[bit] - timing.enter[bit])
 
 
-def fine_clear():
+def fine_clear(timing):
     """Time from an edge to the moment that every fine bit may change behind it."""
-    return max(leave for _, leave in FINE_WINDOWS.values()) + MARGIN
+    return max(timing.leave.values()) + MARGIN
 
 
-def coarse_gap(coarse):
+def coarse_gap(coarse, timing):
     """Time from the last edge of coarse value coarse to the coarse step, and on to the next measured edge.
 
     The fine bits return to the first code at fine_clear() and the coarse bits step after that.
     One selection moves from tap coarse - 1 to tap coarse + 1. It must hold the old tap until
     the last edge has set the output; the next measured edge must find the old tap's enable off
     and the new one on when it reaches them, and the fine loads settled when it enters the cell.
+    The coarse bits reach the chain only through the enables, so that edge may enter the cell
+    while they change, as long as they have changed when it reaches the first tap.
     """
-    step = max(linear(coarse, OUTPUT_LATEST), fine_clear() + CODE_EDGE) + MARGIN
-    enter = min(enter for enter, _ in FINE_WINDOWS.values())
-    launch = max(step + ENABLE_OFF + MARGIN - linear(coarse - 1, TAP_EARLIEST),
-                 step + ENABLE_ON + MARGIN - linear(coarse + 1, TAP_EARLIEST),
-                 step + CODE_EDGE + MARGIN - enter,
-                 fine_clear() + CODE_EDGE + max(FINE_SETTLE.values()) - enter)
+    step = max(timing.output[coarse], fine_clear(timing) + CODE_EDGE) + MARGIN
+    launch = max(step + timing.enable_off + MARGIN - timing.tap(coarse - 1),
+                 step + timing.enable_on + MARGIN - timing.tap(coarse + 1),
+                 step + CODE_EDGE - timing.tap(-1),
+                 fine_clear(timing) + CODE_EDGE + max(FINE_SETTLE.values()) - min(timing.enter.values()))
     return step, max(launch, UI)
 
 
-def sweep_schedule():
+def sweep_schedule(timing):
     """Input edges, code changes and the edges that measure each code.
 
     Returns (launches, changes, measured, coarse_changes, stop): launch times alternate rising
@@ -282,7 +378,7 @@ def sweep_schedule():
             bit = (previous ^ fine).bit_length() - 1
             if previous ^ fine != 1 << bit:
                 raise ValueError(f"fine codes {previous} and {fine} differ in more than one bit")
-            change, spacing = fine_spacing(bit)
+            change, spacing = fine_spacing(bit, timing)
             changes.append((launches[-1] + change, coarse * FINE + fine))
             launches.append(launches[-1] + spacing)
             measured[coarse * FINE + fine] = [len(launches) - 1]
@@ -292,11 +388,16 @@ def sweep_schedule():
             break
 
         # Fine bits back, then the coarse step, with edges every UI up to the two that measure the new code
-        step, launch = coarse_gap(coarse)
+        step, launch = coarse_gap(coarse, timing)
         last = launches[-1]
-        changes.append((last + fine_clear(), coarse * FINE + FINE_ORDER[0]))
+        changes.append((last + fine_clear(timing), coarse * FINE + FINE_ORDER[0]))
         changes.append((last + step, (coarse + 1) * FINE + FINE_ORDER[0]))
         running = int((launch - UI) // UI)
+
+        # A step later than a UI that would fall before the first running edge gets edges every UI from the last one
+        if UI < step < launch - running * UI:
+            running = int(np.ceil(launch / UI - 1e-9)) - 1
+            launch = (running + 1) * UI
         launches += [last + launch - k * UI for k in range(running, -1, -1)]
         launches.append(launches[-1] + UI)
         measured[(coarse + 1) * FINE + FINE_ORDER[0]] = [len(launches) - 2, len(launches) - 1]
@@ -304,7 +405,7 @@ def sweep_schedule():
     # Down across every boundary from the top once the last measured edge has left, the fine
     # bits moving to the next boundary's upper side in between
     last = launches[-1]
-    while launches[-1] + BOUNDARY_PHASE < last + linear(COARSE - 1, OUTPUT_LATEST) + MARGIN:
+    while launches[-1] + BOUNDARY_PHASE < last + timing.output[COARSE - 1] + MARGIN:
         launches.append(launches[-1] + UI)
     for boundary in range(CODES - FINE, 0, -FINE):
         for code in (boundary, boundary - 1):
@@ -314,13 +415,24 @@ def sweep_schedule():
                     launches.append(launches[-1] + UI)
     for _ in range(3):
         launches.append(launches[-1] + UI)
+
+    # The last code is 7, so the last edges leave as fast as the output at coarse value 0
     coarse_changes = [time for (time, code), (_, before) in zip(changes[1:], changes) if code // FINE != before // FINE]
-    return launches, changes, measured, coarse_changes, launches[-1] + TAIL
+    return launches, changes, measured, coarse_changes, launches[-1] + timing.output[0] + MARGIN
 
 
-def code_sources(changes, vdd):
-    """PWL code pins from (time, code) changes; the first code holds from time 0."""
-    lines = []
+def timing_schedule():
+    """Edges and code changes of the timing run: (launches, changes, stop)."""
+    first = START
+    second = first + TIMING_SECOND
+    changes = [(0.0, TIMING_CODES[0]), (first + TIMING_CHANGE, TIMING_CODES[1]),
+               (second + TIMING_OUTPUT, TIMING_CODES[2])]
+    return [first, second], changes, changes[-1][0] + TIMING_TAIL
+
+
+def code_points(changes, vdd):
+    """Each code pin's (time, level) corners from (time, code) changes; the first code holds from time 0."""
+    pins = []
     for bit in range(BITS):
         level = vdd if (changes[0][1] >> bit) & 1 else 0.0
         points = [(0.0, level)]
@@ -329,7 +441,23 @@ def code_sources(changes, vdd):
             if new != level:
                 points += [(time, level), (time + CODE_EDGE, new)]
                 level = new
-        lines.append(f"Vc{bit} c{bit} 0 {prbs.pwl_text(points)}")
+        pins.append(points)
+    return pins
+
+
+def code_sources(changes, vdd):
+    """PWL code pins from (time, code) changes; the first code holds from time 0."""
+    return "\n".join(f"Vc{bit} c{bit} 0 {prbs.pwl_text(points)}" for bit, points in enumerate(code_points(changes, vdd)))
+
+
+def code_functions(changes, vdd):
+    """Code pins as behavioural sources that set no breakpoints; a pin that holds is a plain source."""
+    lines = []
+    for bit, points in enumerate(code_points(changes, vdd)):
+        if len(points) == 1:
+            lines.append(f"Vc{bit} c{bit} 0 {points[0][1]:g}")
+        else:
+            lines.append(f"Bc{bit} c{bit} 0 v = {breakless(points)}")
     return "\n".join(lines)
 
 
@@ -343,20 +471,23 @@ def edge_points(launches, vdd):
     return points
 
 
-def deck(corner, launches, changes, stop, max_step, raw, vectors, levels):
+def deck(corner, launches, changes, stop, max_step, raw, vectors, levels, title="Deskew sweep"):
     vdd = corner["vdd"]
     points = edge_points(launches, vdd)
     complement = [(time, vdd - level) for time, level in points]
     start = " ".join(f"v(xdut.{net})={level:.4g}" for net, level in sorted(levels.items()))
     return "\n".join([
-        f"* Deskew sweep at {corner['name']}",
+        f"* {title} at {corner['name']}",
         f".include {corner['header']}",
         f".include {corner['netlist']}",
         f".include {BENCH_CELLS}",
         f"Vsupply vdd 0 {vdd}",
-        f"Vsrcp srcp 0 {prbs.pwl_text(points)}",
-        f"Vsrcn srcn 0 {prbs.pwl_text(complement)}",
-        code_sources(changes, vdd),
+
+        # Behavioural sources set no breakpoints, where a PWL source's corners each cut the step
+        # to a tenth and added a sixth to the sweep's time points.
+        f"Bsrcp srcp 0 v = {breakless(points)}",
+        f"Bsrcn srcn 0 v = {breakless(complement)}",
+        code_functions(changes, vdd),
         BENCH,
         # Start the chains at their settled levels and skip the operating point, which does not
         # converge at ss_cold with the samplers' latches held.
@@ -374,27 +505,42 @@ def deck(corner, launches, changes, stop, max_step, raw, vectors, levels):
     ]) + "\n"
 
 
-def simulate(corner, launches, changes, stop, vectors, levels):
-    """Run the sweep, again with a shorter step limit if ngspice stalls; returns the vectors."""
+def simulate(corner, launches, changes, stop, vectors, levels, name="sweep", max_step=MAX_STEP,
+             title="Deskew sweep"):
+    """Run a deck, again with a shorter step limit if ngspice stalls; returns the vectors."""
     folder = corner["folder"]
     for attempt, scale in enumerate(RETRY_STEPS):
         try:
-            spice.run(deck(corner, launches, changes, stop, MAX_STEP * scale, "sweep.raw", vectors, levels),
-                      folder, "sweep", outputs=["sweep.raw"])
+            spice.run(deck(corner, launches, changes, stop, max_step * scale, f"{name}.raw", vectors, levels, title),
+                      folder, name, outputs=[f"{name}.raw"])
             break
         except spice.SimulationError:
-            log = Path(folder) / "sweep.log"
+            log = Path(folder) / f"{name}.log"
             if attempt + 1 == len(RETRY_STEPS) or "timestep too small" not in log.read_text().lower():
                 raise
-            spice.progress(f"deskew: the sweep stalled, running it again with steps up to "
-                           f"{MAX_STEP * RETRY_STEPS[attempt + 1] * 1e12:g} ps")
-    table = read_raw(Path(folder) / "sweep.raw")
+            spice.progress(f"deskew: the {name} run stalled, running it again with steps up to "
+                           f"{max_step * RETRY_STEPS[attempt + 1] * 1e12:g} ps")
+    table = read_raw(Path(folder) / f"{name}.raw")
     if "time" not in table or table["time"][-1] < stop - 1e-12:
-        raise spice.SimulationError("the sweep ended early")
+        raise spice.SimulationError(f"the {name} run ended early")
     return table
 
 
 # Measurements
+
+def corner_timing(corner, text, levels):
+    """Run the timing run at the corner and return its Timing."""
+    loads = fine_loads(text)
+    taps, enables = selections(text)
+    nets = sorted({net for group in loads.values() for net in group} | {net for group in taps for net in group})
+    probes = {net: probe_name(net) for net in nets + enables}
+    probes.update({"dinp": "v(dinp)", "dinn": "v(dinn)", "doutp": "v(doutp)", "doutn": "v(doutn)"})
+    launches, changes, stop = timing_schedule()
+    table = simulate(corner, launches, changes, stop, list(probes.values()), levels, name="timing",
+                     max_step=TIMING_STEP, title="Deskew timing")
+    table = {net: table[vector.lower()] for net, vector in probes.items()} | {"time": table["time"]}
+    return timing_from_run(table["time"], table, launches, changes, loads, taps, enables, corner["vdd"])
+
 
 def differential_crossings(time, positive, negative, after):
     times, directions = measure.crossings(time, positive - negative, 0.0)
@@ -415,6 +561,95 @@ def edge_delays(time, table, launches):
     if np.any(delays <= 0):
         raise spice.SimulationError("an edge left the cell before it entered")
     return delays, in_senses
+
+
+def edge_spans(time, wave, vdd, after, count):
+    """Start, end and mid-rail time of a node's first count swings through mid-rail after a moment.
+
+    The start is the last crossing of 10 % or 90 % of the supply that the swing leaves before
+    mid-rail and the end the first crossing of the level it reaches after, so a charge-sharing
+    dip before the swing does not count as its start.
+    """
+    middles, senses = measure.crossings(time, wave, vdd / 2)
+    keep = middles > after
+    middles, senses = middles[keep], senses[keep]
+    if middles.size < count:
+        raise spice.SimulationError(f"{middles.size} swings after {after * 1e9:.3f} ns, expected {count}")
+    low, _ = measure.crossings(time, wave, 0.1 * vdd)
+    high, _ = measure.crossings(time, wave, 0.9 * vdd)
+    spans = []
+    for middle, sense in zip(middles[:count], senses[:count]):
+        leaving, reaching = (low, high) if sense > 0 else (high, low)
+        before, beyond = leaving[leaving <= middle], reaching[reaching >= middle]
+        if before.size == 0 or beyond.size == 0:
+            raise spice.SimulationError(f"the swing at {middle * 1e9:.3f} ns is not complete")
+        spans.append((float(before[-1]), float(beyond[0]), float(middle)))
+    return spans
+
+
+def level_crossing(time, wave, level, after, rising):
+    """The first crossing of a level in one direction after a moment."""
+    times, senses = measure.crossings(time, wave, level)
+    keep = (times > after) & (senses == (1 if rising else -1))
+    if not np.any(keep):
+        raise spice.SimulationError(f"no {'rising' if rising else 'falling'} crossing of {level:.3f} V after "
+                                    f"{after * 1e9:.3f} ns")
+    return float(times[keep][0])
+
+
+def timing_from_run(time, table, launches, changes, loads, taps, enables, vdd):
+    """The corner's Timing from the timing run, checked against the run's own waits.
+
+    The first edge runs at fine code 0 and gives the earliest entries and tap arrivals; the
+    second runs at fine code 7 and coarse value 1 and gives the latest exits and the output,
+    which at coarse value c follows tap c by as much as it follows tap 1. The two code changes
+    move the odd and then the even selection; every enable that ends on or off gives its time.
+    """
+    first, second = launches
+    spans = {net: edge_spans(time, table[net], vdd, first - SOURCE_EDGE, 2)
+             for net in {net for nets in loads.values() for net in nets} | {net for nets in taps for net in nets}}
+    enter = {bit: min(spans[net][0][0] for net in nets) - first for bit, nets in loads.items()}
+    leave = {bit: max(spans[net][1][1] for net in nets) - second for bit, nets in loads.items()}
+    arrival = tuple(min(spans[net][0][0] for net in nets) - first for nets in taps)
+    passing = [max(spans[net][1][2] for net in nets) - second for nets in taps]
+
+    # Output of the second edge, differentially
+    outputs, _ = differential_crossings(time, table["doutp"], table["doutn"], second)
+    inputs, _ = differential_crossings(time, table["dinp"], table["dinn"], second - SOURCE_EDGE)
+    if outputs.size == 0 or inputs.size == 0:
+        raise spice.SimulationError("the timing run's second edge did not pass the cell")
+    output = tuple(outputs[0] - second + passing[coarse + 1] - passing[2] for coarse in range(len(taps) - 1))
+
+    # The run's own waits must have held
+    if max(spans[net][0][1] for nets in loads.values() for net in nets) > changes[1][0]:
+        raise spice.SimulationError("the timing run changed the fine code before its first edge had left")
+    if outputs[0] > changes[2][0]:
+        raise spice.SimulationError("the timing run moved a selection before its second edge had set the output")
+
+    # Enables that turn on or off at each coarse change
+    enable_on = enable_off = 0.0
+    ends = [change for change, _ in changes[2:]] + [time[-1]]
+    on, off = ENABLE_ON_LEVEL * vdd, ENABLE_OFF_LEVEL * vdd
+    for (change, _), end in zip(changes[1:], ends):
+        rose = fell = 0
+        for net in enables:
+            before = np.interp(change, time, table[net])
+            after = np.interp(end, time, table[net])
+            if before < off and after > on:
+                enable_on = max(enable_on, level_crossing(time, table[net], on, change, True) - change)
+                rose += 1
+            elif before > on and after < off:
+                enable_off = max(enable_off, level_crossing(time, table[net], off, change, False) - change)
+                fell += 1
+        if not rose or not fell:
+            raise spice.SimulationError(f"the code change at {change * 1e9:.3f} ns turned {rose} enables on and "
+                                        f"{fell} off, expected at least one of each")
+    timing = Timing(enter, leave, arrival, output, enable_on, enable_off)
+    settled = [changes[1][0] + enable_off + MARGIN - timing.tap(-1), changes[1][0] + enable_on + MARGIN - timing.tap(1)]
+    settled += [changes[1][0] + CODE_EDGE + FINE_SETTLE[bit] - enter[bit] for bit in loads]
+    if second < max(settled):
+        raise spice.SimulationError("the timing run's second edge came before the code change had settled")
+    return timing
 
 
 def code_delays(delays, senses, measured):
@@ -531,10 +766,18 @@ def main():
         if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text):
             raise spice.SimulationError(f"the netlist holds no {cell}")
 
-    # Sweep every code, then step down across every boundary
+    # The corner's own timing, then every code and every boundary down
     nets = data_nets(text)
     levels = chain_levels(text, vdd)
-    launches, changes, measured, coarse_changes, stop = sweep_schedule()
+    before = cpu_seconds()
+    timing = corner_timing(corner, text, levels)
+    spice.progress(f"deskew: timing run took {cpu_seconds() - before:.1f} s; fine bits 0, 1, 2 enter from "
+                   + ", ".join(f"{timing.enter[bit] * 1e12:.1f}" for bit in range(FINE_BITS)) + " ps and leave by "
+                   + ", ".join(f"{timing.leave[bit] * 1e12:.1f}" for bit in range(FINE_BITS)) + " ps, taps from "
+                   f"{timing.tap(-1) * 1e12:.1f} to {timing.tap(COARSE - 1) * 1e12:.1f} ps, output at fine code 7 from "
+                   f"{timing.output[0] * 1e12:.1f} to {timing.output[-1] * 1e12:.1f} ps, enables on within "
+                   f"{timing.enable_on * 1e12:.1f} ps and off within {timing.enable_off * 1e12:.1f} ps")
+    launches, changes, measured, coarse_changes, stop = sweep_schedule(timing)
     ports = {"dinp": "v(dinp)", "dinn": "v(dinn)", "doutp": "v(doutp)", "doutn": "v(doutn)"}
     inner = {net: probe_name(net) for net in nets if net not in ("outp", "outn")}
     spice.progress(f"deskew: {CODES} codes at {name}, {len(launches)} edges, {len(changes) - 1} code changes, "

@@ -16,11 +16,20 @@ import deskew  # noqa: E402
 SEEDS = range(1, 11)
 CODE = deskew.CODES - 1
 UI = deskew.UI
-START = 150e-12
 # Ten bits of PRBS7: a single high bit after a low run, a single low bit between high runs
 PATTERN_OFFSET = 67
 PATTERN_BITS = 10
+
+# The chain starts at its settled levels and the outputs settle within 50 ps, so the first edge
+# is launched at FIRST_EDGE. The clean run stops TAIL after the pattern, and a seed once the
+# clean run's last output edge is SEED_MARGIN behind it; mismatch moves the delay by a few ps.
+FIRST_EDGE = 100e-12
 TAIL = 0.6e-9
+SEED_MARGIN = 30e-12
+
+# Against a 1 ps limit, a 3 ps limit reads every pulse width within 0.03 ps at tt, with and
+# without mismatch, and a 4 ps limit 0.8 ps off.
+MAX_STEP = 3e-12
 
 # Two seeds whose edges land within this of each other did not change the draw.
 SAME_DRAW = 0.01e-12
@@ -62,11 +71,13 @@ def with_cell_mismatch(text, top="dly"):
 
 
 def pattern_points(vdd):
+    """The pattern's source corners, with its first edge at FIRST_EDGE, and the time of its end."""
     bits = prbs.prbs7(PATTERN_OFFSET + PATTERN_BITS)[PATTERN_OFFSET:]
     if bits[0]:
         raise ValueError("the pattern must start low")
-    points = prbs.pwl(bits, UI, deskew.SOURCE_EDGE, 0.0, vdd, start=START - UI / 2)
-    return [(0.0, 0.0)] + points, START - UI / 2 + PATTERN_BITS * UI
+    start = FIRST_EDGE - int(np.argmax(bits)) * UI
+    points = prbs.pwl(bits, UI, deskew.SOURCE_EDGE, 0.0, vdd, start=start)
+    return [(0.0, 0.0)] + [(time, level) for time, level in points if time > 0], start + PATTERN_BITS * UI
 
 
 def deck(corner, netlist, seed, stop, levels):
@@ -84,8 +95,8 @@ def deck(corner, netlist, seed, stop, levels):
         f".include {netlist}",
         f".include {deskew.BENCH_CELLS}",
         f"Vsupply vdd 0 {vdd}",
-        f"Vsrcp srcp 0 {prbs.pwl_text(points)}",
-        f"Vsrcn srcn 0 {prbs.pwl_text(complement)}",
+        f"Bsrcp srcp 0 v = {deskew.breakless(points)}",
+        f"Bsrcn srcn 0 v = {deskew.breakless(complement)}",
         deskew.code_sources([(0.0, CODE)], vdd),
         deskew.BENCH,
         f".ic v(ap)=0 v(an)={vdd:g} v(dinp)=0 v(dinn)={vdd:g} {start}",
@@ -94,7 +105,7 @@ def deck(corner, netlist, seed, stop, levels):
         "set num_threads=1",
         "option klu",
         "set filetype=binary",
-        f"tran {deskew.STEP:g} {stop:.6e} 0 {deskew.MAX_STEP:g} uic",
+        f"tran {deskew.STEP:g} {stop:.6e} 0 {MAX_STEP:g} uic",
         "write wave.raw v(dinp) v(dinn) v(doutp) v(doutn)",
         "rusage time",
         ".endc",
@@ -122,16 +133,22 @@ def widest(errors):
     return float(np.max(np.abs(errors)))
 
 
-def run(corner, netlist, seed, levels, label):
-    vdd = corner["vdd"]
-    _, end = pattern_points(vdd)
-    stop = end + TAIL
+def run(corner, netlist, seed, levels, label, stop=None):
+    """One data run; returns the width errors, delays and senses of its edges, and its last output edge.
+
+    The run stops TAIL after the pattern unless told when.
+    """
+    if stop is None:
+        stop = pattern_points(corner["vdd"])[1] + TAIL
     folder = Path(corner["folder"]) / label
     spice.run(deck(corner, netlist, seed, stop, levels), folder, label, outputs=["wave.raw"])
     table = deskew.read_raw(folder / "wave.raw")
     if table["time"][-1] < stop - 1e-12:
         raise spice.SimulationError(f"{label}: the run ended early")
-    return width_errors(table["time"], table, START - deskew.SOURCE_EDGE)
+    after = FIRST_EDGE - deskew.SOURCE_EDGE
+    errors, delays, senses = width_errors(table["time"], table, after)
+    outputs, _ = deskew.differential_crossings(table["time"], table["v(doutp)"], table["v(doutn)"], after)
+    return errors, delays, senses, float(outputs[-1])
 
 
 def strobe_duty():
@@ -149,16 +166,17 @@ def main():
     levels = deskew.chain_levels(text, vdd)
 
     # Data path at the last code, first with no mismatch
-    errors, clean, _ = run(corner, corner["netlist"], None, levels, "clean")
+    errors, clean, _, last = run(corner, corner["netlist"], None, levels, "clean")
     clean_pwd = widest(errors)
+    stop = last + SEED_MARGIN
     spice.progress(f"mismatch: data at code {CODE}, {name}, no mismatch: delay {np.mean(clean) * 1e12:.1f} ps, "
-                   f"widest width error {clean_pwd * 1e12:.2f} ps")
+                   f"widest width error {clean_pwd * 1e12:.2f} ps; the seeds stop at {stop * 1e9:.3f} ns")
     by_seed, previous = {}, None
     for seed in SEEDS:
         shifted, count = with_cell_mismatch(text)
         netlist = Path(corner["folder"]) / f"cells_seed{seed}.spice"
         netlist.write_text(shifted)
-        errors, delays, senses = run(corner, netlist, seed, levels, f"seed{seed}")
+        errors, delays, senses, _ = run(corner, netlist, seed, levels, f"seed{seed}", stop)
         if previous is not None and np.max(np.abs(delays - previous)) < SAME_DRAW:
             raise spice.SimulationError(f"seeds {seed - 1} and {seed} gave the same delays, so the seed did not "
                                         "reach the draw")
@@ -177,7 +195,7 @@ def main():
     # Strobe duty-cycle error at the sampler clock pins, first with no mismatch
     duty_cycle = strobe_duty()
     clean_duty = duty_cycle(corner, Path(corner["folder"]) / "strobe")
-    duty = duty_cycle(corner, Path(corner["folder"]) / "strobe", seeds=SEEDS)
+    duty = duty_cycle(corner, Path(corner["folder"]) / "strobe", seeds=SEEDS, steady=clean_duty["steady"])
     print(f"strobe_dce_clean_ps = {clean_duty['duty_error_ps']:.3f}")
     print(f"strobe_dce_ps = {duty['duty_error_ps']:.3f}")
     spice.progress(f"mismatch: CPU {deskew.cpu_seconds() - started:.0f} s, of which the data path {data_cpu:.0f} s "

@@ -34,14 +34,26 @@ DELAY_STOP = DELAY_LAUNCH + 0.52e-9
 
 # Duty-cycle run
 # The gate opens within 0.2 ns of the start, the path takes up to 0.6 ns, and it reaches its
-# steady state a period after its first edge reaches the pins. The run then reads 1.6
-# periods, which hold both sampling intervals and a high phase of each clock.
+# steady state a period after its first edge reaches the pins. The run then reads 2.5 periods,
+# which hold four whole sampling intervals. The first stage of the gate's counter loads the
+# strobe every other period, so the intervals repeat over two periods (-3.50, +3.36, -3.31 and
+# +3.42 ps at ss_hot with seed 6), and a shorter reading can miss the worst of them.
 DUTY_CODE = 63
 STROBE_START = 20e-12
 DUTY_SKIP = 1
-DUTY_CYCLES = 1.6
+DUTY_CYCLES = 2.5
 PATH_LONGEST = 0.6e-9
 GATE_OPENS = 0.2e-9
+
+# The clean run finds where the regular strobe train starts at the pins, its crossings a UI
+# apart within REGULAR_SPREAD, and each seed stops that much later than the reading needs, with
+# STEADY_MARGIN for the few ps by which mismatch moves the path's delay.
+REGULAR_SPREAD = 20e-12
+STEADY_MARGIN = 20e-12
+
+# Against a 1 ps limit, a 3 ps limit reads the worst sampling interval at tt within 0.05 ps,
+# with and without mismatch, on sources that set no breakpoints.
+DUTY_STEP_LIMITS = (3e-12, 2.5e-12, 2e-12)
 
 # Trim run
 # A trim load that switches in starts from its floating level, and at doubled wire loads it takes
@@ -221,6 +233,22 @@ def simulate(deck, folder, name, vectors, stop, probes=None, limits=STEP_LIMITS)
 def name_of(vector):
     match = re.fullmatch(r"v\((.*)\)", vector)
     return match[1] if match else vector
+
+
+def breakless(points):
+    """A behavioural source's PWL of time from (time, value) points, which sets no breakpoints.
+
+    A PWL source sets a breakpoint at every corner, and ngspice cuts the step to a tenth after
+    each one. The function carries its last slope on past its last point, so the last value is
+    repeated a second later to hold it.
+    """
+    times = [time for time, _ in points]
+    if not points or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("need points at rising times")
+    points = list(points) + [(points[-1][0] + 1.0, points[-1][1])]
+    pairs = [f"{time:.10g}, {value:.10g}" for time, value in points]
+    rows = [", ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+    return "pwl(time,\n+ " + ",\n+ ".join(rows) + ")"
 
 
 def toggles(launches, vdd, first=0.0):
@@ -710,11 +738,12 @@ def path_deck(corner, title, netlist, seed, charge, stop):
     count = int(np.ceil(stop / UI)) + 2
     strobe = prbs.clock_bits(count)
     codes = " ".join("vdd" if (DUTY_CODE >> bit) & 1 else "0" for bit in range(6))
+    true = prbs.pwl(strobe, UI, SOURCE_EDGE, 0.0, vdd, start=STROBE_START)
     return "\n".join([
         header(corner, title, netlist, seed),
         f"Vsupply vdd 0 {vdd}",
-        f"Vsp src_p 0 {prbs.pwl_text(prbs.pwl(strobe, UI, SOURCE_EDGE, 0.0, vdd, start=STROBE_START))}",
-        f"Vsn src_n 0 {prbs.pwl_text(prbs.pwl(1 - strobe, UI, SOURCE_EDGE, 0.0, vdd, start=STROBE_START))}",
+        f"Bsp src_p 0 v = {breakless([(0.0, true[0][1])] + true)}",
+        f"Bsn src_n 0 v = {breakless([(0.0, vdd - true[0][1])] + complement(true, vdd))}",
         "Xsp src_p ip vdd 0 bench_buffer",
         "Xsn src_n in vdd 0 bench_buffer",
         "Xc2c ip in cp cn vdd 0 c2c",
@@ -727,21 +756,36 @@ def path_deck(corner, title, netlist, seed, charge, stop):
     ])
 
 
-def strobe_duty_cycle(corner, folder, seeds=()):
+def regular_start(times):
+    """The first of a clock's crossings from which every crossing follows the last by a UI, within REGULAR_SPREAD."""
+    times = np.asarray(times, dtype=float)
+    irregular = np.flatnonzero(np.abs(np.diff(times) - UI) > REGULAR_SPREAD)
+    first = irregular[-1] + 1 if irregular.size else 0
+    if times.size - first < 3:
+        raise spice.SimulationError("the strobe at the pins never settled into a train a UI apart")
+    return float(times[first])
+
+
+def strobe_duty_cycle(corner, folder, seeds=(), steady=None):
     """Duty-cycle error at the sampler clock pins through c2c, stbgate, sdly and clkbuf.
 
     The error is the largest deviation from one UI of the sampling intervals (rising clk to
     rising clkb and back) in the path's steady state, with sdly at code 63 and the trim at its
     nominal code 8; the high phases of clk and clkb are reported beside it. With no seeds the
     path has no mismatch; otherwise every transistor carries a threshold shift drawn by the
-    mismatch writer at each seed, and the worst seed counts. Returns both worst errors in ps,
-    the error of each seed and CPU seconds.
+    mismatch writer at each seed, and the worst seed counts. A run stops once the path has had
+    time to pass its first edge, or, given steady (where a clean run's regular train began at
+    the pins), once it has read its cycles after that. Returns both worst errors in ps, the error
+    of each seed, where the last run's regular train began, and CPU seconds.
     """
     started = cpu_seconds()
     vdd = corner["vdd"]
     folder = Path(folder)
     charge, _ = pin_charges(corner, folder)
-    stop = STROBE_START + GATE_OPENS + PATH_LONGEST + (DUTY_SKIP + DUTY_CYCLES) * PERIOD
+    if steady is None:
+        stop = STROBE_START + GATE_OPENS + PATH_LONGEST + (DUTY_SKIP + DUTY_CYCLES) * PERIOD
+    else:
+        stop = steady + (DUTY_SKIP + DUTY_CYCLES) * PERIOD + STEADY_MARGIN
     text = Path(corner["netlist"]).read_text()
     errors, highs = {}, {}
     for seed in list(seeds) or [None]:
@@ -754,21 +798,22 @@ def strobe_duty_cycle(corner, folder, seeds=()):
             label = f"seed {seed}, {count} transistors shifted"
         name = "duty" if seed is None else f"duty_seed{seed}"
         deck = path_deck(corner, f"strobe duty cycle, {label}", netlist, seed, charge, stop)
-        table, cpu = simulate(deck, folder, name, ["v(clk_tap)", "v(clkb_tap)"], stop)
+        table, cpu = simulate(deck, folder, name, ["v(clk_tap)", "v(clkb_tap)"], stop, limits=DUTY_STEP_LIMITS)
         time = table["time"]
 
-        # Read the last cycles, once the first edge has passed the pins a period earlier
+        # Read the last cycles, once the regular train has passed the pins a period earlier
         window = stop - DUTY_CYCLES * PERIOD
-        first = measure.crossings(time, table["clk_tap"], vdd / 2)[0]
-        first = first[first > STROBE_START]
-        if first.size == 0 or first[0] > window - DUTY_SKIP * PERIOD:
+        crossed = measure.crossings(time, table["clk_tap"], vdd / 2)[0]
+        train = regular_start(crossed[crossed > STROBE_START])
+        if train > window - DUTY_SKIP * PERIOD:
             raise spice.SimulationError(f"duty cycle, {label}: the strobe reached the pins too late")
         interval, high, means = duty_errors(time, table["clk_tap"], table["clkb_tap"], vdd / 2, window)
         errors[seed], highs[seed] = interval, high
         spice.progress(f"duty cycle at {corner['name']}, {label}: sampling interval {interval * 1e12:+.2f} ps "
                        f"(clk to clkb {means['clk_to_clkb'] * 1e12:+.2f}, clkb to clk "
                        f"{means['clkb_to_clk'] * 1e12:+.2f}), high phase {high * 1e12:+.2f} ps (clk "
-                       f"{means['clk_high'] * 1e12:+.2f}, clkb {means['clkb_high'] * 1e12:+.2f}), {cpu:.1f} s")
+                       f"{means['clk_high'] * 1e12:+.2f}, clkb {means['clkb_high'] * 1e12:+.2f}), regular from "
+                       f"{train * 1e9:.3f} ns, {cpu:.1f} s")
     seed, worst = worst_seed(errors)
     _, worst_high = worst_seed(highs)
     if seeds:
@@ -777,6 +822,7 @@ def strobe_duty_cycle(corner, folder, seeds=()):
         "duty_error_ps": abs(worst) * 1e12,
         "high_phase_error_ps": abs(worst_high) * 1e12,
         "errors_ps": {key: value * 1e12 for key, value in errors.items()},
+        "steady": train,
         "cpu_s": cpu_seconds() - started,
     }
 

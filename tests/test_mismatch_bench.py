@@ -65,6 +65,8 @@ def test_pattern_holds_single_bit_pulses_of_both_levels():
     crossings, directions = measure.crossings(time, wave, VDD / 2)
     widths = np.diff(crossings)
     assert wave[0] == 0.0 and directions[0] == 1
+    assert crossings[0] == pytest.approx(mismatch.FIRST_EDGE, abs=0.01 * PS)
+    assert all(np.diff(times) > 0)
     single = np.isclose(widths, mismatch.UI, atol=0.01 * PS)
     assert np.any(single & (directions[:-1] > 0)) and np.any(single & (directions[:-1] < 0))
     assert widths.max() >= 2 * mismatch.UI - 0.01 * PS
@@ -84,6 +86,12 @@ def test_seed_goes_ahead_of_the_corner_header(tmp_path):
 def test_clean_deck_has_no_seed(tmp_path):
     deck = mismatch.deck(corner(tmp_path), "cells.sp", None, 2e-9, {})
     assert ".option seed" not in deck
+
+
+def test_deck_sources_set_no_breakpoints(tmp_path):
+    deck = mismatch.deck(corner(tmp_path), "cells.sp", 3, 2e-9, {})
+    assert "Bsrcp srcp 0 v = pwl(time," in deck and "Bsrcn srcn 0 v = pwl(time," in deck
+    assert f"0 {mismatch.MAX_STEP:g} uic" in deck
 
 
 # Width errors

@@ -287,3 +287,34 @@ def test_code_sources_step_only_the_bits_that_change():
     assert lines[0].startswith("Vs0 s0 0 pwl(0 0.7 1e-09 0.7")
     assert lines[1].startswith("Vs1 s1 0 pwl(0 0 1e-09 0")
     assert lines[2] == "Vs2 s2 0 pwl(0 0.7)"
+
+
+# Sources and the strobe train
+
+def test_breakless_source_holds_its_last_value():
+    print("behavioural PWL source")
+    text = parts.breakless([(0.0, 0.0), (1e-10, 0.7), (2e-10, 0.7)])
+    numbers = [float(word) for word in text.replace("pwl(time,", "").replace("+", " ").replace(")", "")
+               .replace(",", " ").split()]
+    assert numbers[:6] == [0.0, 0.0, 1e-10, 0.7, 2e-10, 0.7]
+    assert numbers[6] > 0.9 and numbers[7] == 0.7
+
+
+@pytest.mark.parametrize("points", [[], [(0.0, 0.0), (0.0, 0.7)], [(1e-10, 0.0), (0.5e-10, 0.7)]])
+def test_breakless_source_refuses_times_that_do_not_rise(points):
+    with pytest.raises(ValueError):
+        parts.breakless(points)
+
+
+def test_regular_start_skips_the_settling_crossings():
+    train = 600e-12 + UI * np.arange(8) + np.tile([0.0, 2e-12], 4)
+    crossings = np.concatenate([[21e-12, 164e-12, 319e-12, 447e-12, 556e-12], train])
+    assert parts.regular_start(crossings) == pytest.approx(600e-12)
+    assert parts.regular_start(train) == pytest.approx(600e-12)
+
+
+def test_regular_start_fails_on_a_train_that_never_settles():
+    with pytest.raises(spice.SimulationError):
+        parts.regular_start(np.cumsum(np.tile([60e-12, 130e-12], 5)))
+    with pytest.raises(spice.SimulationError):
+        parts.regular_start(np.array([100e-12, 100e-12 + UI]))
