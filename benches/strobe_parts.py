@@ -35,9 +35,9 @@ DELAY_STOP = DELAY_LAUNCH + 0.52e-9
 # Duty-cycle run
 # The gate opens within 0.2 ns of the start, the path takes up to 0.6 ns, and it reaches its
 # steady state a period after its first edge reaches the pins. The run then reads 2.5 periods,
-# which hold four whole sampling intervals. The first stage of the gate's counter loads the
-# strobe every other period, so the intervals repeat over two periods (-3.50, +3.36, -3.31 and
-# +3.42 ps at ss_hot with seed 6), and a shorter reading can miss the worst of them.
+# which hold four whole sampling intervals. The intervals repeat over two periods (-3.50, +3.36,
+# -3.31 and +3.42 ps at ss_hot with seed 6), most likely through the first stage of the gate's
+# counter, which the strobe toggles, and a shorter reading can miss the worst of them.
 DUTY_CODE = 63
 STROBE_START = 20e-12
 DUTY_SKIP = 1
@@ -45,15 +45,11 @@ DUTY_CYCLES = 2.5
 PATH_LONGEST = 0.6e-9
 GATE_OPENS = 0.2e-9
 
-# The clean run finds where the regular strobe train starts at the pins, its crossings a UI
-# apart within REGULAR_SPREAD, and each seed stops that much later than the reading needs, with
+# The clean run finds where the regular strobe train begins at the pins, its crossings a UI
+# apart within REGULAR_SPREAD. Each seed stops once it has read its periods after that, with
 # STEADY_MARGIN for the few ps by which mismatch moves the path's delay.
 REGULAR_SPREAD = 20e-12
 STEADY_MARGIN = 20e-12
-
-# Against a 1 ps limit, a 3 ps limit reads the worst sampling interval at tt within 0.05 ps,
-# with and without mismatch, on sources that set no breakpoints.
-DUTY_STEP_LIMITS = (3e-12, 2.5e-12, 2e-12)
 
 # Trim run
 # A trim load that switches in starts from its floating level, and at doubled wire loads it takes
@@ -798,7 +794,7 @@ def strobe_duty_cycle(corner, folder, seeds=(), steady=None):
             label = f"seed {seed}, {count} transistors shifted"
         name = "duty" if seed is None else f"duty_seed{seed}"
         deck = path_deck(corner, f"strobe duty cycle, {label}", netlist, seed, charge, stop)
-        table, cpu = simulate(deck, folder, name, ["v(clk_tap)", "v(clkb_tap)"], stop, limits=DUTY_STEP_LIMITS)
+        table, cpu = simulate(deck, folder, name, ["v(clk_tap)", "v(clkb_tap)"], stop)
         time = table["time"]
 
         # Read the last cycles, once the regular train has passed the pins a period earlier

@@ -20,3 +20,10 @@ moved by up to 0.4 ps and the largest step by 0.2 ps at ss_hot, and the
 strobe's sampling-interval error at tt came out 0.3 ps low (1.5 ps against
 1.8 ps, and 1.85 ps with a 1 ps limit). With 6 ps it was 1.5 ps high. Every
 strobe run therefore keeps the 2 ps limit.
+
+A 3 ps limit on sources that set no breakpoints was tried again for the duty-cycle runs of the
+``mismatch`` bench. One reading of seed 6 at tt came out 1.859 ps against 1.814 ps at 1 ps, but a 2 ns
+run showed the sampling intervals of that seed drifting from 1.73 to 1.94 ps, where at 2 ps they repeat
+between 1.76 and 1.84 ps over 3.4 ns (``build/scratch/stt2`` and ``build/scratch/stt3``, schematic). A
+period is 52 steps of 3 ps and a quarter, so the time points slide past the edges and the error beats
+with them. The duty-cycle runs keep 2 ps, with the sources that set no breakpoints.
