@@ -34,22 +34,22 @@ DELAY_STOP = DELAY_LAUNCH + 0.52e-9
 
 # Duty-cycle run
 # The gate opens within 0.2 ns of the start, the path takes up to 0.6 ns, and it reaches its
-# steady state a period after its first edge reaches the pins. The run then reads 2.5 periods,
-# which hold four whole sampling intervals. The intervals repeat over two periods (-3.50, +3.36,
-# -3.31 and +3.42 ps at ss_hot with seed 6), most likely through the first stage of the gate's
-# counter, which the strobe toggles, and a shorter reading can miss the worst of them.
+# steady state a period after its regular train of edges reaches the pins, its crossings a UI
+# apart within REGULAR_SPREAD. The run then reads two periods from there, which hold four whole
+# sampling intervals. The intervals repeat over two periods (-3.50, +3.36, -3.31 and +3.42 ps at
+# ss_hot with seed 6), most likely through the first stage of the gate's counter, which the
+# strobe toggles, and a shorter reading can miss the worst of them.
 DUTY_CODE = 63
 STROBE_START = 20e-12
 DUTY_SKIP = 1
-DUTY_CYCLES = 2.5
+DUTY_CYCLES = 2
 PATH_LONGEST = 0.6e-9
 GATE_OPENS = 0.2e-9
-
-# The clean run finds where the regular strobe train begins at the pins, its crossings a UI
-# apart within REGULAR_SPREAD. Each seed stops once it has read its periods after that, with
-# STEADY_MARGIN for the few ps by which mismatch moves the path's delay.
 REGULAR_SPREAD = 20e-12
-STEADY_MARGIN = 20e-12
+
+# Each seed stops once it has read its periods after the clean run's regular train began, with
+# READ_MARGIN on either side of the reading for the few ps by which mismatch moves the path.
+READ_MARGIN = 20e-12
 
 # Trim run
 # A trim load that switches in starts from its floating level, and at doubled wire loads it takes
@@ -762,6 +762,18 @@ def regular_start(times):
     return float(times[first])
 
 
+def read_window(train, stop):
+    """Start of the reading: a period after the regular train began, less READ_MARGIN.
+
+    The run must have gone on for the whole reading after that.
+    """
+    window = train + DUTY_SKIP * PERIOD - READ_MARGIN
+    if stop < window + DUTY_CYCLES * PERIOD + 2 * READ_MARGIN:
+        raise spice.SimulationError(f"the strobe's regular train began at {train * 1e9:.3f} ns, too late to read "
+                                    f"{DUTY_CYCLES} periods by {stop * 1e9:.3f} ns")
+    return window
+
+
 def strobe_duty_cycle(corner, folder, seeds=(), steady=None):
     """Duty-cycle error at the sampler clock pins through c2c, stbgate, sdly and clkbuf.
 
@@ -770,18 +782,17 @@ def strobe_duty_cycle(corner, folder, seeds=(), steady=None):
     nominal code 8; the high phases of clk and clkb are reported beside it. With no seeds the
     path has no mismatch; otherwise every transistor carries a threshold shift drawn by the
     mismatch writer at each seed, and the worst seed counts. A run stops once the path has had
-    time to pass its first edge, or, given steady (where a clean run's regular train began at
-    the pins), once it has read its cycles after that. Returns both worst errors in ps, the error
-    of each seed, where the last run's regular train began, and CPU seconds.
+    time to pass its first edge and read its periods, or, given steady (where a clean run's
+    regular train began at the pins), once it has read them after that. Returns both worst
+    errors in ps, the error of each seed, where the last run's regular train began, and CPU
+    seconds.
     """
     started = cpu_seconds()
     vdd = corner["vdd"]
     folder = Path(folder)
     charge, _ = pin_charges(corner, folder)
-    if steady is None:
-        stop = STROBE_START + GATE_OPENS + PATH_LONGEST + (DUTY_SKIP + DUTY_CYCLES) * PERIOD
-    else:
-        stop = steady + (DUTY_SKIP + DUTY_CYCLES) * PERIOD + STEADY_MARGIN
+    start = STROBE_START + GATE_OPENS + PATH_LONGEST if steady is None else steady
+    stop = start + (DUTY_SKIP + DUTY_CYCLES) * PERIOD + 2 * READ_MARGIN
     text = Path(corner["netlist"]).read_text()
     errors, highs = {}, {}
     for seed in list(seeds) or [None]:
@@ -797,12 +808,10 @@ def strobe_duty_cycle(corner, folder, seeds=(), steady=None):
         table, cpu = simulate(deck, folder, name, ["v(clk_tap)", "v(clkb_tap)"], stop)
         time = table["time"]
 
-        # Read the last cycles, once the regular train has passed the pins a period earlier
-        window = stop - DUTY_CYCLES * PERIOD
+        # Read from a period after the regular train reached the pins
         crossed = measure.crossings(time, table["clk_tap"], vdd / 2)[0]
         train = regular_start(crossed[crossed > STROBE_START])
-        if train > window - DUTY_SKIP * PERIOD:
-            raise spice.SimulationError(f"duty cycle, {label}: the strobe reached the pins too late")
+        window = read_window(train, stop)
         interval, high, means = duty_errors(time, table["clk_tap"], table["clkb_tap"], vdd / 2, window)
         errors[seed], highs[seed] = interval, high
         spice.progress(f"duty cycle at {corner['name']}, {label}: sampling interval {interval * 1e12:+.2f} ps "

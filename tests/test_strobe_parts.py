@@ -318,3 +318,16 @@ def test_regular_start_fails_on_a_train_that_never_settles():
         parts.regular_start(np.cumsum(np.tile([60e-12, 130e-12], 5)))
     with pytest.raises(spice.SimulationError):
         parts.regular_start(np.array([100e-12, 100e-12 + UI]))
+
+
+def test_read_window_starts_a_period_after_the_train():
+    stop = 1e-9 + (parts.DUTY_SKIP + parts.DUTY_CYCLES) * parts.PERIOD + 2 * parts.READ_MARGIN
+    window = parts.read_window(1e-9, stop)
+    assert window == pytest.approx(1e-9 + parts.DUTY_SKIP * parts.PERIOD - parts.READ_MARGIN)
+    assert parts.read_window(1e-9 + parts.READ_MARGIN / 2, stop) > window
+
+
+def test_read_window_refuses_a_run_too_short_to_read_its_periods():
+    stop = 1e-9 + (parts.DUTY_SKIP + parts.DUTY_CYCLES) * parts.PERIOD + 2 * parts.READ_MARGIN
+    with pytest.raises(spice.SimulationError):
+        parts.read_window(1e-9 + 1.5 * parts.READ_MARGIN, stop)

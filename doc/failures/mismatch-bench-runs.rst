@@ -21,8 +21,8 @@ ss_hot --out build/signoff/bcpu-try1-mismatch-ss_hot``, schematic). A 2.2 ns run
 why (``build/scratch/sshot/drift``). The sampling intervals repeat over two strobe periods, at -3.50,
 +3.36, -3.31 and +3.42 ps, most likely through the first stage of the gate's counter, which the strobe
 toggles every period, and 1.6 periods hold three of the four. The earlier reading had held the worst of them by the
-position of its window alone. The strobe runs now read 2.5 periods, which always hold four whole
-intervals.
+position of its window alone. Each strobe run now finds where its own regular train of edges began at
+the pins and reads the two periods that start a period later, which hold four whole intervals.
 
 A 3 ps step limit on the strobe runs lets their error beat with the time grid, and they keep 2 ps
 (``doc/failures/strobe-bench-runs.rst``).
