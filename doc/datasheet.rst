@@ -424,6 +424,16 @@ and a stage edge of at most 20 ps. The line meets all of them at every corner. T
 little more than one tap at the slow corners, where the step across a coarse boundary is the smallest, and
 a little less at the fast corners, where it is the largest.
 
+The bench has since been cut down. It now begins with a 1.3 ns timing run at the corner and builds its
+sweep from the entries, exits, tap arrivals, output and enable times measured there, and its sources set
+no breakpoints (``doc/failures/deskew-corner-waits.rst``). The sweep then takes 18.3 ns and 217 edges at
+ff_cold to 23.3 ns and 252 edges at ss_hot, and 9156 to 11,640 time points against 14,686. In
+``runs/bench_cpu.txt`` (``signoff sim signoff/ranzel.toml deskew --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
+-j 2 --out build/signoff/bcpu-deskew-all``, transistors, schematic) every figure of the table comes within
+0.11 ps of the value above, no pulse is lost or added, and the two edges of a checked code agree within
+0.33 ps. Each corner took 225 to 296 CPU seconds on a machine busy with other runs. Run at the same time
+as the earlier bench at tt, it took 271 CPU seconds against 345, its sweep 223 s against 318 s.
+
 Pulse-width distortion of single-UI data pulses through the line at code 127 comes from the ``mismatch``
 bench at tt, ss_hot and ss_cold (``runs/wireload_2.txt``, transistors, schematic). It runs the data path
 once with no mismatch and then with ten fixed seeds of threshold mismatch on the transistors of ``dly``,
@@ -450,6 +460,13 @@ at 15 mV times the square root of 2/nfin. The fast corners were not run.
      - 4.16 (seed 10)
 
 The budgets are 2 ps with no mismatch and 6 ps worst of ten seeds, and both are met at the three corners.
+
+The bench's data runs now launch their first edge at 100 ps, take a 3 ps step limit and stop each seed
+once the clean run's last output edge has passed (``doc/failures/mismatch-bench-runs.rst``). In
+``runs/bench_cpu.txt`` (``signoff sim signoff/ranzel.toml mismatch --corner tt,ss_hot,ss_cold -j 2 --out
+build/signoff/bcpu-mismatch-all``, transistors, schematic) the distortion is 2.761, 4.652 and 4.11 ps worst
+of ten seeds and 0.047, 0.354 and 0.104 ps with no mismatch at tt, ss_hot and ss_cold, within 0.06 ps of
+the table, and each corner took 174 to 183 CPU seconds for the data and strobe paths together.
 
 At the four crossings of ``make crossed``, at the first estimate of the wire loads, the bench stops before
 it reports, because the crossings' deskew netlist holds no ``sdly``, so no deskew row is measured there
@@ -575,6 +592,12 @@ with no mismatch and 5 ps worst of ten seeds.
 Both budgets are met where they were run. The samplers fire on the rising edges alone, so the high phase,
 up to 2.92 ps short of half a period at ss_hot, does not enter the sampling intervals. It does enter the
 ``clocking`` bench's duty figure below.
+
+The sampling intervals repeat over two strobe periods, so each run now reads the two periods that begin a
+period after its own regular train of edges reached the pins, four whole intervals, and stops there
+(``doc/failures/mismatch-bench-runs.rst``). In ``runs/bench_cpu.txt`` (the ``mismatch`` runs above) the
+error is 1.836, 3.499 and 2.688 ps worst of ten seeds and 0.159, 0.25 and 0.144 ps with no mismatch at tt,
+ss_hot and ss_cold, within 0.03 ps of the table.
 
 Strobe clocking and capture
 ---------------------------

@@ -278,9 +278,12 @@ the schematic, the logic in Icarus or the model.
        Every run is within the budget of 960 s, where at the first estimate of the wire loads only the long
        channel at tt was (``runs/lane_long.txt``), and the CI run of DR8 took 976 to 1122 s
        (lane-block-time in ``signoff/pending``). Each transient takes 7367 time points at its 2 ps
-       step limit, none rejected. The ``deskew`` bench takes 425 to 465 CPU s a corner and the
+       step limit, none rejected. The ``deskew`` bench took 425 to 465 CPU s a corner and the
        ``mismatch`` bench 380 to 405 s, against 180 s for a block bench, and the ``model`` bench 175 to
-       229 s, within its 300 s. The present tree has no recorded CI run (DR8).
+       229 s, within its 300 s. With their schedules cut they took 225 to 296 s and 174 to 183 s on a
+       busy machine, and 271 s (deskew, tt) and 141 s (mismatch, ss_hot) against 345 s and 235 s for the
+       earlier benches run beside them (``runs/bench_cpu.txt``, deskew-bench-time and mismatch-bench-time
+       in ``signoff/pending``). The present tree has no recorded CI run (DR8).
    * - DR18
      - serious
      - Only the switched part of a loaded stage adds range, so the revised chains gave 65 to 100 ps at

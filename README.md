@@ -77,7 +77,10 @@ corner, built from its own block runs with no skew on any bit, and then runs D3 
 transistors at the codes and trim that the logic found, simulating 188 bits and comparing 128. The long
 channel read no error at four corners, but at ss_hot it read 1 error in 128 bits, a lone weak 1 after four 0s that the data path lost ahead of the samplers (doc/failures/lane-lone-pulse-wire-load.rst), so the row `prbs_long` is missed at the sign-off loads. A run of 128
 bits proves no low error rate either way. A lane run took 822 to 946 CPU seconds, within its 960, and the
-deskew bench 425 to 465 and the mismatch bench 380 to 405 a corner, over the 180 of a block bench.
+deskew bench 425 to 465 and the mismatch bench 380 to 405 a corner, over the 180 of a block bench. With
+their schedules cut since, the deskew bench took 225 to 296 and the mismatch bench 174 to 183 CPU seconds
+a corner on a machine busy with other runs, with every figure within 0.11 ps of these runs
+(`runs/bench_cpu.txt`, schematic).
 
 The wire-load report in `doc/wire_loads.rst` sets each transistor row's figure at the first estimate
 beside its figure at twice it, from `runs/wireload_1.txt` and `runs/wireload_2.txt`, and its plot
