@@ -23,3 +23,7 @@ last measured edge has left the fine stages. This lengthens the sweep from 22.97
 ss_hot the rising and falling delays of each checked code now agree within 0.26 ps, and the largest
 step is 3.36 ps, from code 75, close to the held-code runs (``signoff sim signoff/ranzel.toml deskew
 --corner ss_hot``, schematic).
+
+The sweep has since taken its waits from a timing run at each corner, and the settling times are now
+counted to the next edge's entry at that corner rather than at ff_cold, at 30, 45 and 55 ps for bits 0,
+1 and 2 (``doc/failures/deskew-corner-waits.rst``).
