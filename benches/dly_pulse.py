@@ -30,7 +30,14 @@ START = 0.25e-9
 
 # Enables and hold lines settled after a code change at ss_hot, counted to the first edge at a tap
 SETTLE = 0.3e-9
-MARGIN = deskew.MARGIN
+MARGIN = 10e-12
+
+# Edge arrival at the first selected tap of coarse value c from the source edge at ff_cold, and
+# the output's crossing at ss_hot with fine code 7: base and slope for each coarse value. Both
+# hold the cell before its output latch was rebuilt, which was 7 to 10 ps slower, so they bound
+# the present cell.
+TAP_EARLIEST = (54e-12, 10.8e-12)
+OUTPUT_LATEST = (195e-12, 23e-12)
 
 # Against a 1 ps limit, a 4 ps limit passed and lost the same pulses at ss_hot and moved the
 # widths by 0.3 ps at most, at 37 % of the time; the run falls back to shorter limits if it stalls.
@@ -63,12 +70,14 @@ class Pulse(NamedTuple):
 
 def tap_earliest(code):
     """Earliest arrival at the first selected tap of a code, from the source edge (ff_cold)."""
-    return deskew.linear(code // deskew.FINE - 1, deskew.TAP_EARLIEST)
+    base, slope = TAP_EARLIEST
+    return base + slope * (code // deskew.FINE - 1)
 
 
 def output_latest(code):
     """Latest output crossing of a code, from the source edge (ss_hot)."""
-    return deskew.linear(code // deskew.FINE, deskew.OUTPUT_LATEST)
+    base, slope = OUTPUT_LATEST
+    return base + slope * (code // deskew.FINE)
 
 
 def group(code, widths, first):
