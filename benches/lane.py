@@ -33,14 +33,18 @@ GENERATOR = "benches/lane.py, the transistor lane bench"
 SKEWS = [0] * training.BITS
 TRAINING_SEED = 1
 
-# Bring-up of the lane: the gate opens once the strobe runs at the pads at every corner (its first
-# crossing came at 0.72 ns at tt), and the divider's reset is held 16 strobe cycles after that,
-# the fewest that the sequencer gives. clkdiv's own synchroniser releases it on a low phase.
-GATE_OPEN = 1.0e-9
-HOLD_CYCLES = 16
+# Bring-up of the lane: the gate opens once the strobe runs at the pads (its first crossings came
+# at 0.72 and 0.77 ns at tt and 0.73 and 0.78 ns at ss_hot), and the divider's reset is held 7
+# strobe cycles after that. The sequencer holds it 16, which the clocking bench checks at every
+# corner. The lane only needs rst high until the gated clock runs regularly at the divider, which
+# it does 0.55 to 0.67 ns after the gate opens, and the bench fails unless two regular clock
+# periods precede the release.
+GATE_OPEN = 0.85e-9
+HOLD_CYCLES = 7
 RESET_RELEASE = GATE_OPEN + HOLD_CYCLES * STROBE_PERIOD
-# rdclk's first edge came 0.88 ns after the release at tt, and the group it takes is stale. The
-# allowance adds a strobe cycle for the release phase and slower flops at the slow corners.
+CLOCK_BEFORE_RELEASE = 2
+# rdclk's first edge came 0.88 to 0.90 ns after the release at tt and ss_hot, and the group it
+# takes is stale. The allowance adds a strobe cycle for the release phase.
 DIVIDER_START = 1.15e-9
 FIRST_GROUPS = 1
 GROUPS = 16
@@ -137,57 +141,10 @@ def deskew_extra(data_delay, code):
 
 # Lane run
 
-def breakless(points):
-    """A behavioural source's PWL of time, which sets no breakpoints.
-
-    A PWL source sets a breakpoint at every corner, and ngspice cuts the step to a tenth after
-    each one, so four pattern sources add about a quarter to the lane's time points.
-    """
-    pairs = [f"{time:.10g}, {value:.10g}" for time, value in points]
-    rows = [", ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
-    return "pwl(time,\n+ " + ",\n+ ".join(rows) + ")"
-
-
 def far_side(corner, mode, bits):
-    """Far die, aggressors, channel and the receiving pads' terminations."""
-    vdd = corner["vdd"]
-    slew = " ".join("vdd_tx{0}" if (mode["slew"] >> bit) & 1 else "0" for bit in range(3))
-    strobe = prbs.clock_bits(len(bits))
-    current_swing = lane_parts.AGGRESSOR_CURRENT
-
-    def source(pattern, edge, low, high):
-        return breakless(prbs.pwl(pattern, UI, edge, low, high))
-
-    lines = [
-        "* far die: bias, D3 and strobe drivers",
-        "Itx itx 0 100u",
-        "Xtxbias itx vbp_tx vbn_tx vdd_txb 0 bias",
-        f"Bd3 d3_src 0 v = {source(bits, lane_parts.SOURCE_EDGE, 0, vdd)}",
-        "Xd3buf d3_src d3 vdd_bench 0 bench_buffer",
-        f"Xtxd d3 vdd_txd {slew.format('d')} vbp_tx t_d3p t_d3n vdd_txd 0 tx_lane",
-        f"Bs s_src 0 v = {source(strobe, lane_parts.SOURCE_EDGE, 0, vdd)}",
-        "Xsbuf s_src s vdd_bench 0 bench_buffer",
-        f"Xtxs s vdd_txs {slew.format('s')} vbp_tx t_sp t_sn vdd_txs 0 tx_lane",
-    ]
-
-    # aggressors on D2 and D4: current-mode bench drivers with their own PRBS
-    for name, pattern in lane_parts.aggressor_patterns(len(bits)).items():
-        current = source(pattern, mode["aggressor_edge"], -current_swing, current_swing)
-        inverse = source(1 - pattern, mode["aggressor_edge"], -current_swing, current_swing)
-        lines += [
-            f"B{name}p 0 t_{name}p i = {current}",
-            f"B{name}n 0 t_{name}n i = {inverse}",
-            f"R{name}p t_{name}p mid 5k",
-            f"R{name}n t_{name}n mid 5k",
-        ]
-
-    lines += [
-        "* channel and terminations",
-        f"Xchannel t_d2p t_d2n t_d3p t_d3n t_sp t_sn t_d4p t_d4n r_d2p r_d2n r_d3p r_d3n r_sp r_sn r_d4p r_d4n "
-        f"chan_{mode['channel']}",
-        *[f"Xterm_{pair} r_{pair}p r_{pair}n ct_{pair} vdd_term vdd_term 0 rxterm" for pair in ("d2", "d3", "s", "d4")],
-    ]
-    return "\n".join(lines)
+    """Far die, aggressors, channel and the receiving pads' terminations for a lane run of bits."""
+    aggressors = lane_parts.aggressor_patterns(len(bits))
+    return lane_parts.far_die(corner, mode, bits, prbs.clock_bits(len(bits)), aggressors["d2"], aggressors["d4"])
 
 
 def lane_deck(corner, mode, codes, cfar, bits):
@@ -230,6 +187,30 @@ def strobe_before_gate(table, gate_open=GATE_OPEN):
     """Strobe crossings at the pads before the gate opens."""
     crossings, _ = measure.crossings(table["time"], table["pad_s"], 0.0)
     return int(np.count_nonzero(crossings < gate_open))
+
+
+def clock_before_release(table, vdd, release=RESET_RELEASE):
+    """Regular strobe periods of clk at D3 that end before the divider's release.
+
+    Periods are counted back from the release while each lies within a quarter UI of the strobe
+    period, so the gate's start-up pulses end the count.
+    """
+    edges, senses = measure.crossings(table["time"], table["v(clk_d3)"], vdd / 2)
+    rising = edges[(senses > 0) & (edges < release)]
+    periods = np.diff(rising)[::-1]
+    regular = np.abs(periods - STROBE_PERIOD) < UI / 4
+    return int(periods.size if np.all(regular) else np.argmin(regular))
+
+
+def check_divider(table, vdd, release=RESET_RELEASE, settle=0.3e-9):
+    """Fail unless rdclk held still in reset after power-up and then toggled every 8 UI."""
+    edges, _ = measure.crossings(table["time"], table["v(c8)"], vdd / 2)
+    held = edges[(edges > settle) & (edges < release)]
+    if held.size:
+        raise spice.SimulationError(f"rdclk moved at {held[0] * 1e9:.3f} ns while the divider was in reset")
+    spacing = np.diff(edges[edges > release])
+    if spacing.size == 0 or np.any(np.abs(spacing - 8 * UI) > UI / 2):
+        raise spice.SimulationError("rdclk did not toggle every 8 UI after the divider's release")
 
 
 def compare_start(table, vdd):
@@ -424,9 +405,15 @@ def main():
     transient = lane_parts.cpu_seconds() - blocks - trained
     spice.progress(f"  {time_points(folder / 'lane' / 'lane.log')}, {transient:.0f} CPU seconds")
 
-    # Check that the gate opened on a running strobe
+    # Check that the gate opened on a running strobe and the divider started cleanly
     if strobe_before_gate(table) < 2:
         raise spice.SimulationError("the strobe had not reached the pads when the gate opened")
+    running = clock_before_release(table, vdd)
+    if running < CLOCK_BEFORE_RELEASE:
+        raise spice.SimulationError(f"clk ran {running} regular periods before the divider's release, "
+                                    f"under {CLOCK_BEFORE_RELEASE}")
+    check_divider(table, vdd)
+    spice.progress(f"  clk ran {running} regular periods before the divider's release")
 
     # Compare the bits from the divider's second group on
     start = compare_start(table, vdd)
@@ -460,6 +447,7 @@ def main():
     print(f"errors = {errors}")
     print(f"bits = {compared}")
     print(f"bits_simulated = {int(np.ceil(STOP / UI))}")
+    print(f"clock_periods_before_release = {running}")
     print(f"eye_height_mv = {eye.height * 1e3:.2f}")
     print(f"eye_width_ui = {eye.width:.4f}")
     print(f"model_eye_height_mv = {model_eye.height * 1e3:.2f}")
@@ -487,6 +475,9 @@ def main():
     print(f"data_path_ps = {figures.data_delay[code] * 1e12:.2f}")
     print(f"strobe_path_ps = {figures.strobe_rise[result.strobe_code, result.trim] * 1e12:.2f}")
     print(f"cpu_blocks_s = {blocks:.1f}")
+    for name, value in record.items():
+        if name.startswith("cpu_"):
+            print(f"{name}_s = {value:.1f}")
     print(f"cpu_training_s = {trained:.1f}")
     print(f"cpu_transient_s = {transient:.1f}")
     print(f"cpu_s = {lane_parts.cpu_seconds():.1f}")

@@ -76,11 +76,14 @@ def header(corner, channel=None):
     return "\n".join(lines) + "\n"
 
 
-def control(vectors, stop, probes, start_from_rest=True, data="wave.txt", longest_step=LONGEST_STEP):
+def control(vectors, stop, probes, start_from_rest=True, data="wave.txt", longest_step=LONGEST_STEP,
+            source_stepping=False):
     # Runs with latches start from 0 V with ramped supplies, because an operating point of
     # them takes longer than nanoseconds of transient and often fails.
+    # A chain of gates fails gmin stepping after thousands of iterations, and source stepping
+    # then finds the same operating point in a few hundred, so such runs skip gmin stepping.
     return "\n".join([
-        ".options rshunt=1e9 method=trap",
+        ".options rshunt=1e9 method=trap" + " gminsteps=0" * source_stepping,
         f".tran {STEP:g} {stop:g} 0 {longest_step:g}" + " uic" * start_from_rest,
         ".control",
         "set num_threads=1",
@@ -96,14 +99,35 @@ def control(vectors, stop, probes, start_from_rest=True, data="wave.txt", longes
     ])
 
 
+def breakless(points):
+    """A behavioural source's PWL of time, which sets no breakpoints.
+
+    A PWL source sets a breakpoint at every corner, and ngspice cuts the step to a tenth after
+    each one, so PWL sources added 12 to 29 % to the time points of the block runs. ngspice
+    extends the last segment of a behavioural PWL, so the last value is held with a point a
+    second later.
+    """
+    points = [*points, (points[-1][0] + 1.0, points[-1][1])]
+    pairs = [f"{time:.10g}, {value:.10g}" for time, value in points]
+    rows = [", ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+    return "pwl(time,\n+ " + ",\n+ ".join(rows) + ")"
+
+
+def wave_source(name, node, points):
+    """A voltage source from node to ground following points, without breakpoints."""
+    return f"B{name} {node} 0 v = {breakless(points)}"
+
+
 def supply(name, node, value="vdd"):
     return f"V{name} {node} 0 pwl(0 0 {RAMP:g} {{{value}}})"
 
 
-def simulate(deck, folder, name, vectors, stop, probes=None, start_from_rest=True, longest_step=LONGEST_STEP):
+def simulate(deck, folder, name, vectors, stop, probes=None, start_from_rest=True, longest_step=LONGEST_STEP,
+             source_stepping=False):
     """Run a deck and read its vectors; returns the table and the run's CPU seconds."""
     before = cpu_seconds()
-    spice.run(deck + "\n" + control(vectors, stop, probes or {}, start_from_rest, longest_step=longest_step),
+    spice.run(deck + "\n" + control(vectors, stop, probes or {}, start_from_rest, longest_step=longest_step,
+                                    source_stepping=source_stepping),
               folder, name, outputs=["wave.txt"])
     table = spice.load_wrdata(Path(folder) / "wave.txt", vectors, stop)
     return table, cpu_seconds() - before
@@ -233,6 +257,8 @@ def clock_loads(corner, folder):
     strobe = prbs.clock_bits(2 * cycles + 8)
     data = prbs.prbs7(2 * cycles + 8)
 
+    # Keep PWL sources here: without their breakpoints trap rings on the ammeters' currents, and
+    # the positive charge of a cycle came out three times as large.
     def wave(bits):
         return prbs.pwl_text(prbs.pwl(bits, UI, SOURCE_EDGE, 0, vdd))
 
@@ -294,16 +320,16 @@ def far_die(corner, mode, d3, strobe, d2, d4):
     slew = " ".join("vdd_tx{0}" if (mode["slew"] >> bit) & 1 else "0" for bit in range(3))
 
     def source(pattern, edge, low, high):
-        return prbs.pwl_text(prbs.pwl(pattern, UI, edge, low, high))
+        return breakless(prbs.pwl(pattern, UI, edge, low, high))
 
     lines = [
         "* far die: bias, D3 and strobe drivers",
         "Itx itx 0 100u",
         "Xtxbias itx vbp_tx vbn_tx vdd_txb 0 bias",
-        f"Vd3 d3_src 0 {source(d3, SOURCE_EDGE, 0, vdd)}",
+        f"Bd3 d3_src 0 v = {source(d3, SOURCE_EDGE, 0, vdd)}",
         "Xd3buf d3_src d3 vdd_bench 0 bench_buffer",
         f"Xtxd d3 vdd_txd {slew.format('d')} vbp_tx t_d3p t_d3n vdd_txd 0 tx_lane",
-        f"Vs s_src 0 {source(strobe, SOURCE_EDGE, 0, vdd)}",
+        f"Bs s_src 0 v = {source(strobe, SOURCE_EDGE, 0, vdd)}",
         "Xsbuf s_src s vdd_bench 0 bench_buffer",
         f"Xtxs s vdd_txs {slew.format('s')} vbp_tx t_sp t_sn vdd_txs 0 tx_lane",
     ]
@@ -313,8 +339,8 @@ def far_die(corner, mode, d3, strobe, d2, d4):
         current = source(pattern, mode["aggressor_edge"], -AGGRESSOR_CURRENT, AGGRESSOR_CURRENT)
         inverse = source(1 - pattern, mode["aggressor_edge"], -AGGRESSOR_CURRENT, AGGRESSOR_CURRENT)
         lines += [
-            f"I{name}p 0 t_{name}p {current}",
-            f"I{name}n 0 t_{name}n {inverse}",
+            f"B{name}p 0 t_{name}p i = {current}",
+            f"B{name}n 0 t_{name}n i = {inverse}",
             f"R{name}p t_{name}p mid 5k",
             f"R{name}n t_{name}n mid 5k",
         ]
@@ -685,8 +711,7 @@ def select_positions(corner, folder, structure, cell="dly"):
     for number in range(len(positions)):
         edge = start + number * slot
         points += [(edge, 0.0), (edge + SOURCE_EDGE, vdd), (edge + UI, vdd), (edge + UI + SOURCE_EDGE, 0.0)]
-    lines = [header(corner), "Vdd vdd 0 {vdd}", f"Vsrc src 0 {prbs.pwl_text(points)}",
-             "Xsrc src tap vdd 0 bench_buffer"]
+    lines = [header(corner), "Vdd vdd 0 {vdd}", wave_source("src", "src", points), "Xsrc src tap vdd 0 bench_buffer"]
 
     # Raise one select a slot, changed while every tap is low
     nets = []
@@ -699,7 +724,7 @@ def select_positions(corner, folder, structure, cell="dly"):
                 number = positions.index(index)
                 high = [(start + number * slot - UI, 0.0), (start + number * slot - UI + 5e-12, vdd),
                         (start + (number + 1) * slot - UI, vdd), (start + (number + 1) * slot - UI + 5e-12, 0.0)]
-                lines.append(f"Ve{index} e{index} 0 {prbs.pwl_text([(0.0, 0.0 if number else vdd)] + high[(0 if number else 2):])}")
+                lines.append(wave_source(f"e{index}", f"e{index}", [(0.0, 0.0 if number else vdd)] + high[(0 if number else 2):]))
                 nets.append(f"e{index}")
             else:
                 nets.append("0")
@@ -709,7 +734,7 @@ def select_positions(corner, folder, structure, cell="dly"):
             for port in join_ports]
     lines += [f"Xmux {' '.join(nets)} {structure['mux_model']}", f"Xjoin {' '.join(join)} {structure['join_model']}"]
     table, cpu = simulate("\n".join(lines), Path(folder) / "select", "select", ["v(tap)", "v(out)"], stop,
-                          start_from_rest=False)
+                          start_from_rest=False, source_stepping=True)
     time = table["time"]
     into, senses = crossing_pairs(time, table["v(tap)"], vdd / 2, start, 2 * len(positions))
     out, _ = crossing_pairs(time, table["v(out)"], vdd / 2, start, 2 * len(positions))
@@ -842,7 +867,7 @@ def crossing_pairs(time, wave, level, after, count):
     return times[keep][:count], senses[keep][:count]
 
 
-def strobe_segments(corner, folder, code, stop=0.8e-9):
+def strobe_segments(corner, folder, code, stop=0.65e-9):
     """Delay of each switched segment of sdly at one code, for a rising and a falling input.
 
     The cell, loaded by a clock buffer, takes one rising and one falling edge a UI apart from
@@ -863,8 +888,8 @@ def strobe_segments(corner, folder, code, stop=0.8e-9):
     deck = "\n".join([
         header(corner),
         "Vdd vdd 0 {vdd}",
-        f"Vsp src_p 0 {prbs.pwl_text(points)}",
-        f"Vsn src_n 0 {prbs.pwl_text([(t, vdd - v) for t, v in points])}",
+        wave_source("sp", "src_p", points),
+        wave_source("sn", "src_n", [(t, vdd - v) for t, v in points]),
         "Xsp src_p ip vdd 0 bench_buffer second=16",
         "Xsn src_n in vdd 0 bench_buffer second=16",
         f"Xsd {cell_nets} sdly",
@@ -878,9 +903,10 @@ def strobe_segments(corner, folder, code, stop=0.8e-9):
         probes[f"{name.lower()}_in"] = f"v({outside[start]})" if start in outside else f"v(xsd.{start})"
         probes[f"{name.lower()}_out"] = f"v({outside[end]})" if end in outside else f"v(xsd.{end})"
     # The cell starts from its operating point, because a chain this long takes as long as its
-    # delay to settle from 0 V.
+    # delay to settle from 0 V. Its last probe crossed at 0.51 ns at ss_hot, so the run stops
+    # at 0.65 ns, and a slower cell fails for want of crossings.
     table, cpu = simulate(deck, Path(folder) / f"strobe_delay_{code}", "strobe_delay", list(probes), stop, probes,
-                          start_from_rest=False)
+                          start_from_rest=False, source_stepping=True)
     time = table["time"]
 
     # Both edges at every probe, keyed by the sense of the edge at the cell's input
@@ -1057,7 +1083,7 @@ def sampler_window(corner, folder, phases):
         for begin in pulse_starts:
             points += [(begin - SOURCE_EDGE / 2, low), (begin + SOURCE_EDGE / 2, high),
                        (begin + UI - SOURCE_EDGE / 2, high), (begin + UI + SOURCE_EDGE / 2, low)]
-        return prbs.pwl_text(points)
+        return points
 
     clock = [(0.0, 0.0)]
     for edge in clock_edges:
@@ -1066,9 +1092,9 @@ def sampler_window(corner, folder, phases):
     deck = "\n".join([
         header(corner),
         "Vdd vdd 0 {vdd}",
-        f"Vdp dp_src 0 {pulses(vdd, 0.0)}",
-        f"Vdn dn_src 0 {pulses(0.0, vdd)}",
-        f"Vclk clk_src 0 {prbs.pwl_text(clock)}",
+        wave_source("dp", "dp_src", pulses(vdd, 0.0)),
+        wave_source("dn", "dn_src", pulses(0.0, vdd)),
+        wave_source("clk", "clk_src", clock),
         "Xdp dp_src dp vdd 0 bench_buffer",
         "Xdn dn_src dn vdd 0 bench_buffer",
         "Xclk clk_src clk vdd 0 bench_buffer",
@@ -1331,10 +1357,12 @@ def decoder_selects(corner, folder, structure):
         for value in range(1, count):
             old, new = vdd * ((value - 1) >> position & 1), vdd * (value >> position & 1)
             points += [(value * hold, old), (value * hold + SOURCE_EDGE, new)]
+        # Keep PWL sources here: at a 20 ps step limit and without breakpoints, the decoder's
+        # input inverter stalled the time step at ff_cold.
         lines.append(f"Vc{bit} c{bit} 0 {prbs.pwl_text(points)}")
     lines.append(f"{name} {' '.join('0' if net == 'vss' else net for net in nets)} {model}")
     table, cpu = simulate("\n".join(lines), Path(folder) / "decoder", "decoder", [f"v({net})" for net in selects],
-                          count * hold, start_from_rest=False, longest_step=20e-12)
+                          count * hold, start_from_rest=False, longest_step=20e-12, source_stepping=True)
     found = {}
     for value in range(count):
         moment = (value + 1) * hold - 10e-12
@@ -1371,8 +1399,8 @@ def fine_delays(corner, folder, structure, cell="dly"):
         edge = start + index * slot
         points += [(edge, 0.0), (edge + SOURCE_EDGE, vdd), (edge + UI, vdd), (edge + UI + SOURCE_EDGE, 0.0)]
     lines = [header(corner), "Vdd vdd 0 {vdd}", "Vvss vss 0 0",
-             f"Vsp src_p 0 {prbs.pwl_text(points)}",
-             f"Vsn src_n 0 {prbs.pwl_text([(t, vdd - v) for t, v in points])}",
+             wave_source("sp", "src_p", points),
+             wave_source("sn", "src_n", [(t, vdd - v) for t, v in points]),
              "Xsp src_p drive_p vdd 0 bench_buffer",
              "Xsn src_n drive_n vdd 0 bench_buffer",
              "Xdrive drive_p drive_n inp inn vdd 0 c2c"]
@@ -1382,7 +1410,7 @@ def fine_delays(corner, folder, structure, cell="dly"):
         for index in range(1, count):
             moment = start + index * slot - 0.6 * UI
             code_points += [(moment, level[index - 1]), (moment + 5e-12, level[index])]
-        lines.append(f"Vc{bit} c{bit} 0 {prbs.pwl_text(code_points)}")
+        lines.append(wave_source(f"c{bit}", f"c{bit}", code_points))
     lines += kept
     ends = structure["fine_out"]
     probes = {"cell_in": "v(inp)-v(inn)", "fine_out": f"v({ends['p']})-v({ends['n']})"}

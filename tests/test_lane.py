@@ -145,6 +145,53 @@ def test_compare_start_without_rdclk_fails():
         lane.compare_start(table, VDD)
 
 
+def clock_table(first_rise, period=2 * UI, pulse=None):
+    """clk at D3 low until a start-up pulse, then rising every period from first_rise."""
+    time = np.arange(0, first_rise + 3e-9, 0.25e-12)
+    clk = np.where((time >= first_rise) & (((time - first_rise) % period) < period / 2), VDD, 0.0)
+    if pulse:
+        clk[(time >= pulse[0]) & (time < pulse[1])] = VDD
+    return {"time": time, "v(clk_d3)": clk}
+
+
+def test_clock_before_release_counts_regular_periods():
+    # rising edges at 1.0, 1.15625, ... ns; a release at 1.4 ns follows two whole periods
+    table = clock_table(1.0e-9, pulse=(0.7e-9, 0.75e-9))
+    assert lane.clock_before_release(table, VDD, 1.4e-9) == 2
+    assert lane.clock_before_release(table, VDD, 1.4e-9 + 2 * UI) == 3
+    assert lane.clock_before_release(table, VDD, 1.1e-9) == 0
+
+
+def test_clock_before_release_rejects_a_clock_at_twice_the_rate():
+    table = clock_table(1.0e-9, period=UI)
+    assert lane.clock_before_release(table, VDD, 1.4e-9) == 0
+
+
+def test_clock_before_release_without_the_clock_fails():
+    with pytest.raises(KeyError):
+        lane.clock_before_release({"time": np.arange(0, 1e-9, 1e-12)}, VDD, 0.5e-9)
+
+
+def test_check_divider_passes_a_clean_start():
+    release = lane.RESET_RELEASE
+    lane.check_divider(divider_table(release + 0.9e-9), VDD)
+
+
+@pytest.mark.parametrize("fault", ["edge in reset", "half period", "no edge"])
+def test_check_divider_catches_a_bad_start(fault):
+    release = lane.RESET_RELEASE
+    table = divider_table(release + 0.9e-9)
+    if fault == "edge in reset":
+        table["v(c8)"][(table["time"] > release - 0.3e-9) & (table["time"] < release - 0.2e-9)] = VDD
+    elif fault == "half period":
+        time = table["time"]
+        table["v(c8)"] = np.where((time > release + 0.9e-9) & ((time - release) % (8 * UI) < 4 * UI), VDD, 0.0)
+    else:
+        table["v(c8)"] = np.zeros_like(table["time"])
+    with pytest.raises(spice.SimulationError):
+        lane.check_divider(table, VDD)
+
+
 def test_stop_leaves_room_for_the_compared_groups():
     last = lane.RESET_RELEASE + lane.DIVIDER_START + (lane.FIRST_GROUPS + lane.GROUPS - 1) * 8 * UI
     assert lane.STOP - 20e-12 >= last
@@ -173,13 +220,30 @@ def test_time_points(tmp_path):
         lane.time_points(log)
 
 
-def test_breakless_keeps_every_corner():
-    points = prbs.pwl(prbs.prbs7(40), UI, 20e-12, 0.0, VDD)
-    text = lane.breakless(points)
+def breakless_points(text):
     assert text.startswith("pwl(time,") and text.endswith(")")
     values = [float(word) for word in text[len("pwl(time,"):-1].replace("+", " ").replace(",", " ").split()]
-    assert np.allclose(values[0::2], [time for time, _ in points], rtol=1e-9, atol=0)
-    assert np.allclose(values[1::2], [value for _, value in points])
+    return values[0::2], values[1::2]
+
+
+def test_breakless_keeps_every_corner():
+    points = prbs.pwl(prbs.prbs7(40), UI, 20e-12, 0.0, VDD)
+    times, values = breakless_points(lane_parts.breakless(points))
+    assert np.allclose(times[:-1], [time for time, _ in points], rtol=1e-9, atol=0)
+    assert np.allclose(values[:-1], [value for _, value in points])
+
+
+def test_breakless_holds_the_last_value():
+    # ngspice extends a behavioural PWL's last segment, which here is a rising edge
+    points = [(0.0, 0.0), (1e-9, 0.0), (1.02e-9, VDD)]
+    times, values = breakless_points(lane_parts.breakless(points))
+    assert times[-1] >= times[-2] + 0.5
+    assert values[-1] == values[-2] == pytest.approx(VDD)
+
+
+def test_wave_source_is_a_behavioural_voltage():
+    line = lane_parts.wave_source("c3", "c3", [(0.0, 0.0), (1e-9, VDD)])
+    assert line.startswith("Bc3 c3 0 v = pwl(time,")
 
 
 # Clock phases of each sampler
