@@ -65,6 +65,7 @@ def control(vectors, stop, probes, data="wave.txt", longest=LANE_STEP):
         ".control",
         "set num_threads=1",
         "option klu",
+        lane_parts.SOURCE_STEPPING,
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
@@ -78,7 +79,7 @@ def control(vectors, stop, probes, data="wave.txt", longest=LANE_STEP):
 
 
 def simulate(deck, folder, name, vectors, stop, probes=None):
-    spice.run(deck + "\n" + control(vectors, stop, probes or {}), folder, name, outputs=["wave.txt"])
+    lane_parts.run_stepped(deck + "\n" + control(vectors, stop, probes or {}), folder, name, outputs=["wave.txt"])
     return spice.load_wrdata(folder / "wave.txt", vectors, stop)
 
 

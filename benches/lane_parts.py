@@ -76,18 +76,25 @@ def header(corner, channel=None):
     return "\n".join(lines) + "\n"
 
 
+# Operating points by source stepping alone, without gmin stepping or ngspice's transient operating
+# point. Where gmin stepping fails first, as it does for the lane at ss_cold after about 3000
+# iterations and for the gate chains at tt, source stepping alone takes a tenth of the iterations.
+# Where source stepping fails, as for the lane at ff_cold, it fails within about 200 iterations
+# and the run is repeated with ngspice's whole ladder.
+SOURCE_STEPPING = "optran 1 0 1 0 1u 0"
+
+
 def control(vectors, stop, probes, start_from_rest=True, data="wave.txt", longest_step=LONGEST_STEP,
             source_stepping=False):
     # Runs with latches start from 0 V with ramped supplies, because an operating point of
     # them takes longer than nanoseconds of transient and often fails.
-    # A chain of gates fails gmin stepping after thousands of iterations, and source stepping
-    # then finds the same operating point in a few hundred, so such runs skip gmin stepping.
     return "\n".join([
-        ".options rshunt=1e9 method=trap" + " gminsteps=0" * source_stepping,
+        ".options rshunt=1e9 method=trap",
         f".tran {STEP:g} {stop:g} 0 {longest_step:g}" + " uic" * start_from_rest,
         ".control",
         "set num_threads=1",
         "option klu",
+        *[SOURCE_STEPPING] * source_stepping,
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
@@ -122,13 +129,25 @@ def supply(name, node, value="vdd"):
     return f"V{name} {node} 0 pwl(0 0 {RAMP:g} {{{value}}})"
 
 
+def run_stepped(text, folder, name, outputs):
+    """spice.run, repeated with ngspice's own operating-point ladder when source stepping alone failed."""
+    try:
+        return spice.run(text, folder, name, outputs=outputs)
+    except spice.SimulationError:
+        log = Path(folder) / f"{name}.log"
+        if SOURCE_STEPPING not in text or not log.is_file() or "source stepping failed" not in log.read_text():
+            raise
+    spice.progress(f"  source stepping found no operating point for {name}, so it runs again with gmin stepping")
+    return spice.run(text.replace(SOURCE_STEPPING + "\n", ""), folder, name, outputs=outputs)
+
+
 def simulate(deck, folder, name, vectors, stop, probes=None, start_from_rest=True, longest_step=LONGEST_STEP,
              source_stepping=False):
     """Run a deck and read its vectors; returns the table and the run's CPU seconds."""
     before = cpu_seconds()
-    spice.run(deck + "\n" + control(vectors, stop, probes or {}, start_from_rest, longest_step=longest_step,
-                                    source_stepping=source_stepping),
-              folder, name, outputs=["wave.txt"])
+    run_stepped(deck + "\n" + control(vectors, stop, probes or {}, start_from_rest, longest_step=longest_step,
+                                      source_stepping=source_stepping),
+                folder, name, outputs=["wave.txt"])
     table = spice.load_wrdata(Path(folder) / "wave.txt", vectors, stop)
     return table, cpu_seconds() - before
 
@@ -565,7 +584,8 @@ def path_delays(corner, folder, mode, cfar, charge, deskew_code, strobe_code, tr
     vectors = ["pad_d", "pad_s", "sampler_in", "v(clk_d3)", "v(clkb_d3)", *probes.keys() - {"pad_d", "pad_s",
                                                                                           "sampler_in"}]
     name = f"path_{deskew_code}_{strobe_code}_{trim}"
-    table, cpu = simulate(deck, Path(folder) / name, name, vectors, stop, probes, start_from_rest=False)
+    table, cpu = simulate(deck, Path(folder) / name, name, vectors, stop, probes, start_from_rest=False,
+                          source_stepping=True)
 
     time = table["time"]
     keep = time > PATH_SETTLE

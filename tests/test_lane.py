@@ -410,3 +410,41 @@ def test_edge_phases_count_only_the_given_crossings():
     assert lane.circular_mean(chosen["clk"]) == pytest.approx(0.3, abs=0.01)
     with pytest.raises(spice.SimulationError):
         lane.edge_phases(table, VDD, START, np.array([START - 1e-9]))
+
+
+# Operating point by source stepping, then ngspice's whole ladder
+
+def fake_run(logs, calls):
+    """A stand-in for spice.run that writes the next log and fails where that log says the operating point failed."""
+    def run(text, folder, name, outputs=()):
+        calls.append(text)
+        log = logs[len(calls) - 1]
+        (Path(folder) / f"{name}.log").write_text(log)
+        if "failed" in log:
+            raise spice.SimulationError(f"{name}: ngspice wrote no wave.txt")
+        return log
+    return run
+
+
+def test_run_stepped_repeats_without_source_stepping(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(lane_parts.spice, "run", fake_run(["Warning: source stepping failed\n", "done\n"], calls))
+    text = "* deck\n.control\n" + lane_parts.SOURCE_STEPPING + "\nrun\n.endc\n"
+    assert lane_parts.run_stepped(text, tmp_path, "deck", ["wave.txt"]) == "done\n"
+    assert len(calls) == 2 and lane_parts.SOURCE_STEPPING in calls[0] and "optran" not in calls[1]
+
+
+def test_run_stepped_passes_on_other_failures(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(lane_parts.spice, "run", fake_run(["Error: transient solution failed\n"], calls))
+    text = "* deck\n.control\n" + lane_parts.SOURCE_STEPPING + "\nrun\n.endc\n"
+    with pytest.raises(spice.SimulationError):
+        lane_parts.run_stepped(text, tmp_path, "deck", ["wave.txt"])
+    assert len(calls) == 1
+
+
+def test_source_stepping_goes_into_the_control_section():
+    text = lane_parts.control(["v(a)"], 1e-9, {}, start_from_rest=False, source_stepping=True)
+    lines = text.splitlines()
+    assert lines.index(lane_parts.SOURCE_STEPPING) < lines.index("run")
+    assert lane_parts.SOURCE_STEPPING not in lane_parts.control(["v(a)"], 1e-9, {}, start_from_rest=False)
