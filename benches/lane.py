@@ -34,17 +34,17 @@ SKEWS = [0] * training.BITS
 TRAINING_SEED = 1
 
 # Bring-up of the lane: the gate opens once the strobe runs at the pads (its first crossings came
-# at 0.72 and 0.77 ns at tt and 0.73 and 0.78 ns at ss_hot), and the divider's reset is held 7
+# at 0.72 and 0.77 ns at tt and 0.73 and 0.78 ns at ss_hot), and the divider's reset is held 8
 # strobe cycles after that. The sequencer holds it 16, which the clocking bench checks at every
 # corner. The lane only needs rst high until the gated clock runs regularly at the divider, which
-# it does 0.55 to 0.67 ns after the gate opens, and the bench fails unless two regular clock
-# periods precede the release.
+# at D3 it did 0.49 to 0.76 ns after the gate opened, the latest on the short hop, and the bench
+# fails unless two regular clock periods precede the release.
 GATE_OPEN = 0.85e-9
-HOLD_CYCLES = 7
+HOLD_CYCLES = 8
 RESET_RELEASE = GATE_OPEN + HOLD_CYCLES * STROBE_PERIOD
 CLOCK_BEFORE_RELEASE = 2
-# rdclk's first edge came 0.88 to 0.90 ns after the release at tt and ss_hot, and the group it
-# takes is stale. The allowance adds a strobe cycle for the release phase.
+# rdclk's first edge came 0.80 to 0.90 ns after the release, and the group it takes is stale. The
+# allowance adds a strobe cycle for the release phase.
 DIVIDER_START = 1.15e-9
 FIRST_GROUPS = 1
 GROUPS = 16
