@@ -836,6 +836,8 @@ def main():
     print(f"trim_range_ps = {trim['trim_range_ps']:.2f}")
     print(f"trim_step_max_ps = {trim['trim_step_max_ps']:.3f}")
     print(f"trim_step_min_ps = {trim['trim_step_min_ps']:.3f}")
+    print(f"trim_span_early_ps = {trim['trim_span_early_ps']:.2f}")
+    print(f"trim_span_late_ps = {trim['trim_span_late_ps']:.2f}")
 
     # Narrowest single pulse through dly
     import dly_pulse

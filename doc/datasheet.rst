@@ -5,7 +5,7 @@ Ranzel receives eight low-swing differential data bits and a forwarded strobe at
 ASAP7 FinFETs at 0.7 V. The far die drives each pair with a slew-controlled current-mode driver that has
 no source termination. This die terminates each pair with a split 100 Ω termination, amplifies it in two
 resistively loaded stages, converts it to CMOS levels, delays it in a deskew line and samples it on both
-edges of the 6.4 GHz strobe. The strobe has its own delay line ``sdly`` and a 4-bit duty-cycle trim in
+edges of the 6.4 GHz strobe. The strobe has its own delay line ``sdly`` and a 6-bit duty-cycle trim in
 ``clkbuf``. A flop tree deserialises each bit to 8 bits at 1.6 GHz, and the logic under ``rtl/`` takes the
 last 2:1 step to the 128-bit word at 800 MHz, brings the link up and trains it.
 
@@ -115,11 +115,13 @@ Blocks
      - Strobe delay. Two 32-fin SLVT inverter chains of 32 loaded stages. c5 to c1 switch runs of 16, 8,
        4, 2 and 1 stages at two load units and c0 one stage at one unit, about 15.9 fF in all a stage.
    * - ``clkbuf``
-     - inp inn t0 .. t3 clk clkb vdd vss
-     - Drives the 16 sampler clock pins across the nine slices. The trim t3..t0 switches binary loads on
-       the input of clk's last stage and their complement on clkb's, so it moves the rising clk edge
-       against the rising clkb edge by about 1 ps a code at the slow corners. Code 8 is the nominal zero.
-       Its last stage drives each line with 80 n and 94 p fins.
+     - inp inn t0 .. t5 clk clkb vdd vss
+     - Drives the 16 sampler clock pins across the nine slices. The trim t5..t0 switches binary loads on
+       the outputs of clk's first three stages, half of each bit's load on the third, and their
+       complement on clkb's. It moves the rising clk edge against the rising clkb edge by about 0.89 ps a
+       code at ss_hot and 0.36 ps at ff_cold. Code 32 is the nominal zero. Its last stage drives each line
+       with 120 n and 134 p fins. The trim had four bits (t0 to t3, nominal code 8) until it was widened
+       (``doc/failures/clkbuf-trim-range.rst``).
    * - ``clkdiv``
      - clk clkb rst c2 c2b c4 c4b c8 vdd vss
      - Divides by 2, 4 and 8. rst is asserted asynchronously and released through two flops on falling
@@ -523,14 +525,17 @@ at most 16.2 ps.
 Strobe delay and trim
 ---------------------
 
-Run: bench ``deskew`` at every corner (``runs/wireload_2.txt``, run folder ``build/signoff/wireload-2``),
-transistors (schematic), whose ``sdly`` and trim parts call ``benches/strobe_parts.py``. ``sdly`` is
-driven by the converter through ``stbgate`` and loaded by ``clkbuf``. Its figures at every code are
-composed from runs at codes 0, 63, 42 and 21 and checked at code 31, where they agree within 0.07 ps. The
-trim runs each code for four strobe periods, so that a load switched in has settled
-(``doc/failures/trim-settle-wire-load.rst``), and reads the rising clk edge against the rising clkb edge,
-the two edges on which the samplers fire, against code 8. The last column gives the span of the mean of
-both edges. These parts took 35 to 42 CPU seconds of each corner's run.
+Run: ``signoff sim signoff/ranzel.toml deskew --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 3 --out
+build/signoff/trim-deskew`` (``runs/trim.txt``), transistors (schematic), whose ``sdly`` and trim parts
+call ``benches/strobe_parts.py``. ``sdly`` is driven by the converter through ``stbgate`` and loaded by
+``clkbuf``. Its figures at every code are composed from runs at codes 0, 63, 42 and 21 and checked at code
+31, where they agree within 0.07 ps. The trim part steps all 64 codes, each for four strobe periods, and
+reads each code over its last two, once a load switched in or out has settled
+(``doc/failures/trim-settle-wire-load.rst``, ``doc/failures/clkbuf-trim-range.rst``). It gives the rising
+clk edge against the rising clkb edge, the two edges on which the samplers fire, from code 32. The steps
+are the largest and smallest over that figure and the mean of both edges, and the last column gives the
+span of the mean of both edges. The trim part took 55 to 68 CPU seconds and ``sdly`` 18 to 21 of each
+corner's run.
 
 .. list-table::
    :header-rows: 1
@@ -540,65 +545,78 @@ both edges. These parts took 35 to 42 CPU seconds of each corner's run.
      - sdly largest step (ps)
      - sdly smallest step (ps)
      - Slowest stage 20-80 % edge (ps)
-     - Trim span of the rising edges against code 8 (ps)
-     - Trim largest step of the rising edges (ps)
-     - Trim smallest step of the rising edges (ps)
+     - Trim, clk earlier from code 32 (ps)
+     - Trim, clk later from code 32 (ps)
+     - Trim largest step (ps)
+     - Trim smallest step (ps)
      - Trim span, mean of both edges (ps)
    * - tt
      - 149.1
      - 2.69
      - 2.03
      - 12.5
-     - -5.69 to +4.99
-     - 0.76
-     - 0.67
-     - 10.38
+     - 19.66
+     - 19.20
+     - 0.70
+     - 0.48
+     - 38.41
    * - ss_hot
      - 236.1
      - 3.87
      - 2.88
      - 19.2
-     - -8.30 to +7.40
-     - 1.14
-     - 0.97
-     - 16.00
+     - 27.34
+     - 26.95
+     - 1.03
+     - 0.56
+     - 55.34
    * - ss_cold
      - 210.7
      - 3.58
      - 3.07
      - 15.4
-     - -8.14 to +7.25
-     - 1.06
-     - 0.94
-     - 14.96
+     - 27.59
+     - 27.06
+     - 1.02
+     - 0.62
+     - 54.50
    * - ff_cold
      - 92.0
      - 1.79
      - 1.23
      - 8.6
-     - -3.60 to +3.14
-     - 0.53
-     - 0.38
-     - 6.30
+     - 12.08
+     - 11.80
+     - 0.45
+     - 0.28
+     - 23.42
    * - ff_hot
      - 104.7
      - 1.79
      - 1.33
      - 10.3
-     - -3.82 to +3.28
-     - 0.54
-     - 0.43
-     - 6.86
+     - 13.14
+     - 12.80
+     - 0.52
+     - 0.34
+     - 25.60
 
 The plan asks for an ``sdly`` range of at least 86 ps at the fast corners, a step of at most 4.5 ps and a
-stage edge of at most 25 ps at the slow corners, and a trim of about 8 ps each way in steps of at most 1.2
-ps at the slow corners. ``sdly`` meets them at every corner, and the ``sdly_edge`` row (at most 25 ps) is
-met with 19.2 ps at ss_hot. The trim moves the rising edges by 7.25 to 8.30 ps each way at the slow
-corners in steps of at most 1.14 ps, and it is monotonic at every corner. Its third stages carry 40 PMOS
-fins so that each load moves both edges of clk alike (``doc/failures/clkbuf-trim-rising-edges.rst``). Its
-four trim elements were set again at the sign-off wire loads, from the weights that the doubled buffer
-measured at ss_hot, because the wire on an element's plate does not scale with its weight
-(``doc/failures/clkbuf-trim-wire-load.rst``, ``doc/failures/clock-drivers-wire-load.rst``).
+stage edge of at most 25 ps at the slow corners, and a trim of at least 10 ps each way about its nominal
+code at every corner in steps of at most 1.2 ps at the slow corners. ``sdly`` meets them at every corner,
+and the ``sdly_edge`` row (at most 25 ps) is met with 19.2 ps at ss_hot. The trim reaches 11.80 ps or more
+each way at every corner, held by the rows trim_span_early and trim_span_late (at least 10 ps), and its
+largest step at the slow corners is 1.03 ps, held by the row trim_step (at most 1.2 ps at ss_hot and
+ss_cold). It is monotonic at every corner. The 4-bit trim that it replaces moved the rising edges by only
+3.14 to 3.60 ps each way at ff_cold (``runs/wireload_2.txt``), and training on the model's tables left it
+at an end code (``doc/failures/clkbuf-trim-range.rst``). Each bit's load is spread over the outputs of
+the first three stages, half on the third, so that no node's edge passes 23 ps at ss_hot at the nominal
+code, and the plates of the loads that are off float with no keeper. Both keep the strobe's duty-cycle
+error with mismatch near that of the 4-bit cell. The second stage carries 26 PMOS fins and the third 40,
+so that the loads move both edges of clk alike (``doc/failures/clkbuf-trim-rising-edges.rst``). The six
+capacitors were set from the bit weights that trim runs measured at ss_hot, ss_cold and ff_cold at the
+sign-off wire loads, because the wire on an element's plate does not scale with its weight
+(``doc/failures/clkbuf-trim-wire-load.rst``).
 
 The strobe's duty-cycle error is the largest error of the sampling intervals at the sampler clock pins,
 rising clk to rising clkb and back, through ``c2c``, ``stbgate``, ``sdly`` at code 63 and ``clkbuf`` at trim
@@ -1157,9 +1175,9 @@ even bits come from the rising-edge sampler, and delivers ``word[16n+15:16n]``, 
      - ``sdly`` code (c0 to c5)
    * - ``trim``
      - out
-     - 4
+     - 6
      - clk
-     - ``clkbuf`` trim (t0 to t3)
+     - ``clkbuf`` trim (t0 to t5)
    * - ``gate``
      - out
      - 1
@@ -1234,8 +1252,8 @@ at once.
    * - 0x04
      - STROBE
      - read, write
-     - [5:0] strobe code, [11:8] trim. A write is applied by a gate step.
-     - 0x0820
+     - [5:0] strobe code, [13:8] trim. A write is applied by a gate step.
+     - 0x2020
    * - 0x05
      - BIAS_WAIT
      - read, write

@@ -85,9 +85,9 @@ sampler over all seeds. A training that does not reach the run state counts as a
 every bit.
 
 With the offset and the duty-cycle error at their limits, the reference bit's two samplers fire up to
-about 14 ps apart at trim 8 and further at one end of the trim, which at ss_cold is more than the bit's
-training window. Strobe centring in the logic finds each sampler's own run of passing codes and pairs the
-two closest runs, so it trains although the two windows do not overlap at that end.
+about 14 ps apart at the nominal trim, which at ss_cold is more than the bit's training window. Strobe
+centring in the logic finds each sampler's own run of passing codes and pairs the two closest runs, so it
+trains although the two windows do not overlap there.
 
 Inputs at a corner
 ------------------
@@ -106,7 +106,7 @@ function, ``lane_parts.corner_figures``.
      - ``step_responses``: far-die drivers, the long channel, terminations and D3's and the strobe's
        amplifiers and converters
    * - Pad-to-sampler delay of D3 at deskew code 64, pad-to-clock-pin delays of the strobe at code 32 and
-       trim 8, every probed node of both delay cells
+       trim 32, every probed node of both delay cells
      - ``path_delays``: far die, channel, D3's slice (its deser as its clock-pin charge) and the strobe
        slice with the lane's clock lines, each pad driven by the channel's own waveform, with the settled
        read below
@@ -114,8 +114,10 @@ function, ``lane_parts.corner_figures``.
      - ``strobe_segments`` at code 31, with the path run at code 32: each switched group's delay with its
        loads on and off
    * - Trim of the clock buffer
-     - ``trim_delays``: trims 0, 1, 2, 4, 8 under a running clock, each held four strobe periods, the rest
-       composed, trim 15 as a check that fails the run if the composition misses it by over 1 ps
+     - ``trim_delays``: trims 0, 1, 2, 4, 8, 16, 32 and 63 under a running clock, each held four strobe
+       periods, the rest composed from the single bits' weights and a term in the square of the code
+       fitted to trim 63, because each side's delay grows less than in proportion to its load; trim 42
+       as a check that fails the run if the composition misses it by over 1 ps
    * - Deskew delay at every code
      - ``decoder_selects``, ``fine_delays`` and ``select_positions``: the taps each coarse code selects,
        the fine section at every fine code, and one tap multiplexer's delay from each input position;
@@ -175,8 +177,8 @@ Outputs
    * - ``data_delay_first_ps``, ``data_delay_last_ps``, ``deskew_step_max_ps``
      - pad-to-sampler delay at deskew codes 0 and 127, and the largest step
    * - ``strobe_rise_ps``, ``strobe_fall_ps``, ``strobe_range_ps``, ``trim_range_ps``
-     - strobe path at code 32 and trim 8, its range over the codes, and the trim's range of clk's rising edge
-       against clkb's
+     - strobe path at code 32 and trim 32, its range over the codes, and the trim's range of clk's rising
+       edge against clkb's
    * - ``strobe_offset_shift_ps``, ``strobe_crosstalk_jitter_ps``
      - the strobe edge's move for 12 mV of offset, and for the neighbours' worst pull
    * - ``amplifier_gain``, ``data_pwd_ps``, ``strobe_dce_ps``, ``aperture_ps``, ``sampler_lag_ps``
