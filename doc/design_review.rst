@@ -463,3 +463,80 @@ present cells at the sign-off loads) unless the row names another run.
      - The same faults run gave a driver swing with the fault of 176.2 mVppd at ss_hot and 193.1 mVppd
        at ss_cold, against at least 218.7 mVppd clean and a limit of 200 mVppd (schematic). The faults
        check of the whole ``.ci/run`` of commit 8d18dbd passed with this fault caught.
+
+Review at the doubled wire loads
+--------------------------------
+
+The design as built at the doubled wire loads was read by a reviewer who had no part in it, from the
+netlists, benches and recorded runs, and three cases were run to check the reading: ``lane_long`` at
+ss_hot with the nodes of D3's data path saved, a DC operating point of ``bias`` and ``drv`` over 20
+seeds of the project's mismatch convention, and the logic's training on the committed model tables. No
+limit of the specification was eased. DR26 to DR29 belong to later steps of the design (the driver's
+bias under mismatch, the termination-off mode and the logic's flow), and each says so in its last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR24
+     - serious
+     - ``lane_long`` at ss_hot, deskew code 10: a lone 1 after four 0s is 47 ps wide and full swing at
+       both selected taps of ``dly`` and never reaches the sampler input. The output latch set only
+       while both selections were high and reset only while both of the other polarity's were, so a
+       pulse had its width less the tap spacing (about 22 ps at ss_hot) to flip it.
+     - The selection that holds the later tap moves the latch alone in steady state, and both
+       selections must agree only across a code step, through hold lines from c3 that turn off within
+       three gate delays and on once the moving selection has let go of its old tap
+       (``doc/failures/lane-lone-pulse-wire-load.rst``, ``doc/failures/dly-lone-pulse-latch.rst``).
+     - {{DR24}}
+   * - DR25
+     - moderate
+     - On the committed model tables, training ended with the clkbuf trim at an end code in every skew
+       case. The 4-bit trim spanned 6.6 ps in all at ff_cold against about 9.6 ps one way that the
+       duty-cycle limit and the strobe offset's edge shift need.
+     - A 6-bit trim, t0 to t5 about code 32, because a 4-bit trim has only seven steps above its
+       nominal code and 7 × 1.2 ps falls short of 10 ps. Each bit's loads are spread over the outputs of
+       the first three stages, and the last stage is wider (``doc/failures/clkbuf-trim-range.rst``).
+     - {{DR25}}
+   * - DR26
+     - serious
+     - The driver's 2.5 mA tail comes through three mirror hops of small devices, and over 20 mismatch
+       seeds its swing into 100 Ω spreads over 131 to 397 mVppd at tt.
+     - A bias chain of large devices in strong inversion with fewer hops, or a swing trim.
+     - Not built yet: the driver's mismatch rows of the ``mismatch`` bench belong to the step that builds
+       the termination-off mode (driver-mismatch in ``signoff/pending``).
+   * - DR27
+     - serious
+     - With the termination off, the only DC path across the pads is the driver's 8 kΩ of sense
+       resistors, so the current-steering driver has no load to develop a bounded swing, and the hop
+       rings near 3.6 GHz. ``drv`` has no pin that reduces its current.
+     - A switched weak leg as the DC load, tail and sinks cut in proportion by a mode pin, the
+       common-mode loop checked in that mode, and a slew code chosen against the ringing.
+     - Not built yet: ``driver`` and ``driver_cm`` in that mode and ``lane_short_off`` belong to the
+       termination-off step (termination-off in ``signoff/pending``).
+   * - DR28
+     - moderate
+     - The ``rxfe`` bench's off-state pad capacitance is Im(Y)/ω of a resistor in series with a
+       capacitor, which cannot exceed 1/(2ωR), and the crossed-corner run read 306 fF at that ceiling.
+     - Report the off state as a resistance and a capacitance fitted at two frequencies.
+     - Not built yet: belongs to the termination-off step (termination-off in ``signoff/pending``).
+   * - DR29
+     - moderate
+     - d0..d7 change on rising c4 and reach ``word_deser``'s rdclk registers through the bit-slip shift
+       in half a c4 period less the launch lag, and no bench holds that crossing.
+     - Signed arrival figures from the ``capture`` bench at both ends of the c4 line as the flow's input
+       delays, and d registered before the shift where it misses them.
+     - Not built yet: belongs to the logic's flow step (flow and deser-flow-constraints in
+       ``signoff/pending``).
+   * - DR30
+     - moderate
+     - A whole ``.ci/run`` took 222 to about 270 CPU minutes, over two hours of simulation on a 2-core
+       machine.
+     - A shorter lane bring-up and block runs, the ``deskew`` and ``mismatch`` benches cut to the edges
+       they measure, and ``.ci/run`` printing the CPU time of its sign-off run and of the whole run.
+     - {{DR30}}
