@@ -23,12 +23,13 @@ BENCH_CELLS = ROOT / "benches" / "bench_cells.sp"
 CLOCK_LINES = ("clk", "clkb", "c2", "c2b", "c4", "c4b")
 
 # clkbuf trim code at which both sides carry equal loads
-NOMINAL_TRIM = 8
+TRIM_BITS = 6
+NOMINAL_TRIM = 2 ** TRIM_BITS // 2
 
 
 def trim_pins(code, supply):
-    """clkbuf trim pins t0 to t3 for a code, t0 first."""
-    return " ".join(supply if (code >> bit) & 1 else "0" for bit in range(4))
+    """clkbuf trim pins t0 to t5 for a code, t0 first."""
+    return " ".join(supply if (code >> bit) & 1 else "0" for bit in range(TRIM_BITS))
 
 
 def header(corner, title):

@@ -593,6 +593,8 @@ def main():
     print(f"trim_range_ps = {trim['trim_range_ps']:.2f}")
     print(f"trim_step_max_ps = {trim['trim_step_max_ps']:.3f}")
     print(f"trim_step_min_ps = {trim['trim_step_min_ps']:.3f}")
+    print(f"trim_span_early_ps = {trim['trim_span_early_ps']:.2f}")
+    print(f"trim_span_late_ps = {trim['trim_span_late_ps']:.2f}")
     spice.progress(f"deskew: CPU {cpu_seconds() - started:.0f} s, of which sdly {strobe['cpu_s']:.0f} s and trim "
                    f"{trim['cpu_s']:.0f} s")
     print(f"cpu_s = {cpu_seconds() - started:.1f}")

@@ -395,8 +395,8 @@ def main():
     figures, cfar, record = lane_parts.corner_figures(corner, folder, mode)
     model_figures.save(figures, folder / "figures.npz")
     # Leave the mismatch limits out of the tables, because the transistor lane has none. Trained on
-    # the limits, the trim sits at an end of its range and moves each sampler 4 to 5 ps off its eye
-    # centre, which no trained part would do.
+    # the limits, the trim takes out a duty-cycle error and offset that the lane does not have and
+    # moves each sampler 4 to 5 ps off its eye centre, which no trained part would do.
     lane_parts.model_tables(figures, folder, GENERATOR, mismatch=False)
     blocks = lane_parts.cpu_seconds()
     spice.progress(f"  block runs and model tables: {blocks:.0f} CPU seconds")

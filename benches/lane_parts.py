@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from ranzel import measure, prbs, spice  # noqa: E402
 from ranzel.spice import cpu_seconds  # noqa: E402, F401
-from strobe_parts import TRIM_PERIODS  # noqa: E402
+from strobe_parts import TRIM_NOMINAL, TRIM_PERIODS  # noqa: E402
 
 UI = 78.125e-12
 STROBE_PERIOD = 2 * UI
@@ -38,7 +38,7 @@ STEP_WINDOW = 42
 STEP_LAUNCH = 2
 RESPONSE_GRID = 256
 
-TRIM_MIDDLE = 8
+TRIM_MIDDLE = TRIM_NOMINAL
 CLOCK_LOAD_CYCLES = 4
 
 # Vernier phases of the sampler run, around both ends of a UI
@@ -936,11 +936,23 @@ TRIM_COMPOSITION_LIMIT = 1e-12
 
 
 def composed_trims(found, bits, check):
-    """Every trim of each output composed from trim 0 and the trims of one bit, and the largest
-    error of the composition at the trim check, which was measured as well; over the limit fails."""
+    """Every trim of each output composed from trim 0, the trims of one bit and the last trim, and the
+    largest error of the composition at the trim check, which was measured as well; over the limit fails.
+
+    A trim switches binary loads, so the code counts the load units on clk's side and its complement
+    those on clkb's. Each side's delay grows a little less than in proportion to its load, so the bits'
+    weights do not add up: the composition adds to the single bits' weights a term in the square of
+    the code, less the squares of its bits' own weights, fitted to the last trim, which turns every bit on.
+    """
+    codes = np.arange(2 ** bits)
+    own = ((codes[:, None] >> np.arange(bits)[None, :]) & 1) @ (4.0 ** np.arange(bits))
+    interaction = codes.astype(float) ** 2 - own
+    last = 2 ** bits - 1
     composed, error = {}, 0.0
     for name, per_trim in found.items():
         every = compose_bits(per_trim[0], [per_trim[1 << bit] - per_trim[0] for bit in range(bits)])
+        if interaction[last] > 0:
+            every = every + (per_trim[last] - every[last]) / interaction[last] * interaction
         composed[name] = every
         error = max(error, abs(every[check] - per_trim[check]))
     if error > TRIM_COMPOSITION_LIMIT:
@@ -949,19 +961,27 @@ def composed_trims(found, bits, check):
     return composed, error
 
 
-def trim_delays(corner, folder, cfar, measured=(0, 1, 2, 4, 8, 15), periods_a_trim=TRIM_PERIODS):
+def check_trim(bits):
+    """A trim that mixes high and low bits, and is neither a single bit nor the last trim: 42 of 64."""
+    return sum(1 << bit for bit in range(1, bits, 2))
+
+
+def trim_delays(corner, folder, cfar, measured=None, periods_a_trim=TRIM_PERIODS):
     """clkbuf delay from its input to clk and to clkb rising at every trim, under the lane's loads.
 
     A clock runs through the buffer while the trim steps through measured, one every
-    periods_a_trim strobe periods, and each trim's last period is read. The trim bits switch
-    binary loads, so every trim is composed from trim 0 and the trims of one bit, and the last
-    of measured checks the composition. The buffer drives the divider and the clock lines, with
-    the other bits' pin charge at their far end and D3's as the same charge at the tap.
+    periods_a_trim strobe periods, and each trim's last period is read. Every trim is composed
+    from trim 0, the trims of one bit and the last trim (composed_trims), and the last of
+    measured checks the composition. By default measured holds those and the check trim of
+    check_trim. The buffer drives the divider and the clock lines, with the other bits' pin
+    charge at their far end and D3's as the same charge at the tap.
     Returns {"clk": delays, "clkb": delays}, the composition error, and CPU seconds.
     """
     vdd = corner["vdd"]
     ports = subckt_ports(CELLS / "clkbuf.sp", "clkbuf")
     bits = sum(1 for port in ports if re.fullmatch(r"(?:trim|t)\d", port.lower()))
+    if measured is None:
+        measured = [0] + [1 << bit for bit in range(bits)] + [2 ** bits - 1, check_trim(bits)]
     measured = [trim for trim in measured if trim < 2 ** bits]
     start = 0.1e-9
     hold = periods_a_trim * STROBE_PERIOD
@@ -1128,7 +1148,7 @@ def corner_figures(corner, folder, mode):
     Returns the CornerFigures, the clock-pin loads and a record of each run's figures and CPU
     seconds, for printing.
     """
-    from model.figures import CornerFigures, StepResponses
+    from model.figures import TRIM_CODES, CornerFigures, StepResponses
 
     folder = Path(folder)
     record = {}
@@ -1190,7 +1210,7 @@ def corner_figures(corner, folder, mode):
                                          positions, REFERENCE["deskew_code"])
     if rise.shape[1] == 1:
         spice.progress("  clkbuf has no trim, so every trim of the tables holds the same delay")
-        rise, fall = np.repeat(rise, 16, axis=1), np.repeat(fall, 16, axis=1)
+        rise, fall = np.repeat(rise, TRIM_CODES, axis=1), np.repeat(fall, TRIM_CODES, axis=1)
 
     figures = CornerFigures(
         corner=corner["name"], responses=StepResponses(**responses), data_delay=data, strobe_rise=rise,

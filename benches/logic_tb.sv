@@ -51,7 +51,7 @@ module logic_tb;
   logic         alive = 1'b0;
   logic [55:0]  deskew_code;
   logic [5:0]   strobe_code;
-  logic [3:0]   trim;
+  logic [5:0]   trim;
   logic         gate;
   logic         divider_reset;
   logic         termination_en;
@@ -63,8 +63,8 @@ module logic_tb;
 
   // Tables, in femtoseconds
   logic [31:0] data_delay [0:1023];
-  logic [31:0] strobe_rise [0:1023];
-  logic [31:0] strobe_fall [0:1023];
+  logic [31:0] strobe_rise [0:4095];
+  logic [31:0] strobe_fall [0:4095];
   logic [31:0] eye [0:31];
 
   // Run settings
@@ -95,7 +95,7 @@ module logic_tb;
   int         stale_handshakes = 0;
   int         handshakes = 0;
   int         open_cycles = 0;
-  logic [9:0] last_strobe = 10'h208;
+  logic [11:0] last_strobe = 12'h820;
   logic       last_gate = 1'b0;
   logic       last_divider_reset = 1'b1;
   bit         outstanding = 1'b0;
@@ -136,7 +136,7 @@ module logic_tb;
   end
 
   // Sampler offsets and eyes, worked out again whenever a code or the trim moves
-  logic [65:0] sampled_codes = 'x;
+  logic [67:0] sampled_codes = 'x;
   int          rise_index [0:7];
   int          fall_index [0:7];
   bit          rise_open [0:7];
@@ -178,8 +178,8 @@ module logic_tb;
     longint fall;
     longint offset;
     bit     open;
-    rise = longint'(strobe_rise[16*strobe_code + trim]);
-    fall = UI + longint'(strobe_fall[16*strobe_code + trim]);
+    rise = longint'(strobe_rise[64*strobe_code + trim]);
+    fall = UI + longint'(strobe_fall[64*strobe_code + trim]);
 
     // Icarus leaves a task's output unwritten when it is an array element, so go through locals
     for (int bit_index = 0; bit_index < 8; bit_index++) begin
@@ -367,8 +367,8 @@ module logic_tb;
     $fdisplay(result_file, "%slane %0d", prefix, value[10:8]);
     read_register(STROBE, value);
     $fdisplay(result_file, "%sstrobe_code %0d", prefix, value[5:0]);
-    $fdisplay(result_file, "%strim %0d", prefix, value[11:8]);
-    expect_true(value[5:0] === strobe_code && value[11:8] === trim, "strobe register equals its port");
+    $fdisplay(result_file, "%strim %0d", prefix, value[13:8]);
+    expect_true(value[5:0] === strobe_code && value[13:8] === trim, "strobe register equals its port");
     for (int bit_index = 0; bit_index < 8; bit_index++) begin
       read_register(DESKEW + 6'(bit_index), value);
       $fdisplay(result_file, "%scode%0d %0d", prefix, bit_index, value[6:0]);
@@ -450,8 +450,8 @@ module logic_tb;
     bit     rise_in;
     bit     fall_in;
     for (int code = 0; code < 128; code++) begin
-      sampler(longint'(strobe_rise[16*strobe_code + trim]), bit_index, 0, code, offset, rise_in);
-      sampler(UI + longint'(strobe_fall[16*strobe_code + trim]), bit_index, 1, code, offset, fall_in);
+      sampler(longint'(strobe_rise[64*strobe_code + trim]), bit_index, 0, code, offset, rise_in);
+      sampler(UI + longint'(strobe_fall[64*strobe_code + trim]), bit_index, 1, code, offset, fall_in);
       if (!rise_in && !fall_in)
         return code;
     end
@@ -461,7 +461,7 @@ module logic_tb;
   task automatic registers();
     logic [15:0] value;
     logic [5:0]  trained_code;
-    logic [3:0]  trained_trim;
+    logic [5:0]  trained_trim;
     logic [15:0] trained_deskew;
     int          errored;
 
@@ -474,7 +474,7 @@ module logic_tb;
     expect_register(MODE, 16'h0000, "mode resets to long");
     expect_register(REFERENCE, 16'h0003, "reference resets to D3");
     expect_register(STATUS, 16'h0000, "status resets to idle");
-    expect_register(STROBE, 16'h0820, "strobe resets to mid-range");
+    expect_register(STROBE, 16'h2020, "strobe resets to mid-range");
     expect_register(BIAS_WAIT, 16'd2048, "bias wait reset value");
     expect_register(TIMEOUT, 16'hffff, "time-out reset value");
     expect_register(STEP, 16'h4010, "step reset value");
@@ -492,9 +492,9 @@ module logic_tb;
     expect_true(mode === 2'd1 && slew === 3'd5, "mode and slew reach their ports");
     write_register(CONTROL, TRANSMIT);
     expect_true(driver_en === 1'b1 && termination_en === 1'b0, "driver enabled, termination off while idle");
-    write_register(STROBE, 16'h0311);
+    write_register(STROBE, 16'h2d11);
     repeat (4) @(posedge clk);
-    expect_true(strobe_code === 6'd17 && trim === 4'd3, "strobe override applied while idle");
+    expect_true(strobe_code === 6'd17 && trim === 6'd45, "strobe override applied while idle");
     expect_register(STATUS, 16'h0000, "strobe write no longer pending");
     write_register(DESKEW + 6'd2, 16'h0564);
     expect_true(deskew_code[14 +: 7] === 7'd100 && dut.slip[8 +: 4] === 4'd5, "deskew override reaches its port");
@@ -509,11 +509,11 @@ module logic_tb;
     report_link("");
     read_register(STROBE, value);
     trained_code = value[5:0];
-    trained_trim = value[11:8];
-    write_register(STROBE, {4'd0, trained_trim, 2'd0, trained_code ^ 6'd1});
+    trained_trim = value[13:8];
+    write_register(STROBE, {2'd0, trained_trim, 2'd0, trained_code ^ 6'd1});
     repeat (40) @(posedge clk);
     expect_true(strobe_code === (trained_code ^ 6'd1), "strobe override applied in the run state");
-    write_register(STROBE, {4'd0, trained_trim, 2'd0, trained_code});
+    write_register(STROBE, {2'd0, trained_trim, 2'd0, trained_code});
     repeat (40) @(posedge clk);
     expect_true(strobe_code === trained_code && link_up === 1'b1, "strobe restored, link up");
 
@@ -584,9 +584,9 @@ module logic_tb;
   function automatic int unknown_entries(input int table_index);
     int count;
     count = 0;
-    for (int n = 0; n < 1024; n++)
+    for (int n = 0; n < 4096; n++)
       case (table_index)
-        0: if ($isunknown(data_delay[n])) count++;
+        0: if (n < 1024 && $isunknown(data_delay[n])) count++;
         1: if ($isunknown(strobe_rise[n])) count++;
         2: if ($isunknown(strobe_fall[n])) count++;
         default: if (n < 32 && $isunknown(eye[n])) count++;

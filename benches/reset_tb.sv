@@ -4,7 +4,7 @@
 
 module reset_tb;
 
-  localparam int OUTPUTS = 349;
+  localparam int OUTPUTS = 351;
 
   logic         clk = 1'b0;
   logic         reset_n = 1'b1;
@@ -21,7 +21,7 @@ module reset_tb;
   logic         alive = 1'b0;
   logic [55:0]  deskew_code;
   logic [5:0]   strobe_code;
-  logic [3:0]   trim;
+  logic [5:0]   trim;
   logic         gate;
   logic         divider_reset;
   logic         termination_en;

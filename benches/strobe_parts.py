@@ -19,8 +19,12 @@ SOURCE_EDGE = 15e-12
 CODE_EDGE = 15e-12
 BENCH_CELLS = ROOT / "benches" / "bench_cells.sp"
 CLOCK_LINE = ROOT / "spice" / "lane" / "clockline.sp"
-TRIM_NOMINAL = 8
 OTHER_BITS = 7
+
+# Trim of clkbuf: six bits, where code 32 loads both sides alike
+TRIM_BITS = 6
+TRIM_CODES = 2 ** TRIM_BITS
+TRIM_NOMINAL = TRIM_CODES // 2
 
 # Step limits, tried in turn while a run stops with "timestep too small"
 STEP_LIMITS = (2e-12, 1.7e-12, 1.3e-12)
@@ -44,9 +48,11 @@ PATH_LONGEST = 0.6e-9
 GATE_OPENS = 0.2e-9
 
 # Trim run
-# A trim load that switches in starts from its floating level, and at doubled wire loads it takes
-# three periods to settle at ss_hot, so each trim is held for four.
+# A trim load that switches starts from the level that its plate had, and after a step of many
+# bits the delays settle within 0.05 ps only in the third period at the slow corners, so each trim
+# is held for four and read over its last two less half a UI.
 TRIM_PERIODS = 4
+TRIM_SKIP = 2
 
 
 # Netlist structure
@@ -253,7 +259,20 @@ def code_sources(name, bits, changes, vdd):
 
 
 def trim_nets(trim):
-    return " ".join("vdd" if (trim >> bit) & 1 else "0" for bit in range(4))
+    return " ".join("vdd" if (trim >> bit) & 1 else "0" for bit in range(TRIM_BITS))
+
+
+def trim_ports(text):
+    """The trim ports of clkbuf in a netlist, which must be t0 up to the bench's last trim bit."""
+    subckts = read_subckts(text)
+    if "clkbuf" not in subckts:
+        raise spice.SimulationError("the netlist holds no clkbuf")
+    ports = [port for port in subckts["clkbuf"][0] if re.fullmatch(r"t\d+", port)]
+    expected = [f"t{bit}" for bit in range(TRIM_BITS)]
+    if ports != expected:
+        raise spice.SimulationError(f"clkbuf has trim ports {', '.join(ports) or 'none'}, expected t0 to "
+                                    f"t{TRIM_BITS - 1}")
+    return ports
 
 
 # Measurements
@@ -337,10 +356,14 @@ def high_phases(times, senses):
 
 
 def clock_skew(time, clock, clockb, level, start, stop):
-    """Mean time of clk's crossings less that of the nearest opposite crossings of clkb, in a window."""
+    """Mean time of clk's crossings less that of the nearest opposite crossings of clkb, in a window.
+
+    The rising and the falling crossings are averaged apart and then together, so a window that
+    holds more of one sense than the other gives both the same weight.
+    """
     rise, rise_senses = measure.crossings(time, clock, level)
     fall, fall_senses = measure.crossings(time, clockb, level)
-    skews = []
+    skews = {1: [], -1: []}
     for moment, sense in zip(rise, rise_senses):
         if not start < moment <= stop:
             continue
@@ -349,11 +372,11 @@ def clock_skew(time, clock, clockb, level, start, stop):
             continue
         nearest = partners[np.argmin(np.abs(partners - moment))]
         if abs(nearest - moment) < UI / 2:
-            skews.append(moment - nearest)
-    if len(skews) < 2:
-        raise spice.SimulationError(f"fewer than two clk edges with a clkb partner between "
+            skews[int(np.sign(sense))].append(moment - nearest)
+    if not skews[1] or not skews[-1]:
+        raise spice.SimulationError(f"no rising or no falling clk edge with a clkb partner between "
                                     f"{start * 1e9:.3f} and {stop * 1e9:.3f} ns")
-    return float(np.mean(skews))
+    return float((np.mean(skews[1]) + np.mean(skews[-1])) / 2)
 
 
 def sampling_skew(time, clock, clockb, level, start, stop):
@@ -361,21 +384,24 @@ def sampling_skew(time, clock, clockb, level, start, stop):
 
     The samplers fire on the rising edges of clk and of clkb. Each pair of rising edges in
     the window less than a period apart gives the trim as the samplers see it, clk late by d
-    when clkb follows it by UI - d or leads it by UI + d.
+    when clkb follows it by UI - d or leads it by UI + d. The pairs where clkb follows and
+    those where it leads are averaged apart and then together, so that a window that holds
+    more of one kind does not tilt the figure by the duty-cycle error.
     """
     rise, rise_senses = measure.crossings(time, clock, level)
     fall, fall_senses = measure.crossings(time, clockb, level)
     clock_up = rise[(rise > start) & (rise <= stop) & (rise_senses > 0)]
     clockb_up = fall[(fall > start) & (fall <= stop) & (fall_senses > 0)]
-    skews = []
+    following, leading = [], []
     for moment in clock_up:
         apart = clockb_up - moment
         apart = apart[np.abs(apart) < PERIOD * 0.75]
-        skews += [UI - gap if gap > 0 else -gap - UI for gap in apart]
-    if not skews:
-        raise spice.SimulationError(f"no rising clk and clkb edges a UI apart between {start * 1e9:.3f} and "
-                                    f"{stop * 1e9:.3f} ns")
-    return float(np.mean(skews))
+        following += [UI - gap for gap in apart if gap > 0]
+        leading += [-gap - UI for gap in apart if gap <= 0]
+    if not following or not leading:
+        raise spice.SimulationError(f"no rising clkb edge both after and before a rising clk edge between "
+                                    f"{start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return float((np.mean(following) + np.mean(leading)) / 2)
 
 
 # Strobe delay cell
@@ -632,25 +658,54 @@ def clock_loads(charge, vdd):
 
 # Trim
 
+def trim_spans(sampling, nominal=TRIM_NOMINAL):
+    """How far the trim moves clk's rising edge earlier and later than at the nominal code.
+
+    sampling holds, in code order, how much later clk rises than halfway between clkb's rising
+    edges. A higher code delays clk, so the early span runs from the nominal code down to code 0
+    and the late span up to the last code; a trim that runs the other way gives negative spans.
+    """
+    sampling = np.asarray(sampling, dtype=float)
+    if (sampling.ndim != 1 or nominal != int(nominal) or not 0 < nominal < sampling.size - 1
+            or not np.all(np.isfinite(sampling))):
+        raise ValueError(f"need a finite figure for every code on both sides of code {nominal}")
+    nominal = int(nominal)
+    return float(sampling[nominal] - sampling[0]), float(sampling[-1] - sampling[nominal])
+
+
+def largest_step(*tables):
+    """The largest change between adjacent codes, in either direction, over several tables in code order."""
+    steps = []
+    for table in tables:
+        table = np.asarray(table, dtype=float)
+        if table.ndim != 1 or table.size < 2 or not np.all(np.isfinite(table)):
+            raise ValueError("need a finite figure for at least two codes")
+        steps.append(np.abs(np.diff(table)))
+    if not steps:
+        raise ValueError("no table given")
+    return float(max(step.max() for step in steps))
+
+
 def trim_figures(corner, folder):
-    """Range and steps of the clkbuf trim: clk's edges against clkb's at the sampler pins, over 16 codes.
+    """Span and steps of the clkbuf trim: clk's edges against clkb's at the sampler pins, over every code.
 
     A 6.4 GHz clock runs through the buffer, from the bench buffers as from the strobe delay
     cell's 32-fin outputs, while the trim steps every TRIM_PERIODS periods, and each trim is read once
     its step has reached the pins. The skew is the mean of clk's crossings less clkb's
     opposite crossings, so it grows as the trim delays clk; the sampling figures take the
-    rising edges alone, on which the samplers fire. Both are against trim 8.
+    rising edges alone, on which the samplers fire. Both are against the nominal code.
     """
     started = cpu_seconds()
     vdd = corner["vdd"]
     folder = Path(folder)
+    ports = trim_ports(Path(corner["netlist"]).read_text())
     charge, cpu_pins = pin_charges(corner, folder)
     hold = TRIM_PERIODS * PERIOD
     start = 0.3e-9
-    stop = start + 16 * hold
+    stop = start + TRIM_CODES * hold
     count = int(np.ceil(stop / UI)) + 2
     clock = prbs.clock_bits(count)
-    changes = [(0.0, 0)] + [(start + trim * hold - UI / 2, trim) for trim in range(1, 16)]
+    changes = [(0.0, 0)] + [(start + trim * hold - UI / 2, trim) for trim in range(1, TRIM_CODES)]
     deck = "\n".join([
         header(corner, "clkbuf trim"),
         f"Vsupply vdd 0 {vdd}",
@@ -658,42 +713,46 @@ def trim_figures(corner, folder):
         f"Vsn src_n 0 {prbs.pwl_text(prbs.pwl(1 - clock, UI, SOURCE_EDGE, 0.0, vdd))}",
         "Xsp src_p inp vdd 0 bench_buffer first=8 second=32",
         "Xsn src_n inn vdd 0 bench_buffer first=8 second=32",
-        code_sources("t", 4, changes, vdd),
-        "Xbuffer inp inn t0 t1 t2 t3 clk clkb vdd 0 clkbuf",
+        code_sources("t", TRIM_BITS, changes, vdd),
+        f"Xbuffer inp inn {' '.join(ports)} clk clkb vdd 0 clkbuf",
         clock_loads(charge, vdd),
     ])
-    spice.progress(f"trim at {corner['name']}: 16 codes, {TRIM_PERIODS} strobe periods each")
+    spice.progress(f"trim at {corner['name']}: {TRIM_CODES} codes, {TRIM_PERIODS} strobe periods each")
     table, cpu = simulate(deck, folder, "trim", ["v(clk_tap)", "v(clkb_tap)"], stop)
     time = table["time"]
 
-    # Read each trim from the first whole period after its step has reached the pins
-    # The bench steps the trim with the clock running, so an edge in the buffer at a step may
-    # move by part of a step; only later periods are read.
-    skews = np.array([clock_skew(time, table["clk_tap"], table["clkb_tap"], vdd / 2,
-                                 start + trim * hold + 0.6 * PERIOD, start + (trim + 1) * hold - UI / 2)
-                      for trim in range(16)])
-    sampling = np.array([sampling_skew(time, table["clk_tap"], table["clkb_tap"], vdd / 2,
-                                       start + trim * hold + 0.6 * PERIOD, start + (trim + 1) * hold - UI / 2)
-                         for trim in range(16)])
+    # Read each trim once it has settled
+    windows = [(start + trim * hold + TRIM_SKIP * PERIOD, start + (trim + 1) * hold - UI / 2)
+               for trim in range(TRIM_CODES)]
+    skews = np.array([clock_skew(time, table["clk_tap"], table["clkb_tap"], vdd / 2, *window) for window in windows])
+    sampling = np.array([sampling_skew(time, table["clk_tap"], table["clkb_tap"], vdd / 2, *window)
+                         for window in windows])
     nominal = skews[TRIM_NOMINAL]
     skews = skews - nominal
     steps = np.diff(skews)
     sampling_nominal = sampling[TRIM_NOMINAL]
     sampling = sampling - sampling_nominal
     sampling_steps = np.diff(sampling)
-    spice.progress("  clk less clkb at each trim, against trim 8: " +
+    early, late = trim_spans(sampling, TRIM_NOMINAL)
+    (folder / "trim.csv").write_text("code,skew_ps,sampling_ps\n" + "".join(
+        f"{code},{skew * 1e12:.3f},{rising * 1e12:.3f}\n" for code, (skew, rising) in enumerate(zip(skews, sampling))))
+    spice.progress(f"  clk less clkb at each trim, against trim {TRIM_NOMINAL}: " +
                    " ".join(f"{skew * 1e12:+.2f}" for skew in skews) + " ps")
-    spice.progress(f"  steps {steps.min() * 1e12:.2f} to {steps.max() * 1e12:.2f} ps, clk less clkb at trim 8 "
-                   f"{nominal * 1e12:+.2f} ps, {cpu + cpu_pins:.1f} s")
-    spice.progress("  rising clk against rising clkb at each trim, against trim 8: " +
+    spice.progress(f"  steps {steps.min() * 1e12:.2f} to {steps.max() * 1e12:.2f} ps, clk less clkb at trim "
+                   f"{TRIM_NOMINAL} {nominal * 1e12:+.2f} ps, {cpu + cpu_pins:.1f} s")
+    spice.progress(f"  rising clk against rising clkb at each trim, against trim {TRIM_NOMINAL}: " +
                    " ".join(f"{skew * 1e12:+.2f}" for skew in sampling) + " ps")
+    spice.progress(f"  rising edges: {early * 1e12:.2f} ps earlier and {late * 1e12:.2f} ps later than at trim "
+                   f"{TRIM_NOMINAL}, steps {sampling_steps.min() * 1e12:.2f} to {sampling_steps.max() * 1e12:.2f} ps")
     return {
         "trim_range_ps": float(skews[-1] - skews[0]) * 1e12,
         "trim_low_ps": float(skews[0]) * 1e12,
         "trim_high_ps": float(skews[-1]) * 1e12,
-        "trim_step_max_ps": float(steps.max()) * 1e12,
-        "trim_step_min_ps": float(steps.min()) * 1e12,
+        "trim_step_max_ps": largest_step(skews, sampling) * 1e12,
+        "trim_step_min_ps": float(min(steps.min(), sampling_steps.min())) * 1e12,
         "trim_nominal_skew_ps": float(nominal) * 1e12,
+        "trim_span_early_ps": early * 1e12,
+        "trim_span_late_ps": late * 1e12,
         "sampling_range_ps": float(sampling[-1] - sampling[0]) * 1e12,
         "sampling_step_max_ps": float(sampling_steps.max()) * 1e12,
         "sampling_step_min_ps": float(sampling_steps.min()) * 1e12,
@@ -732,7 +791,7 @@ def strobe_duty_cycle(corner, folder, seeds=()):
 
     The error is the largest deviation from one UI of the sampling intervals (rising clk to
     rising clkb and back) in the path's steady state, with sdly at code 63 and the trim at its
-    nominal code 8; the high phases of clk and clkb are reported beside it. With no seeds the
+    nominal code; the high phases of clk and clkb are reported beside it. With no seeds the
     path has no mismatch; otherwise every transistor carries a threshold shift drawn by the
     mismatch writer at each seed, and the worst seed counts. Returns both worst errors in ps,
     the error of each seed and CPU seconds.

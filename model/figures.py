@@ -11,7 +11,7 @@ UI = 78.125e-12
 UI_FS = 78125
 DESKEW_CODES = 128
 STROBE_CODES = 64
-TRIM_CODES = 16
+TRIM_CODES = 64
 
 # Limits taken where a figure needs ten mismatch seeds
 OFFSET_LIMIT = 12e-3

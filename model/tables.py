@@ -100,7 +100,7 @@ def case(data_delay, strobe_rise, strobe_fall, eye_start, eye_width):
     """Tables of an edge case from given figures in seconds, each broadcast to its table's shape.
 
     data_delay may be one value, a row of 128 codes or one row a bit; the strobe figures one
-    value or a 64 x 16 table; eye_start and eye_width one value, one a bit, or [bit, edge].
+    value or a 64 x 64 table; eye_start and eye_width one value, one a bit, or [bit, edge].
     A width of 0 is an eye that never opens.
     """
     def spread(name, value, shape):

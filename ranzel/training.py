@@ -15,8 +15,10 @@ UI_FS = 78125
 BITS = 8
 DESKEW_CODES = 128
 STROBE_CODES = 64
-TRIMS = 16
-TABLES = {"data_delay": 1024, "strobe_rise": 1024, "strobe_fall": 1024, "eye": 32}
+TRIMS = 64
+TRIM_NOMINAL = TRIMS // 2
+TABLES = {"data_delay": BITS * DESKEW_CODES, "strobe_rise": STROBE_CODES * TRIMS, "strobe_fall": STROBE_CODES * TRIMS,
+          "eye": BITS * 4}
 LIMIT = 0xFFFFFFFF
 
 STATES = {0: "idle", 1: "bias", 2: "alive", 3: "open", 4: "centre", 5: "deskew", 6: "align", 7: "run",
@@ -116,7 +118,7 @@ def write_tables(folder, tables, comment=None):
 
 
 def synthetic_tables(data_base=250e-12, data_step=2.2e-12, strobe_base=600e-12, strobe_step=2.5e-12,
-                     trim_step=1.0e-12, eye_start=15e-12, eye_width=47e-12, rise_fall_offset=0.0,
+                     trim_step=0.5e-12, eye_start=15e-12, eye_width=47e-12, rise_fall_offset=0.0,
                      closed_bits=(), bit_offsets=None):
     """Linear delays against code and one eye window for every bit and edge (times in seconds).
 
@@ -128,7 +130,7 @@ def synthetic_tables(data_base=250e-12, data_step=2.2e-12, strobe_base=600e-12, 
     offsets = np.zeros(BITS) if bit_offsets is None else np.asarray(bit_offsets, dtype=float)
     data = (data_base + offsets[:, None] + data_step * codes[None, :]) * femto
     strobe = strobe_base + strobe_step * np.arange(STROBE_CODES)[:, None]
-    trim = trim_step * (np.arange(TRIMS)[None, :] - (TRIMS - 1) / 2)
+    trim = trim_step * (np.arange(TRIMS)[None, :] - TRIM_NOMINAL)
     rise = (strobe + trim) * femto
     fall = (strobe - trim) * femto
     eye = np.zeros((BITS, 2, 2))

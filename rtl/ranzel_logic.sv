@@ -21,7 +21,7 @@ module ranzel_logic (
   input  logic         alive,
   output logic [55:0]  deskew_code,
   output logic [5:0]   strobe_code,
-  output logic [3:0]   trim,
+  output logic [5:0]   trim,
   output logic         gate,
   output logic         divider_reset,
   output logic         termination_en,
@@ -48,11 +48,11 @@ module ranzel_logic (
   logic [7:0]   hold;
   logic         strobe_pending;
   logic [5:0]   pending_code;
-  logic [3:0]   pending_trim;
+  logic [5:0]   pending_trim;
   logic         pending_clear;
   logic         strobe_load;
   logic [5:0]   load_code;
-  logic [3:0]   load_trim;
+  logic [5:0]   load_trim;
   logic         preset;
   logic [31:0]  slip;
 
@@ -68,7 +68,7 @@ module ranzel_logic (
   logic         centre_start;
   logic         centre_request;
   logic [5:0]   centre_code;
-  logic [3:0]   centre_trim;
+  logic [5:0]   centre_trim;
   logic         centre_done;
   logic         centre_fail;
   logic         deskew_start;

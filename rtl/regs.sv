@@ -27,13 +27,13 @@ module regs (
 
   // strobe code and trim
   output logic [5:0]  strobe_code,
-  output logic [3:0]  trim,
+  output logic [5:0]  trim,
   input  logic        strobe_load,
   input  logic [5:0]  load_code,
-  input  logic [3:0]  load_trim,
+  input  logic [5:0]  load_trim,
   output logic        strobe_pending,
   output logic [5:0]  pending_code,
-  output logic [3:0]  pending_trim,
+  output logic [5:0]  pending_trim,
   input  logic        pending_clear,
 
   // deskew codes and bit-slips
@@ -90,10 +90,10 @@ module regs (
       window         <= 8'd64;
       hold           <= 8'd8;
       strobe_code    <= 6'd32;
-      trim           <= 4'd8;
+      trim           <= 6'd32;
       strobe_pending <= 1'b0;
       pending_code   <= 6'd32;
-      pending_trim   <= 4'd8;
+      pending_trim   <= 6'd32;
     end else begin
       restart <= 1'b0;
       sample  <= 1'b0;
@@ -117,7 +117,7 @@ module regs (
           REFERENCE: reference <= write_data[2:0];
           STROBE: begin
             pending_code   <= write_data[5:0];
-            pending_trim   <= write_data[11:8];
+            pending_trim   <= write_data[13:8];
             strobe_pending <= 1'b1;
           end
           BIAS_WAIT: bias_wait <= write_data;
@@ -171,7 +171,7 @@ module regs (
       MODE:      read_value = {9'd0, slew, 2'd0, mode};
       REFERENCE: read_value = {13'd0, reference};
       STATUS:    read_value = {3'd0, strobe_pending, 1'b0, lane, cause, state};
-      STROBE:    read_value = {4'd0, trim, 2'd0, strobe_code};
+      STROBE:    read_value = {2'd0, trim, 2'd0, strobe_code};
       BIAS_WAIT: read_value = bias_wait;
       TIMEOUT:   read_value = timeout;
       STEP:      read_value = {window, settle};

@@ -24,18 +24,18 @@ module sequencer (
   // strobe code and trim
   input  logic        strobe_pending,
   input  logic [5:0]  pending_code,
-  input  logic [3:0]  pending_trim,
+  input  logic [5:0]  pending_trim,
   output logic        pending_clear,
   output logic        strobe_load,
   output logic [5:0]  load_code,
-  output logic [3:0]  load_trim,
+  output logic [5:0]  load_trim,
   output logic        preset,
 
   // training
   output logic        centre_start,
   input  logic        centre_request,
   input  logic [5:0]  centre_code,
-  input  logic [3:0]  centre_trim,
+  input  logic [5:0]  centre_trim,
   input  logic        centre_done,
   input  logic        centre_fail,
   output logic        deskew_start,
@@ -122,7 +122,7 @@ module sequencer (
       pending_clear  <= 1'b0;
       strobe_load    <= 1'b0;
       load_code      <= 6'd32;
-      load_trim      <= 4'd8;
+      load_trim      <= 6'd32;
       preset         <= 1'b0;
       centre_start   <= 1'b0;
       deskew_start   <= 1'b0;

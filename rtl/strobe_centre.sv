@@ -10,7 +10,7 @@ module strobe_centre (
   input  logic       odd_ok,
   output logic       request,
   output logic [5:0] code,
-  output logic [3:0] trim,
+  output logic [5:0] trim,
   output logic       done,
   output logic       fail
 );
@@ -25,6 +25,12 @@ module strobe_centre (
 
   // Runs kept for each sampler in one sweep, enough for the 3.1 UI of the slowest corner
   localparam int RUNS = 4;
+
+  // Trims of the first two sweeps, a quarter of the range in from each end
+  // At the end trims the two samplers' centres lie up to 27 ps apart at ss_hot before any offset,
+  // and a gap over half a UI would pair each run with the wrong neighbour.
+  localparam logic [5:0] TRIM_LOW  = 6'd16;
+  localparam logic [5:0] TRIM_HIGH = 6'd48;
 
   logic [2:0] phase;
   logic [1:0] pass;
@@ -73,12 +79,13 @@ module strobe_centre (
 
   // Trim solution
   logic signed [8:0]  gap_low;
+  logic signed [9:0]  gap_change;
   logic signed [9:0]  slope;
-  logic signed [13:0] residue;
-  logic [13:0]        residue_size;
-  logic [13:0]        smallest;
-  logic [3:0]         trial;
-  logic [3:0]         best_trim;
+  logic signed [15:0] residue;
+  logic [15:0]        residue_size;
+  logic [15:0]        smallest;
+  logic [5:0]         trial;
+  logic [5:0]         best_trim;
 
   assign ok      = {odd_ok, even_ok};
   assign closing = was_ok & (~ok | ((code == 6'd63) ? 2'b11 : 2'b00));
@@ -139,7 +146,8 @@ module strobe_centre (
                         : 11'(even_sum) + 11'(odd_sum);
   assign centre_code    = quarter < 0 ? 6'd0 : quarter > 11'sd252 ? 6'd63 : 6'((quarter + 11'sd2) >>> 2);
 
-  assign residue_size = residue[13] ? 14'(-residue) : 14'(residue);
+  assign gap_change   = 10'(best_gap) - 10'(gap_low);
+  assign residue_size = residue[15] ? 16'(-residue) : 16'(residue);
 
   always_ff @(posedge clk or posedge reset)
     if (reset) begin
@@ -185,7 +193,7 @@ module strobe_centre (
             if (start) begin
               pass  <= 2'd0;
               code  <= '0;
-              trim  <= 4'd0;
+              trim  <= TRIM_LOW;
               phase <= STEP;
             end
 
@@ -261,18 +269,20 @@ module strobe_centre (
             end else
               case (pass)
                 2'd0: begin
-                  // Sweep again at the other end of the trim
+                  // Sweep again at the upper trim
                   gap_low <= best_gap;
                   pass    <= 2'd1;
                   code    <= '0;
-                  trim    <= 4'd15;
+                  trim    <= TRIM_HIGH;
                   phase   <= STEP;
                 end
                 2'd1: begin
                   // Solve for the trim at which the two centres coincide
-                  slope    <= 10'(best_gap) - 10'(gap_low);
-                  residue  <= (14'(gap_low) <<< 4) - 14'(gap_low);
-                  smallest <= 14'h3fff;
+                  // The gap moves by slope over the 32 trims between the sweeps, so 32 times the gap
+                  // at trial 0 is 32 gap_low less 16 slopes, and each trial adds one slope.
+                  slope    <= gap_change;
+                  residue  <= (16'(gap_low) <<< 5) - (16'(gap_change) <<< 4);
+                  smallest <= 16'hffff;
                   trial    <= '0;
                   phase    <= SOLVE;
                 end
@@ -289,9 +299,9 @@ module strobe_centre (
               smallest  <= residue_size;
               best_trim <= trial;
             end
-            residue <= residue + 14'(slope);
-            trial   <= trial + 4'd1;
-            if (trial == 4'd15) begin
+            residue <= residue + 16'(slope);
+            trial   <= trial + 6'd1;
+            if (trial == 6'd63) begin
               pass  <= 2'd2;
               code  <= '0;
               trim  <= (residue_size < smallest) ? trial : best_trim;

@@ -174,9 +174,10 @@ def test_supply_power_averages_the_drawn_current():
 # Trim pins
 
 def test_trim_pins_put_t0_first():
-    assert parts.trim_pins(8, "vdd") == "0 0 0 vdd"
-    assert parts.trim_pins(1, "vdd") == "vdd 0 0 0"
-    assert parts.trim_pins(6, "vclk") == "0 vclk vclk 0"
+    assert parts.trim_pins(32, "vdd") == "0 0 0 0 0 vdd"
+    assert parts.trim_pins(1, "vdd") == "vdd 0 0 0 0 0"
+    assert parts.trim_pins(6, "vclk") == "0 vclk vclk 0 0 0"
+    assert parts.trim_pins(parts.NOMINAL_TRIM, "vdd") == "0 0 0 0 0 vdd"
 
 
 # Source timing

@@ -296,17 +296,17 @@ def test_trained_codes_pass_a_trained_link(monkeypatch, tmp_path):
         seen.update(skews=skews, seed=seed)
         return result()
     monkeypatch.setattr(lane.training, "train", train)
-    found = lane.trained_codes(tmp_path / "tables", tmp_path / "training", 64, 16)
+    found = lane.trained_codes(tmp_path / "tables", tmp_path / "training", 64, 64)
     assert (found.codes[lane.REFERENCE_BIT], found.strobe_code, found.trim) == (25, 13, 0)
     assert seen == {"skews": [0] * 8, "seed": lane.TRAINING_SEED}
 
 
 @pytest.mark.parametrize("failed", [result(state="centre"), result(complete=False), result(strobe_code=64),
-                                    result(trim=16)])
+                                    result(trim=64)])
 def test_trained_codes_fail_an_untrained_link(monkeypatch, tmp_path, failed):
     monkeypatch.setattr(lane.training, "train", lambda *arguments: failed)
     with pytest.raises(spice.SimulationError):
-        lane.trained_codes(tmp_path / "tables", tmp_path / "training", 64, 16)
+        lane.trained_codes(tmp_path / "tables", tmp_path / "training", 64, 64)
 
 
 # Crossings of a toggling pattern

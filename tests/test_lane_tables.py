@@ -26,7 +26,7 @@ def figures(**changes):
     steps = StepResponses(dt=DT, own=own, data_neighbour=quiet, strobe_neighbour=quiet, bench_aggressor=quiet,
                           zero_level=-own[-1] / 2)
     values = dict(corner="tt", responses=steps, data_delay=np.linspace(150e-12, 400e-12, 128),
-                  strobe_rise=np.full((64, 16), 600e-12), strobe_fall=np.full((64, 16), 602e-12),
+                  strobe_rise=np.full((64, 64), 600e-12), strobe_fall=np.full((64, 64), 602e-12),
                   amplifier_gain=5.0, data_pwd=0.5e-12, strobe_dce=2e-12, aperture=0.1e-12, jitter_rms=0.0)
     values.update(changes)
     return CornerFigures(**values)
@@ -63,42 +63,81 @@ def test_settling_lead_holds_only_the_short_hop():
 
 # Clock buffer trims composed from their bits
 
-def trims_of(weights, base=40e-12, error=0.0):
-    """Measured trims 0, one bit each and 15 for outputs whose bits add weights; trim 15 off by error."""
-    measured = {0: base, **{1 << bit: base + weight for bit, weight in enumerate(weights)}}
-    measured[15] = base + sum(weights) + error
+BITS = 6
+LAST = 2 ** BITS - 1
+CHECK = 42
+
+
+def delays_of(weights, curve=0.0, base=40e-12):
+    """Delay at every code of an output whose bits add weights, plus curve times the code squared less
+    the squares of its bits' own weights."""
+    codes = np.arange(2 ** len(weights))
+    bits = (codes[:, None] >> np.arange(len(weights))[None, :]) & 1
+    own = bits @ (4.0 ** np.arange(len(weights)))
+    return base + bits @ np.asarray(weights) + curve * (codes ** 2 - own)
+
+
+def trims_of(weights, curve=0.0, error=0.0):
+    """Measured trims 0, one bit each, the last and the check; the check off by error."""
+    every = delays_of(weights, curve)
+    measured = {trim: every[trim] for trim in [0] + [1 << bit for bit in range(len(weights))] + [LAST, CHECK]}
+    measured[CHECK] += error
     return measured
 
 
+def test_check_trim_mixes_high_and_low_bits():
+    assert lane_parts.check_trim(6) == CHECK
+    assert lane_parts.check_trim(4) == 10
+
+
 def test_composed_trims_known_answer():
-    print("clk bits 0.5, 1, 2 and 4 ps; clkb the same bits falling")
-    found = {"clk": trims_of([0.5e-12, 1e-12, 2e-12, 4e-12]), "clkb": trims_of([-0.5e-12, -1e-12, -2e-12, -4e-12])}
-    composed, error = lane_parts.composed_trims(found, 4, 15)
+    print("clk bits 0.5 to 16 ps; clkb the same bits falling")
+    weights = [0.5e-12 * 2 ** bit for bit in range(BITS)]
+    found = {"clk": trims_of(weights), "clkb": trims_of([-weight for weight in weights])}
+    composed, error = lane_parts.composed_trims(found, BITS, CHECK)
     assert error == pytest.approx(0.0, abs=1e-18)
+    assert composed["clk"].size == 64
     assert composed["clk"][5] == pytest.approx(42.5e-12)
+    assert composed["clk"][32] == pytest.approx(56e-12)
     assert composed["clkb"][10] == pytest.approx(35e-12)
+    assert composed["clkb"][LAST] == pytest.approx(8.5e-12)
     assert np.all(np.diff(composed["clk"]) > 0)
+
+
+@pytest.mark.parametrize("curve", [-1.8e-15, 1.2e-15])
+def test_composed_trims_follow_a_delay_that_bends_with_the_load(curve):
+    print(f"0.55 ps a unit, the lowest bit 5 % heavy, {curve * 1e15:+.1f} fs times the code squared")
+    weights = [0.55e-12 * 2 ** bit for bit in range(BITS)]
+    weights[0] *= 1.05
+    found = {"clk": trims_of(weights, curve)}
+    composed, error = lane_parts.composed_trims(found, BITS, CHECK)
+    assert error == pytest.approx(0.0, abs=1e-18)
+    assert composed["clk"] == pytest.approx(delays_of(weights, curve), abs=1e-18)
+    missed = abs(sum(weights) + 40e-12 - found["clk"][LAST])
+    print(f"the bits alone would miss the last trim by {missed * 1e12:.1f} ps")
+    assert missed > 3e-12
 
 
 @pytest.mark.parametrize("late", [0, 1])
 def test_composed_trims_report_the_worse_output(late):
     print(f"0.3 ps and 0.8 ps of error, the larger on output {late}")
     errors = [0.3e-12, 0.8e-12] if late else [0.8e-12, 0.3e-12]
-    found = {"clk": trims_of([1e-12] * 4, error=errors[0]), "clkb": trims_of([1e-12] * 4, error=errors[1])}
-    _, error = lane_parts.composed_trims(found, 4, 15)
+    found = {"clk": trims_of([1e-12] * BITS, error=errors[0]), "clkb": trims_of([1e-12] * BITS, error=errors[1])}
+    _, error = lane_parts.composed_trims(found, BITS, CHECK)
     assert error == pytest.approx(0.8e-12)
 
 
 def test_composed_trims_fail_when_the_trims_do_not_add():
-    print("3.2 ps of error at trim 15, the unsettled trims of a two-period hold")
-    found = {"clk": trims_of([1e-12] * 4, error=-3.2e-12), "clkb": trims_of([1e-12] * 4)}
+    print(f"3.2 ps of error at trim {CHECK}, the unsettled trims of a two-period hold")
+    found = {"clk": trims_of([1e-12] * BITS, error=-3.2e-12), "clkb": trims_of([1e-12] * BITS)}
     with pytest.raises(lane_parts.spice.SimulationError, match="3.20 ps"):
-        lane_parts.composed_trims(found, 4, 15)
+        lane_parts.composed_trims(found, BITS, CHECK)
 
 
-def test_composed_trims_fail_on_a_missing_trim():
-    print("trim 4 not measured")
-    found = {"clk": trims_of([1e-12] * 4)}
-    del found["clk"][4]
+@pytest.mark.parametrize("missing", [16, LAST])
+def test_composed_trims_fail_on_a_missing_trim(missing):
+    print(f"trim {missing} not measured")
+    found = {"clk": trims_of([1e-12] * BITS)}
+    del found["clk"][missing]
     with pytest.raises(KeyError):
-        lane_parts.composed_trims(found, 4, 15)
+        lane_parts.composed_trims(found, BITS, CHECK)

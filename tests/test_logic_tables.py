@@ -23,7 +23,7 @@ def test_tables_read_back(folder, tables):
     read = training.read_tables(folder)
     assert np.array_equal(read.data_delay, np.rint(tables.data_delay))
     assert np.array_equal(read.eye, np.rint(tables.eye))
-    assert read.strobe_rise.shape == (64, 16)
+    assert read.strobe_rise.shape == (64, 64)
     assert read.data_delay[2, 10] == 250_000 + 22_000
 
 
@@ -103,46 +103,46 @@ def test_phase_error_has_the_right_sign(tables):
 
 
 def test_trim_moves_the_samplers_apart(tables):
-    # The synthetic trim moves the rising edge later and the falling edge earlier by 1 ps a step
+    # The synthetic trim moves the rising edge later and the falling edge earlier by 0.5 ps a step
     low = training.sampling_phases(tables, SKEWS, [40] * 8, 20, 7)
     high = training.sampling_phases(tables, SKEWS, [40] * 8, 20, 8)
-    assert fold(high[3, 0] - low[3, 0]) == pytest.approx(1000)
-    assert fold(high[3, 1] - low[3, 1]) == pytest.approx(-1000)
+    assert fold(high[3, 0] - low[3, 0]) == pytest.approx(500)
+    assert fold(high[3, 1] - low[3, 1]) == pytest.approx(-500)
 
 
 def test_skew_for_centre_puts_both_samplers_about_the_centre(tables):
     for bit, code in ((1, 0), (6, 127), (2, 64)):
         skews = [0] * 8
-        skews[bit] = training.skew_for_centre(tables, bit, code, 20, 5)
+        skews[bit] = training.skew_for_centre(tables, bit, code, 20, 26)
         assert abs(skews[bit]) <= UI_FS / 2
         codes = [0] * 8
         codes[bit] = code
-        error = training.sampling_phases(tables, skews, codes, 20, 5)[bit]
+        error = training.sampling_phases(tables, skews, codes, 20, 26)[bit]
         assert error[0] == pytest.approx(-error[1], abs=1)
-        assert training.residuals(tables, skews, codes, 20, 5)[bit] == pytest.approx(2500 / UI_FS, abs=1e-4)
+        assert training.residuals(tables, skews, codes, 20, 26)[bit] == pytest.approx(3000 / UI_FS, abs=1e-4)
 
 
 def test_residual_is_the_worse_sampler_in_both_orders(tables):
     skews = [0] * 8
-    skews[4] = training.skew_for_centre(tables, 4, 30, 20, 7)
+    skews[4] = training.skew_for_centre(tables, 4, 30, 20, 31)
     codes = [30] * 8
-    centred = training.residuals(tables, skews, codes, 20, 7)[4]
+    centred = training.residuals(tables, skews, codes, 20, 31)[4]
     assert centred == pytest.approx(500 / UI_FS, abs=1e-4)
 
     # Moving either sampler's eye by 10 ps makes that sampler the worse one
-    error = training.sampling_phases(tables, skews, codes, 20, 7)[4]
+    error = training.sampling_phases(tables, skews, codes, 20, 31)[4]
     for edge in (0, 1):
         moved = training.Tables(tables.data_delay, tables.strobe_rise, tables.strobe_fall, tables.eye.copy())
         moved.eye[4, edge, 0] += 10_000
-        worst = training.residuals(moved, skews, codes, 20, 7)[4]
+        worst = training.residuals(moved, skews, codes, 20, 31)[4]
         assert worst == pytest.approx(abs(error[edge] - 10_000) / UI_FS, abs=1e-4)
         assert worst > 0.12
 
 
 def test_residual_folds_about_half_a_ui(tables):
     skews = [0] * 8
-    skews[0] = training.skew_for_centre(tables, 0, 50, 30, 7) + 39_000
-    worst = training.residuals(tables, skews, [50] * 8, 30, 7)[0]
+    skews[0] = training.skew_for_centre(tables, 0, 50, 30, 31) + 39_000
+    worst = training.residuals(tables, skews, [50] * 8, 30, 31)[0]
     assert 0.49 < worst <= 0.5
 
 

@@ -60,21 +60,22 @@ def test_training_finds_known_eye_centres(aligned, image, tables, tmp_path):
 
 
 def test_trim_takes_out_a_falling_eye_offset(image, tmp_path):
-    # A falling eye 6 ps late needs the rising edge 3 ps earlier and the falling one 3 ps later
+    # A falling eye 6 ps late needs the rising edge 3 ps earlier and the falling one 3 ps later,
+    # six 0.5 ps steps below the nominal trim 32
     tables = training.synthetic_tables(rise_fall_offset=6e-12)
     result = training.train(tables, [0] * 8, 3, tmp_path, image=image)
     assert result.trained
-    assert result.trim in (4, 5)
+    assert result.trim in (25, 26, 27)
     error = training.sampling_phases(tables, [0] * 8, result.codes, result.strobe_code, result.trim)
     assert abs(error[REFERENCE, 0] - error[REFERENCE, 1]) <= 1000 + 1
 
 
-@pytest.mark.parametrize("offset, trims", [(12e-12, (1, 2)), (-12e-12, (13, 14))])
+@pytest.mark.parametrize("offset, trims", [(12e-12, (19, 20, 21)), (-12e-12, (43, 44, 45))])
 def test_trim_joins_windows_that_lie_apart_at_the_nominal_trim(image, tmp_path, offset, trims):
-    # 10 ps windows 13 ps apart at trim 8, which the trim brings within 1 ps of each other
+    # 10 ps windows 12 ps apart at trim 32, which the trim brings within 1 ps of each other
     tables = training.synthetic_tables(eye_width=10e-12, rise_fall_offset=offset)
     skews = training.random_skews(21)
-    nominal = training.sampling_phases(tables, skews, [64] * 8, 32, 8)
+    nominal = training.sampling_phases(tables, skews, [64] * 8, 32, training.TRIM_NOMINAL)
     assert abs(nominal[REFERENCE, 0] - nominal[REFERENCE, 1]) > 10000
     result = training.train(tables, skews, 6, tmp_path, image=image)
     assert result.trained, (result.state, result.cause)

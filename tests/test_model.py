@@ -41,7 +41,7 @@ def responses(own=None, data=None, strobe=None, bench=None, zero_level=None):
 
 def corner(steps=None, **changes):
     values = dict(corner="tt", responses=steps or responses(), data_delay=np.full(128, 300e-12),
-                  strobe_rise=np.full((64, 16), 600e-12), strobe_fall=np.full((64, 16), 600e-12),
+                  strobe_rise=np.full((64, 64), 600e-12), strobe_fall=np.full((64, 64), 600e-12),
                   amplifier_gain=5.0, data_pwd=0.0, strobe_dce=0.0, aperture=0.0, offset=0.0, jitter_rms=0.0)
     values.update(changes)
     return CornerFigures(**values)
@@ -201,11 +201,11 @@ def test_sampler_windows_lose_pwd_and_aperture_half_each_side():
 
 
 def test_strobe_at_limits_sets_dce_and_adds_offset_in_the_same_direction():
-    rise = np.full((64, 16), 600e-12)
+    rise = np.full((64, 64), 600e-12)
     for nominal in (1e-12, -1e-12):
         model = corner(strobe_rise=rise, strobe_fall=rise + nominal, strobe_dce=nominal, offset=0.012)
         strobe = timing.strobe_at_limits(model, 32)
-        spread = strobe.fall[32, 8] - strobe.rise[32, 8]
+        spread = strobe.fall[32, timing.REFERENCE_TRIM] - strobe.rise[32, timing.REFERENCE_TRIM]
         shift = 0.012 / strobe.slew
         assert abs(spread) == pytest.approx(5e-12 + 2 * shift, abs=FS)
         assert np.sign(spread) == np.sign(nominal)
@@ -213,7 +213,7 @@ def test_strobe_at_limits_sets_dce_and_adds_offset_in_the_same_direction():
 
 def test_sampling_phase_and_residual_of_known_codes():
     delay = np.arange(128) * 3e-12 + 200e-12
-    rise = np.full((64, 16), 700e-12)
+    rise = np.full((64, 64), 700e-12)
     fall = rise + 2e-12
     codes = np.array([10, 20, 30, 40, 50, 60, 70, 80])
     skews = np.zeros(8)
@@ -286,7 +286,7 @@ def test_lag_over_half_a_ui_fails():
 
 
 def test_figures_above_their_limits_are_kept():
-    rise = np.full((64, 16), 600e-12)
+    rise = np.full((64, 64), 600e-12)
     strobe = timing.strobe_at_limits(corner(strobe_rise=rise, strobe_fall=rise + 7e-12), 32)
     assert strobe.dce_added == 0.0
     model = corner(responses(sharp_step(3 * UI, ramp=DT)), data_pwd=-8e-12)

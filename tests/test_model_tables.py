@@ -24,7 +24,7 @@ def test_tables_round_trip_in_femtoseconds(tmp_path):
     for name in tables.FILES:
         assert np.array_equal(found[name], written[name])
     assert found["data_delay"][5, 1] == 203000
-    assert found["strobe_fall"][63, 15] == 651000
+    assert found["strobe_fall"][63, 63] == 651000
     assert found["eye"][7, 1].tolist() == [10000, 50000]
 
 
@@ -38,11 +38,13 @@ def test_file_layout_is_one_hex_entry_a_line_under_one_comment(tmp_path):
     assert len(eye) == 32 and eye[2] == f"{10000:08x}" and eye[3] == f"{50000:08x}"
 
 
-def test_strobe_index_is_code_times_16_plus_trim(tmp_path):
-    rise = 600 * PS + np.arange(64)[:, None] * 2 * PS + np.arange(16)[None, :] * 0.5 * PS
+def test_strobe_index_is_code_times_64_plus_trim(tmp_path):
+    rise = 600 * PS + np.arange(64)[:, None] * 2 * PS + np.arange(64)[None, :] * 0.5 * PS
     tables.write(tmp_path, linear_case(strobe_rise=rise), "made by a test")
     lines = (tmp_path / "strobe_rise.hex").read_text().splitlines()[1:]
-    assert int(lines[3 * 16 + 5], 16) == 600000 + 3 * 2000 + 5 * 500
+    assert len(lines) == 64 * 64
+    assert int(lines[3 * 64 + 5], 16) == 600000 + 3 * 2000 + 5 * 500
+    assert int(lines[3 * 64 + 45], 16) == 600000 + 3 * 2000 + 45 * 500
 
 
 @pytest.mark.parametrize("damage", ["missing", "short", "unknown", "comment inside", "long digits"])

@@ -287,3 +287,113 @@ def test_code_sources_step_only_the_bits_that_change():
     assert lines[0].startswith("Vs0 s0 0 pwl(0 0.7 1e-09 0.7")
     assert lines[1].startswith("Vs1 s1 0 pwl(0 0 1e-09 0")
     assert lines[2] == "Vs2 s2 0 pwl(0 0.7)"
+
+
+# Trim of the clock buffer
+
+def test_trim_ports_follow_the_cell():
+    assert parts.trim_ports((ROOT / "spice" / "clkbuf.sp").read_text()) == [f"t{bit}" for bit in range(6)]
+    assert parts.TRIM_CODES == 64 and parts.TRIM_NOMINAL == 32
+    assert parts.trim_nets(parts.TRIM_NOMINAL) == "0 0 0 0 0 vdd"
+    assert parts.trim_nets(5) == "vdd 0 vdd 0 0 0"
+
+
+def test_trim_ports_refuse_a_four_bit_buffer_and_a_netlist_without_one():
+    four = ".subckt clkbuf inp inn t0 t1 t2 t3 clk clkb vdd vss\n.ends\n"
+    with pytest.raises(spice.SimulationError, match="t0, t1, t2, t3"):
+        parts.trim_ports(four)
+    with pytest.raises(spice.SimulationError, match="no clkbuf"):
+        parts.trim_ports(SPLIT)
+
+
+def test_trim_spans_known_answer():
+    print("0.4 ps a code about code 32, the whole table 1 ps late")
+    sampling = 0.4e-12 * (np.arange(64) - 32) + 1e-12
+    early, late = parts.trim_spans(sampling)
+    assert early == pytest.approx(12.8e-12)
+    assert late == pytest.approx(12.4e-12)
+
+
+def test_trim_spans_keep_each_side_in_either_order():
+    print("10 ps early and 14 ps late, then 14 ps early and 10 ps late")
+    uneven = np.concatenate([np.linspace(-10e-12, 0.0, 33), np.linspace(14e-12 / 31, 14e-12, 31)])
+    assert parts.trim_spans(uneven) == pytest.approx((10e-12, 14e-12))
+    other = np.concatenate([np.linspace(-14e-12, 0.0, 33), np.linspace(10e-12 / 31, 10e-12, 31)])
+    assert parts.trim_spans(other) == pytest.approx((14e-12, 10e-12))
+
+
+def test_trim_spans_turn_negative_when_the_trim_runs_the_wrong_way():
+    print("a higher code moving clk earlier")
+    sampling = -0.4e-12 * (np.arange(64) - 32)
+    early, late = parts.trim_spans(sampling)
+    assert early == pytest.approx(-12.8e-12) and late == pytest.approx(-12.4e-12)
+
+
+def test_trim_spans_read_rising_edges_and_turn_negative_on_swapped_clocks():
+    print("eight codes, clk rising 1.5 ps later a code; the same clocks swapped")
+    forward, swapped = [], []
+    for code in range(8):
+        time, clock, clockb = clocks(interval=-1.5e-12 * (code - 4))
+        forward.append(parts.sampling_skew(time, clock, clockb, VDD / 2, 0.0, 1.2e-9))
+        swapped.append(parts.sampling_skew(time, clockb, clock, VDD / 2, 0.0, 1.2e-9))
+    early, late = parts.trim_spans(forward, nominal=4)
+    assert early == pytest.approx(6e-12, abs=0.1e-12) and late == pytest.approx(4.5e-12, abs=0.1e-12)
+    early, late = parts.trim_spans(swapped, nominal=4)
+    assert early == pytest.approx(-6e-12, abs=0.1e-12) and late == pytest.approx(-4.5e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("sampling, nominal", [
+    (np.arange(64.0), 63), (np.arange(64.0), 0), (np.arange(3.0), 1.5), (np.array([]), 32),
+    (np.where(np.arange(64) == 40, np.nan, np.arange(64.0)), 32), (np.arange(64.0).reshape(8, 8), 4)])
+def test_trim_spans_refuse_missing_or_garbled_figures(sampling, nominal):
+    with pytest.raises((ValueError, TypeError)):
+        parts.trim_spans(sampling, nominal)
+
+
+def test_largest_step_picks_the_largest_magnitude_in_either_order():
+    steady = 0.9e-12 * np.arange(64)
+    late = steady.copy()
+    late[40:] += 0.5e-12
+    early = steady.copy()
+    early[3:] += 0.5e-12
+    assert parts.largest_step(late) == pytest.approx(1.4e-12)
+    assert parts.largest_step(early) == pytest.approx(1.4e-12)
+    assert parts.largest_step(steady, late) == pytest.approx(1.4e-12)
+    assert parts.largest_step(late, steady) == pytest.approx(1.4e-12)
+    backward = steady.copy()
+    backward[20:] -= 2.0e-12
+    assert parts.largest_step(steady, backward) == pytest.approx(1.1e-12)
+    assert parts.largest_step(0.5 * steady) == pytest.approx(0.45e-12)
+
+
+@pytest.mark.parametrize("tables", [(), (np.array([1.0]),), (np.array([1.0, np.nan, 2.0]),), (np.zeros((2, 3)),)])
+def test_largest_step_refuses_missing_or_garbled_tables(tables):
+    with pytest.raises(ValueError):
+        parts.largest_step(*tables)
+
+
+def test_clock_skew_weighs_both_senses_alike_in_an_uneven_window():
+    print("clk rises 2 ps late and falls on time; a window with two rising crossings and one falling")
+    start = 100e-12
+    clock_edges, clockb_edges = [], []
+    for period in range(6):
+        rise = start + period * 2 * UI
+        clock_edges += [rise + 2e-12, rise + UI]
+        clockb_edges += [rise, rise + UI]
+    time, clock = square(clock_edges, start + 13 * UI)
+    _, clockb = square(clockb_edges, start + 13 * UI, first=VDD)
+    window = (start + 2 * UI - 10e-12, start + 4 * UI + 10e-12)
+    assert parts.clock_skew(time, clock, clockb, VDD / 2, *window) == pytest.approx(1e-12, abs=0.05e-12)
+    wide = (0.0, start + 12 * UI)
+    assert parts.clock_skew(time, clock, clockb, VDD / 2, *wide) == pytest.approx(1e-12, abs=0.05e-12)
+    with pytest.raises(spice.SimulationError):
+        parts.clock_skew(time, clock, clockb, VDD / 2, start + 2 * UI - 10e-12, start + 2 * UI + 10e-12)
+
+
+def test_sampling_skew_needs_clkb_on_both_sides_of_clk():
+    time, clock, clockb = clocks(interval=2e-12)
+    print("one rising clk edge with only the following clkb edge in the window")
+    with pytest.raises(spice.SimulationError):
+        parts.sampling_skew(time, clock, clockb, VDD / 2, 100e-12 + 2 * UI - 10e-12, 100e-12 + 3 * UI + 10e-12)
+    assert parts.sampling_skew(time, clock, clockb, VDD / 2, 100e-12 + UI, 100e-12 + 3 * UI + 10e-12) == \
+        pytest.approx(-2e-12, abs=0.05e-12)
