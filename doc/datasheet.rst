@@ -5,7 +5,7 @@ Ranzel receives eight low-swing differential data bits and a forwarded strobe at
 ASAP7 FinFETs at 0.7 V. The far die drives each pair with a slew-controlled current-mode driver that has
 no source termination. This die terminates each pair with a split 100 Ω termination, amplifies it in two
 resistively loaded stages, converts it to CMOS levels, delays it in a deskew line and samples it on both
-edges of the 6.4 GHz strobe. The strobe has its own delay line ``sdly`` and a 4-bit duty-cycle trim in
+edges of the 6.4 GHz strobe. The strobe has its own delay line ``sdly`` and a 6-bit duty-cycle trim in
 ``clkbuf``. A flop tree deserialises each bit to 8 bits at 1.6 GHz, and the logic under ``rtl/`` takes the
 last 2:1 step to the 128-bit word at 800 MHz, brings the link up and trains it.
 
@@ -114,11 +114,13 @@ Blocks
      - Strobe delay. Two 32-fin SLVT inverter chains of 32 loaded stages. c5 to c1 switch runs of 16, 8,
        4, 2 and 1 stages at two load units and c0 one stage at one unit, about 15.9 fF in all a stage.
    * - ``clkbuf``
-     - inp inn t0 .. t3 clk clkb vdd vss
-     - Drives the 16 sampler clock pins across the nine slices. The trim t3..t0 switches binary loads on
-       the input of clk's last stage and their complement on clkb's, so it moves the rising clk edge
-       against the rising clkb edge by about 1 ps a code at the slow corners. Code 8 is the nominal zero.
-       Its last stage drives each line with 80 n and 94 p fins.
+     - inp inn t0 .. t5 clk clkb vdd vss
+     - Drives the 16 sampler clock pins across the nine slices. The trim t5..t0 switches binary loads on
+       the outputs of clk's first three stages, half of each bit's load on the third, and their
+       complement on clkb's. It moves the rising clk edge against the rising clkb edge by about 0.89 ps a
+       code at ss_hot and 0.36 ps at ff_cold. Code 32 is the nominal zero. Its last stage drives each line
+       with 120 n and 134 p fins. The trim had four bits (t0 to t3, nominal code 8) until it was widened
+       (``doc/failures/clkbuf-trim-range.rst``).
    * - ``clkdiv``
      - clk clkb rst c2 c2b c4 c4b c8 vdd vss
      - Divides by 2, 4 and 8. rst is asserted asynchronously and released through two flops on falling
@@ -460,14 +462,17 @@ at most 16.2 ps.
 Strobe delay and trim
 ---------------------
 
-Run: bench ``deskew`` at every corner (``runs/wireload_2.txt``, run folder ``build/signoff/wireload-2``),
-transistors (schematic), whose ``sdly`` and trim parts call ``benches/strobe_parts.py``. ``sdly`` is
-driven by the converter through ``stbgate`` and loaded by ``clkbuf``. Its figures at every code are
-composed from runs at codes 0, 63, 42 and 21 and checked at code 31, where they agree within 0.07 ps. The
-trim runs each code for four strobe periods, so that a load switched in has settled
-(``doc/failures/trim-settle-wire-load.rst``), and reads the rising clk edge against the rising clkb edge,
-the two edges on which the samplers fire, against code 8. The last column gives the span of the mean of
-both edges. These parts took 35 to 42 CPU seconds of each corner's run.
+Run: ``signoff sim signoff/ranzel.toml deskew --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 3 --out
+build/signoff/trim-deskew`` (``runs/trim.txt``), transistors (schematic), whose ``sdly`` and trim parts
+call ``benches/strobe_parts.py``. ``sdly`` is driven by the converter through ``stbgate`` and loaded by
+``clkbuf``. Its figures at every code are composed from runs at codes 0, 63, 42 and 21 and checked at code
+31, where they agree within 0.08 ps. The trim part steps all 64 codes, each for four strobe periods, and
+reads each code over its last two, once a load switched in or out has settled
+(``doc/failures/trim-settle-wire-load.rst``, ``doc/failures/clkbuf-trim-range.rst``). It gives the rising
+clk edge against the rising clkb edge, the two edges on which the samplers fire, from code 32. The steps
+are the largest and smallest over that figure and the mean of both edges, and the last column gives the
+span of the mean of both edges. The trim part took 33 to 41 CPU seconds and ``sdly`` 14 to 16 of each
+corner's run.
 
 .. list-table::
    :header-rows: 1
@@ -477,72 +482,86 @@ both edges. These parts took 35 to 42 CPU seconds of each corner's run.
      - sdly largest step (ps)
      - sdly smallest step (ps)
      - Slowest stage 20-80 % edge (ps)
-     - Trim span of the rising edges against code 8 (ps)
-     - Trim largest step of the rising edges (ps)
-     - Trim smallest step of the rising edges (ps)
+     - Trim, clk earlier from code 32 (ps)
+     - Trim, clk later from code 32 (ps)
+     - Trim largest step (ps)
+     - Trim smallest step (ps)
      - Trim span, mean of both edges (ps)
    * - tt
      - 149.1
-     - 2.69
-     - 2.03
+     - 2.64
+     - 1.98
      - 12.5
-     - -5.69 to +4.99
-     - 0.76
-     - 0.67
-     - 10.38
+     - 18.93
+     - 18.32
+     - 0.63
+     - 0.55
+     - 36.99
    * - ss_hot
      - 236.1
-     - 3.87
-     - 2.88
+     - 3.93
+     - 2.83
      - 19.2
-     - -8.30 to +7.40
-     - 1.14
-     - 0.97
-     - 16.00
+     - 28.05
+     - 26.97
+     - 1.01
+     - 0.80
+     - 57.08
    * - ss_cold
      - 210.7
-     - 3.58
-     - 3.07
+     - 3.55
+     - 3.04
      - 15.4
-     - -8.14 to +7.25
-     - 1.06
-     - 0.94
-     - 14.96
+     - 27.37
+     - 26.45
+     - 0.95
+     - 0.83
+     - 53.93
    * - ff_cold
-     - 92.0
-     - 1.79
-     - 1.23
+     - 92.1
+     - 1.76
+     - 1.20
      - 8.6
-     - -3.60 to +3.14
-     - 0.53
-     - 0.38
-     - 6.30
+     - 11.72
+     - 11.35
+     - 0.40
+     - 0.33
+     - 22.48
    * - ff_hot
      - 104.7
      - 1.79
      - 1.33
      - 10.3
-     - -3.82 to +3.28
-     - 0.54
-     - 0.43
-     - 6.86
+     - 12.84
+     - 12.43
+     - 0.44
+     - 0.35
+     - 24.92
 
 The plan asks for an ``sdly`` range of at least 86 ps at the fast corners, a step of at most 4.5 ps and a
-stage edge of at most 25 ps at the slow corners, and a trim of about 8 ps each way in steps of at most 1.2
-ps at the slow corners. ``sdly`` meets them at every corner, and the ``sdly_edge`` row (at most 25 ps) is
-met with 19.2 ps at ss_hot. The trim moves the rising edges by 7.25 to 8.30 ps each way at the slow
-corners in steps of at most 1.14 ps, and it is monotonic at every corner. Its third stages carry 40 PMOS
-fins so that each load moves both edges of clk alike (``doc/failures/clkbuf-trim-rising-edges.rst``). Its
-four trim elements were set again at the sign-off wire loads, from the weights that the doubled buffer
-measured at ss_hot, because the wire on an element's plate does not scale with its weight
-(``doc/failures/clkbuf-trim-wire-load.rst``, ``doc/failures/clock-drivers-wire-load.rst``).
+stage edge of at most 25 ps at the slow corners, and a trim of at least 10 ps each way about its nominal
+code at every corner in steps of at most 1.2 ps at the slow corners. ``sdly`` meets them at every corner,
+and the ``sdly_edge`` row (at most 25 ps) is met with 19.2 ps at ss_hot. The trim reaches 11.35 ps or more
+each way at every corner, held by the rows trim_span_early and trim_span_late (at least 10 ps), and its
+largest step at the slow corners is 1.01 ps, held by the row trim_step (at most 1.2 ps at ss_hot and
+ss_cold). It is monotonic at every corner. The 4-bit trim that it replaces moved the rising edges by only
+3.14 to 3.60 ps each way at ff_cold (``runs/wireload_2.txt``), and training on the model's tables left it
+at an end code (``doc/failures/clkbuf-trim-range.rst``). Each bit's load is spread over the outputs of
+the first three stages, half on the third, so that no node's edge passes 23 ps at ss_hot at the nominal
+code, and the plates of the loads that are off float with no keeper. Both keep the strobe's duty-cycle
+error with mismatch near that of the 4-bit cell. The second stage carries 26 PMOS fins and the third 40,
+so that the loads move both edges of clk alike (``doc/failures/clkbuf-trim-rising-edges.rst``). The six
+capacitors were set from the bit weights that trim runs measured at ss_hot, ss_cold and ff_cold at the
+sign-off wire loads, because the wire on an element's plate does not scale with its weight
+(``doc/failures/clkbuf-trim-wire-load.rst``).
 
 The strobe's duty-cycle error is the largest error of the sampling intervals at the sampler clock pins,
 rising clk to rising clkb and back, through ``c2c``, ``stbgate``, ``sdly`` at code 63 and ``clkbuf`` at trim
-8. The ``mismatch`` bench gives it with no mismatch and worst of ten fixed seeds at tt, ss_hot and ss_cold
-(``runs/wireload_2.txt``, transistors, schematic), with threshold mismatch on the 214 transistors of the
-strobe path at 15 mV times the square root of 2/nfin. The fast corners are not run. The budgets are 2 ps
-with no mismatch and 5 ps worst of ten seeds.
+32. The ``mismatch`` bench gives it with no mismatch and worst of ten fixed seeds at tt, ss_hot and ss_cold
+(``signoff sim signoff/ranzel.toml mismatch --corner tt,ss_hot,ss_cold -j 3 --out build/signoff/trim-mismatch``,
+``runs/trim.txt``, transistors, schematic), with threshold mismatch on the 213 transistors of the strobe
+path at 15 mV times the square root of 2/nfin. The fast corners are not run. The budgets are 2 ps with no
+mismatch and 5 ps worst of ten seeds.
 
 .. list-table::
    :header-rows: 1
@@ -552,17 +571,17 @@ with no mismatch and 5 ps worst of ten seeds.
      - Duty-cycle error, worst of ten seeds (ps)
      - High phase of clk against half a period, no mismatch (ps)
    * - tt
-     - 0.15
-     - 1.81 (seed 6)
-     - -1.60
+     - 0.06
+     - 2.21 (seed 6)
+     - +0.21
    * - ss_hot
-     - 0.25
-     - 3.50 (seed 6)
-     - -2.92
+     - 0.27
+     - 4.48 (seed 6)
+     - +0.83
    * - ss_cold
      - 0.14
-     - 2.67 (seed 6)
-     - -2.13
+     - 3.43 (seed 6)
+     - +0.31
    * - ff_cold
      - not run
      - not run
@@ -572,18 +591,22 @@ with no mismatch and 5 ps worst of ten seeds.
      - not run
      - not run
 
-Both budgets are met where they were run. The samplers fire on the rising edges alone, so the high phase,
-up to 2.92 ps short of half a period at ss_hot, does not enter the sampling intervals. It does enter the
-``clocking`` bench's duty figure below.
+Both budgets are met where they were run. With the 4-bit trim the worst seeds read 1.81, 3.50 and 2.67 ps
+(``runs/wireload_2.txt``), so the 6-bit trim takes most of the margin at ss_hot. Scratch runs of the same
+path over 30 seeds at ss_hot give 2.32 ps rms against 2.23 ps for the 4-bit cell
+(``doc/failures/clkbuf-trim-range.rst``). The samplers fire on the rising edges alone, so the high phase
+does not enter the sampling intervals. It does enter the ``clocking`` bench's duty figure below.
 
 Strobe clocking and capture
 ---------------------------
 
-Run: benches ``capture`` and ``clocking`` at every corner (``runs/wireload_2.txt``, run folder
-``build/signoff/wireload-2``), transistors (schematic), with the deser's odd-bit latch and the clock
-drivers of the sign-off wire loads. ``capture`` runs 128 PRBS7 bits at 12.8 Gb/s through two samplers and
-``deser``, clocked through ``clkbuf``, the clock lines and ``clkdiv``, and found no error at any corner in
-94 to 143 CPU seconds a corner.
+Run: ``signoff sim signoff/ranzel.toml capture --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 3 --out
+build/signoff/trim-capture`` and the same for ``clocking`` into ``build/signoff/trim-clocking``
+(``runs/trim.txt``), transistors (schematic), with the 6-bit ``clkbuf`` at its nominal code 32, the deser's
+odd-bit latch and the clock drivers of the sign-off wire loads. ``capture`` runs 128 PRBS7 bits at 12.8
+Gb/s through two samplers and ``deser``, clocked through ``clkbuf``, the clock lines and ``clkdiv``, and
+found no error at any corner in 48 to 84 CPU seconds a corner. Its clock power, the buffer, lines and
+divider, is 1.77 mW at tt against 1.51 mW with the 4-bit trim.
 
 .. list-table::
    :header-rows: 1
@@ -594,45 +617,45 @@ drivers of the sign-off wire loads. ``capture`` runs 128 PRBS7 bits at 12.8 Gb/s
      - Sampler clock to q (ps)
    * - tt
      - 0
-     - 235.4
-     - 30.7
+     - 237.3
+     - 30.1
    * - ss_hot
      - 0
-     - 211.5
-     - 51.1
+     - 211.1
+     - 50.6
    * - ss_cold
      - 0
-     - 215.8
-     - 41.8
+     - 215.5
+     - 40.5
    * - ff_cold
      - 0
-     - 257.2
-     - 23.6
+     - 255.5
+     - 21.6
    * - ff_hot
      - 0
-     - 250.5
-     - 24.7
+     - 252.1
+     - 23.8
 
 At twice the wire loads the earlier clock drivers left the clock edges slow, and ``capture`` read 26 errors
 at ss_hot and 10 at ss_cold, ``clocking`` 4 and 3 divider errors. The last stages of ``clkbuf`` were
 doubled, and the line drivers of ``clkdiv`` went from 12 to 32 n and 40 p fins behind a taper and two
 delay stages, which keep the even bit's setup at the deser's c2 flops at 50.8 ps at ss_hot
 (``doc/failures/clock-drivers-wire-load.rst``). The samplers' own nets carry twice the wire too, so a
-decision now takes up to 51.1 ps at ss_hot, against 36.7 ps at the first estimate.
+decision takes up to 50.6 ps at ss_hot, against 36.7 ps at the first estimate.
 
 With the earlier odd-bit flop and the widened ``clkbuf``, at the first estimate of the wire loads,
 ``capture`` read 5 errors in 128 bits at ss_hot, all on odd bits, because the flop had too little setup
 time for the falling-edge sampler's latest outputs. The latch lets a late bit through while clk is high
-and closes before the next one arrives. Its smallest margins are 91.6 ps from input change to close at
-ss_hot with trim 0 and 23.7 ps from close to the next input change at ff_cold with trim 15
-(``doc/failures/deser-odd-retime-setup.rst``).
+and closes before the next one arrives. Its smallest margins were 91.6 ps from input change to close at
+ss_hot with trim 0 and 23.7 ps from close to the next input change at ff_cold with trim 15 of the 4-bit
+trim (``doc/failures/deser-odd-retime-setup.rst``). END_CODES
 
 ``clocking`` opens the gate with the divider reset held and releases it 17 strobe cycles later, and took
-69 to 79 CPU seconds a corner. At every corner there were no runt pulses and no divider errors, and alive
+35 to 41 CPU seconds a corner. At every corner there were no runt pulses and no divider errors, and alive
 divided the ungated strobe by 64. The duty-cycle figure is the worst of the sampling intervals and the
-high phases, 3.61 ps at ss_hot. The high phase of clk at the pins is 2.92 ps short of half a period at
-ss_hot, while the sampling intervals stay within 0.25 ps of it (``mismatch`` bench, no mismatch). No row
-of the specification holds the high phase.
+high phases, at most 0.86 ps (ff_cold). With the 4-bit trim it reached 3.61 ps at ss_hot, where the high
+phase of clk was 2.92 ps short of half a period. The 6-bit ``clkbuf`` brings the
+clock skew from 3.33 to 0.20 ps there. No row of the specification holds the high phase.
 
 .. list-table::
    :header-rows: 1
@@ -641,20 +664,20 @@ of the specification holds the high phase.
      - Clock skew (ps)
      - Clock duty error (ps)
    * - tt
-     - 1.78
-     - 2.49
+     - 0.18
+     - 0.65
    * - ss_hot
-     - 3.33
-     - 3.61
+     - 0.20
+     - 0.48
    * - ss_cold
-     - 2.54
-     - 3.01
+     - 0.32
+     - 0.55
    * - ff_cold
-     - 1.28
-     - 1.94
+     - 0.30
+     - 0.86
    * - ff_hot
-     - 1.27
-     - 1.92
+     - 0.24
+     - 0.54
 
 At the four crossings of ``make crossed``, at the first estimate of the wire loads and with the earlier
 clock drivers (run folders ``build/signoff/crossed-capture`` and ``build/signoff/crossed-clocking``,
@@ -673,7 +696,8 @@ as transistors at D3's trained deskew code and at the trained strobe code and tr
 predriver through the channel's ladder to the deser outputs. D2 and D4 are current-mode bench sources with
 their own PRBS7 on the coupled line, and the other seven bits load every clock line with their clock-pin
 charge, measured at the same corner. The drivers run at slew code 0 on the long channel and at code 1 on
-the short hop.
+the short hop. These runs used the 4-bit ``clkbuf`` trim (trims 0 to 15, nominal 8). The lane has not been
+run with the 6-bit trim.
 
 Each run simulates 188 bits and compares 128 of them after the bring-up, which takes the first 60. That
 shows the lane working but proves no low error rate. All six runs were one run of ``make wireload-leg
@@ -1008,15 +1032,17 @@ Logic
 -----
 
 The logic is synthesisable SystemVerilog under ``rtl/``, with ``ranzel_logic`` as its top, and its guide is
-``doc/logic.rst``. ``make synth`` maps it with Yosys onto the kit's slow RVT libraries in 7,885 cells, 1,326
+``doc/logic.rst``. ``make synth`` maps it with Yosys onto the kit's slow RVT libraries in 7,987 cells, 1,342
 of them flip-flops, with no latch. The ``logic`` bench runs 75 cases in Icarus around a behavioural front
-end (logic, not transistors, run folder ``build/signoff/s3-logic``, 128.1 CPU seconds), and none fails.
-Its 60 trainings, 20 skew seeds on each of the tables that ``make tables`` wrote from the model at tt,
-ss_hot and ff_cold at the sign-off wire loads (``runs/model.txt``), leave a residual skew of at most
-0.0745, 0.0619 and 0.0925 UI. Its 15 edge cases, on
-tables written with the model's functions, include two samplers' windows 10 ps wide and 13 ps apart at trim
-8, which strobe centring pairs and the trim brings to 1.0 ps apart. The ``reset`` bench finds no unknown
-output among 349 checked after reset.
+end (logic, not transistors, ``signoff sim signoff/ranzel.toml logic --out build/signoff/trim-logic``,
+``runs/trim.txt``, 62.3 CPU seconds), and none fails. Its 60 trainings, 20 skew seeds on each of the tables
+that ``make tables`` wrote from the model at tt, ss_hot and ff_cold with the 6-bit trim at the sign-off
+wire loads (``runs/model.txt``), leave a residual skew of at most 0.0360, 0.0516 and 0.0506 UI. They train
+the trim to 7 to 12 at tt and 44 to 48 at ss_hot, and to its end code 0 at ff_cold, where the model's
+duty-cycle error and offset at their limits ask for more than the trim reaches
+(``doc/failures/clkbuf-trim-range.rst``). Its 15 edge cases, on tables written with the model's functions,
+include two samplers' windows 10 ps wide and 13 ps apart at trim 32, which strobe centring pairs and the
+trim brings together at trim 19. The ``reset`` bench finds no unknown output among 351 checked after reset.
 
 Logic ports
 ~~~~~~~~~~~
@@ -1084,9 +1110,9 @@ even bits come from the rising-edge sampler, and delivers ``word[16n+15:16n]``, 
      - ``sdly`` code (c0 to c5)
    * - ``trim``
      - out
-     - 4
+     - 6
      - clk
-     - ``clkbuf`` trim (t0 to t3)
+     - ``clkbuf`` trim (t0 to t5)
    * - ``gate``
      - out
      - 1
@@ -1161,8 +1187,8 @@ at once.
    * - 0x04
      - STROBE
      - read, write
-     - [5:0] strobe code, [11:8] trim. A write is applied by a gate step.
-     - 0x0820
+     - [5:0] strobe code, [13:8] trim. A write is applied by a gate step.
+     - 0x2020
    * - 0x05
      - BIAS_WAIT
      - read, write

@@ -309,21 +309,20 @@ the schematic, the logic in Icarus or the model.
      - serious
      - With one code per bit, the strobe's duty-cycle error and its offset leave each sampler 0.13 UI from
        its eye centre, over the 0.1 UI of residual skew.
-     - A 4-bit clk-to-clkb trim in ``clkbuf`` of about 8 ps each way at the slow corners, set by
-       ``strobe_centre``.
-     - The rising edges on which the samplers fire span -8.30 to +7.40 ps at ss_hot and -8.14 to +7.25 ps
-       at ss_cold against trim 8, in steps of at most 1.14 ps (``deskew`` bench, ``runs/wireload_2.txt``,
-       schematic), with the third stages of ``clkbuf`` widened
-       (``doc/failures/clkbuf-trim-rising-edges.rst``) and its trim elements set again for the sign-off
-       loads (DR25).
-       ``strobe_centre`` pairs each sampler's own runs of passing codes, so it trains when the two
-       samplers' windows do not overlap (``doc/failures/strobe-centre-apart-windows.rst``). The logic
-       bench's case "samplers' windows apart at trim 8", with windows 10 ps wide and 13 ps apart, passes
-       with the samplers 1.0 ps apart after the trim (``build/signoff/int-logic``, logic, on the tables of the
-       first wire-load estimate; the case builds its own tables and passes again in ``build/signoff/s3-logic``). The strobe's
-       offset is 5.83 mV at tt (schematic). With the offset at 12 mV and the duty-cycle error at 5 ps,
-       the model's residual skew is at most 0.0925 UI at the five corners (model). Both are from
-       ``runs/wireload_2.txt``.
+     - A clk-to-clkb trim in ``clkbuf``, set by ``strobe_centre``. It had 4 bits of about 8 ps each way
+       at the slow corners, and now has 6 bits of at least 10 ps each way at every corner, because the 4-bit
+       trim ended at an end code on the model's tables (``doc/failures/clkbuf-trim-range.rst``).
+     - The rising edges on which the samplers fire move 11.72 and 11.35 ps each way from trim 32 at
+       ff_cold and 28.05 and 26.97 ps at ss_hot, in steps of at most 1.01 ps at the slow corners (``deskew``
+       bench, ``runs/trim.txt``, schematic), held by the rows trim_span_early, trim_span_late and
+       trim_step. ``strobe_centre`` pairs each sampler's own runs of passing codes, so it trains when the
+       two samplers' windows do not overlap (``doc/failures/strobe-centre-apart-windows.rst``), and it
+       sweeps at trims 16 and 48 so that no pair lies half a UI apart. The logic bench's case "samplers'
+       windows apart at trim 32", with windows 10 ps wide and 13 ps apart, passes with the samplers 0.0 ps
+       apart at trim 19 (``build/signoff/trim-logic``, logic). The strobe's offset is 5.83 mV at tt
+       (schematic, ``runs/wireload_2.txt``). With the offset at 12 mV and the duty-cycle error at 5 ps, the
+       model's residual skew is at most 0.0516 UI at tt, ss_hot and ff_cold (``runs/model.txt``, model),
+       though training ends at trim 0 at ff_cold, where the model asks for 12.97 ps.
    * - DR21
      - moderate
      - The logic bench had no corners and no model tables in a clean clone, and a check written with ``!=``
@@ -417,7 +416,9 @@ present cells at the sign-off loads) unless the row names another run.
      - Hold each trim four periods in the model's trim run and in the ``deskew`` bench's trim part, and
        fail the run on a composition error over 1 ps (``doc/failures/trim-settle-wire-load.rst``).
      - The ``model`` and ``model_short`` benches compose trim 15 within 0.03 to 0.21 ps at the five
-       corners (each corner's ``command.log``, model), and the lane trained trims 5 to 7.
+       corners (each corner's ``command.log``, model), and the lane trained trims 5 to 7. With the 6-bit
+       trim the run adds a term in the square of the code and checks trim 42, within 0.02 to 0.09 ps at
+       tt, ss_hot and ff_cold (``runs/model.txt``, model).
    * - DR27
      - serious
      - The path run read the strobe's first crossings after its 3-UI pause, while ``sdly`` and ``clkbuf``

@@ -114,9 +114,9 @@ even bits come from the rising-edge sampler, and delivers ``word[16n+15:16n]``, 
      - ``sdly`` code (c0 to c5)
    * - ``trim``
      - out
-     - 4
+     - 6
      - clk
-     - ``clkbuf`` trim (t0 to t3)
+     - ``clkbuf`` trim (t0 to t5), 32 at reset
    * - ``gate``
      - out
      - 1
@@ -191,8 +191,8 @@ at once.
    * - 0x04
      - STROBE
      - read, write
-     - [5:0] strobe code, [11:8] trim. A write is applied by a gate step.
-     - 0x0820
+     - [5:0] strobe code, [13:8] trim. A write is applied by a gate step.
+     - 0x2020
    * - 0x05
      - BIAS_WAIT
      - read, write
@@ -306,12 +306,14 @@ sweeps the strobe code from 0 up, one gate step a code, and records each sampler
 error-free codes, up to four a sampler. The rising-edge sampler's runs come from the even bits of the
 word and the falling-edge sampler's from the odd bits. The eye repeats every UI along the sweep, so
 centring pairs the two runs, one of each sampler, that lie closest in code. The two windows need not
-overlap at any trim. In the link model at ss_cold, with the strobe's offset and duty-cycle error at their
-limits, they lie apart at trim 15.
+overlap at any trim. In the link model at ss_cold, with the 4-bit trim of the earlier ``clkbuf`` and the
+strobe's offset and duty-cycle error at their limits, they lay apart at its last trim.
 
-It does this at trim 0 and at trim 15. The difference between the two samplers' centres, in half codes,
-is a straight line against the trim, and the trim that brings it nearest to zero is chosen. A third
-sweep at that trim gives the strobe code, midway between the two samplers' centres.
+It does this at trim 16 and at trim 48. The difference between the two samplers' centres, in half codes,
+is a straight line against the trim, and the trim from 0 to 63 that brings it nearest to zero is chosen.
+A third sweep at that trim gives the strobe code, midway between the two samplers' centres. The first two
+sweeps stay a quarter of the range in from its ends, because at trim 0 or 63 the two samplers' centres
+can lie nearly half a UI apart at the slow corners, where the closest pair would be the wrong one.
 
 .. list-table::
    :header-rows: 1
@@ -320,10 +322,10 @@ sweep at that trim gives the strobe code, midway between the two samplers' centr
      - Trim
      - Result
    * - 1
-     - 0
+     - 16
      - Gap between the closest pair's centres
    * - 2
-     - 15
+     - 48
      - Gap again, then the trim where the line crosses zero
    * - 3
      - the solved trim
@@ -404,7 +406,7 @@ Synthesis
 
 ``make synth`` reads the RTL with Yosys (``read_slang``), synthesises it, fails on any latch, and maps it to
 the kit's slow (SS) RVT libraries with the flow's don't-use cells left out. The netlist and the cell
-report go to ``build/synth/``. The last run gave 7,885 cells, 1,326 of them flip-flops, in about 20 s.
+report go to ``build/synth/``. The last run gave 7,987 cells, 1,342 of them flip-flops, in about 20 s.
 
 Testbench
 ---------
@@ -428,12 +430,13 @@ or that arrives with no request outstanding.
 The bench trains over 20 fixed skew seeds of up to ±0.5 UI a bit on the tables committed for tt, ss_hot and
 ff_cold in ``tests/cases/tables/``. Each training must end in run with every bit's worse sampler within
 0.1 UI of its eye centre, no monitor failure, and 24 words in which all eight lanes carry the same PRBS7
-bits. It then runs edge cases on tables that it writes with the model's own table writer:
+bits. It then runs edge cases on tables that it writes with the model's own table writer, with linear
+delays and a trim that moves each edge 0.5 ps a code about code 32:
 
 - eye centres at the first and the last deskew code
 - a falling eye 6 ps later and 7 ps earlier than the rising one, which the trim must take out
-- narrow eyes of 10 ps whose two samplers' windows lie 13 ps apart at trim 8, which centring must pair
-  and the trim must join
+- narrow eyes of 10 ps whose two samplers' windows lie 13 ps apart at the nominal trim 32, which
+  centring must pair and the trim must join
 - lanes whose eyes lie whole UIs apart, which the bit-slip must align
 - a bit whose eye never opens, on D5, on the reference bit, and on D3 with D5 as the reference
 - an absent strobe, which must time out with cause 1 within eight cycles of TIMEOUT
@@ -453,7 +456,7 @@ four arrays, and skews in femtoseconds, and returns the state, cause, codes, tri
 checks and a trace of every step. ``residuals()`` gives each bit's distance from its eye centre in UI.
 
 The reset test (``benches/reset.py``, bench ``reset``) holds ``rdclk`` stopped and the gate closed, asserts
-``reset_n`` at power-up and again after a run that filled the word with unknown data, and checks all 349
+``reset_n`` at power-up and again after a run that filled the word with unknown data, and checks all 351
 output bits at each point and while it reads every register address. It prints ``unknown_outputs`` and
 ``outputs_checked``. The sign-off fault ``word_sync_reset`` makes the word deserialiser's reset synchronous,
 which leaves the 128 word bits unknown and fails this test.

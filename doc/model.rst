@@ -85,9 +85,9 @@ sampler over all seeds. A training that does not reach the run state counts as a
 every bit.
 
 With the offset and the duty-cycle error at their limits, the reference bit's two samplers fire up to
-about 14 ps apart at trim 8 and further at one end of the trim, which at ss_cold is more than the bit's
-training window. Strobe centring in the logic finds each sampler's own run of passing codes and pairs the
-two closest runs, so it trains although the two windows do not overlap at that end.
+about 14 ps apart at the nominal trim, which at ss_cold is more than the bit's training window. Strobe
+centring in the logic finds each sampler's own run of passing codes and pairs the two closest runs, so it
+trains although the two windows do not overlap there.
 
 Inputs at a corner
 ------------------
@@ -106,7 +106,7 @@ function, ``lane_parts.corner_figures``.
      - ``step_responses``: far-die drivers, the long channel, terminations and D3's and the strobe's
        amplifiers and converters
    * - Pad-to-sampler delay of D3 at deskew code 64, pad-to-clock-pin delays of the strobe at code 32 and
-       trim 8, every probed node of both delay cells
+       trim 32, every probed node of both delay cells
      - ``path_delays``: far die, channel, D3's slice (its deser as its clock-pin charge) and the strobe
        slice with the lane's clock lines, each pad driven by the channel's own waveform, with the settled
        read below
@@ -114,8 +114,10 @@ function, ``lane_parts.corner_figures``.
      - ``strobe_segments`` at code 31, with the path run at code 32: each switched group's delay with its
        loads on and off
    * - Trim of the clock buffer
-     - ``trim_delays``: trims 0, 1, 2, 4, 8 under a running clock, each held four strobe periods, the rest
-       composed, trim 15 as a check that fails the run if the composition misses it by over 1 ps
+     - ``trim_delays``: trims 0, 1, 2, 4, 8, 16, 32 and 63 under a running clock, each held four strobe
+       periods, the rest composed from the single bits' weights and a term in the square of the code
+       fitted to trim 63, because each side's delay grows less than in proportion to its load; trim 42
+       as a check that fails the run if the composition misses it by over 1 ps
    * - Deskew delay at every code
      - ``decoder_selects``, ``fine_delays`` and ``select_positions``: the taps each coarse code selects,
        the fine section at every fine code, and one tap multiplexer's delay from each input position;
@@ -175,8 +177,8 @@ Outputs
    * - ``data_delay_first_ps``, ``data_delay_last_ps``, ``deskew_step_max_ps``
      - pad-to-sampler delay at deskew codes 0 and 127, and the largest step
    * - ``strobe_rise_ps``, ``strobe_fall_ps``, ``strobe_range_ps``, ``trim_range_ps``
-     - strobe path at code 32 and trim 8, its range over the codes, and the trim's range of clk's rising edge
-       against clkb's
+     - strobe path at code 32 and trim 32, its range over the codes, and the trim's range of clk's rising
+       edge against clkb's
    * - ``strobe_offset_shift_ps``, ``strobe_crosstalk_jitter_ps``
      - the strobe edge's move for 12 mV of offset, and for the neighbours' worst pull
    * - ``amplifier_gain``, ``data_pwd_ps``, ``strobe_dce_ps``, ``aperture_ps``, ``sampler_lag_ps``
@@ -190,8 +192,7 @@ Results
 The ``model`` and ``model_short`` benches trained all 20 skew seeds at every corner, in one run of ``make
 wireload-leg FACTOR=2`` at the sign-off wire loads (``runs/wireload_2.txt``, run folder
 ``build/signoff/wireload-2``). Every figure is from the model, built from schematic runs of the blocks.
-``make tables`` gave the same figures at tt, ss_hot and ff_cold, apart from the CPU time
-(``runs/model.txt``). The residual skew
+Those runs had the 4-bit ``clkbuf`` trim, and the table below is theirs. The residual skew
 meets its limit of 0.1 UI at every corner on both channels. The timing margin is an estimate that assumes
 1 ps rms jitter and 1 mV rms noise, and it meets its stretch aim of 0.2 UI at no corner of the long
 channel and at every corner of the short hop.
@@ -269,6 +270,36 @@ channel and at every corner of the short hop.
 At ss_cold the narrowest 1e-12 window at the samplers on the long channel is closed under these
 assumptions, and that corner gives the lowest margin. The short hop has no crosstalk in its channel model,
 so its strobe crosstalk jitter is zero.
+
+With the 6-bit trim, ``make tables`` ran the ``model`` bench at tt, ss_hot and ff_cold on the long channel
+(``runs/model.txt``, run folder ``build/signoff/tables``, model). Every seed trained, and the wider trim
+takes out more of the strobe's duty-cycle error and offset. At ff_cold every seed still trains the trim to
+its end code 0 (``doc/failures/clkbuf-trim-range.rst``). The trim run composed trim 42 within 0.02 to 0.09
+ps and took 16 to 18 CPU seconds. The other corners and the short hop have not been run with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``residual_skew_ui``
+     - ``timing_margin_ui``
+     - ``trim_range_ps``
+     - ``cpu_s``
+   * - tt
+     - 0.0360
+     - 0.0646
+     - 37.09
+     - 156.7
+   * - ss_hot
+     - 0.0516
+     - -0.0262
+     - 54.96
+     - 142.7
+   * - ff_cold
+     - 0.0506
+     - -0.1166
+     - 23.03
+     - 132.2
 
 Using it from the lane
 ----------------------

@@ -5,7 +5,7 @@ low-swing differential data bits and a strobe run at 12.8 Gb/s each across a sho
 10 cm, 100 Ω flex line. The far die drives them with slew-controlled current-mode drivers that have no
 source termination. This die terminates each pair, amplifies it, samples it on both edges of the 6.4 GHz
 strobe, and deserialises each bit to 8 bits at 1.6 GHz in transistors. The strobe has its own delay line
-`sdly`, apart from the data bits' `dly`, and `clkbuf` carries a 4-bit trim of its clk edge against its
+`sdly`, apart from the data bits' `dly`, and `clkbuf` carries a 6-bit trim of its clk edge against its
 clkb edge. The logic under `rtl/` is written in SystemVerilog. It takes the last 2:1 step to a 128-bit
 word at 800 MHz, brings the link up, centres the strobe, sets the trim and deskews each bit.
 
@@ -47,37 +47,39 @@ The datasheet in `doc/datasheet.rst` has the figures at every corner, and `doc/m
 | bench `driver`, as above | Driver common mode | transistors | 0.349 to 0.350 V | 0.333 to 0.364 V | 0.30 to 0.40 V |
 | bench `driver_cm` at every corner (`runs/wireload_2.txt`, `build/signoff/wireload-2`), bench load and both terminated channels | Common-mode loop phase margin and overshoot | transistors | at least 65.1 deg, at most 13.38 % | 60.6 deg (ff_cold), 22.19 % (ss_hot) | at least 45 deg, at most 30 % |
 | `make crossed`, benches `driver` and `driver_cm` (`runs/crossed.txt`), at the first estimate of the wire loads | Driver at the four crossings | transistors | | fast edge 19.87 ps, margin 57.1 deg, overshoot 22.05 % | as above |
-| bench `capture` at every corner (`runs/wireload_2.txt`, `build/signoff/wireload-2`), 128 PRBS7 bits compared a corner | Errors through samplers and deser | transistors | 0 | 0 at every corner | 0 |
-| bench `capture`, as above | Deser output change to rdclk edge; sampler clock to q | transistors | 235.4 ps; 30.7 ps | 211.5 ps; 51.1 ps (ss_hot) | |
-| bench `clocking` at every corner (`runs/wireload_2.txt`, `build/signoff/wireload-2`) | Runt pulses; divider errors | transistors | 0; 0 | 0; 0 at every corner | 0 |
-| bench `clocking`, as above | Clock skew; duty-cycle error, worst of sampling intervals and high phases | transistors | 1.78 ps; 2.49 ps | 3.33 ps; 3.61 ps (ss_hot) | |
+| bench `capture` at every corner (`runs/trim.txt`, `build/signoff/trim-capture`), 128 PRBS7 bits compared a corner | Errors through samplers and deser | transistors | 0 | 0 at every corner | 0 |
+| bench `capture`, as above | Deser output change to rdclk edge; sampler clock to q | transistors | 237.3 ps; 30.1 ps | 211.1 ps; 50.6 ps (ss_hot) | |
+| bench `clocking` at every corner (`runs/trim.txt`, `build/signoff/trim-clocking`) | Runt pulses; divider errors | transistors | 0; 0 | 0; 0 at every corner | 0 |
+| bench `clocking`, as above | Clock skew; duty-cycle error, worst of sampling intervals and high phases | transistors | 0.18 ps; 0.65 ps | 0.32 ps (ss_cold); 0.86 ps (ff_cold) | |
 | bench `rxfe` at every corner, at the first estimate of the wire loads | Gain; bandwidth, worst over three input common modes | transistors | 17.0 dB; 17.4 GHz | 14.6 dB (ss_cold); 14.3 GHz (ff_hot) | |
 | bench `offset` at tt (`runs/wireload_2.txt`, `build/signoff/wireload-2`), worst of ten seeds | Offset of the data and the strobe receivers | transistors | 5.91 mV and 5.83 mV | run at tt only | at most 12 mV |
 | bench `deskew` at every corner (`runs/wireload_2.txt`, `build/signoff/wireload-2`), `dly` over all 128 codes | Largest step; smallest step | transistors | 3.70 ps; 1.51 ps | 4.34 ps (ff_hot), 3.40 ps at ss_hot; 0.84 ps (ff_cold) | at most 5 ps, and 4.5 ps at the slow corners by design; at least 0 |
 | bench `deskew`, as above | Range | transistors | 249.9 ps | 175.1 ps (ff_cold) | at least 80 ps, and 156 ps at the fast corners by design |
 | bench `deskew`, as above | Slowest 20-80 % stage edge of `dly` | transistors | 13.1 ps | 19.0 ps (ss_hot) | at most 20 ps |
 | bench `deskew`, as above, 259 edges with 15 code steps up and 15 down across the coarse boundaries | Pulses lost, added or cut short at the `dly` outputs | transistors | 0 | 0 at every corner | 0 |
-| bench `deskew`, `sdly` part | Range; largest step; slowest stage edge | transistors | 149.1 ps; 2.69 ps; 12.5 ps | 92.0 ps (ff_cold); 3.87 ps (ss_hot); 19.2 ps (ss_hot) | at least 86 ps at the fast corners; at most 4.5 ps at the slow; at most 25 ps |
-| bench `deskew`, `clkbuf` trim part | Span of the rising clk edge against the rising clkb edge, from code 8; largest step | transistors | -5.69 to +4.99 ps; 0.76 ps | -8.30 to +7.40 ps; 1.14 ps (ss_hot) | about 8 ps each way and at most 1.2 ps at the slow corners |
-| bench `mismatch` at tt, ss_hot and ss_cold (`runs/wireload_2.txt`, `build/signoff/wireload-2`), worst of ten seeds | Data pulse-width distortion through `dly` at code 127 | transistors | 2.77 ps | 4.63 ps (ss_hot) | at most 6 ps |
-| bench `mismatch`, as above | Strobe duty-cycle error at the sampler clock pins | transistors | 1.81 ps | 3.50 ps (ss_hot) | at most 5 ps |
-| bench `mismatch`, as above, with no mismatch | Data pulse-width distortion; strobe duty-cycle error | transistors | 0.02 ps; 0.15 ps | 0.38 ps; 0.25 ps (ss_hot) | at most 2 ps each |
+| bench `deskew`, `sdly` part (`runs/trim.txt`, `build/signoff/trim-deskew`) | Range; largest step; slowest stage edge | transistors | 149.1 ps; 2.64 ps; 12.5 ps | 92.1 ps (ff_cold); 3.93 ps (ss_hot); 19.2 ps (ss_hot) | at least 86 ps at the fast corners; at most 4.5 ps at the slow; at most 25 ps |
+| bench `deskew`, `clkbuf` trim part (`runs/trim.txt`, `build/signoff/trim-deskew`), all 64 codes | Span of the rising clk edge against the rising clkb edge, each way from code 32; largest step | transistors | 18.93 and 18.32 ps; 0.63 ps | 11.72 and 11.35 ps (ff_cold); 1.01 ps (ss_hot) | at least 10 ps each way at every corner; at most 1.2 ps at the slow corners |
+| bench `mismatch` at tt, ss_hot and ss_cold (`runs/trim.txt`, `build/signoff/trim-mismatch`), worst of ten seeds | Data pulse-width distortion through `dly` at code 127 | transistors | 2.77 ps | 4.63 ps (ss_hot) | at most 6 ps |
+| bench `mismatch`, as above | Strobe duty-cycle error at the sampler clock pins | transistors | 2.21 ps | 4.48 ps (ss_hot) | at most 5 ps |
+| bench `mismatch`, as above, with no mismatch | Data pulse-width distortion; strobe duty-cycle error | transistors | 0.02 ps; 0.06 ps | 0.38 ps; 0.27 ps (ss_hot) | at most 2 ps each |
 | bench `model` at every corner (`runs/wireload_2.txt`, `build/signoff/wireload-2`), 20 seeds of ±0.5 UI skew a corner | Residual skew after the logic's training | model from transistor runs, with the RTL in Icarus | 0.0745 UI | 0.0925 UI (ff_cold) | at most 0.1 UI |
 | bench `model`, as above | Timing margin at 1e-12, an estimate assuming 1 ps rms jitter, 1 mV rms noise, and offset, pulse-width distortion and duty-cycle error at their limits | model | -0.014 UI | -0.442 UI (ss_cold), missed | at least 0.2 UI (stretch) |
 | bench `model_short` at every corner (`runs/wireload_2.txt`, `build/signoff/wireload-2`), short hop at slew code 1, 20 seeds of ±0.5 UI skew a corner | Residual skew after the logic's training | model from transistor runs, with the RTL in Icarus | 0.0570 UI | 0.0622 UI (ff_hot) | at most 0.1 UI |
-| bench `logic` (`build/signoff/s3-logic`) on the tables that `make tables` wrote at the sign-off loads | Failed cases: 60 trainings on the tables of tt, ss_hot and ff_cold and 15 edge cases | logic | 0 of 75 | run once, with no corner | 0 |
-| bench `reset` | Unknown outputs after reset, of 349 checked | logic | 0 | | 0 |
-| `make synth` | Cells; flip-flops; latches | logic, Yosys on the ASAP7 slow libraries | 7,885; 1,326; 0 | | no latch |
+| bench `logic` (`runs/trim.txt`, `build/signoff/trim-logic`) on the tables that `make tables` wrote with the 6-bit trim | Failed cases: 60 trainings on the tables of tt, ss_hot and ff_cold and 15 edge cases | logic | 0 of 75 | run once, with no corner | 0 |
+| bench `reset` (`runs/trim.txt`, `build/signoff/trim-reset`) | Unknown outputs after reset, of 351 checked | logic | 0 | | 0 |
+| `make synth` | Cells; flip-flops; latches | logic, Yosys on the ASAP7 slow libraries | 7,987; 1,342; 0 | | no latch |
 
 Every wire load is signed off at twice its first estimate, 0.3 fF on each net inside a block and 10 fF on
 each 25 µm section of the six clock lines. The transistor and model rows above, except those that name
-another run, come from one run of `make wireload-leg FACTOR=2` on the present cells, which runs each bench
-at the corners that its rows name. Each lane run trains the RTL in Icarus on the model's tables of its
+another run, come from one run of `make wireload-leg FACTOR=2` on the present cells with the 4-bit `clkbuf`
+trim, which runs each bench at the corners that its rows name. The rows that name `runs/trim.txt` were run
+again with the 6-bit trim, and the lane and model rows have not been. Each lane run trains the RTL in Icarus on the model's tables of its
 corner, built from its own block runs with no skew on any bit, and then runs D3 and the strobe on
 transistors at the codes and trim that the logic found, simulating 188 bits and comparing 128. The long
 channel read no error at four corners, but at ss_hot it read 1 error in 128 bits, a lone weak 1 after four 0s that the data path lost ahead of the samplers (doc/failures/lane-lone-pulse-wire-load.rst), so the row `prbs_long` is missed at the sign-off loads. A run of 128
 bits proves no low error rate either way. A lane run took 822 to 946 CPU seconds, within its 960, and the
-deskew bench 425 to 465 and the mismatch bench 380 to 405 a corner, over the 180 of a block bench.
+deskew bench 425 to 465 and the mismatch bench 380 to 405 a corner, over the 180 of a block bench (with the
+6-bit trim, 320 to 348 and 256 to 266 in `runs/trim.txt`, of which the trim part 33 to 41).
 
 The wire-load report in `doc/wire_loads.rst` sets each transistor row's figure at the first estimate
 beside its figure at twice it, from `runs/wireload_1.txt` and `runs/wireload_2.txt`, and its plot
@@ -89,11 +91,13 @@ writes the delay and eye tables, and trains the RTL on them in Icarus over 20 sk
 reached the run state at all five corners, in 175 to 229 CPU seconds a corner, and so did every training
 of `model_short` on the short hop. The timing margin assumes, besides the jitter and noise, the receiver
 offset, pulse-width distortion and duty-cycle error at their limits. It misses the stretch aim at every
-corner of the long channel and meets it on the short hop, with 0.444 to 0.509 UI. The `logic` bench trained all 60 seeds on the tables of `make tables` and passed its 15 edge cases,
-among them two samplers' windows that lie 13 ps apart at trim 8, which centring pairs and the trim joins.
-Its run (`build/signoff/s3-logic`, 128.1 CPU seconds) was on the tables that `make tables` wrote at the
-sign-off loads (`runs/model.txt`), and left a residual skew of at most 0.0745, 0.0619 and 0.0925 UI on the
-tables of tt, ss_hot and ff_cold.
+corner of the long channel and meets it on the short hop, with 0.444 to 0.509 UI. With the 6-bit trim,
+`make tables` (`runs/model.txt`) gave a residual skew of 0.0360, 0.0516 and 0.0506 UI at tt, ss_hot and
+ff_cold, in 132 to 157 CPU seconds a corner. The `logic` bench trained all 60 seeds on those tables and
+passed its 15 edge cases, among them two samplers' windows that lie 13 ps apart at trim 32, which centring
+pairs and the trim joins (`build/signoff/trim-logic`, 62.3 CPU seconds). Its trainings end at trims 7 to
+12 at tt and 44 to 48 at ss_hot, but at the end code 0 at ff_cold, where the model asks for 12.97 ps and the
+trim reaches 11.72 ps (`doc/failures/clkbuf-trim-range.rst`).
 
 Training on the short hop (`model_short`), the two circuit faults and the wire-load report are built. Not
 built yet are the logic's OpenROAD flow and, with it, the flow's input constraints from the deser outputs,

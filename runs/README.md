@@ -4,16 +4,20 @@ Each file holds what the runs beside it printed, failures included. Transistor f
 schematic netlists on the kit's models, and the model's figures from the link model built on them.
 
 Every wire load is signed off at twice its first estimate, 0.3 fF on each net inside a block and 10 fF on
-each 25 µm section of a clock line. `wireload_2.txt` holds the current figures of every transistor row
-and of the model at every corner, and `model.txt` the current tables. The last column says which files
-describe loads or cells that are no longer current. They are kept as the record of those runs.
+each 25 µm section of a clock line. `wireload_2.txt` holds the figures of every transistor row and of the
+model at every corner with the 4-bit `clkbuf` trim. `trim.txt` holds the benches that were run again with
+the 6-bit trim (deskew, clocking, capture, mismatch, logic and reset), and `model.txt` the model at tt,
+ss_hot and ff_cold and the current tables. The lane and the other corners of the model have not been run
+with the 6-bit trim. The last column says which files describe loads or cells that are no longer current.
+They are kept as the record of those runs.
 
 `make wireloads` runs the three wire-load legs and then `python3 -m ranzel.wireloads runs/wireload_*.txt`,
 which writes `doc/wire_loads.rst` and `doc/img/wire_loads.png` from them.
 
 | File | Made by | Benches and corners | Loads and cells |
 |---|---|---|---|
-| `wireload_2.txt` | `make wireload-leg FACTOR=2`, one `signoff sim signoff/ranzel.toml` of all its benches with `-D wireload=2 --out build/signoff/wireload-2` | lane_long, lane_short, model, model_short, deskew, mismatch, driver, driver_cm, capture, clocking and offset, each bench at the corners that its rows name | Current. The sign-off wire loads and the present cells |
+| `wireload_2.txt` | `make wireload-leg FACTOR=2`, one `signoff sim signoff/ranzel.toml` of all its benches with `-D wireload=2 --out build/signoff/wireload-2` | lane_long, lane_short, model, model_short, deskew, mismatch, driver, driver_cm, capture, clocking and offset, each bench at the corners that its rows name | The sign-off wire loads and the present cells but the 4-bit `clkbuf` trim. `trim.txt` and `model.txt` hold the benches run again since |
+| `trim.txt` | `signoff sim signoff/ranzel.toml BENCH` for deskew, clocking and capture at every corner (`-j 3`), mismatch at tt, ss_hot and ss_cold, logic and reset, run folders `build/signoff/trim-BENCH`; each command heads its part | deskew, clocking, capture, mismatch, logic and reset | Current. The sign-off wire loads and the 6-bit `clkbuf` trim |
 | `wireload_1.txt` | `make wireload-leg FACTOR=1`, the same command with `-D wireload=1 --out build/signoff/wireload-1` | the same benches and corners | The first estimate of the wire loads, 0.15 fF a net and 5 fF a clock-line section, with the present cells |
 | `wireload_1.5.txt` | `make wireload-leg FACTOR=1.5 BENCHES="lane_long deskew" CORNERS=tt,ss_hot`, run folder `build/signoff/wireload-1.5` | lane_long and deskew at tt and ss_hot | One and a half times the first estimate, with the present cells |
 | `model.txt` | `make tables` | model at tt, ss_hot and ff_cold, 20 skew seeds each, whose tables went to `tests/cases/tables/` | Current. The sign-off wire loads and the present cells |
