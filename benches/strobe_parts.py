@@ -56,11 +56,10 @@ REGULAR_SPREAD = 20e-12
 READ_MARGIN = 20e-12
 
 # Trim run
-# A trim load that switches in starts from its floating level, and at doubled wire loads it takes
-# three periods to settle at ss_hot, so each trim is held for four.
+# A trim load that switches starts from the level that its plate had, and after a step of many
+# bits the delays settle within 0.05 ps only in the third period at the slow corners, so each trim
+# is held for four and read over its last two less half a UI.
 TRIM_PERIODS = 4
-# A load that switches off brings its plate up to the node through its keeper, which takes up to
-# two periods at ss_hot, so each trim is read over its last two periods less half a UI.
 TRIM_SKIP = 2
 
 

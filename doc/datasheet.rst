@@ -529,12 +529,12 @@ Run: ``signoff sim signoff/ranzel.toml deskew --corner tt,ss_hot,ss_cold,ff_cold
 build/signoff/trim-deskew`` (``runs/trim.txt``), transistors (schematic), whose ``sdly`` and trim parts
 call ``benches/strobe_parts.py``. ``sdly`` is driven by the converter through ``stbgate`` and loaded by
 ``clkbuf``. Its figures at every code are composed from runs at codes 0, 63, 42 and 21 and checked at code
-31, where they agree within 0.07 ps. The trim part steps all 64 codes, each for four strobe periods, and
+31, where they agree within 0.08 ps. The trim part steps all 64 codes, each for four strobe periods, and
 reads each code over its last two, once a load switched in or out has settled
 (``doc/failures/trim-settle-wire-load.rst``, ``doc/failures/clkbuf-trim-range.rst``). It gives the rising
 clk edge against the rising clkb edge, the two edges on which the samplers fire, from code 32. The steps
 are the largest and smallest over that figure and the mean of both edges, and the last column gives the
-span of the mean of both edges. The trim part took 55 to 68 CPU seconds and ``sdly`` 18 to 21 of each
+span of the mean of both edges. The trim part took 33 to 41 CPU seconds and ``sdly`` 14 to 16 of each
 corner's run.
 
 .. list-table::
@@ -552,61 +552,61 @@ corner's run.
      - Trim span, mean of both edges (ps)
    * - tt
      - 149.1
-     - 2.69
-     - 2.03
+     - 2.64
+     - 1.98
      - 12.5
-     - 19.66
-     - 19.20
-     - 0.70
-     - 0.48
-     - 38.41
+     - 18.93
+     - 18.32
+     - 0.63
+     - 0.55
+     - 36.99
    * - ss_hot
      - 236.1
-     - 3.87
-     - 2.88
+     - 3.93
+     - 2.83
      - 19.2
-     - 27.34
-     - 26.95
-     - 1.03
-     - 0.56
-     - 55.34
+     - 28.05
+     - 26.97
+     - 1.01
+     - 0.80
+     - 57.08
    * - ss_cold
      - 210.7
-     - 3.58
-     - 3.07
+     - 3.55
+     - 3.04
      - 15.4
-     - 27.59
-     - 27.06
-     - 1.02
-     - 0.62
-     - 54.50
+     - 27.37
+     - 26.45
+     - 0.95
+     - 0.83
+     - 53.93
    * - ff_cold
-     - 92.0
-     - 1.79
-     - 1.23
+     - 92.1
+     - 1.76
+     - 1.20
      - 8.6
-     - 12.08
-     - 11.80
-     - 0.45
-     - 0.28
-     - 23.42
+     - 11.72
+     - 11.35
+     - 0.40
+     - 0.33
+     - 22.48
    * - ff_hot
      - 104.7
      - 1.79
      - 1.33
      - 10.3
-     - 13.14
-     - 12.80
-     - 0.52
-     - 0.34
-     - 25.60
+     - 12.84
+     - 12.43
+     - 0.44
+     - 0.35
+     - 24.92
 
 The plan asks for an ``sdly`` range of at least 86 ps at the fast corners, a step of at most 4.5 ps and a
 stage edge of at most 25 ps at the slow corners, and a trim of at least 10 ps each way about its nominal
 code at every corner in steps of at most 1.2 ps at the slow corners. ``sdly`` meets them at every corner,
-and the ``sdly_edge`` row (at most 25 ps) is met with 19.2 ps at ss_hot. The trim reaches 11.80 ps or more
+and the ``sdly_edge`` row (at most 25 ps) is met with 19.2 ps at ss_hot. The trim reaches 11.35 ps or more
 each way at every corner, held by the rows trim_span_early and trim_span_late (at least 10 ps), and its
-largest step at the slow corners is 1.03 ps, held by the row trim_step (at most 1.2 ps at ss_hot and
+largest step at the slow corners is 1.01 ps, held by the row trim_step (at most 1.2 ps at ss_hot and
 ss_cold). It is monotonic at every corner. The 4-bit trim that it replaces moved the rising edges by only
 3.14 to 3.60 ps each way at ff_cold (``runs/wireload_2.txt``), and training on the model's tables left it
 at an end code (``doc/failures/clkbuf-trim-range.rst``). Each bit's load is spread over the outputs of
@@ -620,10 +620,11 @@ sign-off wire loads, because the wire on an element's plate does not scale with 
 
 The strobe's duty-cycle error is the largest error of the sampling intervals at the sampler clock pins,
 rising clk to rising clkb and back, through ``c2c``, ``stbgate``, ``sdly`` at code 63 and ``clkbuf`` at trim
-8. The ``mismatch`` bench gives it with no mismatch and worst of ten fixed seeds at tt, ss_hot and ss_cold
-(``runs/wireload_2.txt``, transistors, schematic), with threshold mismatch on the 214 transistors of the
-strobe path at 15 mV times the square root of 2/nfin. The fast corners are not run. The budgets are 2 ps
-with no mismatch and 5 ps worst of ten seeds.
+32. The ``mismatch`` bench gives it with no mismatch and worst of ten fixed seeds at tt, ss_hot and ss_cold
+(``signoff sim signoff/ranzel.toml mismatch --corner tt,ss_hot,ss_cold -j 3 --out build/signoff/trim-mismatch``,
+``runs/trim.txt``, transistors, schematic), with threshold mismatch on the 213 transistors of the strobe
+path at 15 mV times the square root of 2/nfin. The fast corners are not run. The budgets are 2 ps with no
+mismatch and 5 ps worst of ten seeds.
 
 .. list-table::
    :header-rows: 1
@@ -633,17 +634,17 @@ with no mismatch and 5 ps worst of ten seeds.
      - Duty-cycle error, worst of ten seeds (ps)
      - High phase of clk against half a period, no mismatch (ps)
    * - tt
-     - 0.15
-     - 1.81 (seed 6)
-     - -1.60
+     - 0.06
+     - 2.21 (seed 6)
+     - +0.21
    * - ss_hot
-     - 0.25
-     - 3.50 (seed 6)
-     - -2.92
+     - 0.27
+     - 4.48 (seed 6)
+     - +0.83
    * - ss_cold
      - 0.14
-     - 2.67 (seed 6)
-     - -2.13
+     - 3.43 (seed 6)
+     - +0.31
    * - ff_cold
      - not run
      - not run
@@ -653,9 +654,11 @@ with no mismatch and 5 ps worst of ten seeds.
      - not run
      - not run
 
-Both budgets are met where they were run. The samplers fire on the rising edges alone, so the high phase,
-up to 2.92 ps short of half a period at ss_hot, does not enter the sampling intervals. It does enter the
-``clocking`` bench's duty figure below.
+Both budgets are met where they were run. With the 4-bit trim the worst seeds read 1.81, 3.50 and 2.67 ps
+(``runs/wireload_2.txt``), so the 6-bit trim takes most of the margin at ss_hot. Scratch runs of the same
+path over 30 seeds at ss_hot give 2.32 ps rms against 2.23 ps for the 4-bit cell
+(``doc/failures/clkbuf-trim-range.rst``). The samplers fire on the rising edges alone, so the high phase
+does not enter the sampling intervals. It does enter the ``clocking`` bench's duty figure below.
 
 The sampling intervals repeat over two strobe periods, so each run now reads the two periods that begin a
 period after its own regular train of edges reached the pins, four whole intervals, and stops there
@@ -666,11 +669,13 @@ ss_hot and ss_cold, within 0.03 ps of the table.
 Strobe clocking and capture
 ---------------------------
 
-Run: benches ``capture`` and ``clocking`` at every corner (``runs/wireload_2.txt``, run folder
-``build/signoff/wireload-2``), transistors (schematic), with the deser's odd-bit latch and the clock
-drivers of the sign-off wire loads. ``capture`` runs 128 PRBS7 bits at 12.8 Gb/s through two samplers and
-``deser``, clocked through ``clkbuf``, the clock lines and ``clkdiv``, and found no error at any corner in
-94 to 143 CPU seconds a corner.
+Run: ``signoff sim signoff/ranzel.toml capture --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 3 --out
+build/signoff/trim-capture`` and the same for ``clocking`` into ``build/signoff/trim-clocking``
+(``runs/trim.txt``), transistors (schematic), with the 6-bit ``clkbuf`` at its nominal code 32, the deser's
+odd-bit latch and the clock drivers of the sign-off wire loads. ``capture`` runs 128 PRBS7 bits at 12.8
+Gb/s through two samplers and ``deser``, clocked through ``clkbuf``, the clock lines and ``clkdiv``, and
+found no error at any corner in 48 to 84 CPU seconds a corner. Its clock power, the buffer, lines and
+divider, is 1.77 mW at tt against 1.51 mW with the 4-bit trim.
 
 .. list-table::
    :header-rows: 1
@@ -681,45 +686,45 @@ drivers of the sign-off wire loads. ``capture`` runs 128 PRBS7 bits at 12.8 Gb/s
      - Sampler clock to q (ps)
    * - tt
      - 0
-     - 235.4
-     - 30.7
+     - 237.3
+     - 30.1
    * - ss_hot
      - 0
-     - 211.5
-     - 51.1
+     - 211.1
+     - 50.6
    * - ss_cold
      - 0
-     - 215.8
-     - 41.8
+     - 215.5
+     - 40.5
    * - ff_cold
      - 0
-     - 257.2
-     - 23.6
+     - 255.5
+     - 21.6
    * - ff_hot
      - 0
-     - 250.5
-     - 24.7
+     - 252.1
+     - 23.8
 
 At twice the wire loads the earlier clock drivers left the clock edges slow, and ``capture`` read 26 errors
 at ss_hot and 10 at ss_cold, ``clocking`` 4 and 3 divider errors. The last stages of ``clkbuf`` were
 doubled, and the line drivers of ``clkdiv`` went from 12 to 32 n and 40 p fins behind a taper and two
 delay stages, which keep the even bit's setup at the deser's c2 flops at 50.8 ps at ss_hot
 (``doc/failures/clock-drivers-wire-load.rst``). The samplers' own nets carry twice the wire too, so a
-decision now takes up to 51.1 ps at ss_hot, against 36.7 ps at the first estimate.
+decision takes up to 50.6 ps at ss_hot, against 36.7 ps at the first estimate.
 
 With the earlier odd-bit flop and the widened ``clkbuf``, at the first estimate of the wire loads,
 ``capture`` read 5 errors in 128 bits at ss_hot, all on odd bits, because the flop had too little setup
 time for the falling-edge sampler's latest outputs. The latch lets a late bit through while clk is high
-and closes before the next one arrives. Its smallest margins are 91.6 ps from input change to close at
-ss_hot with trim 0 and 23.7 ps from close to the next input change at ff_cold with trim 15
-(``doc/failures/deser-odd-retime-setup.rst``).
+and closes before the next one arrives. Its smallest margins were 91.6 ps from input change to close at
+ss_hot with trim 0 and 23.7 ps from close to the next input change at ff_cold with trim 15 of the 4-bit
+trim (``doc/failures/deser-odd-retime-setup.rst``). END_CODES
 
 ``clocking`` opens the gate with the divider reset held and releases it 17 strobe cycles later, and took
-69 to 79 CPU seconds a corner. At every corner there were no runt pulses and no divider errors, and alive
+35 to 41 CPU seconds a corner. At every corner there were no runt pulses and no divider errors, and alive
 divided the ungated strobe by 64. The duty-cycle figure is the worst of the sampling intervals and the
-high phases, 3.61 ps at ss_hot. The high phase of clk at the pins is 2.92 ps short of half a period at
-ss_hot, while the sampling intervals stay within 0.25 ps of it (``mismatch`` bench, no mismatch). No row
-of the specification holds the high phase.
+high phases, at most 0.86 ps (ff_cold). With the 4-bit trim it reached 3.61 ps at ss_hot, where the high
+phase of clk was 2.92 ps short of half a period. The 6-bit ``clkbuf`` brings the
+clock skew from 3.33 to 0.20 ps there. No row of the specification holds the high phase.
 
 .. list-table::
    :header-rows: 1
@@ -728,20 +733,20 @@ of the specification holds the high phase.
      - Clock skew (ps)
      - Clock duty error (ps)
    * - tt
-     - 1.78
-     - 2.49
+     - 0.18
+     - 0.65
    * - ss_hot
-     - 3.33
-     - 3.61
+     - 0.20
+     - 0.48
    * - ss_cold
-     - 2.54
-     - 3.01
+     - 0.32
+     - 0.55
    * - ff_cold
-     - 1.28
-     - 1.94
+     - 0.30
+     - 0.86
    * - ff_hot
-     - 1.27
-     - 1.92
+     - 0.24
+     - 0.54
 
 At the four crossings of ``make crossed``, at the first estimate of the wire loads and with the earlier
 clock drivers (run folders ``build/signoff/crossed-capture`` and ``build/signoff/crossed-clocking``,
@@ -760,7 +765,8 @@ as transistors at D3's trained deskew code and at the trained strobe code and tr
 predriver through the channel's ladder to the deser outputs. D2 and D4 are current-mode bench sources with
 their own PRBS7 on the coupled line, and the other seven bits load every clock line with their clock-pin
 charge, measured at the same corner. The drivers run at slew code 0 on the long channel and at code 1 on
-the short hop.
+the short hop. These runs used the 4-bit ``clkbuf`` trim (trims 0 to 15, nominal 8). The lane has not been
+run with the 6-bit trim.
 
 Each run simulates 188 bits and compares 128 of them after the bring-up, which takes the first 60. That
 shows the lane working but proves no low error rate. All six runs were one run of ``make wireload-leg
@@ -1099,15 +1105,17 @@ Logic
 -----
 
 The logic is synthesisable SystemVerilog under ``rtl/``, with ``ranzel_logic`` as its top, and its guide is
-``doc/logic.rst``. ``make synth`` maps it with Yosys onto the kit's slow RVT libraries in 7,885 cells, 1,326
+``doc/logic.rst``. ``make synth`` maps it with Yosys onto the kit's slow RVT libraries in 7,987 cells, 1,342
 of them flip-flops, with no latch. The ``logic`` bench runs 75 cases in Icarus around a behavioural front
-end (logic, not transistors, run folder ``build/signoff/s3-logic``, 128.1 CPU seconds), and none fails.
-Its 60 trainings, 20 skew seeds on each of the tables that ``make tables`` wrote from the model at tt,
-ss_hot and ff_cold at the sign-off wire loads (``runs/model.txt``), leave a residual skew of at most
-0.0745, 0.0619 and 0.0925 UI. Its 15 edge cases, on
-tables written with the model's functions, include two samplers' windows 10 ps wide and 13 ps apart at trim
-8, which strobe centring pairs and the trim brings to 1.0 ps apart. The ``reset`` bench finds no unknown
-output among 349 checked after reset.
+end (logic, not transistors, ``signoff sim signoff/ranzel.toml logic --out build/signoff/trim-logic``,
+``runs/trim.txt``, 62.3 CPU seconds), and none fails. Its 60 trainings, 20 skew seeds on each of the tables
+that ``make tables`` wrote from the model at tt, ss_hot and ff_cold with the 6-bit trim at the sign-off
+wire loads (``runs/model.txt``), leave a residual skew of at most 0.0360, 0.0516 and 0.0506 UI. They train
+the trim to 7 to 12 at tt and 44 to 48 at ss_hot, and to its end code 0 at ff_cold, where the model's
+duty-cycle error and offset at their limits ask for more than the trim reaches
+(``doc/failures/clkbuf-trim-range.rst``). Its 15 edge cases, on tables written with the model's functions,
+include two samplers' windows 10 ps wide and 13 ps apart at trim 32, which strobe centring pairs and the
+trim brings together at trim 19. The ``reset`` bench finds no unknown output among 351 checked after reset.
 
 Logic ports
 ~~~~~~~~~~~

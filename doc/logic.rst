@@ -406,7 +406,7 @@ Synthesis
 
 ``make synth`` reads the RTL with Yosys (``read_slang``), synthesises it, fails on any latch, and maps it to
 the kit's slow (SS) RVT libraries with the flow's don't-use cells left out. The netlist and the cell
-report go to ``build/synth/``. The last run gave 7,976 cells, 1,342 of them flip-flops, in about 20 s.
+report go to ``build/synth/``. The last run gave 7,987 cells, 1,342 of them flip-flops, in about 20 s.
 
 Testbench
 ---------

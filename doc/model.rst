@@ -192,8 +192,7 @@ Results
 The ``model`` and ``model_short`` benches trained all 20 skew seeds at every corner, in one run of ``make
 wireload-leg FACTOR=2`` at the sign-off wire loads (``runs/wireload_2.txt``, run folder
 ``build/signoff/wireload-2``). Every figure is from the model, built from schematic runs of the blocks.
-``make tables`` gave the same figures at tt, ss_hot and ff_cold, apart from the CPU time
-(``runs/model.txt``). The residual skew
+Those runs had the 4-bit ``clkbuf`` trim, and the table below is theirs. The residual skew
 meets its limit of 0.1 UI at every corner on both channels. The timing margin is an estimate that assumes
 1 ps rms jitter and 1 mV rms noise, and it meets its stretch aim of 0.2 UI at no corner of the long
 channel and at every corner of the short hop.
@@ -271,6 +270,37 @@ channel and at every corner of the short hop.
 At ss_cold the narrowest 1e-12 window at the samplers on the long channel is closed under these
 assumptions, and that corner gives the lowest margin. The short hop has no crosstalk in its channel model,
 so its strobe crosstalk jitter is zero.
+
+With the 6-bit trim and the rebuilt output latch of ``dly``, ``make tables`` ran the ``model`` bench at tt,
+ss_hot and ff_cold on the long channel
+(``runs/model.txt``, run folder ``build/signoff/tables``, model). Every seed trained, and the wider trim
+takes out more of the strobe's duty-cycle error and offset. At ff_cold every seed still trains the trim to
+its end code 0 (``doc/failures/clkbuf-trim-range.rst``). The trim run composed trim 42 within 0.02 to 0.09
+ps and took 16 to 18 CPU seconds. The other corners and the short hop have not been run with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``residual_skew_ui``
+     - ``timing_margin_ui``
+     - ``trim_range_ps``
+     - ``cpu_s``
+   * - tt
+     - 0.0328
+     - 0.0667
+     - 37.09
+     - 133.3
+   * - ss_hot
+     - 0.0474
+     - -0.0166
+     - 54.96
+     - 142.7
+   * - ff_cold
+     - 0.0552
+     - -0.1292
+     - 23.03
+     - 126.4
 
 Using it from the lane
 ----------------------
