@@ -908,8 +908,8 @@ def strobe_segments(corner, folder, code, stop=0.65e-9):
     deck = "\n".join([
         header(corner),
         "Vdd vdd 0 {vdd}",
-        wave_source("sp", "src_p", points),
-        wave_source("sn", "src_n", [(t, vdd - v) for t, v in points]),
+        f"Vsp src_p 0 {prbs.pwl_text(points)}",
+        f"Vsn src_n 0 {prbs.pwl_text([(t, vdd - v) for t, v in points])}",
         "Xsp src_p ip vdd 0 bench_buffer second=16",
         "Xsn src_n in vdd 0 bench_buffer second=16",
         f"Xsd {cell_nets} sdly",
