@@ -495,7 +495,15 @@ bias under mismatch, the termination-off mode and the logic's flow), and each sa
        selections must agree only across a code step, through hold lines from c3 that turn off within
        three gate delays and on once the moving selection has let go of its old tap
        (``doc/failures/lane-lone-pulse-wire-load.rst``, ``doc/failures/dly-lone-pulse-latch.rst``).
-     - {{DR24}}
+     - ``lane_long`` reads no error in 128 bits at ss_hot and ss_cold with the rebuilt cell
+       (``build/signoff/dly-lane``, ``build/signoff/dly-lane-ss_cold``, schematic) and at every corner
+       in the CI run (``runs/ci.txt``). The ``deskew`` bench sends lone 1s and 0s of 50 down to 30 ps at
+       codes 0, 10, 63, 64 and 127 (row dly_min_pulse, at most 35 ps): 33.0 ps at tt and 30.0 ps at the
+       fast corners pass, but at ss_hot only 46.0 ps and at ss_cold 42.0 ps do
+       (``build/signoff/int-deskew``, schematic), because the chains' loaded stages narrow a lone pulse
+       before the taps. The row stands in ``signoff/pending`` with four recorded attempts. Every other
+       ``dly`` row is met there, and the data pulse-width distortion is at most 5.89 ps (ss_hot, row
+       data_pwd, ``build/signoff/int2-mismatch``).
    * - DR25
      - moderate
      - On the committed model tables, training ended with the clkbuf trim at an end code in every skew
@@ -504,7 +512,13 @@ bias under mismatch, the termination-off mode and the logic's flow), and each sa
      - A 6-bit trim, t0 to t5 about code 32, because a 4-bit trim has only seven steps above its
        nominal code and 7 × 1.2 ps falls short of 10 ps. Each bit's loads are spread over the outputs of
        the first three stages, and the last stage is wider (``doc/failures/clkbuf-trim-range.rst``).
-     - {{DR25}}
+     - The ``deskew`` bench's trim part moves the rising clk edge at least 11.72 and 11.35 ps each way
+       from code 32 at ff_cold, in steps of at most 1.01 ps at ss_hot (rows trim_span_early,
+       trim_span_late and trim_step, ``runs/trim.txt``, schematic). On the tables of ``make tables``
+       (``runs/model.txt``) the model's residual skew is 0.0328, 0.0474 and 0.0552 UI at tt, ss_hot and
+       ff_cold, and training ends at trims 10 to 12 and 43 to 48 at tt and ss_hot, but at trim 0 in
+       every seed at ff_cold (``build/signoff/int2-logic``, logic), where the centres lie 12.97 ps apart
+       (trim-ff-cold-end-code in ``signoff/pending``).
    * - DR26
      - serious
      - The driver's 2.5 mA tail comes through three mirror hops of small devices, and over 20 mismatch
@@ -541,4 +555,10 @@ bias under mismatch, the termination-off mode and the logic's flow), and each sa
        machine.
      - A shorter lane bring-up and block runs, the ``deskew`` and ``mismatch`` benches cut to the edges
        they measure, and ``.ci/run`` printing the CPU time of its sign-off run and of the whole run.
-     - {{DR30}}
+     - The ``.ci/run`` of commit 132f3b3 on a clean clone with an empty HOME took about 29 minutes on 8
+       cores, 132.7 CPU minutes in its sign-off run and 135.0 in all, both printed by ``.ci/run``
+       (``runs/ci.txt``). Its lane runs took 490 to 513 CPU s with 170 bits simulated and 128 compared,
+       ``model`` and ``model_short`` 100 to 141 s, ``mismatch`` 144 to 153 s and ``deskew`` 321 to 359 s,
+       the last over its 180 s (deskew-bench-time in ``signoff/pending``), and the faults check 384 s of
+       wall time. Those figures were taken with eight runs at once, and a run alone on the machine
+       took about two thirds of its CPU time in CI before these changes.

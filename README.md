@@ -33,14 +33,14 @@ The datasheet in `doc/datasheet.rst` has the figures at every corner, and `doc/m
 
 | Run | Figure | Source | tt | Worst corner | Limit |
 |---|---|---|---|---|---|
-| bench `lane_long` at every corner (`runs/wireload_2.txt`, `build/signoff/wireload-2`), long channel, 188 bits simulated and 128 compared, codes and trim from the logic's training on the model | Bit errors, PRBS7 through pads and channel | transistors | 0 | 1 (ss_hot), missed, and 0 at the other four | 0 |
-| bench `lane_long`, as above | Bits compared | transistors | 128 of 188 simulated | 128 of 188 | at least 127 |
+| bench `lane_long` at every corner (`runs/ci.txt`, the `.ci/run` of commit 132f3b3), long channel, 170 bits simulated and 128 compared, codes and trim from the logic's training on the model | Bit errors, PRBS7 through pads and channel | transistors | 0 | 0 at every corner | 0 |
+| bench `lane_long`, as above | Bits compared | transistors | 128 of 170 simulated | 128 of 170 | at least 127 |
 | bench `lane_long`, as above | Eye at the receiver pads | transistors | 86.4 mVppd, 0.714 UI | 66.2 mVppd (ss_cold), 0.652 UI (ss_hot) | at least 50 mVppd and 0.55 UI at the slow corners |
-| bench `lane_long`, as above | Eye height at the pads, model against transistors over the same bits | model and transistors | 1.56 % | 6.76 % (ff_cold) | at most 20 % |
-| bench `lane_long`, as above | Energy per data bit, strobe path shared over eight bits | transistors | 0.294 pJ/bit | 0.351 pJ/bit (ff_hot) | at most 0.6 pJ/bit at tt |
-| bench `lane_long`, as above | Latency, with the last deskew code and the largest bit-slip | transistors, with the logic's cycles from the RTL | 3.348 ns | 3.532 ns (ss_hot) | at most 5 ns |
-| bench `lane_long`, as above | Sampling phase of D3, measured less predicted by the model | model and transistors | -0.75 ps | -1.26 ps (ss_cold) | within 3 ps (timing budget) |
-| bench `lane_short` at tt (`runs/wireload_2.txt`, `build/signoff/wireload-2`), short hop, 188 bits simulated and 128 compared | Bit errors; bits compared; eye at the pads; model agreement | transistors | 0; 128; 225.0 mVppd, 0.713 UI; 0.50 % | run at tt only | 0 errors over at least 127 bits at tt |
+| bench `lane_long`, as above | Eye height at the pads, model against transistors over the same bits | model and transistors | 1.56 % | 6.77 % (ff_cold) | at most 20 % |
+| bench `lane_long`, as above | Energy per data bit, strobe path shared over eight bits | transistors | 0.308 pJ/bit | 0.373 pJ/bit (ff_hot) | at most 0.6 pJ/bit at tt |
+| bench `lane_long`, as above | Latency, with the last deskew code and the largest bit-slip | transistors, with the logic's cycles from the RTL | 3.341 ns | 3.520 ns (ss_hot) | at most 5 ns |
+| bench `lane_long`, as above | Sampling phase of D3, measured less predicted by the model | model and transistors | -0.85 ps | -1.40 ps (ff_cold) | within 3 ps (timing budget) |
+| bench `lane_short` at tt (`runs/ci.txt`, the `.ci/run` of commit 132f3b3), short hop, 170 bits simulated and 128 compared | Bit errors; bits compared; eye at the pads; model agreement | transistors | 0; 128; 225.0 mVppd, 0.713 UI; 0.49 % | run at tt only | 0 errors over at least 127 bits at tt |
 | bench `driver` at every corner (`runs/wireload_2.txt`, `build/signoff/wireload-2`) | Driver edge at the fastest code | transistors | 14.60 ps | 19.97 ps (ss_hot) | at most 22 ps |
 | bench `driver`, as above | Driver edge at the slowest code | transistors | 84.07 ps | 41.52 ps (ff_cold) | at least 35 ps |
 | bench `driver`, as above | Driver swing into 100 Ω | transistors | 245.1 to 246.2 mVppd | 218.7 to 284.7 mVppd | 200 to 300 mVppd |
@@ -53,37 +53,39 @@ The datasheet in `doc/datasheet.rst` has the figures at every corner, and `doc/m
 | bench `clocking`, as above | Clock skew; duty-cycle error, worst of sampling intervals and high phases | transistors | 0.18 ps; 0.65 ps | 0.32 ps (ss_cold); 0.86 ps (ff_cold) | |
 | bench `rxfe` at every corner, at the first estimate of the wire loads | Gain; bandwidth, worst over three input common modes | transistors | 17.0 dB; 17.4 GHz | 14.6 dB (ss_cold); 14.3 GHz (ff_hot) | |
 | bench `offset` at tt (`runs/wireload_2.txt`, `build/signoff/wireload-2`), worst of ten seeds | Offset of the data and the strobe receivers | transistors | 5.91 mV and 5.83 mV | run at tt only | at most 12 mV |
-| bench `deskew` at every corner (`signoff sim signoff/ranzel.toml deskew --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --out build/signoff/dly-deskew`), `dly` over all 128 codes | Largest step; smallest step | transistors | 3.70 ps; 1.49 ps | 4.37 ps (ff_hot), 3.38 ps at ss_hot; 0.83 ps (ff_cold) | at most 5 ps, and 4.5 ps at the slow corners by design; at least 0 |
-| bench `deskew`, as above | Range | transistors | 249.7 ps | 175.0 ps (ff_cold) | at least 80 ps, and 156 ps at the fast corners by design |
-| bench `deskew`, as above | Slowest 20-80 % stage edge of `dly` | transistors | 13.0 ps | 18.1 ps (ss_hot) | at most 20 ps |
+| bench `deskew` at every corner (`runs/ci.txt`, the `.ci/run` of commit 132f3b3), `dly` over all 128 codes | Largest step; smallest step | transistors | 3.68 ps; 1.52 ps | 4.35 ps (ff_hot), 3.44 ps at ss_hot; 0.86 ps (ff_cold) | at most 5 ps, and 4.5 ps at the slow corners by design; at least 0 |
+| bench `deskew`, as above | Range | transistors | 249.7 ps | 174.9 ps (ff_cold) | at least 80 ps, and 156 ps at the fast corners by design |
+| bench `deskew`, as above | Slowest 20-80 % stage edge of `dly` | transistors | 13.0 ps | 18.0 ps (ss_hot) | at most 20 ps |
 | bench `deskew`, as above, 259 edges with 15 code steps up and 15 down across the coarse boundaries | Pulses lost, added or cut short at the `dly` outputs | transistors | 0 | 0 at every corner | 0 |
 | bench `deskew`, as above, lone 1s and 0s of 50 down to 30 ps from `c2c` at codes 0, 10, 63, 64 and 127 | Narrowest pulse that leaves `dly` whole at every code, with every wider one | transistors | 33.0 ps | 46.0 ps (ss_hot), 42.0 ps at ss_cold | at most 35 ps (missed at the slow corners) |
 | bench `deskew`, `sdly` part (`runs/trim.txt`, `build/signoff/trim-deskew`) | Range; largest step; slowest stage edge | transistors | 149.1 ps; 2.64 ps; 12.5 ps | 92.1 ps (ff_cold); 3.93 ps (ss_hot); 19.2 ps (ss_hot) | at least 86 ps at the fast corners; at most 4.5 ps at the slow; at most 25 ps |
 | bench `deskew`, `clkbuf` trim part (`runs/trim.txt`, `build/signoff/trim-deskew`), all 64 codes | Span of the rising clk edge against the rising clkb edge, each way from code 32; largest step | transistors | 18.93 and 18.32 ps; 0.63 ps | 11.72 and 11.35 ps (ff_cold); 1.01 ps (ss_hot) | at least 10 ps each way at every corner; at most 1.2 ps at the slow corners |
-| bench `mismatch` at tt, ss_hot and ss_cold (`signoff sim signoff/ranzel.toml mismatch --corner tt,ss_hot,ss_cold -j 3 --out build/signoff/int2-mismatch`), worst of ten seeds | Data pulse-width distortion through `dly` at code 127 | transistors | 3.66 ps | 5.89 ps (ss_hot) | at most 6 ps |
+| bench `mismatch` at tt, ss_hot and ss_cold (`runs/ci.txt`, the `.ci/run` of commit 132f3b3), worst of ten seeds | Data pulse-width distortion through `dly` at code 127 | transistors | 3.66 ps | 5.89 ps (ss_hot) | at most 6 ps |
 | bench `mismatch`, as above | Strobe duty-cycle error at the sampler clock pins | transistors | 2.33 ps | 4.47 ps (ss_hot) | at most 5 ps |
 | bench `mismatch`, as above, with no mismatch | Data pulse-width distortion; strobe duty-cycle error | transistors | 0.07 ps; 0.12 ps | 0.27 ps; 0.26 ps (ss_hot) | at most 2 ps each |
-| bench `model` at every corner (`runs/wireload_2.txt`, `build/signoff/wireload-2`), 20 seeds of ±0.5 UI skew a corner | Residual skew after the logic's training | model from transistor runs, with the RTL in Icarus | 0.0745 UI | 0.0925 UI (ff_cold) | at most 0.1 UI |
-| bench `model`, as above | Timing margin at 1e-12, an estimate assuming 1 ps rms jitter, 1 mV rms noise, and offset, pulse-width distortion and duty-cycle error at their limits | model | -0.014 UI | -0.442 UI (ss_cold), missed | at least 0.2 UI (stretch) |
-| bench `model_short` at every corner (`runs/wireload_2.txt`, `build/signoff/wireload-2`), short hop at slew code 1, 20 seeds of ±0.5 UI skew a corner | Residual skew after the logic's training | model from transistor runs, with the RTL in Icarus | 0.0570 UI | 0.0622 UI (ff_hot) | at most 0.1 UI |
-| bench `logic` (`runs/trim.txt`, `build/signoff/trim-logic`) on the tables that `make tables` wrote with the 6-bit trim | Failed cases: 60 trainings on the tables of tt, ss_hot and ff_cold and 15 edge cases | logic | 0 of 75 | run once, with no corner | 0 |
-| bench `reset` (`runs/trim.txt`, `build/signoff/trim-reset`) | Unknown outputs after reset, of 351 checked | logic | 0 | | 0 |
+| bench `model` at every corner (`runs/ci.txt`, the `.ci/run` of commit 132f3b3), 20 seeds of ±0.5 UI skew a corner | Residual skew after the logic's training | model from transistor runs, with the RTL in Icarus | 0.0328 UI | 0.0552 UI (ff_cold) | at most 0.1 UI |
+| bench `model`, as above | Timing margin at 1e-12, an estimate assuming 1 ps rms jitter, 1 mV rms noise, and offset, pulse-width distortion and duty-cycle error at their limits | model | 0.067 UI | -0.399 UI (ss_cold), missed | at least 0.2 UI (stretch) |
+| bench `model_short` at every corner (`runs/ci.txt`, the `.ci/run` of commit 132f3b3), short hop at slew code 1, 20 seeds of ±0.5 UI skew a corner | Residual skew after the logic's training | model from transistor runs, with the RTL in Icarus | 0.0391 UI | 0.0628 UI (ss_hot) | at most 0.1 UI |
+| bench `logic` (`runs/ci.txt`) on the tables that `make tables` wrote with the 6-bit trim and the rebuilt `dly` (`runs/model.txt`) | Failed cases: 60 trainings on the tables of tt, ss_hot and ff_cold and 15 edge cases | logic | 0 of 75 | run once, with no corner | 0 |
+| bench `reset` (`runs/ci.txt`) | Unknown outputs after reset, of 351 checked | logic | 0 | | 0 |
 | `make synth` | Cells; flip-flops; latches | logic, Yosys on the ASAP7 slow libraries | 7,987; 1,342; 0 | | no latch |
 
 Every wire load is signed off at twice its first estimate, 0.3 fF on each net inside a block and 10 fF on
-each 25 µm section of the six clock lines. The transistor and model rows above, except those that name
-another run, come from one run of `make wireload-leg FACTOR=2` on the present cells with the 4-bit `clkbuf`
-trim, which runs each bench at the corners that its rows name. The rows that name `runs/trim.txt` were run
-again with the 6-bit trim, and the lane and model rows have not been. Each lane run trains the RTL in Icarus on the model's tables of its
-corner, built from its own block runs with no skew on any bit, and then runs D3 and the strobe on
-transistors at the codes and trim that the logic found, simulating 188 bits and comparing 128. The long
-channel read no error at four corners, but at ss_hot it read 1 error in 128 bits, a lone weak 1 after four 0s that the data path lost ahead of the samplers (doc/failures/lane-lone-pulse-wire-load.rst), so the row `prbs_long` was missed at the sign-off loads. With the rebuilt output latch of `dly` the
-lane reads no error at ss_hot and ss_cold (`build/signoff/dly-lane`, `build/signoff/dly-lane-ss_cold`),
-and it has not been rerun at the other corners. A run of 128 bits proves no low error rate either way. A lane run took 822 to 946 CPU seconds, within its 960, and the
-deskew bench 425 to 465 and the mismatch bench 380 to 405 a corner, over the 180 of a block bench. With
-their schedules cut since, the deskew bench took 225 to 296 and the mismatch bench 174 to 183 CPU seconds
-a corner on a machine busy with other runs, with every figure within 0.11 ps of these runs
-(`runs/bench_cpu.txt`, schematic).
+each 25 µm section of the six clock lines. The transistor and model rows above that name `runs/ci.txt`
+come from the `.ci/run` of commit 132f3b3 on a clean clone with an empty HOME, which ran every bench at
+the corners that its rows name. The driver, driver_cm and offset figures of that run equal those of
+`runs/wireload_2.txt`, and the rows that name `runs/trim.txt` are the runs of the 6-bit trim. Each lane
+run trains the RTL in Icarus on the model's tables of its corner, built from its own block runs with no
+skew on any bit, and then runs D3 and the strobe on transistors at the codes and trim that the logic
+found, simulating 170 bits and comparing 128. The long channel reads no error at any corner. Before the
+output latch of `dly` was rebuilt it lost a lone weak 1 after four 0s at ss_hot
+(`doc/failures/lane-lone-pulse-wire-load.rst`). A run of 128 bits proves no low error rate either way.
+
+The whole `.ci/run` took about 29 minutes on 8 cores, 132.7 CPU minutes in its sign-off run and 135.0 in
+all, against a ceiling of 180, and `.ci/run` prints both figures. A lane run took 490 to 513 CPU seconds,
+the `model` and `model_short` benches 100 to 141, the `mismatch` bench 144 to 153 and the `deskew` bench
+321 to 359 a corner, the last over the 180 of a block bench (`signoff/pending`). These CPU times were
+taken with eight runs at once, which costs about half as much again as a run alone on the machine.
 
 The wire-load report in `doc/wire_loads.rst` sets each transistor row's figure at the first estimate
 beside its figure at twice it, from `runs/wireload_1.txt` and `runs/wireload_2.txt`, and its plot
@@ -92,24 +94,23 @@ and ss_hot. `make wireloads` runs the three legs and writes it.
 
 The `model` bench builds the link model at a corner from its own transistor runs of the lane's blocks,
 writes the delay and eye tables, and trains the RTL on them in Icarus over 20 skew seeds. Every training
-reached the run state at all five corners, in 175 to 229 CPU seconds a corner, and so did every training
-of `model_short` on the short hop. The timing margin assumes, besides the jitter and noise, the receiver
-offset, pulse-width distortion and duty-cycle error at their limits. It misses the stretch aim at every
-corner of the long channel and meets it on the short hop, with 0.444 to 0.509 UI. With the 6-bit trim,
-`make tables` (`runs/model.txt`) gave a residual skew of 0.0360, 0.0516 and 0.0506 UI at tt, ss_hot and
-ff_cold, in 132 to 157 CPU seconds a corner. The `logic` bench trained all 60 seeds on those tables and
-passed its 15 edge cases, among them two samplers' windows that lie 13 ps apart at trim 32, which centring
-pairs and the trim joins (`build/signoff/trim-logic`, 62.3 CPU seconds). Its trainings end at trims 7 to
-12 at tt and 44 to 48 at ss_hot, but at the end code 0 at ff_cold, where the model asks for 12.97 ps and the
-trim reaches 11.72 ps (`doc/failures/clkbuf-trim-range.rst`).
+reached the run state at all five corners, and so did every training of `model_short` on the short hop.
+The timing margin assumes, besides the jitter and noise, the receiver offset, pulse-width distortion and
+duty-cycle error at their limits. It misses the stretch aim at every corner of the long channel and meets
+it on the short hop, with 0.436 to 0.559 UI (`runs/ci.txt`). The `logic` bench trained all 60 seeds on the
+tables of `make tables` (`runs/model.txt`) and passed its 15 edge cases, among them two samplers' windows
+that lie 13 ps apart at trim 32, which centring pairs and the trim joins. Its trainings end at trims 10
+to 12 at tt and 43 to 48 at ss_hot, but at the end code 0 at ff_cold, where the trim reaches 11.72 ps
+on that side (`build/signoff/int2-logic`, `doc/failures/clkbuf-trim-range.rst`).
 
 Training on the short hop (`model_short`), the two circuit faults and the wire-load report are built. Not
 built yet are the logic's OpenROAD flow and, with it, the flow's input constraints from the deser outputs,
 the layout fault, which needs a layout, the termination-off mode, and a converter that holds its
-duty-cycle budget at the crossing of ss_hot with fast passives. The deskew and mismatch benches take
-longer than their CPU budgets, and so did the lane runs and the whole of the last CI run, of commit
-776f922. `signoff/pending` lists each of them and every row that is not met, among them the six rows of
-the flow.
+duty-cycle budget at the crossing of ss_hot with fast passives, and a driver bias that holds its swing
+under mismatch. `dly` passes a lone pulse of 35 ps at tt and the fast corners but needs 46 ps at ss_hot
+and 42 ps at ss_cold, so the row dly_min_pulse is missed there, and training still ends at the trim's end
+code at ff_cold. The deskew bench takes longer than its CPU budget. `signoff/pending` lists each of them
+and every row that is not met, among them the six rows of the flow.
 
 ## Getting started
 
@@ -119,8 +120,8 @@ that they need (numpy, scipy, scikit-rf, matplotlib and pytest) and build the ch
 first run.
 
 Run the long-channel lane at the typical corner. It prints its figures and writes the eye plot to
-`doc/img/eye_long_tt.png`. It took 836 CPU seconds at tt (`runs/wireload_2.txt`), 600 of them in the
-transient of the lane:
+`doc/img/eye_long_tt.png`. It took 507 CPU seconds at tt in the CI run of `runs/ci.txt`, 389 of them in
+the transient of the lane:
 
 ```
 make lane
