@@ -756,8 +756,8 @@ duty error of at most 2.79 ps.
 Lane
 ----
 
-Run: bench ``lane_long`` at every corner and bench ``lane_short`` at tt (``runs/wireload_2.txt``, run
-folder ``build/signoff/wireload-2``), transistors (schematic) at the sign-off wire loads. Each run first
+Run: bench ``lane_long`` at every corner and bench ``lane_short`` at tt in the ``.ci/run`` of commit
+132f3b3 (``runs/ci.txt``), transistors (schematic) at the sign-off wire loads. Each run first
 simulates the lane's blocks at its corner and builds the link model's tables from them. Those tables keep
 the strobe's offset and duty-cycle error at their measured values, because the transistor lane has no
 mismatch. The RTL then trains in Icarus on the tables with zero skew on every bit. D3 and the strobe run
@@ -765,13 +765,12 @@ as transistors at D3's trained deskew code and at the trained strobe code and tr
 predriver through the channel's ladder to the deser outputs. D2 and D4 are current-mode bench sources with
 their own PRBS7 on the coupled line, and the other seven bits load every clock line with their clock-pin
 charge, measured at the same corner. The drivers run at slew code 0 on the long channel and at code 1 on
-the short hop. These runs used the 4-bit ``clkbuf`` trim (trims 0 to 15, nominal 8). The lane has not been
-run with the 6-bit trim.
+the short hop. These runs have the rebuilt output latch of ``dly`` and the 6-bit ``clkbuf`` trim (trims 0
+to 63, nominal 32).
 
-Each run simulates 188 bits and compares 128 of them after the bring-up, which takes the first 60. That
-shows the lane working but proves no low error rate. All six runs were one run of ``make wireload-leg
-FACTOR=2`` with the present cells, among them the clock drivers of the sign-off wire loads. Every table in
-this section comes from that run.
+Each run simulates 170 bits and compares 128 of them after the bring-up, which takes the first 42
+(``doc/failures/lane-bring-up-time.rst``). That shows the lane working but proves no low error rate. Every
+table in this section comes from that CI run.
 
 .. list-table::
    :header-rows: 1
@@ -785,53 +784,53 @@ this section comes from that run.
      - Model eye height (mVppd)
      - Model against transistors (%)
    * - tt, long
-     - ``build/signoff/wireload-2``
+     - ``build/signoff/ranzel``, CI
      - 0
-     - 128 of 188
+     - 128 of 170
      - 86.36
      - 0.7136
      - 85.01
      - 1.56
    * - ss_hot, long
-     - ``build/signoff/wireload-2``
-     - 1
-     - 128 of 188
-     - 80.00
+     - ``build/signoff/ranzel``, CI
+     - 0
+     - 128 of 170
+     - 80.01
      - 0.6521
      - 82.14
      - 2.67
    * - ss_cold, long
-     - ``build/signoff/wireload-2``
+     - ``build/signoff/ranzel``, CI
      - 0
-     - 128 of 188
+     - 128 of 170
      - 66.19
      - 0.6897
-     - 64.01
-     - 3.28
+     - 64.00
+     - 3.29
    * - ff_cold, long
-     - ``build/signoff/wireload-2``
+     - ``build/signoff/ranzel``, CI
      - 0
-     - 128 of 188
+     - 128 of 170
      - 79.51
      - 0.7004
      - 74.13
-     - 6.76
+     - 6.77
    * - ff_hot, long
-     - ``build/signoff/wireload-2``
+     - ``build/signoff/ranzel``, CI
      - 0
-     - 128 of 188
+     - 128 of 170
      - 105.93
      - 0.7175
-     - 106.64
-     - 0.66
+     - 106.62
+     - 0.65
    * - tt, short
-     - ``build/signoff/wireload-2``
+     - ``build/signoff/ranzel``, CI
      - 0
-     - 128 of 188
+     - 128 of 170
      - 224.97
      - 0.7129
-     - 223.86
-     - 0.50
+     - 223.88
+     - 0.49
 
 Both eyes are taken over every simulated bit after the first 12, the model's for the same bit pattern as
 the transistors'. The last column is the difference of the two eye heights as a share of the transistors'.
@@ -841,24 +840,20 @@ short hop, against 0.652 to 0.718 UI and 0.713 UI on the transistors.
 The specification asks, on the long channel, for no errors over at least 127 PRBS7 bits at every corner, a
 pad eye of at least 50 mVppd and 0.55 UI at the slow corners, at most 0.6 pJ per data bit at typical, a
 latency of at most 5 ns and a model within 20 % of the transistors. On the short hop it asks for no errors
-over at least 127 bits at typical. Every one of these rows is met in the runs above but prbs_long. At
-ss_hot the long channel read 1 error in 128 bits, a lone weak 1 after four 0s that the data path lost ahead of the samplers (``doc/failures/lane-lone-pulse-wire-load.rst``), so prbs_long is missed at the sign-off wire loads. At the first estimate of the wire loads, with the
-earlier clock drivers, the same bench read no error at any corner (``runs/lane_long.txt``).
-With the rebuilt output latch of ``dly`` the long channel reads no error in 128 bits at ss_hot
-(``signoff sim signoff/ranzel.toml lane_long --corner ss_hot --out build/signoff/dly-lane``, transistors,
-schematic) and at ss_cold (``build/signoff/dly-lane-ss_cold``). The lane has not been rerun with it at tt
-and the fast corners.
+over at least 127 bits at typical. Every one of these rows is met in the runs above. Before the output
+latch of ``dly`` was rebuilt, the long channel at ss_hot read 1 error in 128 bits, a lone weak 1 after four
+0s that the deskew cell lost ahead of the samplers (``doc/failures/lane-lone-pulse-wire-load.rst``).
 
 Codes and sampling phase
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The deskew codes are those that the training set for all eight bits. Only D3 runs on the transistors.
+The deskew code is the one that the training set for D3, the only bit that runs on the transistors.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Deskew codes, D0 to D7
+     - Deskew code of D3
      - Strobe code
      - Trim
      - Phase, predicted (UI)
@@ -866,67 +861,67 @@ The deskew codes are those that the training set for all eight bits. Only D3 run
      - Measured less predicted (ps)
      - Phase over every crossing (UI)
    * - tt, long
-     - 26, 25, 25, 26, 26, 25, 25, 26
-     - 14
-     - 7
-     - 0.4385
-     - 0.4290
-     - -0.75
-     - 0.3737
-   * - ss_hot, long
-     - 10 on every bit
-     - 13
-     - 7
-     - 0.4238
-     - 0.4335
-     - +0.76
-     - 0.3556
-   * - ss_cold, long
-     - 33, 34, 34, 33, 33, 34, 34, 33
-     - 15
-     - 5
-     - 0.4682
-     - 0.4521
-     - -1.26
-     - 0.3857
-   * - ff_cold, long
-     - 65, 66, 66, 65, 65, 66, 66, 65
-     - 16
-     - 6
-     - 0.4681
-     - 0.4572
+     - 25
+     - 37
+     - 30
+     - 0.4465
+     - 0.4355
      - -0.85
-     - 0.4088
+     - 0.3819
+   * - ss_hot, long
+     - 11
+     - 5
+     - 32
+     - 0.4237
+     - 0.4306
+     - +0.53
+     - 0.3496
+   * - ss_cold, long
+     - 33
+     - 6
+     - 28
+     - 0.4597
+     - 0.4451
+     - -1.15
+     - 0.3808
+   * - ff_cold, long
+     - 69
+     - 9
+     - 28
+     - 0.4763
+     - 0.4584
+     - -1.40
+     - 0.4105
    * - ff_hot, long
-     - 17 on every bit
-     - 12
-     - 7
-     - 0.4191
-     - 0.4063
-     - -1.00
-     - 0.3527
+     - 15
+     - 48
+     - 32
+     - 0.4524
+     - 0.4487
+     - -0.29
+     - 0.3949
    * - tt, short
-     - 25 on every bit
-     - 46
-     - 7
-     - 0.4388
-     - 0.4486
-     - +0.77
-     - 0.3456
+     - 25
+     - 37
+     - 32
+     - 0.4481
+     - 0.4584
+     - +0.81
+     - 0.3527
 
 The predicted phase is the model's sampling phase of D3 at the trained codes, the mean of both samplers,
 from path delays that the channel's own pad waveform drives. The measured phase is the mean phase of the
 rising clk and clkb edges at D3's sampler clock pins after the last data crossing at the sampler input. It
 counts only the crossings that end a 0-1-0 or 1-0-1 pattern, about a quarter of them, because the model's
 phases run from the crossing of a toggling pattern. Through the line a crossing after a run of equal bits
-comes later, so over every crossing the phase is 0.048 to 0.078 UI (3.8 to 6.1 ps) earlier on the long
-channel and 0.103 UI on the short hop.
+comes later, so over every crossing the phase is 0.048 to 0.081 UI (3.7 to 6.3 ps) earlier on the long
+channel and 0.106 UI on the short hop.
 
 The timing budget gives 3 ps to the difference between the predicted and the measured phase, and every run
 is within it. Each sampler alone is further off. On the long channel the rising-edge sampler's clk edge
-comes 2.4 to 4.2 ps earlier than predicted at four corners and 0.3 ps later at ss_hot, and the
-falling-edge sampler's clkb edge 0.8 to 1.4 ps later. On the short hop they come 0.6 ps earlier and 2.3 ps
-later.
+comes 1.1 to 4.0 ps earlier than predicted at four corners and 0.9 ps later at ss_hot, and the
+falling-edge sampler's clkb edge lies between 0.3 ps earlier and 1.5 ps later. On the short hop they come
+0.0 ps and 1.8 ps later.
 
 Latency and energy
 ~~~~~~~~~~~~~~~~~~
@@ -941,40 +936,40 @@ Latency and energy
      - Pad to the taking rdclk edge (ns)
      - Energy (pJ/bit)
    * - tt, long
-     - 3.348
-     - 3.150
-     - 198.8
-     - 1.277
-     - 0.294
+     - 3.341
+     - 3.141
+     - 200.6
+     - 1.268
+     - 0.308
    * - ss_hot, long
-     - 3.532
-     - 3.196
-     - 336.2
-     - 1.324
-     - 0.260
+     - 3.519
+     - 3.186
+     - 333.5
+     - 1.314
+     - 0.261
    * - ss_cold, long
-     - 3.473
-     - 3.232
+     - 3.461
+     - 3.219
      - 241.4
-     - 1.360
+     - 1.348
      - 0.254
    * - ff_cold, long
-     - 3.230
-     - 3.145
-     - 84.6
-     - 1.272
-     - 0.334
+     - 3.224
+     - 3.144
+     - 80.3
+     - 1.271
+     - 0.337
    * - ff_hot, long
-     - 3.264
-     - 3.094
-     - 170.1
-     - 1.221
-     - 0.351
+     - 3.262
+     - 3.087
+     - 175.4
+     - 1.214
+     - 0.373
    * - tt, short
-     - 3.342
-     - 3.142
+     - 3.331
+     - 3.130
      - 200.6
-     - 1.269
+     - 1.258
      - 0.322
 
 The latency runs from the pad crossing that starts a word's first bit to the rdclk edge at which the word's
@@ -999,39 +994,39 @@ table gives the supply power of each part before sharing.
      - Bias, each die (mW)
    * - tt, long
      - 1.96
-     - 0.83
+     - 0.85
      - 2.08
-     - 5.38
+     - 6.68
      - 0.145
    * - ss_hot, long
      - 1.75
-     - 0.73
+     - 0.75
      - 1.85
-     - 4.77
+     - 4.65
      - 0.121
    * - ss_cold, long
      - 1.66
-     - 0.74
+     - 0.76
      - 1.75
-     - 4.79
+     - 4.61
      - 0.126
    * - ff_cold, long
      - 2.19
-     - 0.98
+     - 1.02
      - 2.33
-     - 6.21
+     - 6.19
      - 0.164
    * - ff_hot, long
      - 2.40
-     - 0.94
+     - 0.99
      - 2.56
-     - 6.24
+     - 8.18
      - 0.162
    * - tt, short
      - 2.11
-     - 0.84
+     - 0.86
      - 2.25
-     - 6.84
+     - 6.69
      - 0.145
 
 CPU time
@@ -1096,7 +1091,7 @@ run with the latch at ss_hot, at the first estimate of the wire loads, trained t
 error.
 
 Eye at the receiver pads and at the sampler input, long channel, tt. The plot is from the lane's run at tt
-at the sign-off wire loads (``build/signoff/wireload-2``, schematic), with 128 bits compared of 188
+in the CI run of ``runs/ci.txt`` at the sign-off wire loads (schematic), with 128 bits compared of 170
 simulated, and ``make lane`` draws it again.
 
 .. image:: img/eye_long_tt.png

@@ -4,12 +4,13 @@ Each file holds what the runs beside it printed, failures included. Transistor f
 schematic netlists on the kit's models, and the model's figures from the link model built on them.
 
 Every wire load is signed off at twice its first estimate, 0.3 fF on each net inside a block and 10 fF on
-each 25 µm section of a clock line. `wireload_2.txt` holds the figures of every transistor row and of the
-model at every corner with the 4-bit `clkbuf` trim. `trim.txt` holds the benches that were run again with
-the 6-bit trim (deskew, clocking, capture, mismatch, logic and reset), and `model.txt` the model at tt,
-ss_hot and ff_cold and the current tables. The lane and the other corners of the model have not been run
-with the 6-bit trim. The last column says which files describe loads or cells that are no longer current.
-They are kept as the record of those runs.
+each 25 µm section of a clock line. `ci.txt` holds the figures of every row's bench at every corner that
+its rows name, from the CI run of the present cells (the rebuilt output latch of `dly` and the 6-bit
+`clkbuf` trim). `wireload_2.txt` holds the same benches with the earlier `dly` and the 4-bit trim, which
+the wire-load report still reads. `trim.txt` holds the runs of the 6-bit trim before it was merged with
+the rebuilt `dly`, and `model.txt` the model at tt, ss_hot and ff_cold that wrote the current tables. The
+last column says which files describe loads or cells that are no longer current. They are kept as the
+record of those runs.
 
 `make wireloads` runs the three wire-load legs and then `python3 -m ranzel.wireloads runs/wireload_*.txt`,
 which writes `doc/wire_loads.rst` and `doc/img/wire_loads.png` from them.
