@@ -1102,11 +1102,11 @@ Logic
 The logic is synthesisable SystemVerilog under ``rtl/``, with ``ranzel_logic`` as its top, and its guide is
 ``doc/logic.rst``. ``make synth`` maps it with Yosys onto the kit's slow RVT libraries in 7,987 cells, 1,342
 of them flip-flops, with no latch. The ``logic`` bench runs 75 cases in Icarus around a behavioural front
-end (logic, not transistors, ``signoff sim signoff/ranzel.toml logic --out build/signoff/trim-logic``,
-``runs/trim.txt``, 62.3 CPU seconds), and none fails. Its 60 trainings, 20 skew seeds on each of the tables
-that ``make tables`` wrote from the model at tt, ss_hot and ff_cold with the 6-bit trim at the sign-off
-wire loads (``runs/model.txt``), leave a residual skew of at most 0.0360, 0.0516 and 0.0506 UI. They train
-the trim to 7 to 12 at tt and 44 to 48 at ss_hot, and to its end code 0 at ff_cold, where the model's
+end (logic, not transistors, the CI run of ``runs/ci.txt``, 71.5 CPU seconds), and none fails. Its 60
+trainings, 20 skew seeds on each of the tables that ``make tables`` wrote from the model at tt, ss_hot and
+ff_cold with the rebuilt ``dly`` and the 6-bit trim at the sign-off wire loads (``runs/model.txt``), leave
+a residual skew of at most 0.0328, 0.0474 and 0.0552 UI. They train the trim to 10 to 12 at tt and 43 to
+48 at ss_hot (``build/signoff/int2-logic``), and to its end code 0 at ff_cold, where the model's
 duty-cycle error and offset at their limits ask for more than the trim reaches
 (``doc/failures/clkbuf-trim-range.rst``). Its 15 edge cases, on tables written with the model's functions,
 include two samplers' windows 10 ps wide and 13 ps apart at trim 32, which strobe centring pairs and the
