@@ -106,4 +106,5 @@ With this cell ``lane_long`` at ss_hot compares 128 bits with no error. The logi
 deskew code 10, the strobe to code 10 (13 before) and the trim to 7, and the pad eye is 80 mVppd and
 0.65 UI (``signoff sim signoff/ranzel.toml lane_long --corner ss_hot --out build/signoff/dly-lane``,
 schematic, 509 CPU s). At ss_cold it also reads no error (``build/signoff/dly-lane-ss_cold``, 688 CPU
-s). The lane was not rerun at tt and the fast corners with this cell.
+s). With the 6-bit ``clkbuf`` trim merged as well, the CI run of ``runs/ci.txt`` reads no error in 128
+bits at every corner of the long channel and on the short hop (schematic, 170 bits simulated a run).
