@@ -158,22 +158,25 @@ def line_instances(cfar, suffix="tap"):
     return "\n".join(lines)
 
 
-def bit_slice(supply, suffix="tap"):
-    """D3's two samplers and deser on the clock lines' tap, with ammeters on every clock pin."""
+def bit_slice(supply, suffix="tap", prefix=""):
+    """A bit's two samplers and deser on the line nodes named by suffix, with ammeters on every clock pin.
+
+    prefix names the slice's own nets, instances and ammeters; the slice without one is D3 on the tap.
+    Every slice samples dp and dn.
+    """
+    pins = [("clk", "clk"), ("clkb", "clkb"), ("deser_clk", "clk"), ("deser_clkb", "clkb"),
+            ("c2", "c2"), ("c2b", "c2b"), ("c4", "c4"), ("c4b", "c4b")]
+    pin = {name: f"{prefix}{name}_pin" for name, _ in pins}
+    pin["deser_clk"], pin["deser_clkb"] = f"{prefix}deser_clk", f"{prefix}deser_clkb"
+    qe, qeb, qo, qob = (f"{prefix}{name}" for name in ("qe", "qeb", "qo", "qob"))
+    outputs = [f"{prefix}d{k}" for k in range(8)]
     return "\n".join([
-        f"Vpin_clk clk_{suffix} clk_pin 0",
-        f"Vpin_clkb clkb_{suffix} clkb_pin 0",
-        f"Vpin_deser_clk clk_{suffix} deser_clk 0",
-        f"Vpin_deser_clkb clkb_{suffix} deser_clkb 0",
-        f"Vpin_c2 c2_{suffix} c2_pin 0",
-        f"Vpin_c2b c2b_{suffix} c2b_pin 0",
-        f"Vpin_c4 c4_{suffix} c4_pin 0",
-        f"Vpin_c4b c4b_{suffix} c4b_pin 0",
-        f"Xrise dp dn clk_pin qe qeb {supply} 0 sampler",
-        f"Xfall dp dn clkb_pin qo qob {supply} 0 sampler",
-        f"Xdeser qe qo deser_clk deser_clkb c2_pin c2b_pin c4_pin c4b_pin d0 d1 d2 d3 d4 d5 d6 d7 {supply} 0 deser",
-        *[f"Xnext{k} d{k} vddbench 0 bench_flop_input" for k in range(8)],
-        "Crdclk c8 0 {cline*cscale}",  # rdclk: one slice of line to the logic
+        *[f"V{prefix}pin_{name} {line}_{suffix} {pin[name]} 0" for name, line in pins],
+        f"X{prefix}rise dp dn {pin['clk']} {qe} {qeb} {supply} 0 sampler",
+        f"X{prefix}fall dp dn {pin['clkb']} {qo} {qob} {supply} 0 sampler",
+        f"X{prefix}deser {qe} {qo} {pin['deser_clk']} {pin['deser_clkb']} {pin['c2']} {pin['c2b']} "
+        f"{pin['c4']} {pin['c4b']} {' '.join(outputs)} {supply} 0 deser",
+        *[f"X{prefix}next{k} {output} vddbench 0 bench_flop_input" for k, output in enumerate(outputs)],
     ])
 
 
@@ -222,9 +225,9 @@ def pin_charges(table, start, cycles):
     }
 
 
-def far_loads(charge, vdd):
-    """Far-end capacitance that stands for the other seven bits' pins."""
-    return {line: OTHER_BITS * charge[line] / vdd for line in ("clk", "c2", "c4")}
+def far_loads(charge, vdd, bits=OTHER_BITS):
+    """Far-end capacitance that stands for the pins of the bits not simulated, the other seven by default."""
+    return {line: bits * charge[line] / vdd for line in ("clk", "c2", "c4")}
 
 
 ESTIMATED_LOADS = {"clk": 5e-15, "c2": 10e-15, "c4": 20e-15}
@@ -252,6 +255,60 @@ def following(starts, ends, limit):
         if index < len(ends) and ends[index] - start < limit:
             delays.append(ends[index] - start)
     return np.array(delays)
+
+
+EDGES = {1: "rising", -1: "falling"}
+
+
+def arrival(changes, edges, directions):
+    """Time of each change after the rdclk edge before it and before the edge after it.
+
+    Returns {"after": {"rising": times, "falling": times}, "before": {...}}, grouped by the direction
+    of that edge, so before-edge times are negative. Changes outside the span of the edges are left out.
+    """
+    changes = np.asarray(changes, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    directions = np.asarray(directions)
+    if changes.ndim != 1 or edges.ndim != 1 or directions.shape != edges.shape:
+        raise ValueError("changes and edges must be 1-D, with a direction for every edge")
+    if not (np.all(np.isfinite(changes)) and np.all(np.isfinite(edges))):
+        raise ValueError("change or edge times hold NaN or infinity")
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} rdclk edges, too few to bracket a change")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("rdclk edges are not in time order")
+    if not np.all(np.isin(directions, list(EDGES))) or np.any(directions[1:] == directions[:-1]):
+        raise ValueError("rdclk edges do not alternate between rising and falling")
+
+    # Pair each change with the edges on either side
+    inside = changes[(changes > edges[0]) & (changes < edges[-1])]
+    if inside.size == 0:
+        raise ValueError("no output change lies between two rdclk edges")
+    later = np.searchsorted(edges, inside, side="right")
+    earlier = later - 1
+    timed = {"after": {}, "before": {}}
+    for direction, name in EDGES.items():
+        timed["after"][name] = (inside - edges[earlier])[directions[earlier] == direction]
+        timed["before"][name] = (inside - edges[later])[directions[later] == direction]
+
+    # Outputs change between edges of both directions, so an empty group means a broken run
+    for side, groups in timed.items():
+        for name, times in groups.items():
+            if times.size == 0:
+                raise ValueError(f"no output change {side} a {name} rdclk edge")
+    return timed
+
+
+def arrival_figures(*arrivals):
+    """Earliest and latest change after the edge before it and before the edge after it, over every slice and edge."""
+    if not arrivals:
+        raise ValueError("no slice to take arrival figures from")
+    figures = {}
+    for side in ("after", "before"):
+        times = np.concatenate([timed[side][name] for timed in arrivals for name in EDGES.values()])
+        figures[f"{side}_min"] = float(np.min(times))
+        figures[f"{side}_max"] = float(np.max(times))
+    return figures
 
 
 def supply_power(table, name, start, stop, vdd):

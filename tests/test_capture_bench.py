@@ -161,6 +161,177 @@ def test_far_loads_stand_for_seven_bits():
     assert loads == pytest.approx({"clk": 14e-15, "c2": 7e-15, "c4": 3.5e-15})
 
 
+def test_far_loads_leave_out_a_simulated_far_slice():
+    loads = parts.far_loads({"sampler": 1e-15, "clk": 1.4e-15, "c2": 0.7e-15, "c4": 0.35e-15}, VDD,
+                            capture.LUMPED_BITS)
+    assert loads == pytest.approx({"clk": 12e-15, "c2": 6e-15, "c4": 3e-15})
+
+
+# Slices on the clock lines
+
+def instance_lines(text):
+    return [line for line in text.splitlines() if line[:1] in "VX"]
+
+
+def test_far_slice_sits_on_the_far_nodes_with_its_own_names():
+    print("near and far slice netlists")
+    near = instance_lines(parts.bit_slice("vddcapture"))
+    far = instance_lines(parts.bit_slice("vddfar", "far", "far_"))
+    assert len(near) == len(far)
+    assert not {line.split()[0] for line in near} & {line.split()[0] for line in far}
+    ammeters = [line.split() for line in far if line.startswith("V")]
+    assert {fields[1] for fields in ammeters} == {f"{net}_far" for net in parts.CLOCK_LINES}
+    assert "Vpin_c4 c4_tap c4_pin 0" in near
+    assert "Vfar_pin_c4 c4_far far_c4_pin 0" in far
+    deser = next(line for line in far if line.startswith("Xfar_deser")).split()
+    assert deser[1:3] == ["far_qe", "far_qo"]
+    assert deser[9:17] == [f"far_d{k}" for k in range(8)]
+    assert deser[17] == "vddfar"
+
+
+# Output changes against rdclk
+
+HIGH = 600e-12
+RDCLK_PERIOD = 1250e-12
+
+
+def rdclk_edges(count=6, first=1, start=1e-9):
+    """rdclk edges high for HIGH and low for the rest of the period, the first one rising when first is 1."""
+    times, directions = [], []
+    time, direction = start, first
+    for _ in range(count):
+        times.append(time)
+        directions.append(direction)
+        time += HIGH if direction > 0 else RDCLK_PERIOD - HIGH
+        direction = -direction
+    return np.array(times), np.array(directions)
+
+
+def changes_after(edges, directions, rising_after, falling_after):
+    """Changes at fixed times after every rising and every falling edge but the last."""
+    changes = []
+    for edge, direction in zip(edges[:-1], directions[:-1]):
+        changes += [edge + lag for lag in (rising_after if direction > 0 else falling_after)]
+    return np.array(changes)
+
+
+def test_arrival_times_changes_from_the_edges_around_them():
+    print("changes after rising and falling edges of an unequal rdclk")
+    edges, directions = rdclk_edges()
+    changes = changes_after(edges, directions, (300 * PS, 310 * PS), (320 * PS, 330 * PS))
+    timed = parts.arrival(changes, edges, directions)
+    assert np.sort(timed["after"]["rising"]) == pytest.approx(np.repeat([300, 310], 3) * PS, abs=1e-16)
+    assert np.sort(timed["after"]["falling"]) == pytest.approx(np.repeat([320, 330], 2) * PS, abs=1e-16)
+
+    # the edge after a change that follows a rising edge falls 600 ps after it, and vice versa
+    assert np.sort(timed["before"]["falling"]) == pytest.approx(np.repeat([-300, -290], 3) * PS, abs=1e-16)
+    assert np.sort(timed["before"]["rising"]) == pytest.approx(np.repeat([-330, -320], 2) * PS, abs=1e-16)
+    figures = parts.arrival_figures(timed)
+    assert figures == pytest.approx({"after_min": 300 * PS, "after_max": 330 * PS,
+                                     "before_min": -330 * PS, "before_max": -290 * PS}, abs=1e-16)
+
+
+def test_arrival_catches_a_swapped_edge():
+    print("the same changes on an rdclk that starts falling")
+    edges, directions = rdclk_edges(first=-1)
+    changes = changes_after(edges, directions, (300 * PS,), (320 * PS,))
+    timed = parts.arrival(changes, edges, directions)
+    assert timed["after"]["rising"] == pytest.approx(np.full(2, 300 * PS), abs=1e-16)
+    assert timed["after"]["falling"] == pytest.approx(np.full(3, 320 * PS), abs=1e-16)
+    assert timed["before"]["rising"] == pytest.approx(np.full(3, -330 * PS), abs=1e-16)
+    assert timed["before"]["falling"] == pytest.approx(np.full(2, -300 * PS), abs=1e-16)
+
+    # the same edges with the directions swapped file every change under the other edge
+    swapped = parts.arrival(changes, edges, -directions)
+    assert swapped["after"]["rising"] == pytest.approx(np.full(3, 320 * PS), abs=1e-16)
+    assert swapped["before"]["falling"] == pytest.approx(np.full(3, -330 * PS), abs=1e-16)
+
+
+def test_arrival_figures_take_the_worst_slice_in_either_order():
+    print("arrival figures of an early and a late slice, in both orders")
+    edges, directions = rdclk_edges()
+    early = parts.arrival(changes_after(edges, directions, (290 * PS,), (305 * PS,)), edges, directions)
+    late = parts.arrival(changes_after(edges, directions, (335 * PS,), (315 * PS,)), edges, directions)
+    expected = {"after_min": 290 * PS, "after_max": 335 * PS, "before_min": -345 * PS, "before_max": -265 * PS}
+    assert parts.arrival_figures(early, late) == pytest.approx(expected, abs=1e-16)
+    assert parts.arrival_figures(late, early) == pytest.approx(expected, abs=1e-16)
+
+
+def test_arrival_figures_take_the_worst_edge_in_either_order():
+    edges, directions = rdclk_edges()
+    first = parts.arrival_figures(parts.arrival(changes_after(edges, directions, (280 * PS,), (340 * PS,)),
+                                                edges, directions))
+    second = parts.arrival_figures(parts.arrival(changes_after(edges, directions, (340 * PS,), (280 * PS,)),
+                                                 edges, directions))
+    assert first["after_min"] == second["after_min"] == pytest.approx(280 * PS, abs=1e-16)
+    assert first["after_max"] == second["after_max"] == pytest.approx(340 * PS, abs=1e-16)
+
+    # the next edge comes 600 ps after a rising edge and 650 ps after a falling one
+    assert first["before_min"] == pytest.approx(-320 * PS, abs=1e-16)
+    assert first["before_max"] == pytest.approx(-310 * PS, abs=1e-16)
+    assert second["before_min"] == pytest.approx(-370 * PS, abs=1e-16)
+    assert second["before_max"] == pytest.approx(-260 * PS, abs=1e-16)
+
+
+def test_arrival_leaves_out_changes_outside_the_edges():
+    edges, directions = rdclk_edges(count=3)
+    changes = np.concatenate([[edges[0] - 100 * PS], changes_after(edges, directions, (300 * PS,), (320 * PS,)),
+                              [edges[-1] + 300 * PS]])
+    timed = parts.arrival(changes, edges, directions)
+    assert timed["after"]["rising"] == pytest.approx([300 * PS], abs=1e-16)
+    assert timed["after"]["falling"] == pytest.approx([320 * PS], abs=1e-16)
+
+
+@pytest.mark.parametrize("fault", ["no edges", "one edge", "no changes", "changes outside", "nan change",
+                                   "nan edge", "repeated direction", "unordered edges", "one polarity",
+                                   "bad direction"])
+def test_arrival_fails_on_a_missing_or_garbled_input(fault):
+    edges, directions = rdclk_edges()
+    changes = changes_after(edges, directions, (300 * PS,), (320 * PS,))
+    if fault == "no edges":
+        edges, directions = np.array([]), np.array([], dtype=int)
+    elif fault == "one edge":
+        edges, directions = edges[:1], directions[:1]
+    elif fault == "no changes":
+        changes = np.array([])
+    elif fault == "changes outside":
+        changes = edges[-1] + np.array([100, 200]) * PS
+    elif fault == "nan change":
+        changes[2] = np.nan
+    elif fault == "nan edge":
+        edges[1] = np.nan
+    elif fault == "repeated direction":
+        directions[2] = directions[1]
+    elif fault == "unordered edges":
+        edges[[1, 2]] = edges[[2, 1]]
+    elif fault == "one polarity":
+        changes = changes_after(edges, directions, (300 * PS,), ())
+    elif fault == "bad direction":
+        directions = directions * 2
+    with pytest.raises(ValueError):
+        parts.arrival(changes, edges, directions)
+
+
+def test_arrival_figures_need_a_slice():
+    with pytest.raises(ValueError):
+        parts.arrival_figures()
+
+
+def deck_instances(slices):
+    corner = {"name": "tt", "vdd": VDD, "header": Path("h"), "netlist": Path("n")}
+    deck = capture.capture_deck(corner, "test", parts.ESTIMATED_LOADS, np.array([0, 1, 1, 0]), 0.0, slices)
+    return {line.split()[0] for line in deck.splitlines() if line[:1] in "VXC"}
+
+
+def test_capture_deck_holds_both_slices_and_one_rdclk_load():
+    print("capture deck with both slices, and the phase run's with D3 alone")
+    both = deck_instances(capture.SLICES)
+    assert {"Xdeser", "Xfar_deser", "Vcapture", "Vfar", "Crdclk"} <= both
+    alone = deck_instances({"near": capture.SLICES["near"]})
+    assert "Xdeser" in alone and "Crdclk" in alone
+    assert not any(name.lower().startswith(("xfar", "vfar")) for name in alone)
+
+
 # Supply power
 
 def test_supply_power_averages_the_drawn_current():
@@ -392,29 +563,35 @@ def levels(time, changes, values, edge=8e-12):
     return np.interp(time, times, volts)
 
 
-def capture_table(output_lag=200e-12, delays=(25e-12, 27e-12, 30e-12, 22e-12), flipped=None):
-    """Deser words that change output_lag after each rdclk edge; delays are qe, qeb, qo, qob after their clock."""
+def capture_table(output_lag=200e-12, far_lag=212e-12, falling_extra=0.0,
+                  delays=(25e-12, 27e-12, 30e-12, 22e-12), flipped=None, far_flipped=None):
+    """Deser words of both slices that change output_lag and far_lag after each rising rdclk edge, and
+    falling_extra later after each falling one; delays are qe, qeb, qo, qob after their clock."""
     release = capture.release_time()
     stop = release + capture.COMPARE_DELAY + capture.SAMPLES * 4 * PERIOD + 0.1e-9
     time = np.arange(0, stop + 1e-12, 0.5e-12)
     table = {"time": time}
 
-    # rdclk toggles every fourth strobe period from just after release
+    # rdclk toggles every fourth strobe period from just after release, rising first
     rdclk = release + 0.1e-9 + 4 * PERIOD * np.arange(int((stop - release) / (4 * PERIOD)))
     table["v(c8)"] = levels(time, rdclk, [VDD * (k % 2) for k in range(len(rdclk) + 1)])
 
     # word m is read on rdclk edge m
     pattern = parts.prbs.prbs7(parts.prbs.PRBS7_PERIOD)
-    words = [[int(pattern[(8 * m + k) % pattern.size]) for k in range(8)] for m in range(len(rdclk) + 1)]
-    if flipped is not None:
-        words[flipped][3] ^= 1
-    for k in range(8):
-        table[f"v(d{k})"] = levels(time, rdclk + output_lag, [VDD * word[k] for word in words])
+    extra = falling_extra * (np.arange(len(rdclk)) % 2)
+    for prefix, lag, wrong in (("", output_lag, flipped), ("far_", far_lag, far_flipped)):
+        words = [[int(pattern[(8 * m + k) % pattern.size]) for k in range(8)] for m in range(len(rdclk) + 1)]
+        if wrong is not None:
+            words[wrong][3] ^= 1
+        for k in range(8):
+            table[f"v({prefix}d{k})"] = levels(time, rdclk + lag + extra, [VDD * word[k] for word in words])
 
     # samplers switch on every edge of their clock
     clock = release + 0.05e-9 + PERIOD * np.arange(int((stop - release) / PERIOD))
     table["v(clk_pin)"] = pulses(time, clock, UI)
     table["v(clkb_pin)"] = pulses(time, clock + UI, UI)
+    table["v(far_clk_pin)"] = pulses(time, clock + 9e-12, UI)
+    table["v(far_clkb_pin)"] = pulses(time, clock + UI + 9e-12, UI)
     table["v(c2_pin)"] = pulses(time, clock[::2] + 15e-12, PERIOD)
     for name, start, delay in (("qe", clock, delays[0]), ("qeb", clock, delays[1]),
                                ("qo", clock + UI, delays[2]), ("qob", clock + UI, delays[3])):
@@ -439,26 +616,60 @@ def run_capture(monkeypatch, capsys, table):
 
 def test_capture_reads_clean_words(monkeypatch, capsys):
     print("capture figures of clean deser words")
-    found = run_capture(monkeypatch, capsys, capture_table(output_lag=200e-12))
+    found = run_capture(monkeypatch, capsys, capture_table(output_lag=200e-12, far_lag=212e-12, falling_extra=6e-12))
     assert found["errors"] == 0
+    assert found["far_errors"] == 0
     assert found["bits"] == 8 * capture.SAMPLES
     assert found["d_to_rdclk_ps"] == pytest.approx(200.0, abs=0.05)
     assert found["clk_to_q_ps"] == pytest.approx(30.0, abs=0.05)
     assert found["power_mw"] == pytest.approx(1e-3 * VDD * 1e3, rel=1e-3)
     assert found["clock_power_mw"] == pytest.approx(2e-3 * VDD * 1e3, rel=1e-3)
 
+    # near changes 200 and 206 ps after rising and falling edges, far ones 212 and 218 ps, edges 625 ps apart
+    assert found["d_after_edge_min_ps"] == pytest.approx(200.0, abs=0.05)
+    assert found["d_after_edge_max_ps"] == pytest.approx(218.0, abs=0.05)
+    assert found["d_before_edge_min_ps"] == pytest.approx(-425.0, abs=0.05)
+    assert found["d_before_edge_max_ps"] == pytest.approx(-407.0, abs=0.05)
+
 
 def test_capture_gap_and_clock_to_q_in_the_other_order(monkeypatch, capsys):
-    print("capture figures with late outputs and a slow rising-edge sampler")
-    table = capture_table(output_lag=450e-12, delays=(33e-12, 21e-12, 24e-12, 26e-12))
+    print("capture figures with late outputs, an earlier far slice and a slow rising-edge sampler")
+    table = capture_table(output_lag=450e-12, far_lag=430e-12, falling_extra=-5e-12,
+                          delays=(33e-12, 21e-12, 24e-12, 26e-12))
     found = run_capture(monkeypatch, capsys, table)
     assert found["d_to_rdclk_ps"] == pytest.approx(4 * PERIOD * 1e12 - 450.0, abs=0.05)
     assert found["clk_to_q_ps"] == pytest.approx(33.0, abs=0.05)
+    assert found["d_after_edge_min_ps"] == pytest.approx(425.0, abs=0.05)
+    assert found["d_after_edge_max_ps"] == pytest.approx(450.0, abs=0.05)
+    assert found["d_before_edge_min_ps"] == pytest.approx(-200.0, abs=0.05)
+    assert found["d_before_edge_max_ps"] == pytest.approx(-175.0, abs=0.05)
 
 
 def test_capture_counts_a_wrong_bit(monkeypatch, capsys):
     found = run_capture(monkeypatch, capsys, capture_table(flipped=10))
     assert found["errors"] == 1
+    assert found["far_errors"] == 0
+
+
+def test_capture_counts_a_wrong_far_bit(monkeypatch, capsys):
+    found = run_capture(monkeypatch, capsys, capture_table(far_flipped=10))
+    assert found["errors"] == 0
+    assert found["far_errors"] == 1
+
+
+def test_capture_fails_on_a_dead_far_clock(monkeypatch, capsys):
+    table = capture_table()
+    table["v(far_clkb_pin)"] = np.zeros_like(table["time"])
+    with pytest.raises(spice.SimulationError):
+        run_capture(monkeypatch, capsys, table)
+
+
+def test_capture_fails_on_a_silent_far_slice(monkeypatch, capsys):
+    table = capture_table()
+    for k in range(8):
+        table[f"v(far_d{k})"] = np.zeros_like(table["time"])
+    with pytest.raises(spice.SimulationError):
+        run_capture(monkeypatch, capsys, table)
 
 
 def test_capture_fails_on_silent_samplers(monkeypatch, capsys):
