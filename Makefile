@@ -6,7 +6,7 @@ CONFIG := signoff/ranzel.toml
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all deps channel test lane lane-short corners blocks crossed wireloads wireload-leg synth tables signoff clean
+.PHONY: all deps channel test lane lane-short corners blocks crossed wireloads wireload-leg synth tables arrivals signoff clean
 
 all: channel
 
@@ -127,6 +127,12 @@ tables: channel
 	done
 	cp $(TABLE_RUNS)/ss_hot/bathtub.png doc/img/bathtub_ss_hot.png
 	cp $(TABLE_RUNS)/tt/training_trace.png doc/img/training_trace.png
+
+# Input delays of d0..d7 against rdclk for the logic flow, from the capture bench at the slow and fast corners
+ARRIVAL_JOBS ?= 4
+
+arrivals: deps
+	SIGNOFF=$(SIGNOFF) $(PYTHON) benches/arrivals.py --jobs $(ARRIVAL_JOBS)
 
 signoff: channel
 	$(SIGNOFF) run $(CONFIG)
