@@ -705,6 +705,42 @@ divider, is 1.77 mW at tt against 1.51 mW with the 4-bit trim.
      - 252.1
      - 23.8
 
+The bench now runs a second slice at the far end of the clock lines, where the pins of the other six bits
+hang as capacitance, so the lines carry eight bits' load as before and D3's figures moved by at most 0.3 ps
+from the table above. The far slice samples D3's data, 7 to 13 ps after the middle of the bit, because data
+of its own added a quarter to the run's time points (``doc/failures/capture-far-slice-cost.rst``). For every
+change of d0..d7 of both slices it gives the time after the rdclk edge before it and before the edge after
+it, over both edge directions. Run: ``make arrivals`` (run folders ``build/signoff/arrival-CORNER``) and the
+same bench at tt into ``build/signoff/arrival-tt`` (``runs/arrival.txt``), transistors (schematic), 90 to
+130 CPU seconds a corner on a machine shared with other runs. The outputs change 360 to 430 ps after either
+rdclk edge, 50 to 120 ps later than midway, and the far slice 10 to 16 ps after D3. At ss_hot the latest
+change comes 195.4 ps before the next edge, against 211.2 ps for D3 alone. ``make arrivals`` writes the
+logic flow's input delays of d against both rdclk edges to ``flow/arrival.tcl``. At 8 ps steps the latest
+changes came up to 3.1 ps later than with 1 ps steps at ss_hot and ff_cold, and the earliest up to 0.8 ps
+later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Change after the edge before it (ps)
+     - Change before the edge after it (ps)
+   * - tt
+     - 376.2 to 400.5
+     - -249.0 to -224.3
+   * - ss_hot
+     - 404.4 to 429.5
+     - -220.4 to -195.4
+   * - ss_cold
+     - 397.4 to 420.0
+     - -227.2 to -204.8
+   * - ff_cold
+     - 359.9 to 378.9
+     - -264.9 to -246.2
+   * - ff_hot
+     - 364.7 to 388.6
+     - -260.4 to -236.9
+
 At twice the wire loads the earlier clock drivers left the clock edges slow, and ``capture`` read 26 errors
 at ss_hot and 10 at ss_cold, ``clocking`` 4 and 3 divider errors. The last stages of ``clkbuf`` were
 doubled, and the line drivers of ``clkdiv`` went from 12 to 32 n and 40 p fins behind a taper and two

@@ -49,6 +49,7 @@ The datasheet in `doc/datasheet.rst` has the figures at every corner, and `doc/m
 | `make crossed`, benches `driver` and `driver_cm` (`runs/crossed.txt`), at the first estimate of the wire loads | Driver at the four crossings | transistors | | fast edge 19.87 ps, margin 57.1 deg, overshoot 22.05 % | as above |
 | bench `capture` at every corner (`runs/trim.txt`, `build/signoff/trim-capture`), 128 PRBS7 bits compared a corner | Errors through samplers and deser | transistors | 0 | 0 at every corner | 0 |
 | bench `capture`, as above | Deser output change to rdclk edge; sampler clock to q | transistors | 237.3 ps; 30.1 ps | 211.1 ps; 50.6 ps (ss_hot) | |
+| bench `capture` at every corner (`runs/arrival.txt`, `make arrivals` into `build/signoff/arrival-CORNER` and tt into `build/signoff/arrival-tt`), D3 and a slice at the far end of the clock lines | Change of d0..d7 after the rdclk edge before it; before the edge after it | transistors | 376.2 to 400.5 ps; -249.0 to -224.3 ps | latest 429.5 ps; -195.4 ps (ss_hot), earliest 359.9 ps; -264.9 ps (ff_cold) | |
 | bench `clocking` at every corner (`runs/trim.txt`, `build/signoff/trim-clocking`) | Runt pulses; divider errors | transistors | 0; 0 | 0; 0 at every corner | 0 |
 | bench `clocking`, as above | Clock skew; duty-cycle error, worst of sampling intervals and high phases | transistors | 0.18 ps; 0.65 ps | 0.32 ps (ss_cold); 0.86 ps (ff_cold) | |
 | bench `rxfe` at every corner, at the first estimate of the wire loads | Gain; bandwidth, worst over three input common modes | transistors | 17.0 dB; 17.4 GHz | 14.6 dB (ss_cold); 14.3 GHz (ff_hot) | |
@@ -164,6 +165,8 @@ make targets. `make corners` runs the long-channel lane at every corner, `make b
 driver_cm, capture and clocking benches at every corner and the mismatch bench at tt, ss_hot and ss_cold,
 and `make crossed` runs six block benches at the four crossings of process, supply, temperature and
 passives in `benches/crossed.toml`. `make tables` runs the model at tt, ss_hot and ff_cold. `make
+arrivals` runs the capture bench at ss_hot, ss_cold, ff_hot and ff_cold and writes the logic flow's input
+delays of d0..d7 against rdclk to `flow/arrival.tcl`. `make
 wireloads` runs every transistor row's bench at the first estimate of the wire loads and at twice it, and
 the lane and deskew benches at one and a half times it, and writes the wire-load report. Add `-D
 wireload=1` to a `signoff sim` command to run it at the first estimate. Their printed output, failures
