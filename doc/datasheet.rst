@@ -1191,7 +1191,7 @@ even bits come from the rising-edge sampler, and delivers ``word[16n+15:16n]``, 
      - in
      - 64
      - rdclk
-     - Eight bits of each lane from ``deser``, changing midway between ``rdclk`` edges
+     - Eight bits of each lane from ``deser``, changing 360 to 430 ps after each ``rdclk`` edge
    * - ``word``
      - out
      - 128
