@@ -383,10 +383,12 @@ Word, checkers and resets
 -------------------------
 
 ``word_deser`` takes a lane's earlier group on the falling ``rdclk`` edge and the later one on the rising
-edge. It selects 16 bits at the slip from the last 32 and registers them. A slip of 9 or more puts a
-group into the word at the first rising edge after it appears on ``d`` (312.5 ps later). With a slip of 8
-or less, the word's newest bit comes from the group taken on the falling edge, 937.5 ps before the word
-edge.
+edge, where it also holds the earlier group beside the later one. It selects 16 bits at the slip from the
+last 32 of these registers and registers them. ``d`` changes midway between ``rdclk`` edges, so it goes
+straight into registers and never through the shift or the checkers' flags. A slip of 9 or more puts a
+group into the word at the second rising edge after it appears on ``d`` (1562.5 ps later). With a slip
+of 8 or less, the word's newest bit comes from the group taken on the falling edge, 2187.5 ps before the
+word edge.
 
 Either sampler's bits alone form the same PRBS7, so ``prbs_check`` checks each sampler's bits against
 the same sampler's bits 6 and 7 before, which needs no seed. It counts words with any failed check. A
@@ -406,7 +408,7 @@ Synthesis
 
 ``make synth`` reads the RTL with Yosys (``read_slang``), synthesises it, fails on any latch, and maps it to
 the kit's slow (SS) RVT libraries with the flow's don't-use cells left out. The netlist and the cell
-report go to ``build/synth/``. The last run gave 7,987 cells, 1,342 of them flip-flops, in about 20 s.
+report go to ``build/synth/``. The last run gave 8,339 cells, 1,492 of them flip-flops, in about 7 s.
 
 Testbench
 ---------

@@ -54,16 +54,21 @@ module strobe_centre (
   logic [2:0]          best_odd_slot;
   logic                meets;
 
-  // Pair search over every even run against every odd run
-  logic [3:0]         pair;
+  // Pair search over every even run against every odd run, then a compare a cycle later
+  logic [4:0]         pair;
   logic [1:0]         even_index;
   logic [1:0]         odd_index;
   logic               starts_common;
   logic               ends_common;
   logic               candidate_valid;
   logic signed [8:0]  candidate_gap;
-  logic [8:0]         candidate_size;
   logic               candidate_better;
+  logic               taken_valid;
+  logic signed [8:0]  taken_gap;
+  logic               taken_both;
+  logic [1:0]         taken_even;
+  logic [1:0]         taken_odd;
+  logic [8:0]         taken_size;
   logic               best_valid;
   logic signed [8:0]  best_gap;
   logic [8:0]         best_size;
@@ -75,6 +80,7 @@ module strobe_centre (
   logic               even_complete;
   logic               odd_complete;
   logic signed [10:0] quarter;
+  logic [5:0]         centre_rounded;
   logic [5:0]         centre_code;
 
   // Trim solution
@@ -114,7 +120,7 @@ module strobe_centre (
   assign odd_slot        = 3'(RUNS) + {1'b0, odd_index};
   assign starts_common   = start_known[even_slot] && start_known[odd_slot];
   assign ends_common     = end_known[even_slot] && end_known[odd_slot];
-  assign candidate_valid = {1'b0, even_index} < runs[2:0] && {1'b0, odd_index} < runs[5:3]
+  assign candidate_valid = !pair[4] && {1'b0, even_index} < runs[2:0] && {1'b0, odd_index} < runs[5:3]
                            && (starts_common || ends_common);
   always_comb begin
     logic signed [8:0] start_gap;
@@ -128,10 +134,13 @@ module strobe_centre (
     else
       candidate_gap = end_gap <<< 1;
   end
-  assign candidate_size   = candidate_gap[8] ? 9'(-candidate_gap) : 9'(candidate_gap);
-  assign candidate_better = candidate_valid
-                            && (!best_valid || candidate_size < best_size
-                                || (candidate_size == best_size && starts_common && ends_common && !best_both));
+  // Compare the candidate taken on the cycle before against the best so far
+  // The gap, the index mux and the compare do not fit one clk period at the slow corner, so the
+  // candidate is registered between them and the search takes two more cycles.
+  assign taken_size       = taken_gap[8] ? 9'(-taken_gap) : 9'(taken_gap);
+  assign candidate_better = taken_valid
+                            && (!best_valid || taken_size < best_size
+                                || (taken_size == best_size && taken_both && !best_both));
 
   // Middle of the best pair in quarter codes, from a whole run where the pair has one
   assign best_even_slot = {1'b0, best_even};
@@ -144,7 +153,7 @@ module strobe_centre (
                         : even_complete ? (11'(even_sum) <<< 1) - 11'(best_gap)
                         : odd_complete  ? (11'(odd_sum) <<< 1) + 11'(best_gap)
                         : 11'(even_sum) + 11'(odd_sum);
-  assign centre_code    = quarter < 0 ? 6'd0 : quarter > 11'sd252 ? 6'd63 : 6'((quarter + 11'sd2) >>> 2);
+  assign centre_rounded = quarter < 0 ? 6'd0 : quarter > 11'sd252 ? 6'd63 : 6'((quarter + 11'sd2) >>> 2);
 
   assign gap_change   = 10'(best_gap) - 10'(gap_low);
   assign residue_size = residue[15] ? 16'(-residue) : 16'(residue);
@@ -168,6 +177,11 @@ module strobe_centre (
       end_known   <= '0;
       runs        <= '0;
       pair        <= '0;
+      taken_valid <= 1'b0;
+      taken_gap   <= '0;
+      taken_both  <= 1'b0;
+      taken_even  <= '0;
+      taken_odd   <= '0;
       best_valid  <= 1'b0;
       best_gap    <= '0;
       best_size   <= '0;
@@ -180,10 +194,12 @@ module strobe_centre (
       smallest    <= '0;
       trial       <= '0;
       best_trim   <= '0;
+      centre_code <= '0;
     end else begin
-      request <= 1'b0;
-      done    <= 1'b0;
-      fail    <= 1'b0;
+      request     <= 1'b0;
+      done        <= 1'b0;
+      fail        <= 1'b0;
+      centre_code <= centre_rounded;
 
       if (abort)
         phase <= IDLE;
@@ -238,9 +254,10 @@ module strobe_centre (
 
               // Stop at the first overlapping pair of whole runs, or at the last code
               if (code == 6'd63 || meets) begin
-                pair       <= '0;
-                best_valid <= 1'b0;
-                phase      <= PAIR;
+                pair        <= '0;
+                taken_valid <= 1'b0;
+                best_valid  <= 1'b0;
+                phase       <= PAIR;
               end else begin
                 code  <= code + 6'd1;
                 phase <= STEP;
@@ -249,16 +266,23 @@ module strobe_centre (
 
           PAIR: begin
             // Take the two runs closest in code, since the eye repeats every UI
+            taken_valid <= candidate_valid;
+            taken_gap   <= candidate_gap;
+            taken_both  <= starts_common && ends_common;
+            taken_even  <= even_index;
+            taken_odd   <= odd_index;
             if (candidate_better) begin
               best_valid <= 1'b1;
-              best_gap   <= candidate_gap;
-              best_size  <= candidate_size;
-              best_both  <= starts_common && ends_common;
-              best_even  <= even_index;
-              best_odd   <= odd_index;
+              best_gap   <= taken_gap;
+              best_size  <= taken_size;
+              best_both  <= taken_both;
+              best_even  <= taken_even;
+              best_odd   <= taken_odd;
             end
-            pair <= pair + 4'd1;
-            if (pair == 4'd15)
+
+            // Leave once the last compare has reached the best and the centre code
+            pair <= pair + 5'd1;
+            if (pair == 5'd17)
               phase <= EVAL;
           end
 

@@ -10,6 +10,8 @@ module word_deser (
 );
 
   logic [63:0]  first;
+  logic [63:0]  second;
+  logic [63:0]  held;
   logic [127:0] previous;
 
   // Take the earlier group on the falling edge
@@ -19,9 +21,21 @@ module word_deser (
     else
       first <= d;
 
+  // Register the later group, and hold the earlier one beside it, on the rising edge
+  // d changes midway between rdclk edges, so it goes straight into registers and never through the
+  // bit-slip shift or the checkers' flags. That costs one rdclk cycle of latency.
+  always_ff @(posedge rdclk or posedge reset)
+    if (reset) begin
+      second <= '0;
+      held   <= '0;
+    end else begin
+      second <= d;
+      held   <= first;
+    end
+
   // Join the last two words of each lane, oldest bit first, and select sixteen at the lane's slip
   for (genvar lane = 0; lane < 8; lane++) begin : g_lane
-    assign window[32*lane +: 32] = {d[8*lane +: 8], first[8*lane +: 8], previous[16*lane +: 16]};
+    assign window[32*lane +: 32] = {second[8*lane +: 8], held[8*lane +: 8], previous[16*lane +: 16]};
 
     always_ff @(posedge rdclk or posedge reset)
       if (reset) begin

@@ -21,7 +21,7 @@ def report(message):
 
 def rtl_like():
     """Word starts as word_deser gives them: a falling-edge group then a rising-edge group."""
-    return {slip: Start(rising=slip >= 8, position=slip % 8, edges=3 if slip < 8 else 2) for slip in range(16)}
+    return {slip: Start(rising=slip >= 8, position=slip % 8, edges=5 if slip < 8 else 4) for slip in range(16)}
 
 
 # The RTL's own word starts
@@ -32,7 +32,7 @@ def test_word_deser_starts(tmp_path):
     report(f"word_deser: slip 0 {starts[0]}, slip 15 {starts[15]}")
     assert starts == rtl_like()
     worst = max(8 * start.edges - start.position for start in starts.values())
-    assert worst == 24
+    assert worst == 40
 
 
 def test_missing_rtl_fails(tmp_path):
@@ -90,10 +90,10 @@ def test_word_latency_known_answer():
     edges, rising, first_bits, origin = lane_like()
     found = latency.word_latency(edges, rising, first_bits, origin, UI, rtl_like())
     report(f"worst {found.worst * 1e9:.4f} ns at slip {found.slip}, take {found.to_take * 1e9:.4f} ns")
-    # slip 0: a falling-edge group's first bit, loaded three edges later (the last a rising one)
+    # slip 0: a falling-edge group's first bit, loaded five edges later (the last a rising one)
     assert found.slip == 0
-    assert found.worst == pytest.approx(2.0e-9 + 24 * UI + 3e-12, abs=1e-15)
-    assert found.per_slip[15] == pytest.approx(2.0e-9 + 3e-12 + 16 * UI - 7 * UI, abs=1e-15)
+    assert found.worst == pytest.approx(2.0e-9 + 40 * UI + 3e-12, abs=1e-15)
+    assert found.per_slip[15] == pytest.approx(2.0e-9 + 3e-12 + 32 * UI - 7 * UI, abs=1e-15)
     assert found.to_take == pytest.approx(2.0e-9 + 1.5e-12, abs=1e-15)
 
 
@@ -126,7 +126,7 @@ def test_word_latency_rejects_missing_input():
     with pytest.raises(latency.LatencyError):
         latency.word_latency(edges[::-1], rising, first_bits, origin, UI, rtl_like())
     with pytest.raises(latency.LatencyError):
-        latency.word_latency(edges, rising, first_bits, origin, UI, {0: Start(False, 0, 3)})
+        latency.word_latency(edges, rising, first_bits, origin, UI, {0: Start(False, 0, 5)})
     with pytest.raises(latency.LatencyError):
         latency.word_latency(edges, rising, first_bits, origin + 5e-9, UI, rtl_like())
     with pytest.raises(latency.LatencyError):
