@@ -6,7 +6,7 @@ CONFIG := signoff/ranzel.toml
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all deps channel test lane lane-short corners blocks crossed wireloads wireload-leg synth tables signoff clean
+.PHONY: all deps channel test lane lane-short corners blocks crossed wireloads wireload-leg synth flow flow-plot tables signoff clean
 
 all: channel
 
@@ -110,6 +110,22 @@ build/synth/ranzel_logic.v: $(wildcard rtl/*.sv) rtl/synth.ys
 	done
 	yosys -q -l build/synth/yosys.log -s rtl/synth.ys
 	@grep -E "Number of cells|cells$$|Chip area" build/synth/stat.txt
+
+# Logic through the kit's stock OpenROAD flow, from the RTL to a routed block, always from a clean folder
+FLOW_WORK ?= build/flow
+NUM_CORES ?= 4
+
+flow:
+	@test -n "$(FLOW_HOME)" || { echo "flow: FLOW_HOME is not set"; exit 1; }
+	rm -rf $(FLOW_WORK)
+	mkdir -p $(FLOW_WORK)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(abspath $(FLOW_WORK)) \
+	  NUM_CORES=$(NUM_CORES) finish
+
+# Routed layout of the logic from the flow's final GDS, with the klayout module of the flow's Python
+flow-plot:
+	@test -n "$(PYTHON_EXE)" || { echo "flow-plot: PYTHON_EXE is not set"; exit 1; }
+	$(PYTHON_EXE) flow/plot.py $(FLOW_WORK)/results/asap7/ranzel/base/6_final.gds
 
 # Link model at three corners: its tables go to tests/cases/tables for the logic bench, and its plots to doc/img
 TABLE_CORNERS := tt ss_hot ff_cold

@@ -410,6 +410,90 @@ Synthesis
 the kit's slow (SS) RVT libraries with the flow's don't-use cells left out. The netlist and the cell
 report go to ``build/synth/``. The last run gave 8,339 cells, 1,492 of them flip-flops, in about 7 s.
 
+Place and route
+---------------
+
+``make flow`` takes the RTL through the kit's stock OpenROAD flow (OpenROAD-flow-scripts under
+``$FLOW_HOME``) to a routed block, always in an empty work folder, ``build/flow`` unless ``FLOW_WORK``
+names another. ``flow/config.mk`` is the design configuration and ``flow/constraint.sdc`` the
+constraints, in ps and fF. Synthesis reads the RTL with ``read_slang`` and maps it to the slow (SS)
+libraries, and timing repair works at the slow and the fast (FF) library at once, with 20 ps of margin
+for setup and for hold. The core is square at 50 % utilisation. ``make flow-plot`` draws the routed
+layout from the final GDS into ``doc/img/logic_layout.png`` with KLayout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Clock
+     - Constraint
+   * - ``d``
+     - ``rdclk``, both edges
+     - the arrival window of ``flow/arrival.tcl``, ``-min`` the earliest change and ``-max`` the latest
+   * - ``reg_address``, ``reg_write_data``, ``reg_write``
+     - ``clk``
+     - input delay of 500 ps (40 % of the period), and 0 ps for hold
+   * - host and analog-block outputs, ``prbs_word``
+     - ``clk``
+     - output delay of 500 ps, and 0 ps for hold
+   * - ``word``
+     - ``rdclk``
+     - output delay of 500 ps, and 0 ps for hold
+   * - ``alive``, ``reset_n``
+     - none
+     - at most 1250 ps to their synchronisers, with no hold check
+
+Every path between ``clk`` and ``rdclk`` is bounded by one period and has no hold check. Cells and nets
+are derated by 5 %, early and late. ``prbs_word`` comes from a ``clk`` register, so it is timed against
+``clk``. ``flow/arrival.tcl`` gives the earliest and latest change of ``d`` against each ``rdclk`` edge at
+the slow and the fast corner, ``d_arrival(slow,min)`` and so on, in ps. Until ``make arrivals`` writes it
+from the transistors, it holds a provisional window of 380 to 430 ps at the slow corner and 330 to 390 ps
+at the fast one, and every figure below was timed against that window. A timing session that loads one library sets ``timing_corner`` to ``slow`` or ``fast`` and gets that
+corner's window. The flow loads both libraries, so it takes the earliest and the latest change of either.
+
+The flow bench (``benches/flow.py``, sign-off bench ``flow``) runs ``make flow`` in its own run folder on
+two threads. It then times the routed block in a fresh OpenROAD session for each library
+(``flow/timing.tcl``): the slow library with the slow window and the fast library with the fast one, both
+on the SPEF that OpenRCX extracted from the routed block with the platform's rules. It prints the worst
+setup and hold slack of every path group at each library, ``route_violations`` from the detailed router's
+DRC report of the final route (checked against the count in its log), ``derate_pct``, the cell count and
+area without fill, decoupling and tap cells, and ``cpu_s`` over every process that it started.
+``derate_pct`` is measured. On the worst setup path and the worst hold path that each have a cell arc and
+a net arc of at least 2 ps, it compares the longest of each against the same path with the derate unset,
+late on the setup path and early on the hold path, and gives the smallest change to 0.1 %. A missing
+report or section, or a line that it cannot read, fails the bench. You run it with
+``signoff sim signoff/ranzel.toml flow --corner tt``.
+
+The last run (``signoff sim signoff/ranzel.toml flow --corner tt --out build/signoff/flow-bench``, recorded in
+``runs/flow.txt``) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow library
+     - Fast library
+   * - Worst setup slack
+     - 76.8 ps
+     - 273.0 ps
+   * - Worst hold slack
+     - 62.6 ps
+     - 26.7 ps
+   * - Measured derate, early and late
+     - 5.0 %
+     - 5.0 %
+
+.. image:: img/logic_layout.png
+   :alt: Routed logic, metal 2 to metal 6, from the last flow bench run
+
+The image shows that run's routed block (``make flow-plot FLOW_WORK=build/signoff/flow-bench/spec/flow/tt/flow``),
+with M2 blue, M3 green, M4 red, M5 yellow and the power grid's M6 violet, and the cells' own layers left
+out. It routed with no violation, with 9,851 cells in 1,372 µm² of cell area. The run took 46.4 CPU minutes,
+37.5 of them in detailed routing, against the 30 CPU minutes that the Ranzel architecture allows the flow
+(see the failure note on the flow's run time). The sign-off fault ``flow_late_derate`` types the late
+derate as 1.005. In a copy of the project with that patch, the bench read 0.5 % with every other row
+met, so ``flow_derate`` fails on its figure (``runs/flow.txt``).
+
 Testbench
 ---------
 

@@ -32,3 +32,4 @@ which writes `doc/wire_loads.rst` and `doc/img/wire_loads.png` from them.
 | `lane_short.txt` | `signoff sim signoff/ranzel.toml lane_short --corner tt --out FOLDER` | lane_short at tt with the deser's odd-bit latch, the figures copied from the run's log with its run folder | The first estimate of the wire loads with the earlier `clkbuf` and `clkdiv`. `wireload_2.txt` holds the current figures |
 | `ci.txt` | `.ci/run` of commit 132f3b3 on a clean clone with an empty HOME | every bench that `signoff run` ran, at each of its corners, the figures copied from each run's log | Current. The sign-off wire loads, the rebuilt output latch of `dly` and the 6-bit `clkbuf` trim |
 | `bench_cpu.txt` | `signoff sim signoff/ranzel.toml deskew --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --out build/signoff/bcpu-deskew-all`, then `signoff sim signoff/ranzel.toml mismatch --corner tt,ss_hot,ss_cold -j 2 --out build/signoff/bcpu-mismatch-all`; below them deskew at tt and mismatch at ss_hot run at the same time as the same benches of commit 111bdc1 from a copy of that commit (`--out build/signoff/ab-before-...` there, `ab-after-...` here) | deskew at every corner and mismatch at tt, ss_hot and ss_cold, after their schedules were cut, with CPU seconds taken on a machine busy with other runs | Current. The sign-off wire loads and the present cells |
+| `flow.txt` | `signoff sim signoff/ranzel.toml flow --corner tt --out build/signoff/flow-bench`; below it `signoff sim signoff/ranzel.toml lane_long --corner ss_hot --out build/signoff/flow-lane`, and the flow bench in a copy of the project with the `flow_late_derate` fault patch applied | flow (no corners, RTL through the stock OpenROAD flow and timed at the kit's slow and fast libraries), lane_long at ss_hot | Current. The provisional arrival window of `d` for the flow, and the sign-off wire loads for the lane with the word one `rdclk` cycle later |
