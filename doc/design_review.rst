@@ -172,7 +172,8 @@ Second review
        against c8 are to be taken from the transistors at the slow and fast corners.
      - ``capture`` bench prints the smallest time from a deser output change to an rdclk edge, 211.5 ps
        at ss_hot and 235.4 ps at tt (``runs/wireload_2.txt``, schematic). The lane samples the
-       outputs just ahead of each rdclk edge. The flow constraints are not built yet.
+       outputs just ahead of each rdclk edge. The flow's input delays now come from the transistors
+       (DR29).
    * - R3
      - moderate
      - Mismatch in the delay chains and strobe buffers changes pulse widths by a few ps sigma, which no
@@ -473,8 +474,8 @@ The design as built at the doubled wire loads was read by a reviewer who had no 
 netlists, benches and recorded runs, and three cases were run to check the reading: ``lane_long`` at
 ss_hot with the nodes of D3's data path saved, a DC operating point of ``bias`` and ``drv`` over 20
 seeds of the project's mismatch convention, and the logic's training on the committed model tables. No
-limit of the specification was eased. DR26 to DR29 belong to later steps of the design (the driver's
-bias under mismatch, the termination-off mode and the logic's flow), and each says so in its last column.
+limit of the specification was eased. DR26 to DR28 belong to a later step of the design (the driver's
+bias under mismatch and the termination-off mode), and each says so in its last column.
 
 .. list-table::
    :header-rows: 1
@@ -547,8 +548,13 @@ bias under mismatch, the termination-off mode and the logic's flow), and each sa
        in half a c4 period less the launch lag, and no bench holds that crossing.
      - Signed arrival figures from the ``capture`` bench at both ends of the c4 line as the flow's input
        delays, and d registered before the shift where it misses them.
-     - Not built yet: belongs to the logic's flow step (flow and deser-flow-constraints in
-       ``signoff/pending``).
+     - ``capture`` prints ``d_after_edge_min_ps`` to ``d_before_edge_max_ps`` for a slice at each end
+       of the clock lines, and its row ``capture_far_errors`` holds the far slice. ``make arrivals``
+       writes them into ``flow/arrival.tcl`` (``runs/arrival.txt``, schematic, 195.4 ps from the latest
+       change to the next rdclk edge at ss_hot). ``word_deser`` registers d before the shift. The
+       ``flow`` bench times the routed block at each library with its own window (rows
+       ``flow_setup_slack_slow`` to ``flow_hold_slack_fast``, ``runs/flow.txt``), and ``lane_long``
+       holds the latency row with the extra rdclk cycle.
    * - DR30
      - moderate
      - A whole ``.ci/run`` took 222 to about 270 CPU minutes, over two hours of simulation on a 2-core

@@ -22,8 +22,8 @@ module word_deser (
       first <= d;
 
   // Register the later group, and hold the earlier one beside it, on the rising edge
-  // d changes midway between rdclk edges, so it goes straight into registers and never through the
-  // bit-slip shift or the checkers' flags. That costs one rdclk cycle of latency.
+  // d changes 360 to 430 ps after each rdclk edge, too late for the bit-slip shift and the checkers'
+  // flags at the slow library, so it goes straight into registers. That costs one rdclk cycle.
   always_ff @(posedge rdclk or posedge reset)
     if (reset) begin
       second <= '0;
