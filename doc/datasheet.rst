@@ -972,43 +972,45 @@ Latency and energy
      - Pad to the taking rdclk edge (ns)
      - Energy (pJ/bit)
    * - tt, long
-     - 3.341
-     - 3.141
+     - 4.591
+     - 4.391
      - 200.6
      - 1.268
      - 0.308
    * - ss_hot, long
-     - 3.519
-     - 3.186
-     - 333.5
-     - 1.314
-     - 0.261
+     - 4.769
+     - 4.433
+     - 336.2
+     - 1.311
+     - 0.270
    * - ss_cold, long
-     - 3.461
-     - 3.219
+     - 4.711
+     - 4.469
      - 241.4
      - 1.348
      - 0.254
    * - ff_cold, long
-     - 3.224
-     - 3.144
+     - 4.474
+     - 4.394
      - 80.3
      - 1.271
      - 0.337
    * - ff_hot, long
-     - 3.262
-     - 3.087
+     - 4.512
+     - 4.337
      - 175.4
      - 1.214
      - 0.373
    * - tt, short
-     - 3.331
-     - 3.130
+     - 4.581
+     - 4.380
      - 200.6
      - 1.258
      - 0.322
 
-The latency runs from the pad crossing that starts a word's first bit to the rdclk edge at which the word's
+The latency and energy figures come from the ``.ci/run`` of commit a21779b (``runs/ci-a21779b.txt``, transistors,
+170 bits simulated and 128 compared a run), after ``word_deser`` took d into registers ahead of the
+bit-slip shift, which adds one rdclk cycle (1.25 ns) to the latency. The latency runs from the pad crossing that starts a word's first bit to the rdclk edge at which the word's
 output register holds it. The transistors give the time to the rdclk edge that takes the deser's group, and
 ``word_deser`` in Icarus adds its cycles at every bit-slip. The worst of them, at slip 0 in every run, gives
 the lane's figure at D3's code. The latency adds to it the model's extra data delay from D3's code to the
@@ -1136,7 +1138,7 @@ Logic
 -----
 
 The logic is synthesisable SystemVerilog under ``rtl/``, with ``ranzel_logic`` as its top, and its guide is
-``doc/logic.rst``. ``make synth`` maps it with Yosys onto the kit's slow RVT libraries in 7,987 cells, 1,342
+``doc/logic.rst``. ``make synth`` maps it with Yosys onto the kit's slow RVT libraries in 8,339 cells, 1,492
 of them flip-flops, with no latch. The ``logic`` bench runs 75 cases in Icarus around a behavioural front
 end (logic, not transistors, the CI run of ``runs/ci.txt``, 71.5 CPU seconds), and none fails. Its 60
 trainings, 20 skew seeds on each of the tables that ``make tables`` wrote from the model at tt, ss_hot and
@@ -1147,6 +1149,44 @@ duty-cycle error and offset at their limits ask for more than the trim reaches
 (``doc/failures/clkbuf-trim-range.rst``). Its 15 edge cases, on tables written with the model's functions,
 include two samplers' windows 10 ps wide and 13 ps apart at trim 32, which strobe centring pairs and the
 trim brings together at trim 19. The ``reset`` bench finds no unknown output among 351 checked after reset.
+
+Routed block
+~~~~~~~~~~~~
+
+The ``flow`` bench takes the logic through the kit's stock OpenROAD flow (``make flow``) and times the
+routed block once at the slow and once at the fast library, each with its own arrival window of d from the
+transistors (``flow/arrival.tcl``, written by ``make arrivals``) and the SPEF that OpenRCX extracted. Cells
+and nets are derated by 5 %, early and late. The figures below come from the ``.ci/run`` of commit a21779b
+(``runs/ci.txt``, logic, routed on the kit's Liberty).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow library
+     - Fast library
+   * - Worst setup slack
+     - 74.4 ps
+     - 274.8 ps
+   * - Worst hold slack
+     - 54.2 ps
+     - 20.4 ps
+   * - Measured derate, early and late
+     - 5.0 %
+     - 5.0 %
+
+The block has 9,870 cells in 1,372 µm² of cell area, without fill, decoupling and tap cells, and routes
+with no violation. The run took 45.0 CPU minutes on two threads, against the 30 that the Ranzel
+architecture allows the flow, because the detailed router's first two passes reroute every net
+(``doc/failures/flow-route-time.rst``). To meet setup at the slow library, ``word_deser`` registers d before
+the bit-slip shift and strobe centring compares its pairs a cycle later
+(``doc/failures/flow-d-path-setup.rst``, ``doc/failures/flow-strobe-centre-pair.rst``).
+
+.. image:: img/logic_layout.png
+   :alt: Routed logic block, metal 2 to metal 6
+
+The picture is the routed block of that run, drawn by ``make flow-plot`` with ``FLOW_WORK`` set to the
+run's flow folder (``build/signoff/ranzel/spec/flow/tt/flow``).
 
 Logic ports
 ~~~~~~~~~~~

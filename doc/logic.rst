@@ -446,10 +446,10 @@ layout from the final GDS into ``doc/img/logic_layout.png`` with KLayout.
 Every path between ``clk`` and ``rdclk`` is bounded by one period and has no hold check. Cells and nets
 are derated by 5 %, early and late. ``prbs_word`` comes from a ``clk`` register, so it is timed against
 ``clk``. ``flow/arrival.tcl`` gives the earliest and latest change of ``d`` against each ``rdclk`` edge at
-the slow and the fast corner, ``d_arrival(slow,min)`` and so on, in ps. Until ``make arrivals`` writes it
-from the transistors, it holds a provisional window of 380 to 430 ps at the slow corner and 330 to 390 ps
-at the fast one, and every figure below was timed against that window. A timing session that loads one library sets ``timing_corner`` to ``slow`` or ``fast`` and gets that
-corner's window. The flow loads both libraries, so it takes the earliest and the latest change of either.
+the slow and the fast corner, ``d_arrival(slow,min)`` and so on, in ps. ``make arrivals`` writes it from
+the capture bench's transistor runs at ss_hot, ss_cold, ff_hot and ff_cold (``runs/arrival.txt``), and
+gives 397.4 to 429.6 ps at the slow corners and 359.9 to 388.6 ps at the fast ones. A timing session that
+loads one library sets ``timing_corner`` to ``slow`` or ``fast`` and gets that corner's window. The flow loads both libraries, so it takes the earliest and the latest change of either.
 
 The flow bench (``benches/flow.py``, sign-off bench ``flow``) runs ``make flow`` in its own run folder on
 two threads. It then times the routed block in a fresh OpenROAD session for each library
@@ -464,8 +464,10 @@ late on the setup path and early on the hold path, and gives the smallest change
 report or section, or a line that it cannot read, fails the bench. You run it with
 ``signoff sim signoff/ranzel.toml flow --corner tt``.
 
-The last run (``signoff sim signoff/ranzel.toml flow --corner tt --out build/signoff/flow-bench``, recorded in
-``runs/flow.txt``) gave the figures below.
+The ``.ci/run`` of commit a21779b (``runs/ci-a21779b.txt``), on the arrival window that ``make arrivals`` wrote,
+gave the figures below. An earlier run on a provisional window of 380 to 430 ps and 330 to 390 ps
+(``build/signoff/flow-bench``, ``runs/flow.txt``) gave setup slacks of 76.8 and 273.0 ps and hold slacks of
+62.6 and 26.7 ps.
 
 .. list-table::
    :header-rows: 1
@@ -474,25 +476,25 @@ The last run (``signoff sim signoff/ranzel.toml flow --corner tt --out build/sig
      - Slow library
      - Fast library
    * - Worst setup slack
-     - 76.8 ps
-     - 273.0 ps
+     - 74.4 ps
+     - 274.8 ps
    * - Worst hold slack
-     - 62.6 ps
-     - 26.7 ps
+     - 54.2 ps
+     - 20.4 ps
    * - Measured derate, early and late
      - 5.0 %
      - 5.0 %
 
 .. image:: img/logic_layout.png
-   :alt: Routed logic, metal 2 to metal 6, from the last flow bench run
+   :alt: Routed logic, metal 2 to metal 6, from the flow bench of that run
 
-The image shows that run's routed block (``make flow-plot FLOW_WORK=build/signoff/flow-bench/spec/flow/tt/flow``),
+The image shows that run's routed block (``make flow-plot FLOW_WORK=build/signoff/ranzel/spec/flow/tt/flow``),
 with M2 blue, M3 green, M4 red, M5 yellow and the power grid's M6 violet, and the cells' own layers left
-out. It routed with no violation, with 9,851 cells in 1,372 µm² of cell area. The run took 46.4 CPU minutes,
-37.5 of them in detailed routing, against the 30 CPU minutes that the Ranzel architecture allows the flow
-(see the failure note on the flow's run time). The sign-off fault ``flow_late_derate`` types the late
-derate as 1.005. In a copy of the project with that patch, the bench read 0.5 % with every other row
-met, so ``flow_derate`` fails on its figure (``runs/flow.txt``).
+out. It routed with no violation, with 9,870 cells in 1,372 µm² of cell area. The run took 45.0 CPU minutes
+on two threads, against the 30 CPU minutes that the Ranzel architecture allows the flow (see the failure
+note on the flow's run time). The sign-off fault ``flow_late_derate`` types the late derate as 1.005. In a
+copy of the project with that patch, the bench read 0.5 % with every other row met, so ``flow_derate``
+fails on its figure (``runs/flow.txt``).
 
 Testbench
 ---------

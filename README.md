@@ -38,8 +38,7 @@ The datasheet in `doc/datasheet.rst` has the figures at every corner, and `doc/m
 | bench `lane_long`, as above | Eye at the receiver pads | transistors | 86.4 mVppd, 0.714 UI | 66.2 mVppd (ss_cold), 0.652 UI (ss_hot) | at least 50 mVppd and 0.55 UI at the slow corners |
 | bench `lane_long`, as above | Eye height at the pads, model against transistors over the same bits | model and transistors | 1.56 % | 6.77 % (ff_cold) | at most 20 % |
 | bench `lane_long`, as above | Energy per data bit, strobe path shared over eight bits | transistors | 0.308 pJ/bit | 0.373 pJ/bit (ff_hot) | at most 0.6 pJ/bit at tt |
-| bench `lane_long`, as above | Latency, with the last deskew code and the largest bit-slip | transistors, with the logic's cycles from the RTL | 3.341 ns | 3.520 ns (ss_hot) | at most 5 ns |
-| bench `lane_long` at ss_hot (`runs/flow.txt`, `build/signoff/flow-lane`), after `word_deser` took d into registers before the shift | Latency, as above, with the word one `rdclk` cycle later | transistors, with the logic's cycles from the RTL | not run | 4.769 ns (ss_hot) | at most 5 ns |
+| bench `lane_long` at every corner (`runs/ci-a21779b.txt`, the `.ci/run` of commit a21779b), after `word_deser` took d into registers before the shift, 170 bits simulated and 128 compared | Latency, with the last deskew code and the largest bit-slip | transistors, with the logic's cycles from the RTL | 4.591 ns | 4.769 ns (ss_hot) | at most 5 ns |
 | bench `lane_long`, as above | Sampling phase of D3, measured less predicted by the model | model and transistors | -0.85 ps | -1.40 ps (ff_cold) | within 3 ps (timing budget) |
 | bench `lane_short` at tt (`runs/ci.txt`, the `.ci/run` of commit 132f3b3), short hop, 170 bits simulated and 128 compared | Bit errors; bits compared; eye at the pads; model agreement | transistors | 0; 128; 225.0 mVppd, 0.713 UI; 0.49 % | run at tt only | 0 errors over at least 127 bits at tt |
 | bench `driver` at every corner (`runs/wireload_2.txt`, `build/signoff/wireload-2`) | Driver edge at the fastest code | transistors | 14.60 ps | 19.97 ps (ss_hot) | at most 22 ps |
@@ -71,8 +70,8 @@ The datasheet in `doc/datasheet.rst` has the figures at every corner, and `doc/m
 | bench `logic` (`runs/ci.txt`) on the tables that `make tables` wrote with the 6-bit trim and the rebuilt `dly` (`runs/model.txt`) | Failed cases: 60 trainings on the tables of tt, ss_hot and ff_cold and 15 edge cases | logic | 0 of 75 | run once, with no corner | 0 |
 | bench `reset` (`runs/ci.txt`) | Unknown outputs after reset, of 351 checked | logic | 0 | | 0 |
 | `make synth` | Cells; flip-flops; latches | logic, Yosys on the ASAP7 slow libraries | 8,339; 1,492; 0 | | no latch |
-| bench `flow` (`runs/flow.txt`, `build/signoff/flow-bench`), the stock OpenROAD flow with the provisional arrival window of d, timed at each library alone | Worst setup slack, slow and fast library; worst hold slack, slow and fast | logic, routed, on the kit's Liberty with the extracted SPEF | 76.8 and 273.0 ps; 62.6 and 26.7 ps | run once, with no corner | at least 0 each |
-| bench `flow`, as above | Detailed-route violations; measured derate, early and late; CPU time | logic, routed | 0; 5.0 %; 46.4 CPU minutes | | 0; at least 5 %; 30 CPU minutes (missed) |
+| bench `flow` (`runs/ci-a21779b.txt`, the `.ci/run` of commit a21779b), the stock OpenROAD flow with the arrival window of d from the transistors, timed at each library alone | Worst setup slack, slow and fast library; worst hold slack, slow and fast | logic, routed, on the kit's Liberty with the extracted SPEF | 74.4 and 274.8 ps; 54.2 and 20.4 ps | run once, with no corner | at least 0 each |
+| bench `flow`, as above | Detailed-route violations; measured derate, early and late; cells; CPU time | logic, routed | 0; 5.0 %; 9,870; 45.0 CPU minutes | | 0; at least 5 %; 30 CPU minutes (missed) |
 
 Every wire load is signed off at twice its first estimate, 0.3 fF on each net inside a block and 10 fF on
 each 25 µm section of the six clock lines. The transistor and model rows above that name `runs/ci.txt`
@@ -108,9 +107,10 @@ to 12 at tt and 43 to 48 at ss_hot, but at the end code 0 at ff_cold, where the 
 on that side (`build/signoff/int2-logic`, `doc/failures/clkbuf-trim-range.rst`).
 
 Training on the short hop (`model_short`), the two circuit faults, the wire-load report and the logic's
-OpenROAD flow with its layout fault are built. The flow meets its six rows on a provisional arrival window
-of d, but takes 46.4 CPU minutes against 30 (`doc/failures/flow-route-time.rst`). Not built yet are the
-flow's input constraints from the deser outputs, the termination-off mode, and a converter that holds its
+OpenROAD flow with its layout fault and its input delays from the deser outputs' arrival window are built.
+The flow meets its six rows, but takes 45 CPU minutes against 30 (`doc/failures/flow-route-time.rst`), and
+with the layout fault's second flow the whole `.ci/run` exceeds its 180 CPU minutes. Not built yet are the
+termination-off mode, and a converter that holds its
 duty-cycle budget at the crossing of ss_hot with fast passives, and a driver bias that holds its swing
 under mismatch. `dly` passes a lone pulse of 35 ps at tt and the fast corners but needs 46 ps at ss_hot
 and 42 ps at ss_cold, so the row dly_min_pulse is missed there, and training still ends at the trim's end
