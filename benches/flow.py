@@ -2,12 +2,15 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ranzel.spice import cpu_seconds  # noqa: E402
+
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
 ARRIVAL = ROOT / "flow" / "arrival.tcl"
@@ -253,9 +256,7 @@ def main():
     print(f"parasitics: {'extracted SPEF' if spef else 'estimated from the global routes'}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 
