@@ -77,7 +77,7 @@ def load_lines(channel):
     path = ladder_path(channel)
     nodes = [DRIVEN.get(port, port) for port in CHANNEL_PORTS]
     lines = [f".include {path}", f"Xchannel {' '.join(nodes)} chan_{channel}",
-             "Xterm farp farn ct vdd vdd 0 rxterm"]
+             "Xterm farp farn ct vdd 0 vdd 0 rxterm"]
     lines += [f"Rquiet{port} {port} mid 50" for port in CHANNEL_PORTS if port not in DRIVEN]
     return lines
 

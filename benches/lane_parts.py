@@ -368,7 +368,7 @@ def far_die(corner, mode, d3, strobe, d2, d4):
         "* channel and terminations",
         f"Xchannel t_d2p t_d2n t_d3p t_d3n t_sp t_sn t_d4p t_d4n r_d2p r_d2n r_d3p r_d3n r_sp r_sn r_d4p r_d4n "
         f"chan_{mode['channel']}",
-        *[f"Xterm_{pair} r_{pair}p r_{pair}n ct_{pair} vdd_term vdd_term 0 rxterm" for pair in ("d2", "d3", "s", "d4")],
+        *[f"Xterm_{pair} r_{pair}p r_{pair}n ct_{pair} vdd_term 0 vdd_term 0 rxterm" for pair in ("d2", "d3", "s", "d4")],
     ]
     return "\n".join(lines)
 

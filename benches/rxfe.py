@@ -1,7 +1,6 @@
 """Receiver front-end bench"""
 
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -22,6 +21,11 @@ INVERTER_OHM = 58
 STROBE_HZ = 6.4e9
 COMMON_MODES = (0.30, None, 0.40)
 TEST_VOLTS = 0.05
+
+# termination states: en and weak of each instance, and the pad admittance's fit frequencies
+STATES = {"on": ("vdd", "0"), "weak": ("0", "vdd"), "off": ("0", "0")}
+FIT_HZ = (1e9, STROBE_HZ)
+DC_COLUMNS = ("term", "switchp", "switchn", "weakterm", "weakswitchp", "weakswitchn")
 
 # PRBS run: lead-in bits, then one whole period for the figures
 LEAD_BITS = 8
@@ -70,58 +74,113 @@ def deck_head(corner, title):
     ]) + "\n"
 
 
+def series_rc(frequencies, admittances):
+    """Resistance and capacitance of a series RC with the same reactive admittance at two frequencies.
+
+    Im(Y)/omega of a series RC is C / (1 + (omega R C)^2), so its inverse is linear in omega^2 and two
+    frequencies fix both R and C. A resistance in parallel changes only Re(Y) and is left out.
+    """
+    low, high = (float(frequency) for frequency in frequencies)
+    values = [complex(admittance) for admittance in admittances]
+    if len(values) != 2:
+        raise ValueError(f"series RC fit needs two admittances, got {len(values)}")
+    if not all(math.isfinite(number) for number in (low, high, *(part for value in values
+                                                                  for part in (value.real, value.imag)))):
+        raise ValueError("series RC fit: frequency or admittance is not finite")
+    if not 0 < low < high:
+        raise ValueError(f"series RC fit needs 0 < f1 < f2, got {low:g} and {high:g} Hz")
+    omegas = [2 * math.pi * frequency for frequency in (low, high)]
+    susceptances = [value.imag / omega for value, omega in zip(values, omegas)]
+    if min(susceptances) <= 0:
+        raise ValueError("series RC fit: the admittance is not capacitive at both frequencies")
+
+    # 1 / (Im(Y)/omega) = 1/C + omega^2 R^2 C
+    slope = (1 / susceptances[1] - 1 / susceptances[0]) / (omegas[1] ** 2 - omegas[0] ** 2)
+    inverse = 1 / susceptances[0] - omegas[0] ** 2 * slope
+    if slope < 0 or inverse <= 0:
+        raise ValueError("series RC fit: Im(Y)/omega rises with frequency, so no series RC matches")
+    return math.sqrt(slope * inverse), 1 / inverse
+
+
 def run_termination(corner):
     vdd = corner["vdd"]
     deck = deck_head(corner, "Termination")
 
-    # drive both terminations differentially about a swept common mode
-    deck += "\n".join([
-        f"Vcm cm 0 {vdd / 2}",
-        f"Vpos padp cm dc {TEST_VOLTS / 2} ac 0.5",
-        f"Vneg cm padn dc {TEST_VOLTS / 2} ac 0.5",
-        "Xon padp padn cton vdd vdd 0 rxterm",
-        f"Vposoff padpoff cm dc {TEST_VOLTS / 2} ac 0.5",
-        f"Vnegoff cm padnoff dc {TEST_VOLTS / 2} ac 0.5",
-        "Xoff padpoff padnoff ctoff 0 vdd 0 rxterm",
-        "* Set the enable buffers and the centre taps, because the switch gates start out singular.",
-        ".nodeset v(xon.enb)=0 v(xon.enbuf)={vdd} v(cton)={vdd/2}",
-        ".nodeset v(xoff.enb)={vdd} v(xoff.enbuf)=0 v(ctoff)={vdd/2}",
+    # drive each termination differentially about a swept common mode
+    lines = [f"Vcm cm 0 {vdd / 2}"]
+    for state, (enable, weak) in STATES.items():
+        lines += [
+            f"Vpos{state} padp{state} cm dc {TEST_VOLTS / 2} ac 0.5",
+            f"Vneg{state} cm padn{state} dc {TEST_VOLTS / 2} ac 0.5",
+            f"X{state} padp{state} padn{state} ct{state} {enable} {weak} vdd 0 rxterm",
+        ]
+    deck += "\n".join(lines + [
+        "* Set the gate drivers and the centre taps, because the switch gates start out singular.",
+        ".nodeset v(xon.enb)=0 v(xon.enbuf)={vdd} v(xon.weakon)=0 v(xon.weakoff)={vdd} v(cton)={vdd/2}",
+        ".nodeset v(xweak.enb)={vdd} v(xweak.enbuf)=0 v(xweak.weakon)={vdd} v(xweak.weakoff)=0 v(ctweak)={vdd/2}",
+        ".nodeset v(xoff.enb)={vdd} v(xoff.enbuf)=0 v(xoff.weakon)=0 v(xoff.weakoff)={vdd} v(ctoff)={vdd/2}",
     ]) + "\n"
-    deck += "\n".join([
+
+    # DC sweep, then the pad admittances at each fit frequency
+    lines = [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "dc Vcm 0.30 0.40 0.005",
-        "let term = v(padp,padn)/(-i(Vpos))",
-        "let switchp = v(xon.legp,cton)/(-i(Vpos))",
-        "let switchn = v(cton,xon.legn)/(-i(Vpos))",
-        "wrdata term.txt term switchp switchn",
+        "let term = v(padpon,padnon)/(-i(Vposon))",
+        "let switchp = v(xon.legp,cton)/(-i(Vposon))",
+        "let switchn = v(cton,xon.legn)/(-i(Vposon))",
+        "let weakterm = v(padpweak,padnweak)/(-i(Vposweak))",
+        "let weakswitchp = v(xweak.weakp,ctweak)/(-i(Vposweak))",
+        "let weakswitchn = v(ctweak,xweak.weakn)/(-i(Vposweak))",
+        f"wrdata term.txt {' '.join(DC_COLUMNS)}",
         f"alter Vcm dc = {vdd / 2}",
-        f"ac lin 1 {STROBE_HZ} {STROBE_HZ}",
-        f"let capon = imag(-i(Vpos))/(2*pi*{STROBE_HZ})",
-        f"let capoff = imag(-i(Vposoff))/(2*pi*{STROBE_HZ})",
-        "print capon capoff",
-        ".endc",
-        ".end",
-    ]) + "\n"
+    ]
+    for index, frequency in enumerate(FIT_HZ):
+        lines += [f"ac lin 1 {frequency} {frequency}"]
+        names = []
+        for state in STATES:
+            lines += [f"let y{state}{index} = -i(Vpos{state})/v(padp{state})",
+                      f"let re{state}{index} = real(y{state}{index})",
+                      f"let im{state}{index} = imag(y{state}{index})"]
+            names += [f"re{state}{index}", f"im{state}{index}"]
+        lines += [f"print {' '.join(names)}"]
+    deck += "\n".join(lines + [".endc", ".end"]) + "\n"
 
     spice.progress(f"rxfe: termination at {corner['name']}")
     log = spice.run(deck, corner["folder"], "termination", outputs=["term.txt"])
-    table = spice.load_wrdata(corner["folder"] / "term.txt", ["term", "switchp", "switchn"])
-    found = spice.measures(log, ["capon", "capoff"])
+    table = spice.load_wrdata(corner["folder"] / "term.txt", list(DC_COLUMNS))
+    found = spice.measures(log, [f"{part}{state}{index}" for part in ("re", "im") for state in STATES
+                                 for index in range(len(FIT_HZ))])
+    admittance = {state: [complex(found[f"re{state}{index}"], found[f"im{state}{index}"])
+                          for index in range(len(FIT_HZ))] for state in STATES}
 
     # The sweep variable is written as the scale, so time holds the common mode.
     common = table["time"]
     term = float(np.interp(vdd / 2, common, table["term"]))
     switch = float(np.maximum(table["switchp"], table["switchn"]).max())
+    weak_term = float(np.interp(vdd / 2, common, table["weakterm"]))
+    weak_switch = float(np.maximum(table["weakswitchp"], table["weakswitchn"]).max())
     print(f"term_ohm = {term:.3f}")
     print(f"switch_ohm = {switch:.4f}")
-
-    # Each pad sees half the differential test voltage, so the AC current over 0.5 V is its own admittance.
-    print(f"pad_cap_on_ff = {found['capon'] / 0.5 * 1e15:.3f}")
-    print(f"pad_cap_off_ff = {found['capoff'] / 0.5 * 1e15:.2f}")
+    print(f"weak_term_ohm = {weak_term:.3f}")
+    print(f"weak_switch_ohm = {weak_switch:.4f}")
     spice.progress(f"rxfe: termination {term:.2f} ohm, worst switch {switch:.3f} ohm over 0.30 to 0.40 V")
+    spice.progress(f"rxfe: weak legs {weak_term:.2f} ohm, worst weak switch {weak_switch:.3f} ohm")
+
+    # With en high the pad sees about 50 ohm to ct, so Im(Y)/omega is the capacitance on the pad itself.
+    strobe = admittance["on"][FIT_HZ.index(STROBE_HZ)]
+    print(f"pad_cap_on_ff = {strobe.imag / (2 * math.pi * STROBE_HZ) * 1e15:.3f}")
+
+    # Fit the capacitance behind the legs in the weak and the off state.
+    for state, name in (("weak", "pad_weak"), ("off", "pad_off")):
+        ohm, farad = series_rc(FIT_HZ, admittance[state])
+        shunt = 1 / admittance[state][-1].real
+        print(f"{name}_ohm = {ohm:.2f}")
+        print(f"{name}_ff = {farad * 1e15:.2f}")
+        spice.progress(f"rxfe: {state} state pad load {farad * 1e15:.1f} fF behind {ohm:.1f} ohm, "
+                       f"{shunt:.1f} ohm shunt at {FIT_HZ[-1] / 1e9:g} GHz")
 
 
 def run_amplifier(corner):
@@ -211,7 +270,7 @@ def run_prbs(corner):
         f"Xsrcn srcn padn cm vdd 0 bench_source rseries={series:.3f} rshunt={shunt:.3f}",
         f"Cpadp padp 0 {PAD}",
         f"Cpadn padn 0 {PAD}",
-        "Xterm padp padn ct vdd vdd 0 rxterm",
+        "Xterm padp padn ct vdd 0 vdd 0 rxterm",
         "Vamp vamp 0 {vdd}",
         "Vc2c vc2c 0 {vdd}",
         "Xrx padp padn outp outn vamp vc2c vdd 0 bench_receiver",
@@ -278,8 +337,7 @@ def main():
     except (spice.SimulationError, ValueError) as error:
         print(f"rxfe bench failed: {error}", file=sys.stderr)
         return 1
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0
 
 

@@ -86,8 +86,9 @@ Blocks
      - PMOS tail of 2.5 mA steered by a PMOS pair, NMOS sinks of 1.25 mA each under common-mode
        feedback to vdd/2. No source termination. en low turns tail and sinks off.
    * - ``rxterm``
-     - padp padn ct en vdd vss
-     - Two 50 Ω legs to a centre tap through transmission gates, the tap decoupled by 1 pF.
+     - padp padn ct en weak vdd vss
+     - Two 50 Ω legs to a centre tap through transmission gates, the tap decoupled by 1 pF (en high).
+       With en low and weak high, two 100 Ω weak legs carry the DC load of the termination-off mode.
    * - ``rxamp``
      - inp inn outp outn vdd vss
      - Two resistively loaded stages with SLVT input pairs on resistor tails, one device a side (64 fins
@@ -255,68 +256,167 @@ at least 57.1 degrees and an overshoot of at most 22.05 %.
 Receiver front end
 ------------------
 
-Run: ``signoff sim signoff/ranzel.toml rxfe`` at every corner, transistors (schematic) with junction areas,
-at the first estimate of the wire loads. The bench has not run at the sign-off loads.
-Gain and bandwidth are the lowest of input common modes of 0.30 V, vdd/2 and 0.40 V, with ``c2c`` as the
-load. The duty error is measured at the ``c2c`` output with a 100 mVppd PRBS7 at 12.8 Gb/s and the pads at
-vdd/2. Each corner took 13.5 to 15.2 CPU seconds.
+Termination
+~~~~~~~~~~~
+
+Each pad reaches the centre tap ct through a 50 Ω leg resistor and a transmission gate of 4400 NMOS and
+8100 PMOS SLVT fins. The tap is decoupled to ground by 1 pF and carries no DC, so the far die's driver
+alone sets the common mode. A weak leg continues each 50 Ω leg from its inner node (legp or legn) through
+48 Ω and a transmission gate of 1700 NMOS and 3100 PMOS fins to ct, so the weak path from a pad to ct is
+about 100 Ω. The weak gates turn on only while weak is high and en is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - en
+     - weak
+     - State
+     - Use
+   * - 1
+     - x
+     - On, 2 × 50 Ω
+     - Long and short modes
+   * - 0
+     - 1
+     - Weak, 2 × 100 Ω
+     - Termination-off mode: the DC load for the far driver at half current, which sets 250 mVppd across
+       200 Ω
+   * - 0
+     - 0
+     - Off
+     - Power-down
+
+When en is low the switches' drain junctions, 54 fF per 1000 fins, stay on legp and legn behind the
+50 Ω leg and load the pad. In the weak state the weak path holds legp and legn within about 50 Ω of ct,
+so the pad sees the on switches' 672 fF as about a quarter of that behind 100 Ω. The PMOS fins conduct
+better than the NMOS fins at the top of the 0.30 to 0.40 V common-mode range, so the switch mix
+meets 1.5 Ω with 12,500 fins a leg, where equal halves would need 14,000. The failure notes
+``doc/failures/rxterm-off-pad-load.rst`` and ``doc/failures/rxterm-separate-weak-legs.rst`` record the
+earlier off state and a version with separate weak legs.
+
+Run: ``signoff sim signoff/ranzel.toml rxfe --corner C --out build/signoff/rxterm-C`` for each of the
+five corners C, transistors (schematic) with junction areas, at the sign-off wire loads. Resistances are
+taken with the pads driven 50 mV apart about a common mode swept from 0.30 to 0.40 V. The differential
+resistance is read at vdd/2, and the switch figure is the worst over the sweep. The pad loads come from
+the AC admittance of one pad to ground with the two pads driven in antiphase, so that ct sits at a
+virtual ground as it does for the signal. In the weak and off states the pad load is given as the
+resistance and capacitance of a series RC whose susceptance matches the pad's at 1 GHz and 6.4 GHz. A
+resistance in parallel, such as the weak legs' DC path, changes only the conductance and leaves the fit
+alone. In the on state the pad sees about 50 Ω to ct, and the capacitance is Im(Y)/ω at 6.4 GHz.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Termination (Ω)
-     - Switch (Ω)
+     - On: differential (Ω)
+     - On: switch (Ω)
+     - On: pad capacitance (fF)
+     - Weak: differential DC (Ω)
+     - Weak: switch (Ω)
+     - Weak: pad load (fF behind Ω)
+     - Off: pad load (fF behind Ω)
+   * - tt
+     - 101.9
+     - 0.99
+     - 0.36
+     - 201.0
+     - 2.58
+     - 170.1 behind 99.6
+     - 927.0 behind 52.5
+   * - ss_hot
+     - 122.8
+     - 1.40
+     - 0.49
+     - 242.4
+     - 3.65
+     - 170.2 behind 118.8
+     - 913.3 behind 62.6
+   * - ss_cold
+     - 82.5
+     - 1.28
+     - 0.91
+     - 163.3
+     - 3.32
+     - 173.9 behind 78.5
+     - 921.0 behind 42.4
+   * - ff_cold
+     - 81.3
+     - 0.72
+     - 0.29
+     - 160.2
+     - 1.88
+     - 170.6 behind 80.0
+     - 939.2 behind 42.4
+   * - ff_hot
+     - 121.5
+     - 0.81
+     - 0.17
+     - 239.2
+     - 2.10
+     - 168.9 behind 120.4
+     - 930.8 behind 62.5
+
+The rows rxterm_switch (at most 1.5 Ω, 3 % of a leg) and rxterm_weak_switch (at most 5 Ω, 5 % of a
+weak leg) hold the switches, rxterm_weak_load holds the weak legs' DC load between 150 and 260 Ω, and
+rxterm_on_pad_cap, rxterm_weak_pad_cap and rxterm_off_pad_cap bound the pad capacitance at 2 fF, 250 fF
+and 1100 fF. Every corner meets them. The weak switch is at most 3.7 % of its leg. At 6.4 GHz the pad's
+conductance alone is that of 76.1 Ω at tt in the weak state and 67.8 Ω in the off state (the bench's
+progress lines). The termination follows the ±20 % resistor spread. Before the weak legs, the on switch
+had 7000 fins of each kind, reached 1.29 Ω at ss_hot and gave 0.22 fF at tt in the on state.
+
+Amplifier and converter
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: the same five runs of ``rxfe``, transistors (schematic) with junction areas, at the sign-off wire
+loads. Gain and bandwidth are the lowest of input common modes of 0.30 V, vdd/2 and 0.40 V, with ``c2c``
+as the load. The duty error is measured at the ``c2c`` output with a 100 mVppd PRBS7 of 127 bits at
+12.8 Gb/s and the pads at vdd/2, terminated by ``rxterm`` in its on state. Each corner took 16.9 to 24.2
+CPU seconds for the whole bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
      - Gain (dB)
      - Bandwidth (GHz)
      - Amplifier output common mode (V)
      - Duty error (ps)
      - Power (mW)
    * - tt
-     - 101.6
-     - 0.84
      - 17.02
-     - 17.40
+     - 17.27
      - 0.432
-     - 0.15
+     - 0.13
      - 0.25
    * - ss_hot
-     - 122.3
-     - 1.29
      - 16.70
-     - 15.23
+     - 15.09
      - 0.424
-     - 0.06
+     - 0.14
      - 0.19
    * - ss_cold
-     - 82.1
-     - 1.18
      - 14.65
-     - 23.92
+     - 23.42
      - 0.416
-     - 1.51
+     - 1.74
      - 0.23
    * - ff_cold
-     - 81.1
-     - 0.56
      - 14.79
-     - 20.44
+     - 20.35
      - 0.443
-     - 0.21
+     - 0.20
      - 0.34
    * - ff_hot
-     - 121.3
-     - 0.65
      - 18.27
-     - 14.31
+     - 14.09
      - 0.459
-     - 0.30
+     - 0.31
      - 0.28
 
-The termination follows the ±20 % resistor spread. The switch stays under 1.5 Ω (3 % of a leg) at every
-corner. With junction areas the bandwidth fell from 29 to 62 GHz in the first lane's run to 14.3 to 23.9
-GHz, and the gain did not change. At tt the amplifier with one device a side gives the same 17.02 dB and
-19.64 GHz as the earlier version of 32 parallel units, at a 0.30 V input common mode. At ss_hot with 0.8
+With junction areas the bandwidth fell from 29 to 62 GHz in the first lane's run to 14.09 to 23.42 GHz,
+and the gain did not change. At tt the amplifier with one device a side gives the same 17.02 dB and
+19.64 GHz as the earlier version of 32 parallel units, at a 0.30 V input common mode and the first
+estimate of the wire loads. At ss_hot with 0.8
 times the resistors and 0.9 times the capacitors (``make crossed``, ``build/signoff/crossed-rxfe``) the
 converter's outputs have 3.97 ps of duty-cycle error and 4.02 ps of edge spread, against 2 ps and 4 ps in
 the budgets. A self-biased converter that took this to 0.67 ps raised the strobe's duty-cycle error with

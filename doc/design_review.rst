@@ -88,8 +88,9 @@ First review
        of up to 20 mV and 6 ps, which takes most of the eye margin at ss_hot.
      - Termination switch of at most 3 % of a leg, pulse responses at least 32 UI long, and a leg trim if
        the eye rows miss at ss_hot.
-     - ``rxfe`` bench prints the switch resistance at every corner, at most 1.29 ohm (ss_hot).
-       ``lane_long`` gives a pad eye of 80.00 mVppd and 0.652 UI at ss_hot and 66.19 mVppd and 0.690 UI
+     - ``rxfe`` bench prints the switch resistance at every corner, at most 1.40 ohm (ss_hot) with the
+       switches of 4400 NMOS and 8100 PMOS fins (row rxterm_switch, ``build/signoff/rxterm-ss_hot``,
+       schematic). The lane figures that follow ran with the earlier switches of 1.29 ohm. ``lane_long`` gives a pad eye of 80.00 mVppd and 0.652 UI at ss_hot and 66.19 mVppd and 0.690 UI
        at ss_cold (``runs/wireload_2.txt``, schematic), so the leg trim was not added. The model's pad eye
        is within 0.66 to 6.76 % of the transistors' at the five corners and 0.50 % on the short hop at
        tt (row model_agreement, at most 20 %).
@@ -474,7 +475,7 @@ The design as built at the doubled wire loads was read by a reviewer who had no 
 netlists, benches and recorded runs, and three cases were run to check the reading: ``lane_long`` at
 ss_hot with the nodes of D3's data path saved, a DC operating point of ``bias`` and ``drv`` over 20
 seeds of the project's mismatch convention, and the logic's training on the committed model tables. No
-limit of the specification was eased. DR26 to DR28 belong to a later step of the design (the driver's
+limit of the specification was eased. DR26 and DR27 belong to a later step of the design (the driver's
 bias under mismatch and the termination-off mode), and each says so in its last column.
 
 .. list-table::
@@ -534,14 +535,25 @@ bias under mismatch and the termination-off mode), and each says so in its last 
        rings near 3.6 GHz. ``drv`` has no pin that reduces its current.
      - A switched weak leg as the DC load, tail and sinks cut in proportion by a mode pin, the
        common-mode loop checked in that mode, and a slew code chosen against the ringing.
-     - Not built yet: ``driver`` and ``driver_cm`` in that mode and ``lane_short_off`` belong to the
-       termination-off step (termination-off in ``signoff/pending``).
+     - ``rxterm`` has a weak pin: with en low and weak high, 2 × 100 Ω weak legs to ct give a
+       differential DC load of 160.2 to 242.4 Ω over the five corners (201.0 Ω at tt) and ct carries no
+       DC. Its switches are at most 3.65 Ω, 3.7 % of a leg (``rxfe`` figures weak_term_ohm and
+       weak_switch_ohm, rows rxterm_weak_load and rxterm_weak_switch, ``build/signoff/rxterm-C``,
+       schematic). Not built yet: ``drv``'s reduced current, ``driver`` and ``driver_cm`` in that mode
+       and ``lane_short_off`` (termination-off in ``signoff/pending``).
    * - DR28
      - moderate
      - The ``rxfe`` bench's off-state pad capacitance is Im(Y)/ω of a resistor in series with a
        capacitor, which cannot exceed 1/(2ωR), and the crossed-corner run read 306 fF at that ceiling.
      - Report the off state as a resistance and a capacitance fitted at two frequencies.
-     - Not built yet: belongs to the termination-off step (termination-off in ``signoff/pending``).
+     - ``rxfe`` fits a series RC to each pad's susceptance at 1 and 6.4 GHz with the pads in
+       antiphase. The earlier cell read 753.2 fF behind 50.0 ohm at tt with en low. The weak legs now
+       start behind the 50 Ω legs and the switch has 12,500 fins instead of 14,000, so the weak state
+       shows 168.9 to 173.9 fF behind 78.5 to 120.4 Ω and the off state 913.3 to 939.2 fF behind 42.4
+       to 62.6 Ω over the five corners (figures pad_weak_ff, pad_weak_ohm, pad_off_ff and pad_off_ohm,
+       rows rxterm_weak_pad_cap at most 250 fF and rxterm_off_pad_cap at most 1100 fF, schematic). The
+       on state adds at most 0.91 fF to a pad (row rxterm_on_pad_cap). Failure notes
+       ``doc/failures/rxterm-off-pad-load.rst`` and ``doc/failures/rxterm-separate-weak-legs.rst``.
    * - DR29
      - moderate
      - d0..d7 change on rising c4 and reach ``word_deser``'s rdclk registers through the bit-slip shift

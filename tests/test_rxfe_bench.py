@@ -1,5 +1,6 @@
 """Receiver front-end bench measurements"""
 
+import math
 import sys
 from pathlib import Path
 
@@ -199,21 +200,134 @@ def test_amplifier_fails_on_a_missing_bandwidth(tmp_path, monkeypatch):
         rxfe.run_amplifier(corner(tmp_path))
 
 
+# Series RC fit of a pad load
+
+def series_admittance(ohm, farad, shunt=None, frequencies=rxfe.FIT_HZ):
+    """Admittance of ohm in series with farad, with an optional resistance in parallel."""
+    values = []
+    for frequency in frequencies:
+        omega = 2 * math.pi * frequency
+        value = 1 / (ohm + 1 / (1j * omega * farad))
+        values.append(value + (1 / shunt if shunt else 0))
+    return values
+
+
+@pytest.mark.parametrize("ohm, farad", [(50.0, 750e-15), (100.0, 170e-15), (52.5, 930e-15), (200.0, 20e-15)])
+def test_series_rc_recovers_a_known_load(ohm, farad):
+    print(f"series RC fit of {farad * 1e15:.0f} fF behind {ohm:.1f} ohm")
+    fitted = rxfe.series_rc(rxfe.FIT_HZ, series_admittance(ohm, farad))
+    assert fitted[0] == pytest.approx(ohm, rel=0.01)
+    assert fitted[1] == pytest.approx(farad, rel=0.01)
+
+
+def test_series_rc_ignores_a_parallel_resistance():
+    print("series RC fit beside a 100 ohm DC path")
+    fitted = rxfe.series_rc(rxfe.FIT_HZ, series_admittance(50.0, 600e-15, shunt=100.0))
+    assert fitted[0] == pytest.approx(50.0, rel=0.01)
+    assert fitted[1] == pytest.approx(600e-15, rel=0.01)
+
+
+def test_series_rc_follows_a_factor_of_two():
+    base = rxfe.series_rc(rxfe.FIT_HZ, series_admittance(50.0, 600e-15))
+    wider = rxfe.series_rc(rxfe.FIT_HZ, series_admittance(50.0, 1200e-15))
+    longer = rxfe.series_rc(rxfe.FIT_HZ, series_admittance(100.0, 600e-15))
+    assert wider[1] / base[1] == pytest.approx(2.0, rel=0.01)
+    assert wider[0] == pytest.approx(base[0], rel=0.01)
+    assert longer[0] / base[0] == pytest.approx(2.0, rel=0.01)
+    assert longer[1] == pytest.approx(base[1], rel=0.01)
+
+
+def test_series_rc_is_not_im_over_omega():
+    # Im(Y)/omega at 6.4 GHz reads far below the capacitance once omega R C passes 1.
+    farad = 750e-15
+    admittance = series_admittance(50.0, farad)
+    reading = admittance[1].imag / (2 * math.pi * rxfe.FIT_HZ[1])
+    assert reading < 0.5 * farad
+    assert rxfe.series_rc(rxfe.FIT_HZ, admittance)[1] == pytest.approx(farad, rel=0.01)
+
+
+@pytest.mark.parametrize("frequencies, admittances", [
+    (rxfe.FIT_HZ, [complex(math.nan, 1e-3), 1e-2 + 5e-3j]),
+    (rxfe.FIT_HZ, [1e-3 + 1e-3j, complex(1e-2, math.inf)]),
+    ((1e9, math.nan), [1e-3 + 1e-3j, 1e-2 + 5e-3j]),
+    ((rxfe.FIT_HZ[1], rxfe.FIT_HZ[0]), series_admittance(50.0, 600e-15)),
+    ((1e9, 1e9), [1e-3 + 1e-3j, 1e-3 + 1e-3j]),
+    (rxfe.FIT_HZ, series_admittance(50.0, 600e-15)[:1]),
+    (rxfe.FIT_HZ, [1e-3 - 1e-3j, 1e-2 - 5e-3j]),
+    (rxfe.FIT_HZ, [0.01 + 1e-3j, 0.01 + 1e-2j]),
+])
+def test_series_rc_fails_on_garbled_input(frequencies, admittances):
+    with pytest.raises(ValueError):
+        rxfe.series_rc(frequencies, admittances)
+
+
 # Termination figures
 
-def test_termination_reads_resistance_switch_and_pad_capacitance(tmp_path, monkeypatch, capsys):
-    print("termination figures")
+def termination_log(loads):
+    lines = []
+    for state, values in loads.items():
+        for index, value in enumerate(values):
+            lines += [f"re{state}{index} = {value.real!r}", f"im{state}{index} = {value.imag!r}"]
+    return "\n".join(lines) + "\n"
+
+
+def termination_table(swap=False):
     common = np.arange(0.30, 0.40001, 0.005)
-    table = {"time": common, "term": 100 + 40 * (common - 0.35), "switchp": 3 + 10 * (common - 0.30),
-             "switchn": 4 - 10 * (common - 0.30)}
-    monkeypatch.setattr(rxfe.spice, "run", lambda *args, **kwargs: "capon = 1.0e-13\ncapoff = 6.0e-14\n")
+    rising, falling = 3 + 10 * (common - 0.30), 4 - 10 * (common - 0.30)
+    weak_rising, weak_falling = 2 + 20 * (common - 0.30), 3.5 - 20 * (common - 0.30)
+    if swap:
+        rising, falling, weak_rising, weak_falling = falling, rising, weak_falling, weak_rising
+    return {"time": common, "term": 100 + 40 * (common - 0.35), "switchp": rising, "switchn": falling,
+            "weakterm": 200 - 60 * (common - 0.35), "weakswitchp": weak_rising, "weakswitchn": weak_falling}
+
+
+LOADS = {
+    "on": [1 / 51 + 2j * math.pi * frequency * 0.4e-15 for frequency in rxfe.FIT_HZ],
+    "weak": series_admittance(100.0, 170e-15, shunt=200.0),
+    "off": series_admittance(52.5, 930e-15),
+}
+
+
+def run_termination(tmp_path, monkeypatch, capsys, log, table):
+    monkeypatch.setattr(rxfe.spice, "run", lambda *args, **kwargs: log)
     monkeypatch.setattr(rxfe.spice, "load_wrdata", lambda *args, **kwargs: table)
     rxfe.run_termination(corner(tmp_path))
-    found = figures(capsys.readouterr().out)
+    return figures(capsys.readouterr().out)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_termination_reads_every_state(tmp_path, monkeypatch, capsys, swap):
+    print(f"termination figures, worse switch on the {'negative' if swap else 'positive'} leg")
+    found = run_termination(tmp_path, monkeypatch, capsys, termination_log(LOADS), termination_table(swap))
     assert found["term_ohm"] == pytest.approx(100.0, abs=1e-3)
     assert found["switch_ohm"] == pytest.approx(4.0, abs=1e-4)
-    assert found["pad_cap_on_ff"] == pytest.approx(200.0, abs=1e-3)
-    assert found["pad_cap_off_ff"] == pytest.approx(120.0, abs=1e-2)
+    assert found["weak_term_ohm"] == pytest.approx(200.0, abs=1e-3)
+    assert found["weak_switch_ohm"] == pytest.approx(4.0, abs=1e-4)
+    assert found["pad_cap_on_ff"] == pytest.approx(0.4, abs=1e-3)
+    assert found["pad_weak_ohm"] == pytest.approx(100.0, rel=0.01)
+    assert found["pad_weak_ff"] == pytest.approx(170.0, rel=0.01)
+    assert found["pad_off_ohm"] == pytest.approx(52.5, rel=0.01)
+    assert found["pad_off_ff"] == pytest.approx(930.0, rel=0.01)
+
+
+def test_termination_keeps_the_states_apart(tmp_path, monkeypatch, capsys):
+    print("termination figures with the weak and off loads exchanged")
+    loads = {"on": LOADS["on"], "weak": LOADS["off"], "off": LOADS["weak"]}
+    found = run_termination(tmp_path, monkeypatch, capsys, termination_log(loads), termination_table())
+    assert found["pad_weak_ff"] == pytest.approx(930.0, rel=0.01)
+    assert found["pad_off_ff"] == pytest.approx(170.0, rel=0.01)
+
+
+def test_termination_fails_on_a_missing_admittance(tmp_path, monkeypatch, capsys):
+    log = termination_log(LOADS).replace("imweak1", "imweak7")
+    with pytest.raises(spice.SimulationError):
+        run_termination(tmp_path, monkeypatch, capsys, log, termination_table())
+
+
+def test_termination_fails_on_a_load_that_is_not_capacitive(tmp_path, monkeypatch, capsys):
+    loads = dict(LOADS, off=[value.conjugate() for value in LOADS["off"]])
+    with pytest.raises(ValueError):
+        run_termination(tmp_path, monkeypatch, capsys, termination_log(loads), termination_table())
 
 
 # Converter crossings on the offset ramp
