@@ -72,7 +72,7 @@ crossed: channel
 # Every transistor row's bench at the first estimate of the wire loads and at twice it, and the
 # eye, energy and step benches at one and a half times it at tt and ss_hot, outside CI. Each leg
 # runs its benches at the corners that their rows name, and writes runs/wireload_FACTOR[_PART].txt.
-WIRELOAD_BENCHES := lane_long lane_short model model_short deskew mismatch driver driver_cm capture clocking offset
+WIRELOAD_BENCHES := lane_long lane_short model model_short deskew mismatch driver driver_cm capture clocking offset rxfe
 WIRELOAD_JOBS ?= 8
 
 wireloads: channel

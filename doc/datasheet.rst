@@ -273,7 +273,7 @@ about 100 Ω. The weak gates turn on only while weak is high and en is low.
      - State
      - Use
    * - 1
-     - x
+     - 0 or 1
      - On, 2 × 50 Ω
      - Long and short modes
    * - 0
@@ -288,15 +288,17 @@ about 100 Ω. The weak gates turn on only while weak is high and en is low.
 
 When en is low the switches' drain junctions, 54 fF per 1000 fins, stay on legp and legn behind the
 50 Ω leg and load the pad. In the weak state the weak path holds legp and legn within about 50 Ω of ct,
-so the pad sees the on switches' 672 fF as about a quarter of that behind 100 Ω. The PMOS fins conduct
-better than the NMOS fins at the top of the 0.30 to 0.40 V common-mode range, so the switch mix
-meets 1.5 Ω with 12,500 fins a leg, where equal halves would need 14,000. The failure notes
+so the pad sees the on switches' 672 fF as about a quarter of that behind 100 Ω. The on switches are
+sized to 1.40 Ω at ss_hot, near the 1.5 Ω limit, with 12,500 fins a leg against the earlier 14,000. The
+PMOS fins conduct better than the NMOS fins at the top of the 0.30 to 0.40 V common-mode range, so the
+mix needs 400 fins fewer than equal halves. The failure notes
 ``doc/failures/rxterm-off-pad-load.rst`` and ``doc/failures/rxterm-separate-weak-legs.rst`` record the
 earlier off state and a version with separate weak legs.
 
 Run: ``signoff sim signoff/ranzel.toml rxfe --corner C --out build/signoff/rxterm-C`` for each of the
-five corners C, transistors (schematic) with junction areas, at the sign-off wire loads. Resistances are
-taken with the pads driven 50 mV apart about a common mode swept from 0.30 to 0.40 V. The differential
+five corners C (recorded in ``runs/rxterm.txt``), transistors (schematic) with junction areas, at the
+sign-off wire loads. Resistances are taken with the pads driven 50 mV apart about a common mode swept
+from 0.30 to 0.40 V. The differential
 resistance is read at vdd/2, and the switch figure is the worst over the sweep. The pad loads come from
 the AC admittance of one pad to ground with the two pads driven in antiphase, so that ct sits at a
 virtual ground as it does for the signal. In the weak and off states the pad load is given as the

@@ -90,7 +90,9 @@ First review
        the eye rows miss at ss_hot.
      - ``rxfe`` bench prints the switch resistance at every corner, at most 1.40 ohm (ss_hot) with the
        switches of 4400 NMOS and 8100 PMOS fins (row rxterm_switch, ``build/signoff/rxterm-ss_hot``,
-       schematic). The lane figures that follow ran with the earlier switches of 1.29 ohm. ``lane_long`` gives a pad eye of 80.00 mVppd and 0.652 UI at ss_hot and 66.19 mVppd and 0.690 UI
+       schematic). With them ``lane_long`` at ss_hot gives a pad eye of 80.01 mVppd and 0.652 UI and no
+       errors (``runs/rxterm.txt``). The figures that follow ran with the earlier switches of 1.29 ohm.
+       ``lane_long`` gives a pad eye of 80.00 mVppd and 0.652 UI at ss_hot and 66.19 mVppd and 0.690 UI
        at ss_cold (``runs/wireload_2.txt``, schematic), so the leg trim was not added. The model's pad eye
        is within 0.66 to 6.76 % of the transistors' at the five corners and 0.50 % on the short hop at
        tt (row model_agreement, at most 20 %).
@@ -538,7 +540,7 @@ bias under mismatch and the termination-off mode), and each says so in its last 
      - ``rxterm`` has a weak pin: with en low and weak high, 2 × 100 Ω weak legs to ct give a
        differential DC load of 160.2 to 242.4 Ω over the five corners (201.0 Ω at tt) and ct carries no
        DC. Its switches are at most 3.65 Ω, 3.7 % of a leg (``rxfe`` figures weak_term_ohm and
-       weak_switch_ohm, rows rxterm_weak_load and rxterm_weak_switch, ``build/signoff/rxterm-C``,
+       weak_switch_ohm, rows rxterm_weak_load and rxterm_weak_switch, ``runs/rxterm.txt``,
        schematic). Not built yet: ``drv``'s reduced current, ``driver`` and ``driver_cm`` in that mode
        and ``lane_short_off`` (termination-off in ``signoff/pending``).
    * - DR28
@@ -551,7 +553,8 @@ bias under mismatch and the termination-off mode), and each says so in its last 
        start behind the 50 Ω legs and the switch has 12,500 fins instead of 14,000, so the weak state
        shows 168.9 to 173.9 fF behind 78.5 to 120.4 Ω and the off state 913.3 to 939.2 fF behind 42.4
        to 62.6 Ω over the five corners (figures pad_weak_ff, pad_weak_ohm, pad_off_ff and pad_off_ohm,
-       rows rxterm_weak_pad_cap at most 250 fF and rxterm_off_pad_cap at most 1100 fF, schematic). The
+       rows rxterm_weak_pad_cap at most 250 fF and rxterm_off_pad_cap at most 1100 fF,
+       ``runs/rxterm.txt``, schematic). The
        on state adds at most 0.91 fF to a pad (row rxterm_on_pad_cap). Failure notes
        ``doc/failures/rxterm-off-pad-load.rst`` and ``doc/failures/rxterm-separate-weak-legs.rst``.
    * - DR29

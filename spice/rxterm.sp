@@ -25,9 +25,9 @@ Rlegn padn legn {50*rscale}
 * Switches at the centre tap
 * The switches sit between the legs and ct, where a differential signal is close to zero. Their
 * drain junctions, 54 aF a fin, hang behind 50 ohm on legp and legn and load the pads when en is low,
-* so the switches carry no more fins than 1.5 ohm needs. PMOS fins conduct better than NMOS fins at
-* the high end of 0.30-0.40 V, where the NMOS is weakest, so the mix of 4400 and 8100 fins reaches
-* 1.40 ohm at ss with 1500 fewer fins than equal halves.
+* so the switches are sized to 1.40 ohm at ss, near the 1.5 ohm limit. PMOS fins conduct better than
+* NMOS fins at the high end of 0.30-0.40 V, where the NMOS is weakest, so the mix of 4400 and 8100 fins
+* needs 400 fewer than equal halves.
 Nswp_n legp enbuf ct vss nmos_slvt nfin=4400 l=21n asej={junction_area(4400)} adej={junction_area(4400)} psej={junction_perimeter(4400)} pdej={junction_perimeter(4400)} ; 4400 fins: 11-20 kohm a fin at ss over 0.30-0.40 V
 Nswp_p legp enb ct vdd pmos_slvt nfin=8100 l=21n asej={junction_area(8100)} adej={junction_area(8100)} psej={junction_perimeter(8100)} pdej={junction_perimeter(8100)} ; 8100 fins: with the NMOS, 1.40 ohm at ss, 1.5 ohm allowed
 Nswn_n legn enbuf ct vss nmos_slvt nfin=4400 l=21n asej={junction_area(4400)} adej={junction_area(4400)} psej={junction_perimeter(4400)} pdej={junction_perimeter(4400)} ; 4400 fins: as the positive leg

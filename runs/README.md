@@ -18,6 +18,8 @@ which writes `doc/wire_loads.rst` and `doc/img/wire_loads.png` from them.
 | File | Made by | Benches and corners | Loads and cells |
 |---|---|---|---|
 | `wireload_2.txt` | `make wireload-leg FACTOR=2`, one `signoff sim signoff/ranzel.toml` of all its benches with `-D wireload=2 --out build/signoff/wireload-2` | lane_long, lane_short, model, model_short, deskew, mismatch, driver, driver_cm, capture, clocking and offset, each bench at the corners that its rows name | The sign-off wire loads and the present cells but the 4-bit `clkbuf` trim. `trim.txt` and `model.txt` hold the benches run again since |
+| `wireload_2_rxfe.txt`, `wireload_1_rxfe.txt` | `make wireload-leg FACTOR=2 BENCHES=rxfe PART=_rxfe WIRELOAD_JOBS=2` and the same with `FACTOR=1`, run folders `build/signoff/wireload-2_rxfe` and `build/signoff/wireload-1_rxfe` | rxfe at every corner, whose termination rows joined the report after the other legs ran | Current. The termination with weak legs |
+| `rxterm.txt` | `signoff sim signoff/ranzel.toml rxfe --corner C --out build/signoff/rxterm-C` at each corner, driver_cm at tt, lane_long at ss_hot and lane_short at tt, each command heading its output; below them the termination deck at tt with the earlier cell and two variants with separate weak legs, fitted by `series_rc` of `benches/rxfe.py`, and the earlier bench on the earlier cell at tt | rxfe at every corner, driver_cm at tt, lane_long at ss_hot, lane_short at tt | Current. The sign-off wire loads and the termination with weak legs |
 | `trim.txt` | `signoff sim signoff/ranzel.toml BENCH` for deskew, clocking and capture at every corner (`-j 3`), mismatch at tt, ss_hot and ss_cold, logic and reset, run folders `build/signoff/trim-BENCH`; each command heads its part | deskew, clocking, capture, mismatch, logic and reset | Current. The sign-off wire loads and the 6-bit `clkbuf` trim |
 | `arrival.txt` | `make arrivals`, which runs `signoff sim signoff/ranzel.toml capture --corner C --out build/signoff/arrival-C` at each slow and fast corner and writes `flow/arrival.tcl`, then the same command at tt into `build/signoff/arrival-tt`, and a check of the step limit against 1 ps from a scratch copy of the bench (`build/scratch/step1`) | capture at every corner, with D3 and a second slice at the far end of the clock lines, and capture at ss_hot and ff_cold with 1 ps steps | Current. The sign-off wire loads and the present cells |
 | `wireload_1.txt` | `make wireload-leg FACTOR=1`, the same command with `-D wireload=1 --out build/signoff/wireload-1` | the same benches and corners | The first estimate of the wire loads, 0.15 fF a net and 5 fF a clock-line section, with the present cells |
