@@ -6,7 +6,7 @@ CONFIG := signoff/ranzel.toml
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all deps channel test lane lane-short corners blocks crossed wireloads wireload-leg synth arrivals flow flow-plot tables signoff clean
+.PHONY: all deps channel test lane lane-short slew-off corners blocks crossed wireloads wireload-leg synth arrivals flow flow-plot tables signoff clean
 
 all: channel
 
@@ -32,6 +32,15 @@ lane: channel
 
 lane-short: channel
 	$(SIGNOFF) sim $(CONFIG) lane_short --corner tt
+
+# Step response and model pad eye of the termination-off mode at every slew code, at tt
+slew-off: channel
+	mkdir -p runs
+	$(SIGNOFF) sim $(CONFIG) slew_off --corner tt --out build/signoff/slew-off > build/slew_off.log 2>&1 \
+	  || { cat build/slew_off.log; exit 1; }
+	{ echo "# Printed by bench slew_off (make slew-off) at tt, from its command.log; schematic step runs, model pad eye over 200 PRBS7 bits"; \
+	  grep -E "^[a-z_0-9]+ = " build/signoff/slew-off/spec/slew_off/tt/command.log; } > runs/slew_off.txt
+	cat runs/slew_off.txt
 
 # Lane and block benches at every corner, recorded in runs/ whether they pass or not
 EVERY_CORNER := tt,ss_hot,ss_cold,ff_cold,ff_hot
@@ -72,7 +81,7 @@ crossed: channel
 # Every transistor row's bench at the first estimate of the wire loads and at twice it, and the
 # eye, energy and step benches at one and a half times it at tt and ss_hot, outside CI. Each leg
 # runs its benches at the corners that their rows name, and writes runs/wireload_FACTOR[_PART].txt.
-WIRELOAD_BENCHES := lane_long lane_short model model_short deskew mismatch driver driver_cm capture clocking offset
+WIRELOAD_BENCHES := lane_long lane_short lane_short_off model model_short deskew mismatch driver driver_cm capture clocking offset
 WIRELOAD_JOBS ?= 8
 
 wireloads: channel

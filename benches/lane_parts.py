@@ -23,13 +23,22 @@ OTHER_BITS = 7
 BENCH_CELLS = ROOT / "benches" / "bench_cells.sp"
 CELLS = ROOT / "spice"
 ASSEMBLIES = CELLS / "lane"
+AGGRESSOR_CURRENT = 1.25e-3
 MODES = {
     # fastest slew code on the lossy line, a slower one on the bond-wire hop
     # Code 1 is used on the hop, because codes 3 and above close the pad eye at 12.8 Gb/s.
-    "long": {"channel": "long", "slew": 0, "aggressor_edge": 25e-12},
-    "short": {"channel": "short", "slew": 1, "aggressor_edge": 35e-12},
+    "long": {"channel": "long", "slew": 0, "aggressor_edge": 25e-12, "termination": True, "reduced": False,
+             "aggressor_current": AGGRESSOR_CURRENT},
+    "short": {"channel": "short", "slew": 1, "aggressor_edge": 35e-12, "termination": True, "reduced": False,
+              "aggressor_current": AGGRESSOR_CURRENT},
+    # Termination off: the 2 x 100 ohm weak legs stay as the DC load and the driver runs at half
+    # current, so the DC swing stays 250 mVppd. Code 0 is used, because every slower code narrowed
+    # the model's pad eye at tt (77 mV and 0.71 UI at code 0, 70 mV and 0.69 UI at code 1, closed at
+    # code 7; runs/slew_off.txt). The echoes settled 12.5 to 12.0 UI after arrival at every code, so
+    # a slower edge damped none of the ringing and only added its own ISI.
+    "short_off": {"channel": "short", "slew": 0, "aggressor_edge": 25e-12, "termination": False, "reduced": True,
+                  "aggressor_current": AGGRESSOR_CURRENT / 2},
 }
-AGGRESSOR_CURRENT = 1.25e-3
 AGGRESSOR_SEEDS = {"d2": 0x35, "d4": 0x5A}
 SOURCE_EDGE = 20e-12
 
@@ -329,6 +338,18 @@ def aggressor_patterns(count):
     return {name: prbs.prbs7(count, seed) for name, seed in AGGRESSOR_SEEDS.items()}
 
 
+TX_LANE_PORTS = ["d", "en", "s0", "s1", "s2", "vbp", "reduced", "padp", "padn", "vdd", "vss"]
+RXTERM_PORTS = ["padp", "padn", "ct", "en", "weak", "vdd", "vss"]
+
+
+def check_ports(path, name, expected):
+    """Fail unless a subcircuit's ports are exactly expected, in order, since its instances are written by position."""
+    found = [port.lower() for port in subckt_ports(path, name)]
+    if found != expected:
+        raise spice.SimulationError(f"{name} has ports {' '.join(found)}, and the lane deck is written for "
+                                    f"{' '.join(expected)}")
+
+
 def far_die(corner, mode, d3, strobe, d2, d4):
     """Far die, bench aggressors, channel and the receiving pads' terminations, for given bit patterns.
 
@@ -336,7 +357,11 @@ def far_die(corner, mode, d3, strobe, d2, d4):
     sources with 5 kohm to the common mode.
     """
     vdd = corner["vdd"]
+    check_ports(ASSEMBLIES / "tx_lane.sp", "tx_lane", TX_LANE_PORTS)
+    check_ports(CELLS / "rxterm.sp", "rxterm", RXTERM_PORTS)
     slew = " ".join("vdd_tx{0}" if (mode["slew"] >> bit) & 1 else "0" for bit in range(3))
+    reduced = "vdd_tx{0}" if mode["reduced"] else "0"
+    enable, weak = ("vdd_term", "0") if mode["termination"] else ("0", "vdd_term")
 
     def source(pattern, edge, low, high):
         return breakless(prbs.pwl(pattern, UI, edge, low, high))
@@ -347,16 +372,17 @@ def far_die(corner, mode, d3, strobe, d2, d4):
         "Xtxbias itx vbp_tx vbn_tx vdd_txb 0 bias",
         f"Bd3 d3_src 0 v = {source(d3, SOURCE_EDGE, 0, vdd)}",
         "Xd3buf d3_src d3 vdd_bench 0 bench_buffer",
-        f"Xtxd d3 vdd_txd {slew.format('d')} vbp_tx t_d3p t_d3n vdd_txd 0 tx_lane",
+        f"Xtxd d3 vdd_txd {slew.format('d')} vbp_tx {reduced.format('d')} t_d3p t_d3n vdd_txd 0 tx_lane",
         f"Bs s_src 0 v = {source(strobe, SOURCE_EDGE, 0, vdd)}",
         "Xsbuf s_src s vdd_bench 0 bench_buffer",
-        f"Xtxs s vdd_txs {slew.format('s')} vbp_tx t_sp t_sn vdd_txs 0 tx_lane",
+        f"Xtxs s vdd_txs {slew.format('s')} vbp_tx {reduced.format('s')} t_sp t_sn vdd_txs 0 tx_lane",
     ]
 
     # aggressors on D2 and D4: current-mode bench drivers
     for name, pattern in (("d2", d2), ("d4", d4)):
-        current = source(pattern, mode["aggressor_edge"], -AGGRESSOR_CURRENT, AGGRESSOR_CURRENT)
-        inverse = source(1 - pattern, mode["aggressor_edge"], -AGGRESSOR_CURRENT, AGGRESSOR_CURRENT)
+        size = mode["aggressor_current"]
+        current = source(pattern, mode["aggressor_edge"], -size, size)
+        inverse = source(1 - pattern, mode["aggressor_edge"], -size, size)
         lines += [
             f"B{name}p 0 t_{name}p i = {current}",
             f"B{name}n 0 t_{name}n i = {inverse}",
@@ -368,7 +394,8 @@ def far_die(corner, mode, d3, strobe, d2, d4):
         "* channel and terminations",
         f"Xchannel t_d2p t_d2n t_d3p t_d3n t_sp t_sn t_d4p t_d4n r_d2p r_d2n r_d3p r_d3n r_sp r_sn r_d4p r_d4n "
         f"chan_{mode['channel']}",
-        *[f"Xterm_{pair} r_{pair}p r_{pair}n ct_{pair} vdd_term vdd_term 0 rxterm" for pair in ("d2", "d3", "s", "d4")],
+        *[f"Xterm_{pair} r_{pair}p r_{pair}n ct_{pair} {enable} {weak} vdd_term 0 rxterm"
+          for pair in ("d2", "d3", "s", "d4")],
     ]
     return "\n".join(lines)
 

@@ -566,6 +566,19 @@ module logic_tb;
     write_register(CONTROL, ENABLE);
     wait_link();
     expect_true(link_up === 1'b1 && mode === 2'd1 && slew === 3'd1, "link retrains in the new mode");
+
+    // The termination-off mode retrains with the termination off
+    expect_true(termination_en === 1'b1, "termination on in the terminated short mode");
+    write_register(MODE, 16'h0002);
+    @(posedge clk);
+    @(posedge clk);
+    expect_true(link_up === 1'b0, "change to the termination-off mode leaves the run state");
+    expect_true(termination_en === 1'b0, "termination off in the termination-off mode");
+    write_register(CONTROL, ENABLE);
+    wait_link();
+    expect_true(link_up === 1'b1 && mode === 2'd2 && slew === 3'd0 && termination_en === 1'b0,
+                "link retrains in the termination-off mode");
+    expect_register(MODE, 16'h0002, "termination-off mode and its slew code read back");
   endtask
 
   task automatic generator();

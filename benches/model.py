@@ -25,6 +25,7 @@ CELLS = ("bias", "predrv", "drv", "rxterm", "rxamp", "c2c", "dly", "sdly", "stbg
 GENERATORS = {
     "long": "benches/model.py, the link model bench (make tables copies its tables to tests/cases/tables)",
     "short": "benches/model.py --mode short, the link model bench on the short hop",
+    "short_off": "benches/model.py --mode short_off, the link model bench on the short hop with the termination off",
 }
 
 

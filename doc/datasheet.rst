@@ -1134,6 +1134,153 @@ simulated, and ``make lane`` draws it again.
 
 .. image:: img/eye_long_tt.png
 
+Modes
+-----
+
+The short hop runs in one of two modes, set by the logic's MODE register. In the terminated mode each
+receiver pad is terminated by a 50 Ω leg to the centre tap and the driver steers 2.5 mA. In the
+termination-off mode the 50 Ω legs are switched off, a 100 Ω weak leg at each pad stays on as the DC load
+for the signal and the common mode, and the driver's ``reduced`` pin halves its tail and both sinks. The
+DC swing therefore stays at 250 mVppd while the driver draws half the current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - MODE[1:0]
+     - ``rxterm`` en, weak
+     - ``drv`` reduced
+     - Tail, each sink
+     - Slew code
+   * - Short, terminated
+     - 1
+     - high, low
+     - low
+     - 2.5 mA, 1.25 mA
+     - 1
+   * - Short, termination off
+     - 2
+     - low, high
+     - high
+     - 1.25 mA, 0.625 mA
+     - 0
+
+Both ends of the 0.9 UI hop reflect in the termination-off mode, the driver near +1 because it has no source
+termination and the receiver at about one third. The echoes narrow the eye, and a weaker leg closes it,
+which is why the leg is 2 × 100 Ω and not 2 × 200 Ω (``doc/failures/termination-off-weak-leg.rst``). The
+slew code was chosen by ``make slew-off``, which runs the mode's step response at tt at every code and
+folds the model's pad eye over 200 PRBS7 bits (``runs/slew_off.txt``, schematic step runs, model eye).
+Every slower code gave a smaller eye, and the echoes settled within 1 % 12.0 to 12.5 UI after the step
+arrived at every code, so the slower edges damped none of the ringing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slew code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - Pad eye height (mVppd)
+     - 76.87
+     - 70.30
+     - 63.38
+     - 50.77
+     - 35.11
+     - 17.02
+     - 3.08
+     - closed
+   * - Pad eye width (UI)
+     - 0.709
+     - 0.688
+     - 0.632
+     - 0.568
+     - 0.490
+     - 0.397
+     - 0.149
+     - 0
+
+The step window of the model's pulse responses is 42 UI. At code 0 the step settles within 1 % 12.45 UI
+after it arrives, which leaves 27.5 UI of the window with a residual of 0.012 mV, so the echoes of both
+unterminated ends are whole in the model's responses.
+
+The two modes side by side, each from one ``lane_short`` or ``lane_short_off`` run at tt with 170 bits
+simulated and 128 compared, transistors (schematic) at the sign-off wire loads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Terminated
+     - Termination off
+   * - DC swing into the pads' load (mVppd)
+     - 245
+     - 248
+   * - Errors in 128 bits
+     - 0
+     - 0
+   * - Pad eye height, transistors (mVppd)
+     - 211.25
+     - 74.87
+   * - Pad eye width, transistors (UI)
+     - 0.701
+     - 0.725
+   * - Pad eye height, model (mVppd)
+     - 222.54
+     - 76.87
+   * - Model against transistors (%)
+     - 5.34
+     - 2.67
+   * - Energy (pJ/bit)
+     - 0.3112
+     - 0.2464
+   * - D3 driver and predriver (mW)
+     - 2.11
+     - 1.12
+   * - Strobe driver and predriver (mW)
+     - 2.26
+     - 1.25
+   * - Strobe receiver path (mW)
+     - 5.40
+     - 7.82
+   * - Latency (ns)
+     - 4.581
+     - 4.593
+   * - Phase, measured less predicted (ps)
+     - +0.53
+     - -1.75
+   * - Deskew code of D3, strobe code, trim
+     - 31, 9, 31
+     - 14, 62, 30
+   * - Run folder
+     - ``build/signoff/laneoff-short-tt``
+     - ``build/signoff/laneoff-tt``
+
+These two runs used interim netlists of ``drv``, ``rxterm`` and ``tx_lane`` that carry the mode's pins
+(``reduced`` and ``weak``) with a switched half of the tail and of each sink and a 95 Ω resistor and a
+transmission gate in each weak leg. Those netlists are not in the repository, and every figure in this
+section must be run again on the final cells. The DC swings are from an operating point of ``bias`` and
+that ``drv`` into 2 × 50 Ω and into 2 × 100 Ω at tt (``build/drvdc``, plain ngspice). The terminated mode
+gave 224.97 mVppd, 0.7129 UI and 0.3221 pJ/bit with the committed cells (``runs/wireload_2.txt``), and the
+row energy_short_off holds the termination-off mode to that figure. The strobe receiver path's power
+follows the trained strobe code: 5.40 mW at code 9 and 7.82 mW at code 62 here, and 6.69 mW at code 37 in
+the terminated run of ``runs/ci-a21779b.txt``.
+
+The rows prbs_short_off_typical, prbs_short_off_typical_bits, model_agreement_short_off and
+energy_short_off are met in the termination-off run. Both lane runs took over the lane's 960 CPU seconds,
+962.8 s terminated and 1001.3 s off, with 6667 time points in each transient. Their clkbuf trim runs, which
+hold none of the changed cells, took 37.2 and 34.9 s against 19.5 to 24.7 s in ``runs/ci-a21779b.txt``, so
+the same simulations took about 1.5 times the CPU time of that CI run here.
+
+Eye at the receiver pads and at the sampler input, termination-off mode, tt, from the run in
+``build/signoff/laneoff-tt`` (schematic with the interim netlists above, 128 bits compared of 170):
+
+.. image:: img/eye_short_off_tt.png
+
 Logic
 -----
 

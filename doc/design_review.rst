@@ -534,8 +534,17 @@ bias under mismatch and the termination-off mode), and each says so in its last 
        rings near 3.6 GHz. ``drv`` has no pin that reduces its current.
      - A switched weak leg as the DC load, tail and sinks cut in proportion by a mode pin, the
        common-mode loop checked in that mode, and a slew code chosen against the ringing.
-     - Not built yet: ``driver`` and ``driver_cm`` in that mode and ``lane_short_off`` belong to the
-       termination-off step (termination-off in ``signoff/pending``).
+     - Lane part built: ``lane_short_off`` (``python3 benches/lane.py short_off``) and
+       ``model_short_off`` run the hop with the receivers' 2 × 100 Ω weak legs on, the 50 Ω legs off and
+       the drivers and bench aggressors at half current, at slew code 0, which ``make slew-off`` chose as
+       the largest pad eye of the eight codes (``runs/slew_off.txt``). At tt ``lane_short_off`` read no
+       error in 128 bits of 170 simulated, a pad eye of 74.87 mVppd and 0.725 UI against the model's
+       76.87 mVppd (2.67 %), and 0.2464 pJ/bit against the terminated mode's 0.3221
+       (``build/signoff/laneoff-tt``, schematic on interim ``drv``, ``rxterm`` and ``tx_lane`` netlists
+       with the mode's pins, which are not in the repository). Rows prbs_short_off_typical,
+       prbs_short_off_typical_bits, model_agreement_short_off and energy_short_off hold it at tt. The
+       cells with their pins, and ``driver`` and ``driver_cm`` in that mode, are not merged yet
+       (termination-off in ``signoff/pending``).
    * - DR28
      - moderate
      - The ``rxfe`` bench's off-state pad capacitance is Im(Y)/ω of a resistor in series with a

@@ -531,7 +531,9 @@ delays and a trim that moves each edge 0.5 ps a code about code 32:
 - the strobe lost during deskew, which must time out with cause 2, then a new bring-up that must train
   with no stale handshake
 - register reset values, writes, overrides of codes and strobe, error counters on a lane moved out of its
-  eye, a manual bring-up and a mode change
+  eye, a manual bring-up, a change to the terminated short mode, and a change to the termination-off mode
+  (mode 2) that must leave the run state, turn ``termination_en`` low and train again with the mode and
+  slew code read back
 - ``prbs_gen`` against the reference PRBS7
 - a missing, a short and a garbled table, which the testbench must refuse
 

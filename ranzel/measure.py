@@ -126,6 +126,42 @@ def worst_edge(t, v, low, high, fraction=(0.2, 0.8)):
     return float(both.max())
 
 
+class Settling(NamedTuple):
+    time: float
+    final: float
+    tail_deviation: float
+
+
+def settling(t, v, tolerance, tail):
+    """How long v takes to stay within tolerance of its final value, from t[0].
+
+    The final value is v's mean over the last tail seconds, and tail_deviation is the largest
+    distance from it there. A wave still outside the band at its last point has an infinite
+    settling time.
+    """
+    t, v = _waveform(t, v)
+    tolerance = _finite("tolerance", tolerance)
+    tail = _finite("tail", tail)
+    if tolerance <= 0 or tail <= 0:
+        raise ValueError("tolerance and tail must be positive")
+    if tail >= t[-1] - t[0]:
+        raise ValueError(f"the tail of {tail:.4g} s is not shorter than the wave")
+    last = t >= t[-1] - tail
+    final = float(np.mean(v[last]))
+    deviation = np.abs(v - final)
+    outside = np.flatnonzero(deviation > tolerance)
+    if outside.size == 0:
+        time = 0.0
+    elif outside[-1] == t.size - 1:
+        time = math.inf
+    else:
+        k = outside[-1]
+        # interpolate where the deviation comes back inside the band
+        d0, d1 = deviation[k], deviation[k + 1]
+        time = float(t[k] + (d0 - tolerance) / (d0 - d1) * (t[k + 1] - t[k]) - t[0])
+    return Settling(time, final, float(deviation[last].max()))
+
+
 def sample(t, v, times, threshold=0.0):
     """Bits of v at the given times: 1 above threshold, else 0."""
     t, v = _waveform(t, v)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from ranzel.measure import count_errors, crossings, edges, eye, sample, worst_edge
+from ranzel.measure import count_errors, crossings, edges, eye, sample, settling, worst_edge
 from ranzel.prbs import prbs7, pwl
 
 UI = 78.125e-12
@@ -203,3 +203,56 @@ def test_bad_bits_raise():
         sample(T, V, [2e-9])
     with pytest.raises(ValueError):
         worst_edge(T, np.zeros(11), -0.1, 0.1)
+
+
+# Settling of a ringing step
+
+def ringing_step(decay, period=0.28e-9, final=0.25, stop=3e-9, step=0.5e-12):
+    """A step to final with a decaying cosine of amplitude final on it, time constant decay."""
+    time = np.arange(0.0, stop, step)
+    return time, final * (1 - np.exp(-time / decay) * np.cos(2 * np.pi * time / period))
+
+
+@pytest.mark.parametrize("decay", [50e-12, 100e-12])
+def test_settling_of_a_decaying_ring(decay):
+    time, wave = ringing_step(decay)
+    found = settling(time, wave, 0.0025, 0.8e-9)
+    # the envelope 0.25 exp(-t / decay) reaches 2.5 mV at decay ln(100); the ring's last peak comes a little earlier
+    bound = decay * np.log(100)
+    assert bound - 0.28e-9 < found.time <= bound
+    assert found.final == pytest.approx(0.25, abs=1e-4)
+    assert found.tail_deviation < 1e-4
+
+
+def test_settling_counts_a_late_excursion_in_either_sign():
+    time = np.arange(0.0, 2e-9, 1e-12)
+    for sign in (+1, -1):
+        wave = np.full(time.size, 0.2)
+        wave[(time > 0.7e-9) & (time < 0.72e-9)] += sign * 0.01
+        found = settling(time, wave, 0.002, 0.5e-9)
+        assert found.time == pytest.approx(0.72e-9, abs=2e-12)
+
+
+def test_settling_never_reached_is_infinite():
+    time = np.arange(0.0, 2e-9, 1e-12)
+    wave = 0.2 + 0.01 * np.cos(2 * np.pi * time / 0.2e-9)
+    found = settling(time, wave, 0.002, 0.5e-9)
+    assert found.time == np.inf
+    assert found.tail_deviation == pytest.approx(0.01, rel=0.01)
+
+
+@pytest.mark.parametrize("tolerance, tail", [(0.0, 1e-10), (-1e-3, 1e-10), (1e-3, 0.0), (1e-3, 5e-9), (None, 1e-10)])
+def test_settling_refuses_bad_limits(tolerance, tail):
+    time = np.arange(0.0, 2e-9, 1e-12)
+    with pytest.raises(ValueError):
+        settling(time, np.ones(time.size), tolerance, tail)
+
+
+def test_settling_refuses_a_garbled_wave():
+    time = np.arange(0.0, 2e-9, 1e-12)
+    wave = np.ones(time.size)
+    wave[10] = np.nan
+    with pytest.raises(ValueError):
+        settling(time, wave, 1e-3, 1e-10)
+    with pytest.raises(ValueError):
+        settling(time[:-1], np.ones(time.size), 1e-3, 1e-10)

@@ -41,6 +41,7 @@ The datasheet in `doc/datasheet.rst` has the figures at every corner, and `doc/m
 | bench `lane_long` at every corner (`runs/ci-a21779b.txt`, the `.ci/run` of commit a21779b), after `word_deser` took d into registers before the shift, 170 bits simulated and 128 compared | Latency, with the last deskew code and the largest bit-slip | transistors, with the logic's cycles from the RTL | 4.591 ns | 4.769 ns (ss_hot) | at most 5 ns |
 | bench `lane_long`, as above | Sampling phase of D3, measured less predicted by the model | model and transistors | -0.85 ps | -1.40 ps (ff_cold) | within 3 ps (timing budget) |
 | bench `lane_short` at tt (`runs/ci.txt`, the `.ci/run` of commit 132f3b3), short hop, 170 bits simulated and 128 compared | Bit errors; bits compared; eye at the pads; model agreement | transistors | 0; 128; 225.0 mVppd, 0.713 UI; 0.49 % | run at tt only | 0 errors over at least 127 bits at tt |
+| bench `lane_short_off` at tt (`runs/short_off.txt`, `build/signoff/laneoff-tt`), short hop with the termination off, 170 bits simulated and 128 compared, on interim `drv`, `rxterm` and `tx_lane` netlists that are not in the repository | Bit errors; bits compared; eye at the pads; model agreement; energy | transistors | 0; 128; 74.9 mVppd, 0.725 UI; 2.67 %; 0.246 pJ/bit | run at tt only | 0 errors over at least 127 bits, within 20 %, at most 0.3221 pJ/bit (the terminated hop's figure) at tt |
 | bench `driver` at every corner (`runs/wireload_2.txt`, `build/signoff/wireload-2`) | Driver edge at the fastest code | transistors | 14.60 ps | 19.97 ps (ss_hot) | at most 22 ps |
 | bench `driver`, as above | Driver edge at the slowest code | transistors | 84.07 ps | 41.52 ps (ff_cold) | at least 35 ps |
 | bench `driver`, as above | Driver swing into 100 Ω | transistors | 245.1 to 246.2 mVppd | 218.7 to 284.7 mVppd | 200 to 300 mVppd |
@@ -109,8 +110,10 @@ on that side (`build/signoff/int2-logic`, `doc/failures/clkbuf-trim-range.rst`).
 Training on the short hop (`model_short`), the two circuit faults, the wire-load report and the logic's
 OpenROAD flow with its layout fault and its input delays from the deser outputs' arrival window are built.
 The flow meets its six rows, but takes 45 CPU minutes against 30 (`doc/failures/flow-route-time.rst`), and
-with the layout fault's second flow the whole `.ci/run` exceeds its 180 CPU minutes. Not built yet are the
-termination-off mode, and a converter that holds its
+with the layout fault's second flow the whole `.ci/run` exceeds its 180 CPU minutes. The termination-off
+mode's lane and model benches are built and ran at tt on interim driver and termination netlists, and the
+cells with the mode's pins are not merged yet, so the lane and model benches fail on the committed cells
+until they are. Not built yet are a converter that holds its
 duty-cycle budget at the crossing of ss_hot with fast passives, and a driver bias that holds its swing
 under mismatch. `dly` passes a lone pulse of 35 ps at tt and the fast corners but needs 46 ps at ss_hot
 and 42 ps at ss_cold, so the row dly_min_pulse is missed there, and training still ends at the trim's end
@@ -178,6 +181,8 @@ make targets. `make corners` runs the long-channel lane at every corner, `make b
 driver_cm, capture and clocking benches at every corner and the mismatch bench at tt, ss_hot and ss_cold,
 and `make crossed` runs six block benches at the four crossings of process, supply, temperature and
 passives in `benches/crossed.toml`. `make tables` runs the model at tt, ss_hot and ff_cold. `make
+slew-off` runs the termination-off mode's step response and the model's pad eye at every slew code at tt and writes
+`runs/slew_off.txt`, from which that mode's slew code in `benches/lane_parts.py` was chosen. `make
 arrivals` runs the capture bench at ss_hot, ss_cold, ff_hot and ff_cold and writes the logic flow's input
 delays of d0..d7 against rdclk to `flow/arrival.tcl`. `make
 wireloads` runs every transistor row's bench at the first estimate of the wire loads and at twice it, and
