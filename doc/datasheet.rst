@@ -1271,7 +1271,8 @@ follows the trained strobe code: 5.40 mW at code 9 and 7.82 mW at code 62 here, 
 the terminated run of ``runs/ci-a21779b.txt``.
 
 The rows prbs_short_off_typical, prbs_short_off_typical_bits, model_agreement_short_off and
-energy_short_off are met in the termination-off run. Both lane runs took over the lane's 960 CPU seconds,
+energy_short_off are met in the termination-off run, and its eye meets the rows eye_height_short_off and
+eye_width_short_off (at least 50 mVppd and 0.55 UI at tt), which were added after it. Both lane runs took over the lane's 960 CPU seconds,
 962.8 s terminated and 1001.3 s off, with 6667 time points in each transient. Their clkbuf trim runs, which
 hold none of the changed cells, took 37.2 and 34.9 s against 19.5 to 24.7 s in ``runs/ci-a21779b.txt``, so
 the same simulations took about 1.5 times the CPU time of that CI run here.

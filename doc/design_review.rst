@@ -542,7 +542,8 @@ bias under mismatch and the termination-off mode), and each says so in its last 
        76.87 mVppd (2.67 %), and 0.2464 pJ/bit against the terminated mode's 0.3221
        (``build/signoff/laneoff-tt``, schematic on interim ``drv``, ``rxterm`` and ``tx_lane`` netlists
        with the mode's pins, which are not in the repository). Rows prbs_short_off_typical,
-       prbs_short_off_typical_bits, model_agreement_short_off and energy_short_off hold it at tt. The
+       prbs_short_off_typical_bits, model_agreement_short_off and energy_short_off hold it at tt, and
+       eye_height_short_off and eye_width_short_off hold its eye to 50 mVppd and 0.55 UI there. The
        cells with their pins, and ``driver`` and ``driver_cm`` in that mode, are not merged yet
        (termination-off in ``signoff/pending``).
    * - DR28
