@@ -1272,10 +1272,15 @@ the terminated run of ``runs/ci-a21779b.txt``.
 
 The rows prbs_short_off_typical, prbs_short_off_typical_bits, model_agreement_short_off and
 energy_short_off are met in the termination-off run, and its eye meets the rows eye_height_short_off and
-eye_width_short_off (at least 50 mVppd and 0.55 UI at tt), which were added after it. Both lane runs took over the lane's 960 CPU seconds,
-962.8 s terminated and 1001.3 s off, with 6667 time points in each transient. Their clkbuf trim runs, which
-hold none of the changed cells, took 37.2 and 34.9 s against 19.5 to 24.7 s in ``runs/ci-a21779b.txt``, so
-the same simulations took about 1.5 times the CPU time of that CI run here.
+eye_width_short_off (at least 50 mVppd and 0.55 UI at tt), which were added after it. A second run of
+``lane_short_off`` at tt (``build/signoff/laneoff-tt-2``) gave the same figures.
+
+Every lane run here took over the lane's 960 CPU seconds: 962.8 s terminated, and 1001.3 s and 1009.9 s
+with the termination off, with 6667 time points in each transient. Block runs that hold none of the
+changed cells took 1.5 to 2.5 times their CPU time in ``runs/ci-a21779b.txt`` in the same runs (the clkbuf
+trim runs 34.9 to 38.6 s against 22.7 s, the sampler runs 3.9 to 4.7 s against 1.9 s), so the machine ran
+slower than in that CI run. The lane's CPU time in this mode stands in ``signoff/pending``
+(lane-short-off-time) until it is measured where the CI runs.
 
 Eye at the receiver pads and at the sampler input, termination-off mode, tt, from the run in
 ``build/signoff/laneoff-tt`` (schematic with the interim netlists above, 128 bits compared of 170):
