@@ -31,13 +31,31 @@ BENCH_LANE = """
 .subckt bench_lane src s0 s1 s2 vbp padp padn vtx vdd vss
 Xbuffer src d vdd vss bench_buffer
 Xpredrv d en s0 s1 s2 gp gn vtx vss predrv
-Xdrv gp gn vbp en padp padn vtx vss drv
+Xdrv gp gn vbp en vss padp padn vtx vss drv
 Ven en vss {vdd}
 Rload padp padn 100
 Cpadp padp vss 150f
 Cpadn padn vss 150f
 .ends
 """
+
+# the reduced mode into the termination-off load: two 100 ohm legs to a decoupled centre tap
+BENCH_LANE_REDUCED = """
+.subckt bench_lane_reduced src s0 s1 s2 vbp padp padn vtx vdd vss
+Xbuffer src d vdd vss bench_buffer
+Xpredrv d en s0 s1 s2 gp gn vtx vss predrv
+Xdrv gp gn vbp en en padp padn vtx vss drv
+Ven en vss {vdd}
+Rlegp padp ct 100
+Rlegn padn ct 100
+Cct ct vss 1p
+Cpadp padp vss 150f
+Cpadn padn vss 150f
+.ends
+"""
+
+# pad names and lane of each mode in the codes deck
+MODES = {"": "bench_lane", "_reduced": "bench_lane_reduced"}
 
 
 def deck_head(corner, title):
@@ -47,6 +65,7 @@ def deck_head(corner, title):
         f".include {corner['netlist']}",
         f".include {BENCH_CELLS}",
         BENCH_LANE,
+        BENCH_LANE_REDUCED,
         "Vsupply vdd 0 {vdd}",
         "Iref iref 0 100u",
         "Xbias iref vbp vbn vdd 0 bias",
@@ -98,35 +117,43 @@ def run_codes(corner):
     deck = deck_head(corner, "Driver slew codes")
     deck += "Vtx vtx 0 {vdd}\n"
     deck += source("src", STEP_BITS, vdd)
-    saved = []
-    for code in CODES:
-        deck += f"Xcode{code} src {code_pins(code)} vbp p{code} n{code} vtx vdd 0 bench_lane\n"
-        saved += [f"v(p{code})", f"v(n{code})"]
+    saved, names = [], []
+    for suffix, lane in MODES.items():
+        for code in CODES:
+            pads = [f"p{code}{suffix}", f"n{code}{suffix}"]
+            deck += f"Xcode{code}{suffix} src {code_pins(code)} vbp {pads[0]} {pads[1]} vtx vdd 0 {lane}\n"
+            saved += [f"v({pad})" for pad in pads]
+            names += pads
     stop = len(STEP_BITS) * UI
     deck += control(stop, saved, "codes.txt")
 
-    # simulate every code at once
-    spice.progress(f"driver: slew codes at {corner['name']}")
+    # simulate every code of both modes at once
+    spice.progress(f"driver: slew codes of both modes at {corner['name']}")
     spice.run(deck, corner["folder"], "codes", outputs=["codes.txt"])
-    names = [f"p{code}" if k % 2 == 0 else f"n{code}" for code in CODES for k in range(2)]
     table = spice.load_wrdata(corner["folder"] / "codes.txt", names, tstop=stop)
+    for suffix in MODES:
+        code_figures(table, suffix)
 
-    # measure levels and edges of each code
+
+def code_figures(table, suffix):
+    """Swing and common mode of every code of one mode, and the worst edges of its end codes."""
     edge = {}
+    mode_name = suffix.strip("_") or "full"
     for code in CODES:
-        high, low, mode = settled_levels(table, f"p{code}", f"n{code}")
-        diff = table[f"p{code}"] - table[f"n{code}"]
+        p, n = f"p{code}{suffix}", f"n{code}{suffix}"
+        high, low, mode = settled_levels(table, p, n)
+        diff = table[p] - table[n]
         rises, falls = measure.edges(table["time"], diff, low, high)
         both = np.concatenate([rises, falls])
         if both.size < 4:
-            raise spice.SimulationError(f"code {code}: only {both.size} complete edges")
+            raise spice.SimulationError(f"code {code}, {mode_name} mode: only {both.size} complete edges")
         edge[code] = both
-        print(f"swing_mvppd = {(high - low) * 1e3:.1f}")
-        print(f"cm_v = {mode:.4f}")
-        spice.progress(f"driver: code {code} swing {(high - low) * 1e3:.1f} mVppd, "
+        print(f"swing{suffix}_mvppd = {(high - low) * 1e3:.1f}")
+        print(f"cm{suffix}_v = {mode:.4f}")
+        spice.progress(f"driver: code {code}, {mode_name} mode, swing {(high - low) * 1e3:.1f} mVppd, "
                        f"edges {both.min() * 1e12:.1f} to {both.max() * 1e12:.1f} ps")
-    print(f"edge_fast_ps = {edge[0].max() * 1e12:.2f}")
-    print(f"edge_slow_ps = {edge[7].min() * 1e12:.2f}")
+    print(f"edge_fast{suffix}_ps = {edge[0].max() * 1e12:.2f}")
+    print(f"edge_slow{suffix}_ps = {edge[7].min() * 1e12:.2f}")
 
 
 def run_prbs(corner):

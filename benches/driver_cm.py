@@ -24,12 +24,18 @@ LINE_DELAY_SHARE = 0.85
 # Push a small equal current into both pads, so the loop answers in its linear range.
 PUSH = 100e-6
 
-# bench load as in the driver bench, then both channels with the receiver termination
+# bench load as in the driver bench, then both channels with the receiver termination, and the
+# reduced mode into the termination-off load: the bench's, and the short channel's far end
 LOADS = {
-    "bench": None,
-    "long": "long",
-    "short": "short",
+    "bench": (None, False),
+    "long": ("long", False),
+    "short": ("short", False),
+    "bench_reduced": (None, True),
+    "short_reduced": ("short", True),
 }
+
+# two 100 ohm legs to a centre tap that carries no DC
+OFF_LEGS = ["Rlegp {p} {ct} 100", "Rlegn {n} {ct} 100", "Cleg {ct} 0 1p"]
 
 BENCH_CELLS = ROOT / "benches" / "bench_cells.sp"
 LADDERS = ROOT / "build" / "channel"
@@ -71,18 +77,23 @@ def run_step(channel):
     return STEP if channel is None else longest_step(ladder_path(channel).read_text())
 
 
-def load_lines(channel):
+def load_lines(channel, reduced=False):
+    pads = ["Cpadp padp 0 150f", "Cpadn padn 0 150f"]
+    if channel is None and reduced:
+        return [line.format(p="padp", n="padn", ct="ct") for line in OFF_LEGS] + pads
     if channel is None:
-        return ["Rload padp padn 100", "Cpadp padp 0 150f", "Cpadn padn 0 150f"]
+        return ["Rload padp padn 100"] + pads
     path = ladder_path(channel)
     nodes = [DRIVEN.get(port, port) for port in CHANNEL_PORTS]
     lines = [f".include {path}", f"Xchannel {' '.join(nodes)} chan_{channel}",
              "Xterm farp farn ct vdd vdd 0 rxterm"]
+    if reduced:
+        lines = lines[:2] + [line.format(p="farp", n="farn", ct="ct") for line in OFF_LEGS]
     lines += [f"Rquiet{port} {port} mid 50" for port in CHANNEL_PORTS if port not in DRIVEN]
     return lines
 
 
-def deck(corner, name, channel):
+def deck(corner, name, channel, reduced=False):
     step = run_step(channel)
     lines = [
         f"* Driver common mode, {name} load, at {corner['name']}",
@@ -98,8 +109,8 @@ def deck(corner, name, channel):
         "Xdata dataraw d vdd 0 bench_buffer",
         "Vcode code 0 0",
         "Xpredrv d en code code code gp gn vdd 0 predrv",
-        "Xdrv gp gn vbp en padp padn vdd 0 drv",
-        *load_lines(channel),
+        f"Xdrv gp gn vbp en {'en' if reduced else '0'} padp padn vdd 0 drv",
+        *load_lines(channel, reduced),
         *[f"Ipush{pad} 0 {pad} pwl(0 0 {STEP_AT * 1e12:.0f}p 0 {STEP_AT * 1e12 + 100:.0f}p {PUSH:g})" for pad in ("padp", "padn")],
 
         # Skip the plain Newton start, which went to NaN at some corners, and use
@@ -155,29 +166,31 @@ def open_loop_cells(netlist):
         raise spice.SimulationError("no drv subcircuit in the netlist")
     body = text[start:end].split("\n")
     body[0] = body[0].replace(".subckt drv ", ".subckt drv_open ") + " inject"
-    broken = 0
+    broken = set()
     for index, line in enumerate(body):
         words = line.split()
-        if words and words[0].lower() in ("nsinkp", "nsinkn"):
-            words[2] = "sgbreak"
-            body[index] = " ".join(words)
-            broken += 1
-    if broken != 2:
-        raise spice.SimulationError("the driver's sink devices were not found")
+        if not words or not words[0].lower().startswith("nsink") or words[0].lower() == "nsinkoff":
+            continue
+        terminals = ["sgbreak" if word == "sg" else word for word in words[1:5]]
+        if terminals != words[1:5]:
+            body[index] = " ".join(words[:1] + terminals + words[5:])
+            broken.add(words[1] if words[2] == "sg" else "segment")
+    if not {"padp", "padn"} <= broken:
+        raise spice.SimulationError("the driver's sink devices on sg were not found on both pads")
 
     # close the loop at DC only
     body += ["Lbreak sg sgbreak 10", "Cbreak sgbreak inject 10u", ".ends drv_open"]
     return "\n".join(body) + "\n"
 
 
-def ac_deck(corner, name, channel):
-    lines = deck(corner, name, channel).split("\n")
+def ac_deck(corner, name, channel, reduced=False):
+    lines = deck(corner, name, channel, reduced).split("\n")
     lines = [line for line in lines if not line.startswith(("Xdrv ", "Vsupply "))]
     control = lines.index(".control")
     lines[control:] = [
         "Vsupply vdd 0 {vdd}",
         "Vinject inject 0 dc 0 ac 1",
-        "Xdrv gp gn vbp en padp padn vdd 0 inject drv_open",
+        f"Xdrv gp gn vbp en {'en' if reduced else '0'} padp padn vdd 0 inject drv_open",
         open_loop_cells(corner["netlist"]),
         ".control",
         "set num_threads=1",
@@ -216,25 +229,27 @@ def phase_margin(table):
 def main():
     corner = spice.corner()
     try:
-        for name, channel in LOADS.items():
+        for name, (channel, reduced) in LOADS.items():
+            figure = "cm_reduced" if reduced else "cm"
             spice.progress(f"driver_cm: {name} load at {corner['name']}, "
                            f"longest step {run_step(channel) * 1e12:.4g} ps")
 
             # step the pad current
-            spice.run(deck(corner, name, channel), corner["folder"], f"cm_{name}", outputs=[f"{name}.txt"])
+            spice.run(deck(corner, name, channel, reduced), corner["folder"], f"cm_{name}", outputs=[f"{name}.txt"])
             table = spice.load_wrdata(corner["folder"] / f"{name}.txt", ["p", "n"], tstop=STOP)
             common = (table["p"] + table["n"]) / 2
             overshoot, settle, offset = step_response(table["time"], common)
             spice.progress(f"driver_cm: {name} load settles {offset * 1e3:.2f} mV from where it started")
-            print(f"cm_overshoot_pct = {overshoot:.2f}")
-            print(f"cm_settle_ns = {settle * 1e9:.3f}")
+            print(f"{figure}_overshoot_pct = {overshoot:.2f}")
+            print(f"{figure}_settle_ns = {settle * 1e9:.3f}")
 
             # break the loop for its phase margin
-            spice.run(ac_deck(corner, name, channel), corner["folder"], f"ac_{name}", outputs=[f"{name}_ac.txt"])
+            spice.run(ac_deck(corner, name, channel, reduced), corner["folder"], f"ac_{name}",
+                      outputs=[f"{name}_ac.txt"])
             table = spice.load_wrdata(corner["folder"] / f"{name}_ac.txt", ["magnitude", "phase"])
             margin, crossing, gain = phase_margin(table)
             spice.progress(f"driver_cm: {name} load, loop gain {gain:.1f} at 100 kHz, unity at {crossing / 1e6:.0f} MHz")
-            print(f"cm_phase_margin_deg = {margin:.1f}")
+            print(f"{figure}_phase_margin_deg = {margin:.1f}")
     except (spice.SimulationError, ValueError) as error:
         print(f"driver_cm bench failed: {error}", file=sys.stderr)
         return 1

@@ -347,10 +347,10 @@ def far_die(corner, mode, d3, strobe, d2, d4):
         "Xtxbias itx vbp_tx vbn_tx vdd_txb 0 bias",
         f"Bd3 d3_src 0 v = {source(d3, SOURCE_EDGE, 0, vdd)}",
         "Xd3buf d3_src d3 vdd_bench 0 bench_buffer",
-        f"Xtxd d3 vdd_txd {slew.format('d')} vbp_tx t_d3p t_d3n vdd_txd 0 tx_lane",
+        f"Xtxd d3 vdd_txd {slew.format('d')} vbp_tx 0 t_d3p t_d3n vdd_txd 0 tx_lane",
         f"Bs s_src 0 v = {source(strobe, SOURCE_EDGE, 0, vdd)}",
         "Xsbuf s_src s vdd_bench 0 bench_buffer",
-        f"Xtxs s vdd_txs {slew.format('s')} vbp_tx t_sp t_sn vdd_txs 0 tx_lane",
+        f"Xtxs s vdd_txs {slew.format('s')} vbp_tx 0 t_sp t_sn vdd_txs 0 tx_lane",
     ]
 
     # aggressors on D2 and D4: current-mode bench drivers

@@ -151,6 +151,116 @@ def run(corner, netlist, seed, levels, label, stop=None):
     return errors, delays, senses, float(outputs[-1])
 
 
+# Driver bias: one operating point of each data state, both modes, on one bias
+DRIVER_CELLS = ("bias", "predrv", "drv")
+DRIVER_PADS = ["padp", "padn", "redp", "redn"]
+
+# Two seeds whose swings agree within this did not change the draw.
+SAME_SWING = 1e-6
+
+
+def driver_deck(corner, netlist, seed):
+    vdd = corner["vdd"]
+    lines = [f"* Driver mismatch at {corner['name']}, " + (f"seed {seed}" if seed else "no mismatch")]
+    if seed:
+        lines.append(mismatch.seed_option(seed))
+    vectors = " ".join(f"v({pad})" for pad in DRIVER_PADS)
+    return "\n".join(lines + [
+        f".include {corner['header']}",
+        f".include {netlist}",
+        f".include {deskew.BENCH_CELLS}",
+        f"Vsupply vdd 0 {vdd}",
+        "Iref iref 0 100u",
+        "Xbias iref vbp vbn vdd 0 bias",
+        f"Ven en 0 {vdd}",
+        "Vdata data 0 0",
+        "Xdata data d vdd 0 bench_buffer",
+
+        # full current into 100 ohm
+        "Xpredrv d en 0 0 0 gp gn vdd 0 predrv",
+        "Xdrv gp gn vbp en 0 padp padn vdd 0 drv",
+        "Rload padp padn 100",
+
+        # reduced current into two 100 ohm legs to a decoupled centre tap
+        "Xpredrvreduced d en 0 0 0 gpr gnr vdd 0 predrv",
+        "Xdrvreduced gpr gnr vbp en en redp redn vdd 0 drv",
+        "Rlegp redp ct 100",
+        "Rlegn redn ct 100",
+        "Cct ct 0 1p",
+        ".options rshunt=1e9 noopiter",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"dc vdata 0 {vdd:g} {vdd:g}",
+        f"wrdata driver.txt {vectors}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def driver_levels(table):
+    """Swing (V, peak to peak differential) and common mode of the full and the reduced driver.
+
+    The table holds the pads at data low and data high; data high must drive padp up.
+    """
+    if len(table.get("time", [])) != 2:
+        raise spice.SimulationError("the driver run must hold exactly the two data states")
+    found = {}
+    for mode, (p, n) in (("full", ("padp", "padn")), ("reduced", ("redp", "redn"))):
+        pads = np.array([table[p], table[n]], dtype=float)
+        if not np.all(np.isfinite(pads)):
+            raise spice.SimulationError(f"the {mode} driver's pads hold NaN or infinity")
+        diff = pads[0] - pads[1]
+        swing = float(diff[1] - diff[0])
+        if swing <= 0:
+            raise ValueError(f"the {mode} driver's swing of {swing * 1e3:.1f} mVppd has the wrong sign")
+        found[mode] = (swing, float(np.mean(pads)))
+    return found
+
+
+def driver_run(corner, netlist, seed, label):
+    folder = Path(corner["folder"]) / label
+    spice.run(driver_deck(corner, netlist, seed), folder, label, outputs=["driver.txt"])
+    return driver_levels(spice.load_wrdata(folder / "driver.txt", DRIVER_PADS))
+
+
+def driver_cells_mismatch(text):
+    """The netlist with threshold shifts on bias, predrv and drv, and the count of shifted lines."""
+    total = 0
+    for cell in DRIVER_CELLS:
+        text, count = with_cell_mismatch(text, cell)
+        total += count
+    return text, total
+
+
+def driver_mismatch(corner, text):
+    """Swing and common mode of both driver modes at every seed; returns the CPU time spent."""
+    started = deskew.cpu_seconds()
+    clean = driver_run(corner, corner["netlist"], None, "driver_clean")
+    spice.progress(f"mismatch: driver at {corner['name']}, no mismatch: "
+                   f"{clean['full'][0] * 1e3:.1f} mVppd at {clean['full'][1]:.4f} V, reduced "
+                   f"{clean['reduced'][0] * 1e3:.1f} mVppd at {clean['reduced'][1]:.4f} V")
+    previous = None
+    for seed in SEEDS:
+        shifted, count = driver_cells_mismatch(text)
+        netlist = Path(corner["folder"]) / f"driver_seed{seed}.spice"
+        netlist.write_text(shifted)
+        levels = driver_run(corner, netlist, seed, f"driver_seed{seed}")
+        if previous is not None and abs(levels["full"][0] - previous) < SAME_SWING:
+            raise spice.SimulationError(f"seeds {seed - 1} and {seed} gave the same driver swing, so the seed "
+                                        "did not reach the draw")
+        previous = levels["full"][0]
+        for prefix, mode in (("driver", "full"), ("driver_reduced", "reduced")):
+            swing, common = levels[mode]
+            print(f"{prefix}_swing_mvppd = {swing * 1e3:.2f}")
+            print(f"{prefix}_cm_v = {common:.4f}")
+        spice.progress(f"mismatch: driver seed {seed}, {count} transistor lines of bias, predrv and drv shifted: "
+                       f"{levels['full'][0] * 1e3:.1f} mVppd at {levels['full'][1]:.4f} V, reduced "
+                       f"{levels['reduced'][0] * 1e3:.1f} mVppd at {levels['reduced'][1]:.4f} V")
+    return deskew.cpu_seconds() - started
+
+
 def strobe_duty():
     """The strobe path's duty-cycle function, written beside this bench."""
     import strobe_parts
@@ -198,8 +308,11 @@ def main():
     duty = duty_cycle(corner, Path(corner["folder"]) / "strobe", seeds=SEEDS, steady=clean_duty["steady"])
     print(f"strobe_dce_clean_ps = {clean_duty['duty_error_ps']:.3f}")
     print(f"strobe_dce_ps = {duty['duty_error_ps']:.3f}")
-    spice.progress(f"mismatch: CPU {deskew.cpu_seconds() - started:.0f} s, of which the data path {data_cpu:.0f} s "
-                   f"and the strobe path {clean_duty['cpu_s'] + duty['cpu_s']:.0f} s")
+
+    # Driver swing and common mode, both modes
+    driver_cpu = driver_mismatch(corner, text)
+    spice.progress(f"mismatch: CPU {deskew.cpu_seconds() - started:.0f} s, of which the data path {data_cpu:.0f} s, "
+                   f"the strobe path {clean_duty['cpu_s'] + duty['cpu_s']:.0f} s and the driver {driver_cpu:.0f} s")
     print(f"cpu_s = {deskew.cpu_seconds() - started:.1f}")
 
 

@@ -57,14 +57,18 @@ def fake_simulation(monkeypatch, table):
 RAMPS = {code: (25e-12 + 6.5e-12 * code, 30e-12 + 6.6e-12 * code) for code in driver.CODES}
 
 
-def code_table(ramps=RAMPS, swing=0.25, common=0.35):
+def code_table(ramps=RAMPS, swing=0.25, common=0.35, reduced=(0.21, 0.32), reduced_ramps=None):
+    """Both modes' pads; the reduced mode has its own swing and common mode, and by default ramps 10 % longer."""
     time = np.arange(0, len(driver.STEP_BITS) * UI, 0.5e-12)
     table = {"time": time}
-    for code in driver.CODES:
-        rise, fall = ramps[code]
-        diff = nrz(time, driver.STEP_BITS, rise, fall, -swing / 2, swing / 2)
-        table[f"p{code}"] = common + diff / 2
-        table[f"n{code}"] = common - diff / 2
+    if reduced_ramps is None:
+        reduced_ramps = {code: (1.1 * rise, 1.1 * fall) for code, (rise, fall) in ramps.items()}
+    for suffix, level, mode, edges in (("", swing, common, ramps), ("_reduced", *reduced, reduced_ramps)):
+        for code in driver.CODES:
+            rise, fall = edges[code]
+            diff = nrz(time, driver.STEP_BITS, rise, fall, -level / 2, level / 2)
+            table[f"p{code}{suffix}"] = mode + diff / 2
+            table[f"n{code}{suffix}"] = mode - diff / 2
     return table
 
 
@@ -133,6 +137,46 @@ def test_codes_report_swing_and_the_worst_edge_of_each_end_code(tmp_path, monkey
 
     # slowest code: fastest of its edges, here the rise
     assert found["edge_slow_ps"] == pytest.approx([0.6 * RAMPS[7][0] * 1e12], abs=0.2)
+
+
+def test_codes_report_the_reduced_mode_apart(tmp_path, monkeypatch, capsys):
+    print("slew codes of the reduced mode on synthetic steps")
+    fake_simulation(monkeypatch, code_table(swing=0.25, common=0.35, reduced=(0.21, 0.32)))
+    driver.run_codes(corner(tmp_path))
+    found = figures(capsys.readouterr().out)
+    assert found["swing_reduced_mvppd"] == pytest.approx([210.0] * 8, abs=0.1)
+    assert found["cm_reduced_v"] == pytest.approx([0.32] * 8, abs=1e-4)
+    assert found["swing_mvppd"] == pytest.approx([250.0] * 8, abs=0.1)
+    assert found["edge_fast_reduced_ps"] == pytest.approx([0.6 * 1.1 * RAMPS[0][1] * 1e12], abs=0.2)
+    assert found["edge_slow_reduced_ps"] == pytest.approx([0.6 * 1.1 * RAMPS[7][0] * 1e12], abs=0.2)
+    assert found["edge_fast_ps"] == pytest.approx([0.6 * RAMPS[0][1] * 1e12], abs=0.2)
+
+
+def test_codes_take_the_reduced_mode_worst_edge_in_either_order(tmp_path, monkeypatch, capsys):
+    print("reduced-mode slew codes with rise and fall exchanged")
+    swapped = {code: (fall, rise) for code, (rise, fall) in RAMPS.items()}
+    fake_simulation(monkeypatch, code_table(reduced_ramps=swapped))
+    driver.run_codes(corner(tmp_path))
+    found = figures(capsys.readouterr().out)
+    assert found["edge_fast_reduced_ps"] == pytest.approx([0.6 * swapped[0][0] * 1e12], abs=0.2)
+    assert found["edge_slow_reduced_ps"] == pytest.approx([0.6 * swapped[7][1] * 1e12], abs=0.2)
+    assert found["edge_fast_ps"] == pytest.approx([0.6 * RAMPS[0][1] * 1e12], abs=0.2)
+
+
+def test_codes_fail_on_a_flat_reduced_output(tmp_path, monkeypatch):
+    table = code_table()
+    table["p5_reduced"] = np.full_like(table["time"], 0.35)
+    table["n5_reduced"] = np.full_like(table["time"], 0.35)
+    fake_simulation(monkeypatch, table)
+    with pytest.raises(ValueError):
+        driver.run_codes(corner(tmp_path))
+
+
+def test_codes_fail_without_the_reduced_mode(tmp_path, monkeypatch):
+    table = {name: values for name, values in code_table().items() if "reduced" not in name}
+    fake_simulation(monkeypatch, table)
+    with pytest.raises(KeyError):
+        driver.run_codes(corner(tmp_path))
 
 
 def test_codes_take_the_worst_edge_in_either_order(tmp_path, monkeypatch, capsys):
@@ -332,6 +376,42 @@ def test_open_loop_cells_break_only_the_sink_gates(tmp_path):
     assert "Nsinkn padn sgbreak vss vss nmos_lvt nfin=8 l=21n" in cells
     assert "Namp sg padp vss vss nmos_lvt nfin=2 l=21n" in cells
     assert cells[-1] == ".ends drv_open"
+
+
+SEGMENTED = """.subckt drv gp gn vbp en reduced padp padn vdd vss
+Nsinksegn sgb full sg vss nmos_lvt nfin=4 l=21n
+Nsinksegoff sgb reduced vss vss nmos_lvt nfin=2 l=21n
+Nsinkoff sg enb vss vss nmos_lvt nfin=2 l=21n
+Nsinkpa padp sg vss vss nmos_slvt nfin=32 l=21n
+Nsinkpb padp sgb vss vss nmos_slvt nfin=32 l=21n
+Nsinkna padn sg vss vss nmos_slvt nfin=32 l=21n
+Nsinknb padn sgb vss vss nmos_slvt nfin=32 l=21n
+Notamirror sg od vdd vdd pmos_lvt nfin=64 l=21n
+.ends
+"""
+
+
+def test_open_loop_cells_break_sg_before_the_sink_segments(tmp_path):
+    print("loop broken at sg ahead of the sinks and of the segment switch")
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text(SEGMENTED)
+    cells = driver_cm.open_loop_cells(netlist).splitlines()
+    assert cells[0] == ".subckt drv_open gp gn vbp en reduced padp padn vdd vss inject"
+    assert "Nsinkpa padp sgbreak vss vss nmos_slvt nfin=32 l=21n" in cells
+    assert "Nsinkna padn sgbreak vss vss nmos_slvt nfin=32 l=21n" in cells
+    assert "Nsinksegn sgb full sgbreak vss nmos_lvt nfin=4 l=21n" in cells
+    assert "Nsinkpb padp sgb vss vss nmos_slvt nfin=32 l=21n" in cells
+
+    # the amplifier and the disable switch stay on sg
+    assert "Notamirror sg od vdd vdd pmos_lvt nfin=64 l=21n" in cells
+    assert "Nsinkoff sg enb vss vss nmos_lvt nfin=2 l=21n" in cells
+
+
+def test_open_loop_cells_fail_with_one_pad_unbroken(tmp_path):
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text(SEGMENTED.replace("Nsinkna padn sg ", "Nsinkna padn sgb "))
+    with pytest.raises(spice.SimulationError):
+        driver_cm.open_loop_cells(netlist)
 
 
 def test_open_loop_cells_fail_without_the_sinks(tmp_path):

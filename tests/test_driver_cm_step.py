@@ -80,3 +80,26 @@ def test_deck_fails_without_its_ladder(tmp_path, monkeypatch):
     corner = {"name": "tt", "header": "header.spice", "netlist": "cells.spice"}
     with pytest.raises(spice.SimulationError):
         driver_cm.deck(corner, "short", "short")
+
+
+def test_reduced_loads_replace_the_termination_with_two_legs(tmp_path, monkeypatch):
+    print("termination-off loads of the reduced mode")
+    (tmp_path / "short.sp").write_text(ladder_text(LONGER, SHORTER))
+    monkeypatch.setattr(driver_cm, "LADDERS", tmp_path)
+    bench = driver_cm.load_lines(None, reduced=True)
+    assert bench == ["Rlegp padp ct 100", "Rlegn padn ct 100", "Cleg ct 0 1p", "Cpadp padp 0 150f",
+                     "Cpadn padn 0 150f"]
+    short = driver_cm.load_lines("short", reduced=True)
+    assert "Rlegp farp ct 100" in short and "Rlegn farn ct 100" in short and "Cleg ct 0 1p" in short
+    assert not any(line.startswith("Xterm") for line in short)
+    assert any(line.startswith("Xterm") for line in driver_cm.load_lines("short"))
+    assert "Rload padp padn 100" in driver_cm.load_lines(None)
+
+
+def test_deck_selects_the_mode_on_the_driver(tmp_path, monkeypatch):
+    print("mode pin of the driver in each deck")
+    monkeypatch.setattr(driver_cm, "LADDERS", tmp_path)
+    corner = {"name": "tt", "header": "header.spice", "netlist": "cells.spice"}
+    assert "Xdrv gp gn vbp en en padp padn vdd 0 drv" in driver_cm.deck(corner, "bench_reduced", None, True).splitlines()
+    assert "Xdrv gp gn vbp en 0 padp padn vdd 0 drv" in driver_cm.deck(corner, "bench", None).splitlines()
+    assert {name for name, (_, reduced) in driver_cm.LOADS.items() if reduced} == {"bench_reduced", "short_reduced"}

@@ -152,3 +152,73 @@ def test_widest_error_is_the_largest_magnitude_in_either_order(order):
 def test_widest_error_fails_without_a_finite_error(errors):
     with pytest.raises(ValueError):
         mismatch.widest(errors)
+
+
+# Driver operating points
+
+def driver_table(low, high, reduced_low, reduced_high):
+    """Pads at data low and data high; each state is (p, n)."""
+    return {"time": np.array([0.0, VDD]),
+            "padp": np.array([low[0], high[0]]), "padn": np.array([low[1], high[1]]),
+            "redp": np.array([reduced_low[0], reduced_high[0]]), "redn": np.array([reduced_low[1], reduced_high[1]])}
+
+
+def test_driver_levels_read_both_states_of_both_modes():
+    print("driver swing from two unequal data states")
+    levels = mismatch.driver_levels(driver_table((0.28, 0.41), (0.40, 0.29), (0.30, 0.42), (0.41, 0.31)))
+    assert levels["full"][0] == pytest.approx(0.11 + 0.13, abs=1e-9)
+    assert levels["full"][1] == pytest.approx((0.28 + 0.41 + 0.40 + 0.29) / 4, abs=1e-9)
+    assert levels["reduced"][0] == pytest.approx(0.10 + 0.12, abs=1e-9)
+    assert levels["reduced"][1] == pytest.approx((0.30 + 0.42 + 0.41 + 0.31) / 4, abs=1e-9)
+
+
+def test_driver_levels_fail_on_a_swapped_state():
+    with pytest.raises(ValueError):
+        mismatch.driver_levels(driver_table((0.40, 0.29), (0.28, 0.41), (0.30, 0.42), (0.41, 0.31)))
+    with pytest.raises(ValueError):
+        mismatch.driver_levels(driver_table((0.28, 0.41), (0.40, 0.29), (0.41, 0.31), (0.30, 0.42)))
+
+
+def test_driver_levels_fail_on_a_missing_state_or_a_nan():
+    table = driver_table((0.28, 0.41), (0.40, 0.29), (0.30, 0.42), (0.41, 0.31))
+    one = {name: values[:1] for name, values in table.items()}
+    with pytest.raises(spice.SimulationError):
+        mismatch.driver_levels(one)
+    table["redn"][1] = np.nan
+    with pytest.raises(spice.SimulationError):
+        mismatch.driver_levels(table)
+    with pytest.raises(KeyError):
+        mismatch.driver_levels({name: values for name, values in table.items() if name != "padn"})
+
+
+DRIVER_NETLIST = NETLIST + """.subckt bias iref vbp vbn vdd vss
+Npdiode iref iref vdd vdd pmos_lvt nfin=16 l=21n
+.ends
+.subckt predrv d en s0 s1 s2 gp gn vdd vss
+X1 d gp vdd vss tinv
+.ends
+.subckt drv gp gn vbp en reduced padp padn vdd vss
+Ntail tail vbp vdd vdd pmos_lvt nfin=480 l=21n
+Nsink padp sg vss vss nmos_slvt nfin=32 l=21n
+.ends
+"""
+
+
+def test_driver_mismatch_goes_on_bias_predrv_and_drv_only():
+    print("mismatch on the driver's cells")
+    text, count = mismatch.driver_cells_mismatch(DRIVER_NETLIST)
+    blocks = mismatch.subckt_blocks(text)
+    assert count == 5
+    assert blocks["bias"].count("delvtrand") == 1 and blocks["drv"].count("delvtrand") == 2
+    assert blocks["tinv"].count("delvtrand") == 2
+    assert "delvtrand" not in blocks["other"]
+    assert "sqrt(2/max(480, 2))" in blocks["drv"]
+
+
+def test_driver_deck_puts_the_seed_before_the_header(tmp_path):
+    corner = {"name": "tt", "vdd": VDD, "header": tmp_path / "header.spice", "folder": tmp_path}
+    lines = mismatch.driver_deck(corner, tmp_path / "cells.spice", 3).splitlines()
+    assert lines.index(".option seed=3") < lines.index(f".include {corner['header']}")
+    assert "Xdrvreduced gpr gnr vbp en en redp redn vdd 0 drv" in lines
+    assert "Xdrv gp gn vbp en 0 padp padn vdd 0 drv" in lines
+    assert f"dc vdata 0 {VDD:g} {VDD:g}" in lines
