@@ -82,9 +82,11 @@ Blocks
      - Drives the driver's PMOS gates rail to rail. The slew code s2..s0 adds 1C, 2C and 4C to the gate
        that turns its switch off, so the pair never turns off together. en low puts both gates high.
    * - ``drv``
-     - gp gn vbp en padp padn vdd vss
-     - PMOS tail of 2.5 mA steered by a PMOS pair, NMOS sinks of 1.25 mA each under common-mode
-       feedback to vdd/2. No source termination. en low turns tail and sinks off.
+     - gp gn vbp en reduced padp padn vdd vss
+     - PMOS tail of 2.5 mA mirrored from the reference diode on vbp and steered by a PMOS pair, NMOS
+       sinks of 1.25 mA each under common-mode feedback to vdd/2. No source termination. reduced high
+       turns off half of the tail and of each sink for the termination-off mode. en low turns tail and
+       sinks off.
    * - ``rxterm``
      - padp padn ct en vdd vss
      - Two 50 Ω legs to a centre tap through transmission gates, the tap decoupled by 1 pF.
@@ -138,74 +140,179 @@ Blocks
 Driver
 ------
 
-Run: ``make blocks`` (bench ``driver``, recorded in ``runs/blocks.txt``), transistors (schematic), after the
-predriver's data inverter that drives the gn side was widened from 8 to 14 fins. The load is 100 Ω between
-the pads with 150 fF on each pad, and the data comes through 50 Ω and two inverters. Swing and common mode
-are printed at all eight slew codes, and the table gives their range.
+The tail takes its gate from the 16-fin reference diode in ``bias`` (vbp) through a transmission gate that
+carries no DC, so the tail and that diode run at the same current density and are the only matched pair
+between the reference and the pads. The tail has two segments of 240 fins and each sink two segments of 32
+fins. With reduced high the second segments' gates are switched to their rails, so the tail and both sinks
+drop to half together, and the common-mode loop keeps the sinks at half the tail in both modes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - reduced
+     - Tail (mA)
+     - Each sink (mA)
+     - Load
+   * - full current
+     - low
+     - 2.5
+     - 1.25
+     - 100 Ω across the pads (receiver termination on)
+   * - reduced current
+     - high
+     - 1.25
+     - 0.625
+     - two 100 Ω legs from the pads to a centre tap decoupled by 1 pF, 200 Ω differential (termination off)
+
+Both modes give 250 mVppd into their own load. You select the mode with the link mode, and a mode change
+retrains the link.
+
+Run: bench ``driver`` at every corner (run folders ``build/signoff/drv-driver-tt``, ``-ss_hot``,
+``-ss_cold``, ``-ff_cold`` and ``-ff_hot``), transistors (schematic), at the sign-off wire loads. Each mode
+drives its own bench load with 150 fF on each pad, and the data comes through 50 Ω and two inverters. Swing
+and common mode are printed at all eight slew codes, and the table gives their range. The edges are 20-80 %
+differential edges of a step pattern. Each corner took 113 to 145 CPU seconds.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Swing (mVppd)
-     - Common mode (V)
-     - Edge, code 0 (ps)
-     - Edge, code 7 (ps)
-     - Tail minimum (V)
-     - CM ripple, PRBS7 (mV)
-     - Power (mW)
+     - Swing, full (mVppd)
+     - Swing, reduced (mVppd)
+     - Common mode, full (V)
+     - Common mode, reduced (V)
+     - Edge code 0, full (ps)
+     - Edge code 0, reduced (ps)
+     - Edge code 7, full (ps)
+     - Edge code 7, reduced (ps)
    * - tt
-     - 245.1 to 246.2
-     - 0.349 to 0.350
-     - 14.57
-     - 84.05
-     - 0.443
-     - 39.7
-     - 1.98
+     - 254.0 to 254.7
+     - 258.5 to 258.8
+     - 0.347 to 0.349
+     - 0.348 to 0.349
+     - 14.52
+     - 25.41
+     - 84.93
+     - 72.79
    * - ss_hot
-     - 226.6 to 229.0
-     - 0.333 to 0.337
-     - 19.93
-     - 203.5
-     - 0.436
-     - 34.3
-     - 1.77
+     - 225.6 to 227.9
+     - 238.5 to 240.3
+     - 0.329 to 0.332
+     - 0.331 to 0.332
+     - 19.58
+     - 27.32
+     - 199.3
+     - 173.3
    * - ss_cold
-     - 218.7 to 220.1
-     - 0.336 to 0.339
-     - 13.66
-     - 100.7
-     - 0.438
-     - 38.4
-     - 1.67
+     - 242.1 to 242.8
+     - 248.1 to 248.3
+     - 0.335 to 0.338
+     - 0.335 to 0.336
+     - 13.78
+     - 23.93
+     - 105.7
+     - 84.17
    * - ff_cold
-     - 259.2 to 260.6
-     - 0.364
-     - 13.15
-     - 41.49
-     - 0.465
-     - 58.9
-     - 2.21
+     - 266.5 to 266.7
+     - 267.1 to 267.2
+     - 0.362
+     - 0.362 to 0.363
+     - 13.07
+     - 25.47
+     - 41.50
+     - 38.81
    * - ff_hot
-     - 284.1 to 284.7
-     - 0.360
-     - 16.05
-     - 79.55
-     - 0.452
-     - 32.1
-     - 2.43
+     - 266.8 to 267.2
+     - 270.6 to 270.8
+     - 0.355
+     - 0.355 to 0.356
+     - 15.78
+     - 26.70
+     - 75.55
+     - 71.86
 
 The specification asks for an edge of 22 ps or less at the fastest code, 35 ps or more at the slowest, a
 swing of 200 to 300 mVppd and a common mode of 0.30 to 0.40 V, at every corner, and every corner meets
-them. Code 7 gives edges longer than a UI at the slow corners, and codes 3 and above close the short hop's
-pad eye at 12.8 Gb/s, so the short-hop lane runs at code 1 (``doc/failures/lane-short-slew-code.rst``).
+them in both modes. The edge limits hold for the full-current mode. In the reduced mode each pad sees 100 Ω
+to the centre tap instead of 50 Ω to the virtual ground of the terminated pair, so the pad time constant
+doubles and the fastest edge is 23.9 to 27.3 ps. Code 7 gives edges longer than a UI at the slow corners,
+and codes 3 and above close the short hop's pad eye at 12.8 Gb/s, so the short-hop lane runs at code 1
+(``doc/failures/lane-short-slew-code.rst``). Before the predriver was widened the fast edge was 22.9 ps at
+ss_hot.
 
-These figures are at the first estimate of the wire loads. The sign-off leg at twice them
-(``runs/wireload_2.txt``) gives the same figures within 0.05 ps, 1 mV of swing and 0.2 mV of ripple, with
-a fast edge of 19.97 ps at ss_hot.
+The same runs drive PRBS7 at codes 0 and 7 in the full-current mode (127 bits after 8 lead-in bits).
 
-Before the predriver was widened the fast edge was 22.9 ps at ss_hot and 22.81 ps at ss 0.665 V, 100 °C with
-fast passives.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tail minimum, code 7 (V)
+     - CM ripple, code 7 (mV)
+     - Power, code 0 (mW)
+   * - tt
+     - 0.445
+     - 42.4
+     - 2.04
+   * - ss_hot
+     - 0.434
+     - 36.2
+     - 1.75
+   * - ss_cold
+     - 0.445
+     - 46.0
+     - 1.83
+   * - ff_cold
+     - 0.466
+     - 59.4
+     - 2.24
+   * - ff_hot
+     - 0.444
+     - 28.7
+     - 2.27
+
+The earlier bias chain, three mirror hops of 4 to 8 fins, gave 245.1 mVppd and 1.98 mW at tt and 218.7 to
+284.7 mVppd over the corners (``runs/ci-a21779b.txt``). The present chain draws about 28 µA less in its
+local bias, and the tail about 3.6 % more because the swing is centred higher, which adds about 0.004 pJ a
+bit. An operating point of ``bias`` and ``drv`` at tt, run outside the benches, draws 1.62 mA from the
+supply in the reduced mode against 2.90 mA in the full mode, the 100 µA reference included.
+
+Mismatch
+~~~~~~~~
+
+Run: bench ``mismatch`` at tt, ss_hot and ss_cold (run folders ``build/signoff/drv-mismatch-tt``,
+``-ss_hot`` and ``-ss_cold``), transistors (schematic). Every transistor of ``bias``, ``predrv`` and
+``drv`` gets a threshold shift of 15 mV × sqrt(2/nfin) sigma, drawn anew at each of ten fixed seeds, and
+an operating point at data low and data high gives the swing and common mode of both modes, each into its
+own load from one shared ``bias``. The driver's part took 11 to 16 CPU seconds of the bench's 368 to 382.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Swing, full (mVppd)
+     - Swing, reduced (mVppd)
+     - Common mode, full (V)
+     - Common mode, reduced (V)
+   * - tt
+     - 241.5 to 268.6
+     - 245.7 to 280.4
+     - 0.331 to 0.360
+     - 0.338 to 0.360
+   * - ss_hot
+     - 221.5 to 233.6
+     - 233.5 to 253.5
+     - 0.315 to 0.343
+     - 0.322 to 0.345
+   * - ss_cold
+     - 230.7 to 254.5
+     - 236.0 to 268.4
+     - 0.319 to 0.348
+     - 0.326 to 0.348
+
+Every seed meets the swing and common-mode limits in both modes. Most of the remaining swing spread is the
+threshold of the reference diode, which every driver on the die shares. The earlier bias chain gave 131 to
+397 mVppd over 20 seeds at tt (``doc/failures/drv-tail-mismatch.rst``).
 
 Common-mode loop
 ~~~~~~~~~~~~~~~~

@@ -474,8 +474,8 @@ The design as built at the doubled wire loads was read by a reviewer who had no 
 netlists, benches and recorded runs, and three cases were run to check the reading: ``lane_long`` at
 ss_hot with the nodes of D3's data path saved, a DC operating point of ``bias`` and ``drv`` over 20
 seeds of the project's mismatch convention, and the logic's training on the committed model tables. No
-limit of the specification was eased. DR26 to DR28 belong to a later step of the design (the driver's
-bias under mismatch and the termination-off mode), and each says so in its last column.
+limit of the specification was eased. DR26 is closed by the rebuilt driver bias. DR27 and DR28 belong in
+part to a later step of the design (the termination-off mode), and each says so in its last column.
 
 .. list-table::
    :header-rows: 1
@@ -524,18 +524,29 @@ bias under mismatch and the termination-off mode), and each says so in its last 
      - serious
      - The driver's 2.5 mA tail comes through three mirror hops of small devices, and over 20 mismatch
        seeds its swing into 100 Ω spreads over 131 to 397 mVppd at tt.
-     - A bias chain of large devices in strong inversion with fewer hops, or a swing trim.
-     - Not built yet: the driver's mismatch rows of the ``mismatch`` bench belong to the step that builds
-       the termination-off mode (driver-mismatch in ``signoff/pending``).
+     - The tail takes its gate from the 16-fin reference diode on ``vbp`` through a transmission gate,
+       so the reference diode and the 480-fin tail are the only matched pair. The common-mode
+       amplifier's input pair has 16 fins and its load 64 (``doc/failures/drv-tail-mismatch.rst``).
+     - The ``mismatch`` bench draws mismatch on ``bias``, ``predrv`` and ``drv`` over its ten seeds and
+       gives 221.5 to 268.6 mVppd and 0.315 to 0.360 V into 100 Ω at tt, ss_hot and ss_cold (rows
+       driver_mismatch_swing and driver_mismatch_common_mode, run folders
+       ``build/signoff/drv-mismatch-tt``, ``-ss_hot`` and ``-ss_cold``, schematic).
    * - DR27
      - serious
      - With the termination off, the only DC path across the pads is the driver's 8 kΩ of sense
        resistors, so the current-steering driver has no load to develop a bounded swing, and the hop
        rings near 3.6 GHz. ``drv`` has no pin that reduces its current.
-     - A switched weak leg as the DC load, tail and sinks cut in proportion by a mode pin, the
-       common-mode loop checked in that mode, and a slew code chosen against the ringing.
-     - Not built yet: ``driver`` and ``driver_cm`` in that mode and ``lane_short_off`` belong to the
+     - On the driver's side, ``drv`` has a pin ``reduced`` that switches off one of two equal tail
+       segments and one of two equal segments of each sink, for 1.25 mA into the 200 Ω differential
+       load that the receiver keeps in the off mode (two 100 Ω legs to a decoupled centre tap). The
+       receiver's legs, the slew code against the ringing and ``lane_short_off`` belong to the
        termination-off step (termination-off in ``signoff/pending``).
+     - ``driver`` prints the reduced mode's swing, common mode and edges into the bench's two 100 Ω
+       legs at every code (rows driver_reduced_swing and driver_reduced_common_mode), ``driver_cm``
+       steps and opens the loop in that mode on the bench legs and on the short channel's far end
+       (rows driver_cm_reduced_phase_margin and driver_cm_reduced_overshoot), and ``mismatch`` gives
+       the reduced mode over its ten seeds (rows driver_mismatch_reduced_swing and
+       driver_mismatch_reduced_common_mode). ``lane_short_off`` is not built.
    * - DR28
      - moderate
      - The ``rxfe`` bench's off-state pad capacitance is Im(Y)/ω of a resistor in series with a

@@ -39,7 +39,7 @@ Rrefhigh vdd ref {40k*rscale}
 Rreflow ref vss {40k*rscale}
 
 * Amplify the common-mode error
-Notatail ot bd vss vss nmos_lvt nfin=5 l=21n asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)} ; 12 uA, so the wider input pair keeps the loop's crossing
+Notatail ot bd vss vss nmos_lvt nfin=5 l=21n asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)} ; 12 uA, so the 16-fin input pair keeps the loop's crossing frequency
 Notasense od cm ot vss nmos_slvt nfin=16 l=21n asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; 5 mV of offset sigma, input near 0.35 V
 Notaref sg ref ot vss nmos_slvt nfin=16 l=21n asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; matches Notasense
 Notaload od od vdd vdd pmos_lvt nfin=64 l=21n asej={junction_area(64)} adej={junction_area(64)} psej={junction_perimeter(64)} pdej={junction_perimeter(64)} ; under 1 uA a fin, so od sits near sg at every corner
@@ -49,10 +49,10 @@ Nsinkoff sg enb vss vss nmos_lvt nfin=2 l=21n asej={junction_area(2)} adej={junc
 * Compensate the loop
 * The Miller capacitor from the sensed common mode splits the loop poles. A
 * plain capacitor at sg left 23 degrees of margin with a 10 cm line on the pads,
-* whose 25 pF moves the pad pole down to about 15 MHz. 500 fF with the 16-fin
-* input pair at 20 uA left 45 degrees in the reduced mode at ff_hot.
+* whose 25 pF moves the pad pole down to about 15 MHz. Do not raise it to hold
+* margin: 700 fF left the long line still settling at 30 ns at ss_hot.
 Ccomp sg vss {100f*cscale}
-Cmiller cm sg {700f*cscale}
+Cmiller cm sg {500f*cscale}
 
 * Switch the second sink segments
 Nsinksegn sgb full sg vss nmos_lvt nfin=4 l=21n asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)}
