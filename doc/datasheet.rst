@@ -172,7 +172,7 @@ Run: bench ``driver`` at every corner (run folders ``build/signoff/drv-driver-tt
 ``-ss_cold``, ``-ff_cold`` and ``-ff_hot``), transistors (schematic), at the sign-off wire loads. Each mode
 drives its own bench load with 150 fF on each pad, and the data comes through 50 Ω and two inverters. Swing
 and common mode are printed at all eight slew codes, and the table gives their range. The edges are 20-80 %
-differential edges of a step pattern. Each corner took 113 to 145 CPU seconds.
+differential edges of a step pattern. Each corner took 112 to 144 CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -187,14 +187,14 @@ differential edges of a step pattern. Each corner took 113 to 145 CPU seconds.
      - Edge code 7, full (ps)
      - Edge code 7, reduced (ps)
    * - tt
-     - 254.0 to 254.7
-     - 258.5 to 258.8
-     - 0.347 to 0.349
-     - 0.348 to 0.349
-     - 14.52
-     - 25.41
-     - 84.93
-     - 72.79
+     - 254.1 to 254.7
+     - 258.7 to 258.9
+     - 0.347 to 0.348
+     - 0.347 to 0.348
+     - 14.49
+     - 25.39
+     - 84.67
+     - 72.68
    * - ss_hot
      - 225.6 to 227.9
      - 238.5 to 240.3
@@ -202,17 +202,17 @@ differential edges of a step pattern. Each corner took 113 to 145 CPU seconds.
      - 0.331 to 0.332
      - 19.58
      - 27.32
-     - 199.3
+     - 199.1
      - 173.3
    * - ss_cold
-     - 242.1 to 242.8
+     - 242.0 to 242.7
      - 248.1 to 248.3
      - 0.335 to 0.338
-     - 0.335 to 0.336
+     - 0.335 to 0.337
      - 13.78
      - 23.93
-     - 105.7
-     - 84.17
+     - 105.6
+     - 84.16
    * - ff_cold
      - 266.5 to 266.7
      - 267.1 to 267.2
@@ -223,14 +223,14 @@ differential edges of a step pattern. Each corner took 113 to 145 CPU seconds.
      - 41.50
      - 38.81
    * - ff_hot
-     - 266.8 to 267.2
+     - 266.8 to 267.1
      - 270.6 to 270.8
      - 0.355
      - 0.355 to 0.356
      - 15.78
      - 26.70
-     - 75.55
-     - 71.86
+     - 75.52
+     - 71.85
 
 The specification asks for an edge of 22 ps or less at the fastest code, 35 ps or more at the slowest, a
 swing of 200 to 300 mVppd and a common mode of 0.30 to 0.40 V, at every corner, and every corner meets
@@ -252,19 +252,19 @@ The same runs drive PRBS7 at codes 0 and 7 in the full-current mode (127 bits af
      - Power, code 0 (mW)
    * - tt
      - 0.445
-     - 42.4
-     - 2.04
+     - 42.8
+     - 2.03
    * - ss_hot
      - 0.434
-     - 36.2
+     - 35.7
      - 1.75
    * - ss_cold
      - 0.445
-     - 46.0
+     - 46.3
      - 1.83
    * - ff_cold
      - 0.466
-     - 59.4
+     - 59.1
      - 2.24
    * - ff_hot
      - 0.444
@@ -317,47 +317,68 @@ threshold of the reference diode, which every driver on the die shares. The earl
 Common-mode loop
 ~~~~~~~~~~~~~~~~
 
-Run: bench ``driver_cm`` at every corner (run folder ``build/signoff/blocks-driver_cm``), transistors
-(schematic). The loop is checked on the bench load and on both channels terminated by ``rxterm``, after a
-100 µA common-mode step into both pads. The bench keeps every time step of a channel run below the shortest
-line delay of its ladder (``doc/failures/driver-cm-line-step.rst``). Each figure is the range over the three
-loads. Each corner took 55 to 66 CPU seconds.
+Run: bench ``driver_cm`` at every corner (run folders ``build/signoff/drv-cm-tt``, ``-ss_hot``,
+``-ss_cold``, ``-ff_cold`` and ``-ff_hot``), transistors (schematic), at the sign-off wire loads. In the
+full-current mode the loop is checked on the bench load and on both channels terminated by ``rxterm``, and
+in the reduced mode on the bench's two 100 Ω legs to a 1 pF centre tap and on the short channel with the
+same legs at its far end. Each load takes a 100 µA common-mode step into both pads, and the loop is opened
+at the sink gates for its phase margin. The bench keeps every time step of a channel run below the
+shortest line delay of its ladder (``doc/failures/driver-cm-line-step.rst``). Each figure is the range over
+the mode's loads. Each corner took 95 to 101 CPU seconds.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Phase margin (degrees)
-     - Overshoot (%)
-     - Settling (ns)
+     - Phase margin, full (degrees)
+     - Phase margin, reduced (degrees)
+     - Overshoot, full (%)
+     - Overshoot, reduced (%)
+     - Settling, full (ns)
+     - Settling, reduced (ns)
    * - tt
-     - 65.1 to 79.6
-     - 4.54 to 13.39
-     - 7.5 to 9.7
+     - 63.6 to 77.3
+     - 70.0 to 70.1
+     - 3.81 to 11.63
+     - 6.52 to 8.49
+     - 7.0 to 9.1
+     - 8.7 to 9.0
    * - ss_hot
-     - 80.2 to 105
-     - 9.62 to 22.20
-     - 13.8 to 17.8
+     - 76.9 to 101.7
+     - 88.9 to 93.2
+     - 6.36 to 14.78
+     - 12.92 to 15.92
+     - 12.6 to 16.0
+     - 15.6 to 16.5
    * - ss_cold
-     - 66.4 to 84.8
-     - 4.36 to 11.11
-     - 9.9 to 12.0
+     - 65.7 to 85.1
+     - 78.9 to 82.1
+     - 3.76 to 9.69
+     - 6.40 to 7.76
+     - 9.1 to 11.0
+     - 11.3 to 11.5
    * - ff_cold
-     - 60.7 to 74.4
-     - 4.33 to 14.03
-     - 4.8 to 10.0
+     - 57.9 to 69.9
+     - 62.7 to 62.9
+     - 3.52 to 12.24
+     - 6.32 to 8.44
+     - 4.2 to 9.7
+     - 5.3 to 5.5
    * - ff_hot
-     - 65.1 to 77.2
-     - 5.48 to 18.34
-     - 6.0 to 8.2
+     - 62.1 to 71.5
+     - 62.4 to 62.8
+     - 4.70 to 16.93
+     - 7.99 to 10.94
+     - 5.5 to 7.7
+     - 6.9 to 7.4
 
 The specification asks for a phase margin of at least 45 degrees and an overshoot of at most 30 %, and
-every corner meets both. The table is at the first estimate of the wire loads, and the sign-off leg
-(``runs/wireload_2.txt``) gives the same figures within 0.1 degree and 0.02 %. The smallest margin
-(ff_cold) and the largest overshoot (ss_hot) are both on the long channel. At the four crossings of ``make
-crossed`` (run folders ``build/signoff/crossed-driver`` and ``build/signoff/crossed-driver_cm``,
-schematic) every driver and driver_cm row is met, with a fast edge of at most 19.87 ps, a phase margin of
-at least 57.1 degrees and an overshoot of at most 22.05 %.
+every corner meets both in both modes. The smallest margin is on the long channel at ff_cold and the
+largest overshoot on the long channel at ff_hot. The amplifier's 16-fin input pair runs on about 12 µA, so
+its crossing frequency stays near that of the earlier 4-fin pair on 20 µA
+(``doc/failures/drv-cm-loop-input-pair.rst``). The earlier driver met every driver and driver_cm row at the
+four crossings of ``make crossed`` (``runs/crossed.txt``), and that run has not been repeated with the
+present bias.
 
 Receiver front end
 ------------------

@@ -19,7 +19,19 @@ frequency (136 MHz against 106 MHz on the long channel at ff_hot).
 Restoring the 4-fin pair gave the old margins back (62.8 degrees at ff_hot on
 the long channel), and a 700 or 800 fF Miller capacitor alone lifted the
 long channel to 56 to 58 degrees but left the reduced mode at 46 to 48
-degrees at ff_hot. The amplifier tail now has 5 fins (about 12 µA) and the
-Miller capacitor 700 fF. The same AC deck then gave 57.7 degrees or more at
-every corner and load, the smallest on the bench load at ff_cold, and the
-``driver_cm`` rows are recorded in the datasheet.
+degrees at ff_hot.
+
+The second attempt cut the amplifier tail from 8 to 5 fins (about 12 µA) and
+raised the Miller capacitor to 700 fF. The AC deck gave 57.7 degrees or more
+at every corner and load, but the ``driver_cm`` bench at ss_hot failed on
+the long channel: the common mode peaked 10 mV above its start 4 ns after the
+step and was still falling by 0.1 mV over the last 3 ns of the 30 ns run, so
+the bench reported that it still drifted. The larger capacitor put the
+loop's slow pole-zero pair lower, and the settling at tt grew from 7.5 to
+9.7 ns to 9.4 to 12.5 ns (run folder ``build/signoff/drv-cm-tt2``). The
+failed ss_hot run's folder was reused by the run that followed.
+
+The amplifier tail now has 5 fins and the Miller capacitor stays at 500 fF.
+The AC deck gave 57.9 degrees or more at ff_cold, ff_hot and tt, and the
+long channel at ss_hot settled in 15.9 ns with 14.8 % overshoot. The
+``driver_cm`` rows at every corner are recorded in the datasheet.

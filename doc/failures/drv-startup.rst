@@ -14,3 +14,13 @@ of 49 mV with no capacitor. The common mode still needs about 5 ns after the
 supply ramp to fall below 0.40 V and about 10 ns to settle within 10 mV of
 its final value at tt, so a lane that starts from rest should give the
 transmitter that long before it compares bits.
+
+With the tail mirrored from the reference diode and the amplifier tail cut
+to about 12 µA (``drv-tail-mismatch.rst``), a scratch deck of ``bias``,
+``predrv`` and ``drv`` into 100 Ω, with a 200 ps supply ramp and data
+toggling every 780 ps, reached 90 % of its final swing within the fourth
+data bit (2.38 ns) at tt, as the earlier chain did. At ss_hot it took 5.51 ns
+against 4.73 ns, and the common mode fell below 0.40 V at 7.90 ns against
+7.14 ns, because the smaller amplifier current charges the compensation more
+slowly. In the reduced mode at tt the swing took 3.17 ns and the common mode
+6.32 ns.

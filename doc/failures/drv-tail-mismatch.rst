@@ -23,12 +23,12 @@ the corners at 228 to 267 mVppd. The remaining swing sigma is about 10 mVppd,
 nearly all of it the reference diode's threshold, which every driver of the
 die shares. The common-mode amplifier's input pair went from 4 to 16 fins
 and its load from 16 to 64 fins, which halved its offset sigma to about
-8 mV. That cost loop margin until the amplifier's tail was cut to 12 µA and
-the Miller capacitor raised to 700 fF (``drv-cm-loop-input-pair.rst``).
+8 mV. That cost loop margin until the amplifier's tail was cut from 20 to
+about 12 µA (``drv-cm-loop-input-pair.rst``).
 
 The local bias now draws about 32 µA instead of 60 µA, and the tail about
 3.6 % more at tt because the swing was centred higher, so the driver's PRBS7
-power at tt rose from 1.98 to 2.04 mW (``driver`` bench, run folder
+power at tt rose from 1.98 to 2.03 mW (``driver`` bench, run folder
 ``build/signoff/drv-driver-tt``), about 0.004 pJ a bit.
 
 The ``mismatch`` bench now draws mismatch on ``bias``, ``predrv`` and ``drv``
