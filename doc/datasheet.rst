@@ -284,7 +284,7 @@ Run: bench ``mismatch`` at tt, ss_hot and ss_cold (run folders ``build/signoff/d
 ``-ss_hot`` and ``-ss_cold``), transistors (schematic). Every transistor of ``bias``, ``predrv`` and
 ``drv`` gets a threshold shift of 15 mV × sqrt(2/nfin) sigma, drawn anew at each of ten fixed seeds, and
 an operating point at data low and data high gives the swing and common mode of both modes, each into its
-own load from one shared ``bias``. The driver's part took 11 to 16 CPU seconds of the bench's 368 to 382.
+own load from one shared ``bias``. The driver's part took 6 to 11 CPU seconds of the bench's 370 to 390.
 
 .. list-table::
    :header-rows: 1

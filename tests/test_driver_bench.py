@@ -359,7 +359,7 @@ def test_phase_margin_fails_on_a_nan():
 DRIVER = """.subckt other a b
 R1 a b 1
 .ends
-.subckt drv gp gn vbp en padp padn vdd vss
+.subckt drv gp gn vbp en reduced padp padn vdd vss
 Nsinkp padp sg vss vss nmos_lvt nfin=8 l=21n
 Nsinkn padn sg vss vss nmos_lvt nfin=8 l=21n
 Namp sg padp vss vss nmos_lvt nfin=2 l=21n
@@ -371,7 +371,7 @@ def test_open_loop_cells_break_only_the_sink_gates(tmp_path):
     netlist = tmp_path / "netlist.sp"
     netlist.write_text(DRIVER)
     cells = driver_cm.open_loop_cells(netlist).splitlines()
-    assert cells[0] == ".subckt drv_open gp gn vbp en padp padn vdd vss inject"
+    assert cells[0] == ".subckt drv_open gp gn vbp en reduced padp padn vdd vss inject"
     assert "Nsinkp padp sgbreak vss vss nmos_lvt nfin=8 l=21n" in cells
     assert "Nsinkn padn sgbreak vss vss nmos_lvt nfin=8 l=21n" in cells
     assert "Namp sg padp vss vss nmos_lvt nfin=2 l=21n" in cells
