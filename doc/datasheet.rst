@@ -234,9 +234,10 @@ differential edges of a step pattern. Each corner took 112 to 144 CPU seconds.
 
 The specification asks for an edge of 22 ps or less at the fastest code, 35 ps or more at the slowest, a
 swing of 200 to 300 mVppd and a common mode of 0.30 to 0.40 V, at every corner, and every corner meets
-them in both modes. The edge limits hold for the full-current mode. In the reduced mode each pad sees 100 Ω
-to the centre tap instead of 50 Ω to the virtual ground of the terminated pair, so the pad time constant
-doubles and the fastest edge is 23.9 to 27.3 ps. Code 7 gives edges longer than a UI at the slow corners,
+them. The edge limits are set for the 100 Ω bench load, so they apply to the full-current mode, and the
+reduced mode meets the swing and common-mode limits. In the reduced mode each pad sees 100 Ω to the centre
+tap instead of 50 Ω to the virtual ground of the terminated pair, so the pad time constant doubles and the
+fastest edge is 23.9 to 27.3 ps. Code 7 gives edges longer than a UI at the slow corners,
 and codes 3 and above close the short hop's pad eye at 12.8 Gb/s, so the short-hop lane runs at code 1
 (``doc/failures/lane-short-slew-code.rst``). Before the predriver was widened the fast edge was 22.9 ps at
 ss_hot.
@@ -276,6 +277,11 @@ The earlier bias chain, three mirror hops of 4 to 8 fins, gave 245.1 mVppd and 1
 local bias, and the tail about 3.6 % more because the swing is centred higher, which adds about 0.004 pJ a
 bit. An operating point of ``bias`` and ``drv`` at tt, run outside the benches, draws 1.62 mA from the
 supply in the reduced mode against 2.90 mA in the full mode, the 100 µA reference included.
+
+With the present driver the lanes at tt (benches ``lane_long`` and ``lane_short``, run folders
+``build/signoff/drv-lane_long-tt`` and ``build/signoff/drv-lane_short-tt``, schematic, 170 bits simulated
+and 128 compared) read no error, with eyes at the receiver pads of 88.95 and 232.5 mVppd against 86.36 and
+224.97 mVppd before, and an energy of 0.312 and 0.326 pJ a data bit against 0.308 and 0.322.
 
 Mismatch
 ~~~~~~~~
