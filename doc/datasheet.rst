@@ -168,8 +168,8 @@ drop to half together, and the common-mode loop keeps the sinks at half the tail
 Both modes give 250 mVppd into their own load. You select the mode with the link mode, and a mode change
 retrains the link.
 
-Run: bench ``driver`` at every corner (run folders ``build/signoff/drv-driver-tt``, ``-ss_hot``,
-``-ss_cold``, ``-ff_cold`` and ``-ff_hot``), transistors (schematic), at the sign-off wire loads. Each mode
+Run: bench ``driver`` at every corner (``runs/driver.txt``, run folders ``build/signoff/drv-driver-tt``,
+``-ss_hot``, ``-ss_cold``, ``-ff_cold`` and ``-ff_hot``), transistors (schematic), at the sign-off wire loads. Each mode
 drives its own bench load with 150 fF on each pad, and the data comes through 50 Ω and two inverters. Swing
 and common mode are printed at all eight slew codes, and the table gives their range. The edges are 20-80 %
 differential edges of a step pattern. Each corner took 112 to 144 CPU seconds.
@@ -278,16 +278,16 @@ local bias, and the tail about 3.6 % more because the swing is centred higher, w
 bit. An operating point of ``bias`` and ``drv`` at tt, run outside the benches, draws 1.62 mA from the
 supply in the reduced mode against 2.90 mA in the full mode, the 100 µA reference included.
 
-With the present driver the lanes at tt (benches ``lane_long`` and ``lane_short``, run folders
-``build/signoff/drv-lane_long-tt`` and ``build/signoff/drv-lane_short-tt``, schematic, 170 bits simulated
+With the present driver the lanes at tt (benches ``lane_long`` and ``lane_short``, ``runs/driver.txt``,
+run folders ``build/signoff/drv-lane_long-tt`` and ``build/signoff/drv-lane_short-tt``, schematic, 170 bits simulated
 and 128 compared) read no error, with eyes at the receiver pads of 88.95 and 232.5 mVppd against 86.36 and
 224.97 mVppd before, and an energy of 0.312 and 0.326 pJ a data bit against 0.308 and 0.322.
 
 Mismatch
 ~~~~~~~~
 
-Run: bench ``mismatch`` at tt, ss_hot and ss_cold (run folders ``build/signoff/drv-mismatch-tt``,
-``-ss_hot`` and ``-ss_cold``), transistors (schematic). Every transistor of ``bias``, ``predrv`` and
+Run: bench ``mismatch`` at tt, ss_hot and ss_cold (``runs/driver.txt``, run folders
+``build/signoff/drv-mismatch-tt``, ``-ss_hot`` and ``-ss_cold``), transistors (schematic). Every transistor of ``bias``, ``predrv`` and
 ``drv`` gets a threshold shift of 15 mV × sqrt(2/nfin) sigma, drawn anew at each of ten fixed seeds, and
 an operating point at data low and data high gives the swing and common mode of both modes, each into its
 own load from one shared ``bias``. The driver's part took 6 to 11 CPU seconds of the bench's 370 to 390.
@@ -323,8 +323,8 @@ threshold of the reference diode, which every driver on the die shares. The earl
 Common-mode loop
 ~~~~~~~~~~~~~~~~
 
-Run: bench ``driver_cm`` at every corner (run folders ``build/signoff/drv-cm-tt``, ``-ss_hot``,
-``-ss_cold``, ``-ff_cold`` and ``-ff_hot``), transistors (schematic), at the sign-off wire loads. In the
+Run: bench ``driver_cm`` at every corner (``runs/driver.txt``, run folders ``build/signoff/drv-cm-tt``,
+``-ss_hot``, ``-ss_cold``, ``-ff_cold`` and ``-ff_hot``), transistors (schematic), at the sign-off wire loads. In the
 full-current mode the loop is checked on the bench load and on both channels terminated by ``rxterm``, and
 in the reduced mode on the bench's two 100 Ω legs to a 1 pF centre tap and on the short channel with the
 same legs at its far end. Each load takes a 100 µA common-mode step into both pads, and the loop is opened

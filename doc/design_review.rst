@@ -529,7 +529,7 @@ part to a later step of the design (the termination-off mode), and each says so 
        amplifier's input pair has 16 fins and its load 64 (``doc/failures/drv-tail-mismatch.rst``).
      - The ``mismatch`` bench draws mismatch on ``bias``, ``predrv`` and ``drv`` over its ten seeds and
        gives 221.5 to 268.6 mVppd and 0.315 to 0.360 V into 100 Ω at tt, ss_hot and ss_cold (rows
-       driver_mismatch_swing and driver_mismatch_common_mode, run folders
+       driver_mismatch_swing and driver_mismatch_common_mode, ``runs/driver.txt``, run folders
        ``build/signoff/drv-mismatch-tt``, ``-ss_hot`` and ``-ss_cold``, schematic).
    * - DR27
      - serious

@@ -41,12 +41,12 @@ The datasheet in `doc/datasheet.rst` has the figures at every corner, and `doc/m
 | bench `lane_long` at every corner (`runs/ci-a21779b.txt`, the `.ci/run` of commit a21779b), after `word_deser` took d into registers before the shift, 170 bits simulated and 128 compared | Latency, with the last deskew code and the largest bit-slip | transistors, with the logic's cycles from the RTL | 4.591 ns | 4.769 ns (ss_hot) | at most 5 ns |
 | bench `lane_long`, as above | Sampling phase of D3, measured less predicted by the model | model and transistors | -0.85 ps | -1.40 ps (ff_cold) | within 3 ps (timing budget) |
 | bench `lane_short` at tt (`runs/ci.txt`, the `.ci/run` of commit 132f3b3), short hop, 170 bits simulated and 128 compared | Bit errors; bits compared; eye at the pads; model agreement | transistors | 0; 128; 225.0 mVppd, 0.713 UI; 0.49 % | run at tt only | 0 errors over at least 127 bits at tt |
-| bench `driver` at every corner (`build/signoff/drv-driver-tt` and the other corners' folders) | Driver edge at the fastest code | transistors | 14.49 ps | 19.58 ps (ss_hot) | at most 22 ps |
+| bench `driver` at every corner (`runs/driver.txt`, `build/signoff/drv-driver-tt` and the other corners' folders) | Driver edge at the fastest code | transistors | 14.49 ps | 19.58 ps (ss_hot) | at most 22 ps |
 | bench `driver`, as above | Driver edge at the slowest code | transistors | 84.67 ps | 41.50 ps (ff_cold) | at least 35 ps |
 | bench `driver`, as above | Driver swing into 100 Ω | transistors | 254.1 to 254.7 mVppd | 225.6 to 267.2 mVppd | 200 to 300 mVppd |
 | bench `driver`, as above | Driver common mode | transistors | 0.347 to 0.348 V | 0.329 to 0.362 V | 0.30 to 0.40 V |
 | bench `driver`, as above, reduced current into two 100 Ω legs to a 1 pF centre tap | Driver swing and common mode, termination-off load | transistors | 258.7 to 258.9 mVppd, 0.347 to 0.348 V | 238.5 to 270.8 mVppd, 0.331 to 0.363 V | 200 to 300 mVppd, 0.30 to 0.40 V |
-| bench `driver_cm` at every corner (`build/signoff/drv-cm-tt` and the other corners' folders), bench load and both terminated channels | Common-mode loop phase margin and overshoot | transistors | at least 63.6 deg, at most 11.63 % | 57.9 deg (ff_cold), 16.93 % (ff_hot) | at least 45 deg, at most 30 % |
+| bench `driver_cm` at every corner (`runs/driver.txt`, `build/signoff/drv-cm-tt` and the other corners' folders), bench load and both terminated channels | Common-mode loop phase margin and overshoot | transistors | at least 63.6 deg, at most 11.63 % | 57.9 deg (ff_cold), 16.93 % (ff_hot) | at least 45 deg, at most 30 % |
 | bench `driver_cm`, as above, reduced current on the bench's and the short channel's termination-off load | Common-mode loop phase margin and overshoot | transistors | at least 70.0 deg, at most 8.49 % | 62.4 deg (ff_hot), 15.92 % (ss_hot) | at least 45 deg, at most 30 % |
 | `make crossed`, benches `driver` and `driver_cm` (`runs/crossed.txt`), at the first estimate of the wire loads, with the earlier driver bias | Driver at the four crossings | transistors | | fast edge 19.87 ps, margin 57.1 deg, overshoot 22.05 % | as above |
 | bench `capture` at every corner (`runs/trim.txt`, `build/signoff/trim-capture`), 128 PRBS7 bits compared a corner | Errors through samplers and deser | transistors | 0 | 0 at every corner | 0 |
@@ -66,7 +66,7 @@ The datasheet in `doc/datasheet.rst` has the figures at every corner, and `doc/m
 | bench `mismatch` at tt, ss_hot and ss_cold (`runs/ci.txt`, the `.ci/run` of commit 132f3b3), worst of ten seeds | Data pulse-width distortion through `dly` at code 127 | transistors | 3.66 ps | 5.89 ps (ss_hot) | at most 6 ps |
 | bench `mismatch`, as above | Strobe duty-cycle error at the sampler clock pins | transistors | 2.33 ps | 4.47 ps (ss_hot) | at most 5 ps |
 | bench `mismatch`, as above, with no mismatch | Data pulse-width distortion; strobe duty-cycle error | transistors | 0.07 ps; 0.12 ps | 0.27 ps; 0.26 ps (ss_hot) | at most 2 ps each |
-| bench `mismatch` at tt, ss_hot and ss_cold (`build/signoff/drv-mismatch-tt` and the slow corners' folders), each of ten seeds | Driver swing and common mode into 100 Ω, mismatch on `bias`, `predrv` and `drv` | transistors | 241.5 to 268.6 mVppd, 0.331 to 0.360 V | 221.5 mVppd, 0.315 V (ss_hot) | 200 to 300 mVppd, 0.30 to 0.40 V |
+| bench `mismatch` at tt, ss_hot and ss_cold (`runs/driver.txt`, `build/signoff/drv-mismatch-tt` and the slow corners' folders), each of ten seeds | Driver swing and common mode into 100 Ω, mismatch on `bias`, `predrv` and `drv` | transistors | 241.5 to 268.6 mVppd, 0.331 to 0.360 V | 221.5 mVppd, 0.315 V (ss_hot) | 200 to 300 mVppd, 0.30 to 0.40 V |
 | bench `mismatch`, as above, reduced current into two 100 Ω legs to a 1 pF centre tap | Driver swing and common mode, termination-off load | transistors | 245.7 to 280.4 mVppd, 0.338 to 0.360 V | 280.4 mVppd (tt), 0.322 V (ss_hot) | 200 to 300 mVppd, 0.30 to 0.40 V |
 | bench `model` at every corner (`runs/ci.txt`, the `.ci/run` of commit 132f3b3), 20 seeds of ±0.5 UI skew a corner | Residual skew after the logic's training | model from transistor runs, with the RTL in Icarus | 0.0328 UI | 0.0552 UI (ff_cold) | at most 0.1 UI |
 | bench `model`, as above | Timing margin at 1e-12, an estimate assuming 1 ps rms jitter, 1 mV rms noise, and offset, pulse-width distortion and duty-cycle error at their limits | model | 0.067 UI | -0.399 UI (ss_cold), missed | at least 0.2 UI (stretch) |
