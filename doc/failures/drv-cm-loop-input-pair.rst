@@ -7,9 +7,9 @@ fins, at the same 20 µA tail. Over ten seeds of an operating-point deck of
 ``bias`` and ``drv`` the common mode then stayed within 0.337 to 0.370 V at
 tt, against 0.328 to 0.393 V with the narrow pair.
 
-The ``driver_cm`` bench at tt (run folder ``build/signoff/drv-cm-tt``,
-schematic) then gave 53.1 degrees of phase margin on the long channel,
-against 65.1 degrees before. The loop's AC deck alone, run from a scratch
+The ``driver_cm`` bench at tt (schematic, in the run folder
+``build/signoff/drv-cm-tt`` that the final run reused) then gave 53.1 degrees
+of phase margin on the long channel, against 65.1 degrees before. The loop's AC deck alone, run from a scratch
 copy of the bench at ff_hot, gave 49.2 degrees on the long channel and 45.1
 degrees on the short channel with the termination-off load in the reduced
 mode. The wider pair runs deeper in weak inversion, so its transconductance
