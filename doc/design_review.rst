@@ -477,8 +477,8 @@ The design as built at the doubled wire loads was read by a reviewer who had no 
 netlists, benches and recorded runs, and three cases were run to check the reading: ``lane_long`` at
 ss_hot with the nodes of D3's data path saved, a DC operating point of ``bias`` and ``drv`` over 20
 seeds of the project's mismatch convention, and the logic's training on the committed model tables. No
-limit of the specification was eased. DR26 and DR27 belong to a later step of the design (the driver's
-bias under mismatch and the termination-off mode), and each says so in its last column.
+limit of the specification was eased. DR26, DR27 and DR28 are closed by the rebuilt driver bias, the
+termination-off mode and the two-frequency fit of the pad load, each with the runs named in its last column.
 
 .. list-table::
    :header-rows: 1
@@ -527,34 +527,31 @@ bias under mismatch and the termination-off mode), and each says so in its last 
      - serious
      - The driver's 2.5 mA tail comes through three mirror hops of small devices, and over 20 mismatch
        seeds its swing into 100 Ω spreads over 131 to 397 mVppd at tt.
-     - A bias chain of large devices in strong inversion with fewer hops, or a swing trim.
-     - Not built yet: the driver's mismatch rows of the ``mismatch`` bench belong to the step that builds
-       the termination-off mode (driver-mismatch in ``signoff/pending``).
+     - The tail takes its gate from the 16-fin reference diode on ``vbp`` through a transmission gate,
+       so the reference diode and the 480-fin tail are the only matched pair. The common-mode
+       amplifier's input pair has 16 fins and its load 64 (``doc/failures/drv-tail-mismatch.rst``).
+     - The ``mismatch`` bench draws mismatch on ``bias``, ``predrv`` and ``drv`` over its ten seeds and
+       gives 221.5 to 268.6 mVppd and 0.315 to 0.360 V into 100 Ω at tt, ss_hot and ss_cold (rows
+       driver_mismatch_swing and driver_mismatch_common_mode, ``runs/driver.txt``, run folders
+       ``build/signoff/drv-mismatch-tt``, ``-ss_hot`` and ``-ss_cold``, schematic).
    * - DR27
      - serious
      - With the termination off, the only DC path across the pads is the driver's 8 kΩ of sense
        resistors, so the current-steering driver has no load to develop a bounded swing, and the hop
        rings near 3.6 GHz. ``drv`` has no pin that reduces its current.
-     - A switched weak leg as the DC load, tail and sinks cut in proportion by a mode pin, the
-       common-mode loop checked in that mode, and a slew code chosen against the ringing.
-     - ``rxterm`` has a weak pin: with en low and weak high, 2 × 100 Ω weak legs to ct give a
-       differential DC load of 160.2 to 242.4 Ω over the five corners (201.0 Ω at tt) and ct carries no
-       DC. Its switches are at most 3.65 Ω, 3.7 % of a leg (``rxfe`` figures weak_term_ohm and
-       weak_switch_ohm, rows rxterm_weak_load and rxterm_weak_switch, ``runs/rxterm.txt``,
-       schematic). Not built yet: ``drv``'s reduced current, ``driver`` and ``driver_cm`` in that mode
-       and ``lane_short_off`` (termination-off in ``signoff/pending``).
-     - Lane part built: ``lane_short_off`` (``python3 benches/lane.py short_off``) and
-       ``model_short_off`` run the hop with the receivers' 2 × 100 Ω weak legs on, the 50 Ω legs off and
-       the drivers and bench aggressors at half current, at slew code 0, which ``make slew-off`` chose as
-       the largest pad eye of the eight codes (``runs/slew_off.txt``). At tt ``lane_short_off`` read no
-       error in 128 bits of 170 simulated, a pad eye of 74.87 mVppd and 0.725 UI against the model's
-       76.87 mVppd (2.67 %), and 0.2464 pJ/bit against the terminated mode's 0.3221
-       (``build/signoff/laneoff-tt``, schematic on interim ``drv``, ``rxterm`` and ``tx_lane`` netlists
-       with the mode's pins, which are not in the repository). Rows prbs_short_off_typical,
-       prbs_short_off_typical_bits, model_agreement_short_off and energy_short_off hold it at tt, and
-       eye_height_short_off and eye_width_short_off hold its eye to 50 mVppd and 0.55 UI there. The
-       cells with their pins, and ``driver`` and ``driver_cm`` in that mode, are not merged yet
-       (termination-off in ``signoff/pending``).
+     - The receiver keeps 2 × 100 Ω weak legs to its decoupled centre tap as the DC load, because 2 × 200 Ω
+       closed the eye of the hop (failure note "Termination-off weak leg value"). ``drv`` has a pin
+       ``reduced`` that switches off one of two equal tail segments and one of two equal segments of each
+       sink, for 1.25 mA into that 200 Ω load. The slew code is 0, the largest pad eye of the eight codes
+       in the off mode (``make slew-off``, ``runs/slew_off.txt``, model at tt).
+     - ``rxfe`` prints the weak legs' DC load and switch (rows rxterm_weak_load and rxterm_weak_switch,
+       ``runs/rxterm.txt``). ``driver`` prints the reduced mode's swing and common mode at every code (rows
+       driver_reduced_swing and driver_reduced_common_mode), ``driver_cm`` steps and opens the loop in
+       that mode (rows driver_cm_reduced_phase_margin and driver_cm_reduced_overshoot), and ``mismatch``
+       gives the reduced mode over ten seeds (``runs/driver.txt``). ``lane_short_off`` carries PRBS7
+       through the hop at tt on the codes that the logic found on the off mode's model (rows
+       prbs_short_off_typical, prbs_short_off_typical_bits, model_agreement_short_off and
+       energy_short_off; LANE_OFF_FIGURES).
    * - DR28
      - moderate
      - The ``rxfe`` bench's off-state pad capacitance is Im(Y)/ω of a resistor in series with a
