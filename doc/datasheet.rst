@@ -383,9 +383,15 @@ The specification asks for a phase margin of at least 45 degrees and an overshoo
 every corner meets both in both modes. The smallest margin is on the long channel at ff_cold and the
 largest overshoot on the long channel at ff_hot. The amplifier's 16-fin input pair runs on about 12 µA, so
 its crossing frequency stays near that of the earlier 4-fin pair on 20 µA
-(``doc/failures/drv-cm-loop-input-pair.rst``). The earlier driver met every driver and driver_cm row at the
-four crossings of ``make crossed`` (``runs/crossed.txt``), and that run has not been repeated with the
-present bias.
+(``doc/failures/drv-cm-loop-input-pair.rst``). At the four crossings of ``make crossed`` at the sign-off wire loads (``runs/crossed.txt``, run folders
+``build/signoff/crossed-driver`` and ``build/signoff/crossed-driver_cm``, schematic) the driver meets every
+driver and driver_cm row in the full-current mode: fast edge at most 19.53 ps, swing 225.8 to 269.4 mVppd,
+common mode 0.324 to 0.370 V, phase margin at least 52.6 degrees and overshoot at most 16.2 %. In the
+reduced mode the loop's phase margin is 44.7 to 46.0 degrees at ff_cold with slow passives (1.2 times the
+resistors and 1.1 times the capacitors), under the 45 degrees that the project's row
+driver_cm_reduced_phase_margin asks at the locked corners, and 68.9 degrees or more at the other three
+crossings. That crossing stands in ``signoff/pending`` (crossed-reduced-cm-margin,
+``doc/failures/drv-reduced-cm-crossing.rst``).
 
 Receiver front end
 ------------------
@@ -553,10 +559,11 @@ With junction areas the bandwidth fell from 29 to 62 GHz in the first lane's run
 and the gain did not change. At tt the amplifier with one device a side gives the same 17.02 dB and
 19.64 GHz as the earlier version of 32 parallel units, at a 0.30 V input common mode and the first
 estimate of the wire loads. At ss_hot with 0.8
-times the resistors and 0.9 times the capacitors (``make crossed``, ``build/signoff/crossed-rxfe``) the
-converter's outputs have 3.97 ps of duty-cycle error and 4.02 ps of edge spread, against 2 ps and 4 ps in
-the budgets. A self-biased converter that took this to 0.67 ps raised the strobe's duty-cycle error with
-mismatch to 7.97 to 17.18 ps, so it was withdrawn (``doc/failures/crossed-rxfe-duty-cycle.rst``).
+times the resistors and 0.9 times the capacitors (``make crossed`` at the sign-off wire loads,
+``build/signoff/crossed-rxfe``) the converter's outputs have 4.35 ps of duty-cycle error and 4.40 ps of edge
+spread, against 2 ps and 4 ps in the budgets. A self-biased converter that took this to 0.67 ps raised the
+strobe's duty-cycle error with mismatch to 7.97 to 17.18 ps, so it was withdrawn
+(``doc/failures/crossed-rxfe-duty-cycle.rst``).
 
 Receiver offset
 ---------------
@@ -752,11 +759,12 @@ build/signoff/bcpu-mismatch-all``, transistors, schematic) the distortion is 2.7
 of ten seeds and 0.047, 0.354 and 0.104 ps with no mismatch at tt, ss_hot and ss_cold, within 0.06 ps of
 the table, and each corner took 174 to 183 CPU seconds for the data and strobe paths together.
 
-At the four crossings of ``make crossed``, at the first estimate of the wire loads, the bench stops before
-it reports, because the crossings' deskew netlist holds no ``sdly``, so no deskew row is measured there
-(``build/signoff/crossed-deskew``). Before it stopped, the ``dly`` sweep printed no lost or added pulse at
-any crossing, a largest step of at most 3.72 ps, a range of at least 189.7 ps and a slowest stage edge of
-at most 16.2 ps.
+At the four crossings of ``make crossed`` at the sign-off wire loads (``build/signoff/crossed-deskew``,
+schematic) the ``deskew`` bench found no lost, added or cut pulse at a code step, a largest step of 4.905 ps
+(ss_hot with fast passives), a range of at least 192.5 ps, a slowest ``dly`` stage edge of 17.59 ps and
+``sdly`` edge of 16.52 ps, and trim spans of at least 13.9 ps each way in steps of at most 0.868 ps. Its
+narrowest lone pulse through ``dly`` is 45.98 ps at ss_hot with fast passives and 35.97 ps at ss_cold with
+the high supply. Each crossing took 702 to 744 CPU seconds on a loaded machine.
 
 Strobe delay and trim
 ---------------------
@@ -1020,10 +1028,10 @@ clock skew from 3.33 to 0.20 ps there. No row of the specification holds the hig
      - 0.24
      - 0.54
 
-At the four crossings of ``make crossed``, at the first estimate of the wire loads and with the earlier
-clock drivers (run folders ``build/signoff/crossed-capture`` and ``build/signoff/crossed-clocking``,
-schematic) capture found no error in 128 bits and clocking no runt pulse or divider error, with a clock
-duty error of at most 2.79 ps.
+At the four crossings of ``make crossed`` at the sign-off wire loads (run folders
+``build/signoff/crossed-capture`` and ``build/signoff/crossed-clocking``, schematic) capture found no error
+in 128 bits on either slice and clocking no runt pulse or divider error, with a clock duty error of at most
+0.67 ps and a clock skew of at most 0.59 ps.
 
 Lane
 ----
@@ -1402,12 +1410,14 @@ DC swing therefore stays at 250 mVppd while the driver draws half the current.
      - 0
 
 Both ends of the 0.9 UI hop reflect in the termination-off mode, the driver near +1 because it has no source
-termination and the receiver at about one third. The echoes narrow the eye, and a weaker leg closes it,
-which is why the leg is 2 × 100 Ω and not 2 × 200 Ω (``doc/failures/termination-off-weak-leg.rst``). The
+termination. The echoes narrow the eye, and a weaker leg closes it, which is why the leg is 2 × 100 Ω and
+not 2 × 200 Ω (``doc/failures/termination-off-weak-leg.rst``). Each weak leg starts behind its pad's 50 Ω
+leg resistor, so at 6.4 GHz the pad also sees part of the off switches' capacitance through that resistor
+(``rxfe`` figures pad_weak_ohm and pad_weak_ff in the termination section), which damps the echoes. The
 slew code was chosen by ``make slew-off``, which runs the mode's step response at tt at every code and
-folds the model's pad eye over 200 PRBS7 bits (``runs/slew_off.txt``, schematic step runs, model eye).
-Every slower code gave a smaller eye, and the echoes settled within 1 % 12.0 to 12.5 UI after the step
-arrived at every code, so the slower edges damped none of the ringing.
+folds the model's pad eye over 200 PRBS7 bits (``runs/slew_off.txt``, schematic step runs on the merged
+cells, model eye). Every slower code gave a smaller eye, and the step settled within 1 % 8.3 to 8.5 UI
+after it arrived at every code, so the slower edges damped none of the ringing.
 
 .. list-table::
    :header-rows: 1
@@ -1422,30 +1432,33 @@ arrived at every code, so the slower edges damped none of the ringing.
      - 6
      - 7
    * - Pad eye height (mVppd)
-     - 76.87
-     - 70.30
-     - 63.38
-     - 50.77
-     - 35.11
-     - 17.02
-     - 3.08
-     - closed
+     - 123.67
+     - 121.33
+     - 113.97
+     - 101.83
+     - 74.49
+     - 48.14
+     - 25.69
+     - 4.63
    * - Pad eye width (UI)
-     - 0.709
-     - 0.688
-     - 0.632
-     - 0.568
-     - 0.490
-     - 0.397
-     - 0.149
-     - 0
+     - 0.809
+     - 0.794
+     - 0.755
+     - 0.712
+     - 0.666
+     - 0.594
+     - 0.465
+     - 0.159
 
-The step window of the model's pulse responses is 42 UI. At code 0 the step settles within 1 % 12.45 UI
-after it arrives, which leaves 27.5 UI of the window with a residual of 0.012 mV, so the echoes of both
+The step window of the model's pulse responses is 42 UI. At code 0 the step settles within 1 % 8.47 UI
+after it arrives, which leaves 31.6 UI of the window with a residual of 0.003 mV, so the echoes of both
 unterminated ends are whole in the model's responses.
 
 The two modes side by side, each from one ``lane_short`` or ``lane_short_off`` run at tt with 170 bits
-simulated and 128 compared, transistors (schematic) at the sign-off wire loads:
+simulated and 128 compared, transistors (schematic) at the sign-off wire loads, on the merged cells
+(``runs/short_off.txt``, run folders ``build/signoff/int-lane_short-tt`` and
+``build/signoff/int-lane_short_off-tt``). The DC swings are from the ``driver`` bench at tt into 100 Ω
+and into two 100 Ω legs to a decoupled centre tap (``runs/driver.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -1453,73 +1466,59 @@ simulated and 128 compared, transistors (schematic) at the sign-off wire loads:
    * - Figure
      - Terminated
      - Termination off
-   * - DC swing into the pads' load (mVppd)
-     - 245
-     - 248
+   * - DC swing into the mode's bench load (mVppd)
+     - 254.1 to 254.7
+     - 258.7 to 258.9
    * - Errors in 128 bits
      - 0
      - 0
    * - Pad eye height, transistors (mVppd)
-     - 211.25
-     - 74.87
+     - 233.04
+     - 124.23
    * - Pad eye width, transistors (UI)
-     - 0.701
-     - 0.725
+     - 0.712
+     - 0.810
    * - Pad eye height, model (mVppd)
-     - 222.54
-     - 76.87
+     - 232.87
+     - 123.67
    * - Model against transistors (%)
-     - 5.34
-     - 2.67
+     - 0.07
+     - 0.45
    * - Energy (pJ/bit)
-     - 0.3112
-     - 0.2464
+     - 0.3259
+     - 0.2364
    * - D3 driver and predriver (mW)
-     - 2.11
-     - 1.12
+     - 2.16
+     - 1.14
    * - Strobe driver and predriver (mW)
-     - 2.26
-     - 1.25
+     - 2.29
+     - 1.27
    * - Strobe receiver path (mW)
-     - 5.40
-     - 7.82
+     - 6.69
+     - 6.68
    * - Latency (ns)
      - 4.581
-     - 4.593
+     - 4.591
    * - Phase, measured less predicted (ps)
-     - +0.53
-     - -1.75
+     - +0.93
+     - +0.90
    * - Deskew code of D3, strobe code, trim
-     - 31, 9, 31
-     - 14, 62, 30
-   * - Run folder
-     - ``build/signoff/laneoff-short-tt``
-     - ``build/signoff/laneoff-tt``
+     - 25, 37, 32
+     - 26, 37, 32
 
-These two runs used interim netlists of ``drv``, ``rxterm`` and ``tx_lane`` that carry the mode's pins
-(``reduced`` and ``weak``) with a switched half of the tail and of each sink and a 95 Ω resistor and a
-transmission gate in each weak leg. Those netlists are not in the repository, and every figure in this
-section must be run again on the final cells. The DC swings are from an operating point of ``bias`` and
-that ``drv`` into 2 × 50 Ω and into 2 × 100 Ω at tt (``build/drvdc``, plain ngspice). The terminated mode
-gave 224.97 mVppd, 0.7129 UI and 0.3221 pJ/bit with the committed cells (``runs/wireload_2.txt``), and the
-row energy_short_off holds the termination-off mode to that figure. The strobe receiver path's power
-follows the trained strobe code: 5.40 mW at code 9 and 7.82 mW at code 62 here, and 6.69 mW at code 37 in
-the terminated run of ``runs/ci-a21779b.txt``.
+The termination-off mode saves 0.090 pJ/bit at tt, 27 % of the terminated mode's energy, all of it in the
+two drivers. The row energy_short_off holds it to 0.3221 pJ/bit, the terminated mode's figure at tt before
+the driver's bias was rebuilt (``runs/wireload_2.txt``), which is below the present terminated figure. The
+rows prbs_short_off_typical, prbs_short_off_typical_bits, model_agreement_short_off, energy_short_off,
+eye_height_short_off and eye_width_short_off are met in this run. The codes are those that the logic's
+training found on the model's termination-off tables in the same run.
 
-The rows prbs_short_off_typical, prbs_short_off_typical_bits, model_agreement_short_off and
-energy_short_off are met in the termination-off run, and its eye meets the rows eye_height_short_off and
-eye_width_short_off (at least 50 mVppd and 0.55 UI at tt), which were added after it. A second run of
-``lane_short_off`` at tt (``build/signoff/laneoff-tt-2``) gave the same figures.
-
-Every lane run here took over the lane's 960 CPU seconds: 962.8 s terminated, and 1001.3 s and 1009.9 s
-with the termination off, with 6667 time points in each transient. Block runs that hold none of the
-changed cells took 1.5 to 2.5 times their CPU time in ``runs/ci-a21779b.txt`` in the same runs (the clkbuf
-trim runs 34.9 to 38.6 s against 22.7 s, the sampler runs 3.9 to 4.7 s against 1.9 s), so the machine ran
-slower than in that CI run. The lane's CPU time in this mode stands in ``signoff/pending``
-(lane-short-off-time) until it is measured where the CI runs.
+The two runs took 980.4 and 1006.4 CPU seconds against the lane's 960, while they shared the machine with
+two other lane runs and ``make crossed``. The lane's CPU time in this mode stands in ``signoff/pending``
+(lane-short-off-time) until it is measured in a CI run.
 
 Eye at the receiver pads and at the sampler input, termination-off mode, tt, from the run in
-``build/signoff/laneoff-tt`` (schematic with the interim netlists above, 128 bits compared of 170):
+``build/signoff/int-lane_short_off-tt`` (schematic, 128 bits compared of 170), copied from its run folder:
 
 .. image:: img/eye_short_off_tt.png
 

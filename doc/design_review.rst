@@ -551,7 +551,11 @@ termination-off mode and the two-frequency fit of the pad load, each with the ru
        gives the reduced mode over ten seeds (``runs/driver.txt``). ``lane_short_off`` carries PRBS7
        through the hop at tt on the codes that the logic found on the off mode's model (rows
        prbs_short_off_typical, prbs_short_off_typical_bits, model_agreement_short_off and
-       energy_short_off; LANE_OFF_FIGURES).
+       energy_short_off). At tt it read no error in 128 bits of 170 simulated, a pad eye of
+       124.2 mVppd and 0.810 UI against the model's 123.7 mVppd (0.45 %), and 0.236 pJ/bit against the
+       terminated mode's 0.326 (``runs/short_off.txt``, schematic). The logic bench writes the
+       termination-off mode on a trained link and checks that the link leaves its run state, turns the
+       termination off and trains again.
    * - DR28
      - moderate
      - The ``rxfe`` bench's off-state pad capacitance is Im(Y)/ω of a resistor in series with a

@@ -13,10 +13,8 @@ bench) it builds the same figures on the short hop's channel at slew code 1, the
 lane uses, and trains on those tables. With ``--mode short_off`` (the ``model_short_off`` bench) its step
 and path runs have the termination off, the receivers' 2 × 100 Ω weak legs on and the drivers at half
 current, at slew code 0, so its pulse responses hold the echoes of both unterminated ends. The model itself
-is the same in every mode. In that mode the step settles within 1 % of its final value 12.5 UI after it
-arrives, 27.5 UI before the end of the 42 UI window (``runs/slew_off.txt``, tt, schematic step runs on
-interim netlists of ``drv``, ``rxterm`` and ``tx_lane`` with the mode's pins, which are not in the
-repository).
+is the same in every mode. In that mode the step settles within 1 % of its final value 8.5 UI after it
+arrives, 31.6 UI before the end of the 42 UI window (``runs/slew_off.txt``, tt, schematic step runs).
 
 Every figure it prints is from the model, made from schematic netlists (no layout). A rate from it is an
 estimate that assumes Gaussian jitter of 1 ps rms and Gaussian noise of 1 mV rms at the pads.

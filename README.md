@@ -41,7 +41,7 @@ The datasheet in `doc/datasheet.rst` has the figures at every corner, and `doc/m
 | bench `lane_long` at every corner (`runs/ci-a21779b.txt`, the `.ci/run` of commit a21779b), after `word_deser` took d into registers before the shift, 170 bits simulated and 128 compared | Latency, with the last deskew code and the largest bit-slip | transistors, with the logic's cycles from the RTL | 4.591 ns | 4.769 ns (ss_hot) | at most 5 ns |
 | bench `lane_long`, as above | Sampling phase of D3, measured less predicted by the model | model and transistors | -0.85 ps | -1.40 ps (ff_cold) | within 3 ps (timing budget) |
 | bench `lane_short` at tt (`runs/ci.txt`, the `.ci/run` of commit 132f3b3), short hop, 170 bits simulated and 128 compared | Bit errors; bits compared; eye at the pads; model agreement | transistors | 0; 128; 225.0 mVppd, 0.713 UI; 0.49 % | run at tt only | 0 errors over at least 127 bits at tt |
-| bench `lane_short_off` at tt (`runs/short_off.txt`, `build/signoff/laneoff-tt`), short hop with the termination off, 170 bits simulated and 128 compared, on interim `drv`, `rxterm` and `tx_lane` netlists that are not in the repository | Bit errors; bits compared; eye at the pads; model agreement; energy | transistors | 0; 128; 74.9 mVppd, 0.725 UI; 2.67 %; 0.246 pJ/bit | run at tt only | 0 errors over at least 127 bits, within 20 %, at most 0.3221 pJ/bit (the terminated hop's figure) at tt |
+| bench `lane_short_off` at tt (`runs/short_off.txt`, `build/signoff/int-lane_short_off-tt`), short hop with the termination off, 170 bits simulated and 128 compared, codes from the logic's training on the model in that mode | Bit errors; bits compared; eye at the pads; model agreement; energy | transistors | 0; 128; 124.2 mVppd, 0.810 UI; 0.45 %; 0.236 pJ/bit | run at tt only | 0 errors over at least 127 bits, within 20 %, at most 0.3221 pJ/bit (the terminated hop's figure before the driver's rebuild; 0.326 now) at tt |
 | bench `driver` at every corner (`runs/driver.txt`, `build/signoff/drv-driver-tt` and the other corners' folders) | Driver edge at the fastest code | transistors | 14.49 ps | 19.58 ps (ss_hot) | at most 22 ps |
 | bench `driver`, as above | Driver edge at the slowest code | transistors | 84.67 ps | 41.50 ps (ff_cold) | at least 35 ps |
 | bench `driver`, as above | Driver swing into 100 Ω | transistors | 254.1 to 254.7 mVppd | 225.6 to 267.2 mVppd | 200 to 300 mVppd |
@@ -49,7 +49,7 @@ The datasheet in `doc/datasheet.rst` has the figures at every corner, and `doc/m
 | bench `driver`, as above, reduced current into two 100 Ω legs to a 1 pF centre tap | Driver swing and common mode, termination-off load | transistors | 258.7 to 258.9 mVppd, 0.347 to 0.348 V | 238.5 to 270.8 mVppd, 0.331 to 0.363 V | 200 to 300 mVppd, 0.30 to 0.40 V |
 | bench `driver_cm` at every corner (`runs/driver.txt`, `build/signoff/drv-cm-tt` and the other corners' folders), bench load and both terminated channels | Common-mode loop phase margin and overshoot | transistors | at least 63.6 deg, at most 11.63 % | 57.9 deg (ff_cold), 16.93 % (ff_hot) | at least 45 deg, at most 30 % |
 | bench `driver_cm`, as above, reduced current on the bench's and the short channel's termination-off load | Common-mode loop phase margin and overshoot | transistors | at least 70.0 deg, at most 8.49 % | 62.4 deg (ff_hot), 15.92 % (ss_hot) | at least 45 deg, at most 30 % |
-| `make crossed`, benches `driver` and `driver_cm` (`runs/crossed.txt`), at the first estimate of the wire loads, with the earlier driver bias | Driver at the four crossings | transistors | | fast edge 19.87 ps, margin 57.1 deg, overshoot 22.05 % | as above |
+| `make crossed`, benches `driver` and `driver_cm` (`runs/crossed.txt`), at the sign-off wire loads | Driver at the four crossings | transistors | | fast edge 19.53 ps, margin 52.6 deg, overshoot 16.2 %; reduced mode's margin 44.7 deg at ff_cold with slow passives (pending) | as above |
 | bench `capture` at every corner (`runs/trim.txt`, `build/signoff/trim-capture`), 128 PRBS7 bits compared a corner | Errors through samplers and deser | transistors | 0 | 0 at every corner | 0 |
 | bench `capture`, as above | Deser output change to rdclk edge; sampler clock to q | transistors | 237.3 ps; 30.1 ps | 211.1 ps; 50.6 ps (ss_hot) | |
 | bench `capture` at every corner (`runs/arrival.txt`, `make arrivals` into `build/signoff/arrival-CORNER` and tt into `build/signoff/arrival-tt`), D3 and a slice at the far end of the clock lines | Change of d0..d7 after the rdclk edge before it; before the edge after it | transistors | 376.2 to 400.5 ps; -249.0 to -224.3 ps | latest 429.5 ps; -195.4 ps (ss_hot), earliest 359.9 ps; -264.9 ps (ff_cold) | |

@@ -27,8 +27,8 @@ which writes `doc/wire_loads.rst` and `doc/img/wire_loads.png` from them.
 | `model.txt` | `make tables` | model at tt, ss_hot and ff_cold, 20 skew seeds each, whose tables went to `tests/cases/tables/` | Current. The sign-off wire loads and the present cells |
 | `model_corners.txt` | `signoff sim signoff/ranzel.toml model --corner ss_cold,ff_hot -j 2 --out build/signoff/model-corners` | model at ss_cold and ff_hot, 20 skew seeds each, the corners that `make tables` leaves out | The sign-off wire loads with the earlier `clkbuf` and `clkdiv`. `wireload_2.txt` holds the current figures |
 | `model_short.txt` | `signoff sim signoff/ranzel.toml model_short --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --out build/signoff/short-model` | model in short mode at every corner, 20 skew seeds each, and below it two earlier runs of the same command: one with the trim elements of `clkbuf` before they took their wire (`build/signoff/short-model-headclk`) and the first (`build/signoff/short-model-first`), which missed at ss_cold before the path run read settled crossings | The sign-off wire loads with the earlier `clkbuf` and `clkdiv`. `wireload_2.txt` holds the current figures |
-| `slew_off.txt` | `make slew-off`, which runs `signoff sim signoff/ranzel.toml slew_off --corner tt --out build/signoff/slew-off` and keeps the figures of its command.log | the termination-off mode's step response at tt at every slew code, with the model's pad eye over 200 PRBS7 bits and the step's settling | The sign-off wire loads, with interim netlists of `drv`, `rxterm` and `tx_lane` that carry the mode's pins and are not in the repository |
-| `short_off.txt` | `signoff sim signoff/ranzel.toml BENCH --corner tt` for model_short_off, lane_short_off and lane_short, run folders `build/signoff/laneoff-model-tt`, `build/signoff/laneoff-tt` and `build/signoff/laneoff-short-tt`, copied in whole from each command.log | the model and the lane in the termination-off mode at tt, and the terminated short lane on the same netlists | As `slew_off.txt` |
+| `slew_off.txt` | `make slew-off`, which runs `signoff sim signoff/ranzel.toml slew_off --corner tt --out build/signoff/slew-off` and keeps the figures of its command.log | the termination-off mode's step response at tt at every slew code, with the model's pad eye over 200 PRBS7 bits and the step's settling | The sign-off wire loads, on the merged cells of commit c359226 |
+| `short_off.txt` | `signoff sim signoff/ranzel.toml BENCH --corner C --out build/signoff/int-BENCH-C` for lane_short_off and lane_short at tt, lane_long at ss_hot and driver_cm at tt, copied from each command.log | the lane in the termination-off mode at tt beside the terminated short lane, the long lane at its worst corner and the driver's loop, on the merged cells | The sign-off wire loads, commit c359226; the runs shared the machine with make crossed, so their CPU times are high |
 | `offset.txt` | `signoff sim signoff/ranzel.toml offset --corner tt` | offset at tt, ten seeds for the data receiver and ten for the strobe receiver | The first estimate of the wire loads. `wireload_2.txt` holds the current figures |
 | `mismatch.txt` | `signoff sim signoff/ranzel.toml mismatch --corner tt,ss_hot,ss_cold --out build/signoff/int-mismatch`, the bench and corners of the last step of `make blocks` | mismatch at tt, ss_hot and ss_cold, ten seeds each for the data path through `dly` at its last code and for the strobe path to the sampler clock pins | The first estimate of the wire loads with the earlier `clkbuf`. `wireload_2.txt` holds the current figures |
 | `blocks.txt` | `make blocks` (its four benches, each `signoff sim signoff/ranzel.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`) | driver, driver_cm, capture and clocking at every corner, one run a bench, with the deser's odd-bit latch, the wider third stages of `clkbuf` and the driver_cm bench's step limit on the channels | The first estimate of the wire loads with the earlier `clkbuf` and `clkdiv`. `wireload_2.txt` holds the current figures |
