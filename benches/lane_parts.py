@@ -1428,8 +1428,18 @@ def decoder_selects(corner, folder, structure):
         # input inverter stalled the time step at ff_cold.
         lines.append(f"Vc{bit} c{bit} 0 {prbs.pwl_text(points)}")
     lines.append(f"{name} {' '.join('0' if net == 'vss' else net for net in nets)} {model}")
-    table, cpu = simulate("\n".join(lines), Path(folder) / "decoder", "decoder", [f"v({net})" for net in selects],
-                          count * hold, start_from_rest=False, longest_step=20e-12, source_stepping=True)
+    deck, vectors = "\n".join(lines), [f"v({net})" for net in selects]
+    try:
+        table, cpu = simulate(deck, Path(folder) / "decoder", "decoder", vectors, count * hold,
+                              start_from_rest=False, longest_step=20e-12, source_stepping=True)
+    except spice.SimulationError as error:
+        # Repeat at a 2 ps limit when the step collapses: at ff_cold with the first estimate of the
+        # wire loads the 20 ps limit stalled at an inverter output of the decoder.
+        if "timestep too small" not in str(error).lower():
+            raise
+        spice.progress("  the decoder run's time step collapsed, so it runs again with a 2 ps step limit")
+        table, cpu = simulate(deck, Path(folder) / "decoder", "decoder", vectors, count * hold,
+                              start_from_rest=False, longest_step=2e-12, source_stepping=True)
     found = {}
     for value in range(count):
         moment = (value + 1) * hold - 10e-12

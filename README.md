@@ -33,15 +33,15 @@ The datasheet in `doc/datasheet.rst` has the figures at every corner, and `doc/m
 
 | Run | Figure | Source | tt | Worst corner | Limit |
 |---|---|---|---|---|---|
-| bench `lane_long` at every corner (`runs/ci.txt`, the `.ci/run` of commit 132f3b3), long channel, 170 bits simulated and 128 compared, codes and trim from the logic's training on the model | Bit errors, PRBS7 through pads and channel | transistors | 0 | 0 at every corner | 0 |
+| bench `lane_long` at every corner (`runs/ci-50c1a03.txt`, the `.ci/run` of commit 50c1a03), long channel, 170 bits simulated and 128 compared, codes and trim from the logic's training on the model | Bit errors, PRBS7 through pads and channel | transistors | 0 | 0 at every corner | 0 |
 | bench `lane_long`, as above | Bits compared | transistors | 128 of 170 simulated | 128 of 170 | at least 127 |
-| bench `lane_long`, as above | Eye at the receiver pads | transistors | 86.4 mVppd, 0.714 UI | 66.2 mVppd (ss_cold), 0.652 UI (ss_hot) | at least 50 mVppd and 0.55 UI at the slow corners |
-| bench `lane_long`, as above | Eye height at the pads, model against transistors over the same bits | model and transistors | 1.56 % | 6.77 % (ff_cold) | at most 20 % |
-| bench `lane_long`, as above | Energy per data bit, strobe path shared over eight bits | transistors | 0.308 pJ/bit | 0.373 pJ/bit (ff_hot) | at most 0.6 pJ/bit at tt |
-| bench `lane_long` at every corner (`runs/ci-a21779b.txt`, the `.ci/run` of commit a21779b), after `word_deser` took d into registers before the shift, 170 bits simulated and 128 compared | Latency, with the last deskew code and the largest bit-slip | transistors, with the logic's cycles from the RTL | 4.591 ns | 4.769 ns (ss_hot) | at most 5 ns |
-| bench `lane_long`, as above | Sampling phase of D3, measured less predicted by the model | model and transistors | -0.85 ps | -1.40 ps (ff_cold) | within 3 ps (timing budget) |
-| bench `lane_short` at tt (`runs/ci.txt`, the `.ci/run` of commit 132f3b3), short hop, 170 bits simulated and 128 compared | Bit errors; bits compared; eye at the pads; model agreement | transistors | 0; 128; 225.0 mVppd, 0.713 UI; 0.49 % | run at tt only | 0 errors over at least 127 bits at tt |
-| bench `lane_short_off` at tt (`runs/short_off.txt`, `build/signoff/int-lane_short_off-tt`), short hop with the termination off, 170 bits simulated and 128 compared, codes from the logic's training on the model in that mode | Bit errors; bits compared; eye at the pads; model agreement; energy | transistors | 0; 128; 124.2 mVppd, 0.810 UI; 0.45 %; 0.236 pJ/bit | run at tt only | 0 errors over at least 127 bits, within 20 %, at most 0.3221 pJ/bit (the terminated hop's figure before the driver's rebuild; 0.326 now) at tt |
+| bench `lane_long`, as above | Eye at the receiver pads | transistors | 89.1 mVppd, 0.714 UI | 72.4 mVppd (ss_cold), 0.652 UI (ss_hot) | at least 50 mVppd and 0.55 UI at the slow corners |
+| bench `lane_long`, as above | Eye height at the pads, model against transistors over the same bits | model and transistors | 1.33 % | 6.48 % (ff_cold) | at most 20 % |
+| bench `lane_long`, as above | Energy per data bit, strobe path shared over eight bits | transistors | 0.312 pJ/bit | 0.359 pJ/bit (ff_hot) | at most 0.6 pJ/bit at tt |
+| bench `lane_long`, as above | Latency, with the last deskew code and the largest bit-slip | transistors, with the logic's cycles from the RTL | 4.589 ns | 4.770 ns (ss_hot) | at most 5 ns |
+| bench `lane_long`, as above | Sampling phase of D3, measured less predicted by the model | model and transistors | -0.59 ps | -1.34 ps (ff_cold) | within 3 ps (timing budget) |
+| bench `lane_short` at tt (`runs/ci-50c1a03.txt`, the `.ci/run` of commit 50c1a03), short hop, terminated, slew code 1, 170 bits simulated and 128 compared | Bit errors; bits compared; eye at the pads; model agreement; energy | transistors | 0; 128; 233.0 mVppd, 0.712 UI; 0.07 %; 0.326 pJ/bit | run at tt only | 0 errors over at least 127 bits at tt |
+| bench `lane_short_off` at tt (`runs/ci-50c1a03.txt`, the `.ci/run` of commit 50c1a03), short hop with the termination off, slew code 0, 170 bits simulated and 128 compared, codes from the logic's training on the model in that mode | Bit errors; bits compared; eye at the pads; model agreement; energy | transistors | 0; 128; 124.2 mVppd, 0.810 UI; 0.45 %; 0.236 pJ/bit | run at tt only | 0 errors over at least 127 bits, within 20 %, at most 0.3221 pJ/bit (the terminated hop's figure before the driver's rebuild; 0.326 now) at tt |
 | bench `driver` at every corner (`runs/driver.txt`, `build/signoff/drv-driver-tt` and the other corners' folders) | Driver edge at the fastest code | transistors | 14.49 ps | 19.58 ps (ss_hot) | at most 22 ps |
 | bench `driver`, as above | Driver edge at the slowest code | transistors | 84.67 ps | 41.50 ps (ff_cold) | at least 35 ps |
 | bench `driver`, as above | Driver swing into 100 Ω | transistors | 254.1 to 254.7 mVppd | 225.6 to 267.2 mVppd | 200 to 300 mVppd |
@@ -50,50 +50,45 @@ The datasheet in `doc/datasheet.rst` has the figures at every corner, and `doc/m
 | bench `driver_cm` at every corner (`runs/driver.txt`, `build/signoff/drv-cm-tt` and the other corners' folders), bench load and both terminated channels | Common-mode loop phase margin and overshoot | transistors | at least 63.6 deg, at most 11.63 % | 57.9 deg (ff_cold), 16.93 % (ff_hot) | at least 45 deg, at most 30 % |
 | bench `driver_cm`, as above, reduced current on the bench's and the short channel's termination-off load | Common-mode loop phase margin and overshoot | transistors | at least 70.0 deg, at most 8.49 % | 62.4 deg (ff_hot), 15.92 % (ss_hot) | at least 45 deg, at most 30 % |
 | `make crossed`, benches `driver` and `driver_cm` (`runs/crossed.txt`), at the sign-off wire loads | Driver at the four crossings | transistors | | fast edge 19.53 ps, margin 52.6 deg, overshoot 16.2 %; reduced mode's margin 44.7 deg at ff_cold with slow passives (pending) | as above |
-| bench `capture` at every corner (`runs/trim.txt`, `build/signoff/trim-capture`), 128 PRBS7 bits compared a corner | Errors through samplers and deser | transistors | 0 | 0 at every corner | 0 |
-| bench `capture`, as above | Deser output change to rdclk edge; sampler clock to q | transistors | 237.3 ps; 30.1 ps | 211.1 ps; 50.6 ps (ss_hot) | |
+| bench `capture` at every corner (`runs/ci-50c1a03.txt`, the `.ci/run` of commit 50c1a03), 128 PRBS7 bits compared a corner on each of two slices | Errors through samplers and deser, near and far end of the clock lines | transistors | 0 | 0 at every corner | 0 |
+| bench `capture`, as above | Deser output change to rdclk edge; sampler clock to q | transistors | 237.4 ps; 30.1 ps | 211.2 ps; 50.9 ps (ss_hot) | |
 | bench `capture` at every corner (`runs/arrival.txt`, `make arrivals` into `build/signoff/arrival-CORNER` and tt into `build/signoff/arrival-tt`), D3 and a slice at the far end of the clock lines | Change of d0..d7 after the rdclk edge before it; before the edge after it | transistors | 376.2 to 400.5 ps; -249.0 to -224.3 ps | latest 429.5 ps; -195.4 ps (ss_hot), earliest 359.9 ps; -264.9 ps (ff_cold) | |
-| bench `clocking` at every corner (`runs/trim.txt`, `build/signoff/trim-clocking`) | Runt pulses; divider errors | transistors | 0; 0 | 0; 0 at every corner | 0 |
+| bench `clocking` at every corner (`runs/ci-50c1a03.txt`, the `.ci/run` of commit 50c1a03) | Runt pulses; divider errors | transistors | 0; 0 | 0; 0 at every corner | 0 |
 | bench `clocking`, as above | Clock skew; duty-cycle error, worst of sampling intervals and high phases | transistors | 0.18 ps; 0.65 ps | 0.32 ps (ss_cold); 0.86 ps (ff_cold) | |
-| bench `rxfe` at every corner, at the first estimate of the wire loads | Gain; bandwidth, worst over three input common modes | transistors | 17.0 dB; 17.4 GHz | 14.6 dB (ss_cold); 14.3 GHz (ff_hot) | |
-| bench `offset` at tt (`runs/wireload_2.txt`, `build/signoff/wireload-2`), worst of ten seeds | Offset of the data and the strobe receivers | transistors | 5.91 mV and 5.83 mV | run at tt only | at most 12 mV |
-| bench `deskew` at every corner (`runs/ci.txt`, the `.ci/run` of commit 132f3b3), `dly` over all 128 codes | Largest step; smallest step | transistors | 3.68 ps; 1.52 ps | 4.35 ps (ff_hot), 3.44 ps at ss_hot; 0.86 ps (ff_cold) | at most 5 ps, and 4.5 ps at the slow corners by design; at least 0 |
+| bench `rxfe` at every corner (`runs/ci-50c1a03.txt`, the `.ci/run` of commit 50c1a03) | Gain; bandwidth, worst over three input common modes | transistors | 17.0 dB; 17.3 GHz | 14.6 dB (ss_cold); 14.1 GHz (ff_hot) | |
+| bench `offset` at tt (`runs/ci-50c1a03.txt`, the `.ci/run` of commit 50c1a03), worst of ten seeds | Offset of the data and the strobe receivers | transistors | 5.91 mV and 5.83 mV | run at tt only | at most 12 mV |
+| bench `deskew` at every corner (`runs/ci-50c1a03.txt`, the `.ci/run` of commit 50c1a03), `dly` over all 128 codes | Largest step; smallest step | transistors | 3.68 ps; 1.52 ps | 4.35 ps (ff_hot), 3.44 ps at ss_hot; 0.86 ps (ff_cold) | at most 5 ps, and 4.5 ps at the slow corners by design; at least 0 |
 | bench `deskew`, as above | Range | transistors | 249.7 ps | 174.9 ps (ff_cold) | at least 80 ps, and 156 ps at the fast corners by design |
 | bench `deskew`, as above | Slowest 20-80 % stage edge of `dly` | transistors | 13.0 ps | 18.0 ps (ss_hot) | at most 20 ps |
 | bench `deskew`, as above, 259 edges with 15 code steps up and 15 down across the coarse boundaries | Pulses lost, added or cut short at the `dly` outputs | transistors | 0 | 0 at every corner | 0 |
 | bench `deskew`, as above, lone 1s and 0s of 50 down to 30 ps from `c2c` at codes 0, 10, 63, 64 and 127 | Narrowest pulse that leaves `dly` whole at every code, with every wider one | transistors | 33.0 ps | 46.0 ps (ss_hot), 42.0 ps at ss_cold | at most 35 ps (missed at the slow corners) |
 | bench `deskew`, `sdly` part (`runs/trim.txt`, `build/signoff/trim-deskew`) | Range; largest step; slowest stage edge | transistors | 149.1 ps; 2.64 ps; 12.5 ps | 92.1 ps (ff_cold); 3.93 ps (ss_hot); 19.2 ps (ss_hot) | at least 86 ps at the fast corners; at most 4.5 ps at the slow; at most 25 ps |
 | bench `deskew`, `clkbuf` trim part (`runs/trim.txt`, `build/signoff/trim-deskew`), all 64 codes | Span of the rising clk edge against the rising clkb edge, each way from code 32; largest step | transistors | 18.93 and 18.32 ps; 0.63 ps | 11.72 and 11.35 ps (ff_cold); 1.01 ps (ss_hot) | at least 10 ps each way at every corner; at most 1.2 ps at the slow corners |
-| bench `mismatch` at tt, ss_hot and ss_cold (`runs/ci.txt`, the `.ci/run` of commit 132f3b3), worst of ten seeds | Data pulse-width distortion through `dly` at code 127 | transistors | 3.66 ps | 5.89 ps (ss_hot) | at most 6 ps |
+| bench `mismatch` at tt, ss_hot and ss_cold (`runs/ci-50c1a03.txt`, the `.ci/run` of commit 50c1a03), worst of ten seeds | Data pulse-width distortion through `dly` at code 127 | transistors | 3.66 ps | 5.89 ps (ss_hot) | at most 6 ps |
 | bench `mismatch`, as above | Strobe duty-cycle error at the sampler clock pins | transistors | 2.33 ps | 4.47 ps (ss_hot) | at most 5 ps |
 | bench `mismatch`, as above, with no mismatch | Data pulse-width distortion; strobe duty-cycle error | transistors | 0.07 ps; 0.12 ps | 0.27 ps; 0.26 ps (ss_hot) | at most 2 ps each |
 | bench `mismatch` at tt, ss_hot and ss_cold (`runs/driver.txt`, `build/signoff/drv-mismatch-tt` and the slow corners' folders), each of ten seeds | Driver swing and common mode into 100 Ω, mismatch on `bias`, `predrv` and `drv` | transistors | 241.5 to 268.6 mVppd, 0.331 to 0.360 V | 221.5 mVppd, 0.315 V (ss_hot) | 200 to 300 mVppd, 0.30 to 0.40 V |
 | bench `mismatch`, as above, reduced current into two 100 Ω legs to a 1 pF centre tap | Driver swing and common mode, termination-off load | transistors | 245.7 to 280.4 mVppd, 0.338 to 0.360 V | 280.4 mVppd (tt), 0.322 V (ss_hot) | 200 to 300 mVppd, 0.30 to 0.40 V |
-| bench `model` at every corner (`runs/ci.txt`, the `.ci/run` of commit 132f3b3), 20 seeds of ±0.5 UI skew a corner | Residual skew after the logic's training | model from transistor runs, with the RTL in Icarus | 0.0328 UI | 0.0552 UI (ff_cold) | at most 0.1 UI |
-| bench `model`, as above | Timing margin at 1e-12, an estimate assuming 1 ps rms jitter, 1 mV rms noise, and offset, pulse-width distortion and duty-cycle error at their limits | model | 0.067 UI | -0.399 UI (ss_cold), missed | at least 0.2 UI (stretch) |
-| bench `model_short` at every corner (`runs/ci.txt`, the `.ci/run` of commit 132f3b3), short hop at slew code 1, 20 seeds of ±0.5 UI skew a corner | Residual skew after the logic's training | model from transistor runs, with the RTL in Icarus | 0.0391 UI | 0.0628 UI (ss_hot) | at most 0.1 UI |
-| bench `logic` (`runs/ci.txt`) on the tables that `make tables` wrote with the 6-bit trim and the rebuilt `dly` (`runs/model.txt`) | Failed cases: 60 trainings on the tables of tt, ss_hot and ff_cold and 15 edge cases | logic | 0 of 75 | run once, with no corner | 0 |
-| bench `reset` (`runs/ci.txt`) | Unknown outputs after reset, of 351 checked | logic | 0 | | 0 |
+| bench `model` at every corner (`runs/ci-50c1a03.txt`, the `.ci/run` of commit 50c1a03), 20 seeds of ±0.5 UI skew a corner | Residual skew after the logic's training | model from transistor runs, with the RTL in Icarus | 0.0356 UI | 0.0579 UI (ff_cold) | at most 0.1 UI |
+| bench `model`, as above | Timing margin at 1e-12, an estimate assuming 1 ps rms jitter, 1 mV rms noise, and offset, pulse-width distortion and duty-cycle error at their limits | model | 0.066 UI | -0.119 UI (ss_cold), missed | at least 0.2 UI (stretch) |
+| bench `model_short` at every corner (`runs/ci-50c1a03.txt`, the `.ci/run` of commit 50c1a03), short hop at slew code 1, 20 seeds of ±0.5 UI skew a corner | Residual skew after the logic's training | model from transistor runs, with the RTL in Icarus | 0.0356 UI | 0.0632 UI (ss_hot) | at most 0.1 UI |
+| bench `logic` (`runs/ci-50c1a03.txt`) on the tables that `make tables` wrote with the 6-bit trim and the rebuilt `dly` (`runs/model.txt`) | Failed cases: 60 trainings on the tables of tt, ss_hot and ff_cold and 15 edge cases | logic | 0 of 75 | run once, with no corner | 0 |
+| bench `reset` (`runs/ci-50c1a03.txt`) | Unknown outputs after reset, of 351 checked | logic | 0 | | 0 |
 | `make synth` | Cells; flip-flops; latches | logic, Yosys on the ASAP7 slow libraries | 8,339; 1,492; 0 | | no latch |
 | bench `flow` (`runs/ci-a21779b.txt`, the `.ci/run` of commit a21779b), the stock OpenROAD flow with the arrival window of d from the transistors, timed at each library alone | Worst setup slack, slow and fast library; worst hold slack, slow and fast | logic, routed, on the kit's Liberty with the extracted SPEF | 74.4 and 274.8 ps; 54.2 and 20.4 ps | run once, with no corner | at least 0 each |
 | bench `flow`, as above | Detailed-route violations; measured derate, early and late; cells; CPU time | logic, routed | 0; 5.0 %; 9,870; 45.0 CPU minutes | | 0; at least 5 %; 30 CPU minutes (missed) |
 
 Every wire load is signed off at twice its first estimate, 0.3 fF on each net inside a block and 10 fF on
-each 25 µm section of the six clock lines. The transistor and model rows above that name `runs/ci.txt`
-come from the `.ci/run` of commit 132f3b3 on a clean clone with an empty HOME, which ran every bench at
-the corners that its rows name. The driver, driver_cm and offset figures of that run equal those of
-`runs/wireload_2.txt`, and the rows that name `runs/trim.txt` are the runs of the 6-bit trim. Each lane
-run trains the RTL in Icarus on the model's tables of its corner, built from its own block runs with no
-skew on any bit, and then runs D3 and the strobe on transistors at the codes and trim that the logic
-found, simulating 170 bits and comparing 128. The long channel reads no error at any corner. Before the
-output latch of `dly` was rebuilt it lost a lone weak 1 after four 0s at ss_hot
-(`doc/failures/lane-lone-pulse-wire-load.rst`). A run of 128 bits proves no low error rate either way.
+each 25 µm section of the six clock lines. The rows above that name `runs/ci-50c1a03.txt` come from the
+`.ci/run` of commit 50c1a03 on a clean clone with an empty HOME, which ran every bench at the corners that
+its rows name, on the driver, termination and benches of this release candidate. The rows that name
+`runs/trim.txt` and `runs/driver.txt` are earlier runs of the same cells. Each lane run trains the RTL in
+Icarus on the model's tables of its corner, built from its own block runs with no skew on any bit, and
+then runs D3 and the strobe on transistors at the codes and trim that the logic found, simulating 170 bits
+and comparing 128. The long channel reads no error at any corner, and the short hop none in either mode at
+tt. A run of 128 bits proves no low error rate.
 
-The whole `.ci/run` took about 29 minutes on 8 cores, 132.7 CPU minutes in its sign-off run and 135.0 in
-all, against a ceiling of 180, and `.ci/run` prints both figures. A lane run took 490 to 513 CPU seconds,
-the `model` and `model_short` benches 100 to 141, the `mismatch` bench 144 to 153 and the `deskew` bench
-321 to 359 a corner, the last over the 180 of a block bench (`signoff/pending`). These CPU times were
-taken with eight runs at once, which costs about half as much again as a run alone on the machine.
+CI_TIMES_PARAGRAPH
 
 The wire-load report in `doc/wire_loads.rst` sets each transistor row's figure at the first estimate
 beside its figure at twice it, from `runs/wireload_1.txt` and `runs/wireload_2.txt`, and its plot
@@ -105,22 +100,22 @@ writes the delay and eye tables, and trains the RTL on them in Icarus over 20 sk
 reached the run state at all five corners, and so did every training of `model_short` on the short hop.
 The timing margin assumes, besides the jitter and noise, the receiver offset, pulse-width distortion and
 duty-cycle error at their limits. It misses the stretch aim at every corner of the long channel and meets
-it on the short hop, with 0.436 to 0.559 UI (`runs/ci.txt`). The `logic` bench trained all 60 seeds on the
+it on the short hop, with 0.436 to 0.550 UI (`runs/ci-50c1a03.txt`). The `logic` bench trained all 60 seeds on the
 tables of `make tables` (`runs/model.txt`) and passed its 15 edge cases, among them two samplers' windows
 that lie 13 ps apart at trim 32, which centring pairs and the trim joins. Its trainings end at trims 10
 to 12 at tt and 43 to 48 at ss_hot, but at the end code 0 at ff_cold, where the trim reaches 11.72 ps
 on that side (`build/signoff/int2-logic`, `doc/failures/clkbuf-trim-range.rst`).
 
-Training on the short hop (`model_short`), the two circuit faults, the wire-load report and the logic's
-OpenROAD flow with its layout fault and its input delays from the deser outputs' arrival window are built.
-The flow meets its six rows, but takes 45 CPU minutes against 30 (`doc/failures/flow-route-time.rst`), and
-with the layout fault's second flow the whole `.ci/run` exceeds its 180 CPU minutes. The short hop's
-termination-off mode is built: the receiver's weak legs, the driver's reduced current and the
-`lane_short_off` bench. Not built yet is a converter that holds its
-duty-cycle budget at the crossing of ss_hot with fast passives. `dly` passes a lone pulse of 35 ps at tt and the fast corners but needs 46 ps at ss_hot
-and 42 ps at ss_cold, so the row dly_min_pulse is missed there, and training still ends at the trim's end
-code at ff_cold. The deskew bench takes longer than its CPU budget. `signoff/pending` lists each of them
-and every row that is not met.
+Training on the short hop, the two circuit faults, the wire-load report, the logic's OpenROAD flow with
+its layout fault, the driver's bias under mismatch and the short hop's termination-off mode are built. The
+flow meets its six rows, but takes 45 CPU minutes against 30 (`doc/failures/flow-route-time.rst`), and
+with the layout fault's second flow the whole `.ci/run` exceeds its 180 CPU minutes. `dly` passes a lone
+pulse of 35 ps at tt and the fast corners but needs 46 ps at ss_hot and 42 ps at ss_cold, so the row
+dly_min_pulse is missed there, and training still ends at the trim's end code at ff_cold. At two of the
+crossed corners of `make crossed` the converter misses its duty-cycle budget and the driver's
+common-mode loop in the reduced mode has 44.7 degrees of margin against 45. The deskew bench takes longer
+than its CPU budget. `signoff/pending` lists each of them and every row that is not met. No release run
+(`signoff run --release`) has been made, because these items are still open.
 
 ## Getting started
 
