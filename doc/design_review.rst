@@ -596,3 +596,7 @@ termination-off mode and the two-frequency fit of the pad load, each with the ru
        the last over its 180 s (deskew-bench-time in ``signoff/pending``), and the faults check 384 s of
        wall time. Those figures were taken with eight runs at once, and a run alone on the machine
        took about two thirds of its CPU time in CI before these changes.
+       The logic's flow and its layout fault later added about 45 CPU minutes each, so the run of
+       commit a21779b took about 257 CPU minutes (``runs/ci-a21779b.txt``), and the run of commit
+       50c1a03, on a shared machine, printed 487.9 (``runs/ci-50c1a03.txt``); flow-time stays in
+       ``signoff/pending``.
