@@ -100,7 +100,10 @@ about 45 (flow-time in `signoff/pending`).
 The wire-load report in `doc/wire_loads.rst` sets each transistor row's figure at the first estimate
 beside its figure at twice it, from `runs/wireload_1.txt` and `runs/wireload_2.txt`, and its plot
 `doc/img/wire_loads.png` adds one and a half times the estimate for the eye, energy and deskew step at tt
-and ss_hot. `make wireloads` runs the three legs and writes it.
+and ss_hot. `make wireloads` runs the three legs and writes it. For the present design the first
+estimate and one and a half times it were run as legs on the same cells as that CI run, and `runs/wireload_2.txt`
+holds the figures of the sign-off check of the `.ci/run` of commit 50c1a03, which runs the same benches at
+the same corners at twice the estimate, copied from its run folder in place of a third leg.
 
 The `model` bench builds the link model at a corner from its own transistor runs of the lane's blocks,
 writes the delay and eye tables, and trains the RTL on them in Icarus over 20 skew seeds. Every training
