@@ -33,8 +33,8 @@ MODES = {
               "aggressor_current": AGGRESSOR_CURRENT},
     # Termination off: the 2 x 100 ohm weak legs stay as the DC load and the driver runs at half
     # current, so the DC swing stays 250 mVppd. Code 0 is used, because every slower code narrowed
-    # the model's pad eye at tt (77 mV and 0.71 UI at code 0, 70 mV and 0.69 UI at code 1, closed at
-    # code 7; runs/slew_off.txt). The echoes settled 12.5 to 12.0 UI after arrival at every code, so
+    # the model's pad eye at tt (124 mV and 0.81 UI at code 0, 121 mV and 0.79 UI at code 1, 5 mV at
+    # code 7; runs/slew_off.txt). The echoes settled 8.3 to 8.5 UI after arrival at every code, so
     # a slower edge damped none of the ringing and only added its own ISI.
     "short_off": {"channel": "short", "slew": 0, "aggressor_edge": 25e-12, "termination": False, "reduced": True,
                   "aggressor_current": AGGRESSOR_CURRENT / 2},
@@ -1429,17 +1429,19 @@ def decoder_selects(corner, folder, structure):
         lines.append(f"Vc{bit} c{bit} 0 {prbs.pwl_text(points)}")
     lines.append(f"{name} {' '.join('0' if net == 'vss' else net for net in nets)} {model}")
     deck, vectors = "\n".join(lines), [f"v({net})" for net in selects]
+    started = cpu_seconds()
     try:
-        table, cpu = simulate(deck, Path(folder) / "decoder", "decoder", vectors, count * hold,
-                              start_from_rest=False, longest_step=20e-12, source_stepping=True)
+        table, _ = simulate(deck, Path(folder) / "decoder", "decoder", vectors, count * hold,
+                            start_from_rest=False, longest_step=20e-12, source_stepping=True)
     except spice.SimulationError as error:
         # Repeat at a 2 ps limit when the step collapses: at ff_cold with the first estimate of the
         # wire loads the 20 ps limit stalled at an inverter output of the decoder.
         if "timestep too small" not in str(error).lower():
             raise
         spice.progress("  the decoder run's time step collapsed, so it runs again with a 2 ps step limit")
-        table, cpu = simulate(deck, Path(folder) / "decoder", "decoder", vectors, count * hold,
-                              start_from_rest=False, longest_step=2e-12, source_stepping=True)
+        table, _ = simulate(deck, Path(folder) / "decoder", "decoder", vectors, count * hold,
+                            start_from_rest=False, longest_step=2e-12, source_stepping=True)
+    cpu = cpu_seconds() - started
     found = {}
     for value in range(count):
         moment = (value + 1) * hold - 10e-12

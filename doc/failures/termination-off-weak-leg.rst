@@ -34,5 +34,6 @@ At 2 × 200 Ω the reflection off the receiver is 0.6, and with +1 at the driver
 later at 60 % of the one before, so the eye closes even with ideal sources.
 
 The mode now keeps 2 × 100 Ω (reflection 0.33) and runs the driver at half current, 1.25 mA in the tail and
-0.625 mA in each sink. The pad eye is then about 105 mV with ideal sources, and 76.87 mV and 0.709 UI in
-the model at slew code 0 with the transistor driver (``runs/slew_off.txt``).
+0.625 mA in each sink. The pad eye is then about 105 mV with ideal sources, and 123.67 mV and 0.809 UI in
+the model at slew code 0 with the transistor driver and termination (``runs/slew_off.txt``, rerun on the
+merged cells).
