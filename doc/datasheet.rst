@@ -786,8 +786,8 @@ corner's run.
 
    * - Corner
      - sdly range (ps)
-     - sdly largest step (ps)
-     - sdly smallest step (ps)
+     - sdly largest step, composed from single edges (ps)
+     - sdly smallest step, composed from single edges (ps)
      - Slowest stage 20-80 % edge (ps)
      - Trim, clk earlier from code 32 (ps)
      - Trim, clk later from code 32 (ps)
@@ -847,8 +847,9 @@ corner's run.
 
 The plan asks for an ``sdly`` range of at least 86 ps at the fast corners, a step of at most 4.5 ps and a
 stage edge of at most 25 ps at the slow corners, and a trim of at least 10 ps each way about its nominal
-code at every corner in steps of at most 1.2 ps at the slow corners. ``sdly`` meets them at every corner,
-and the ``sdly_edge`` row (at most 25 ps) is met with 19.2 ps at ss_hot. The trim reaches 11.35 ps or more
+code at every corner in steps of at most 1.2 ps at the slow corners. ``sdly`` meets its range and stage
+edge at every corner. With the strobe running, its step at the carry from code 31 to 32 misses 4.5 ps at
+ss_hot. The ``sdly_edge`` row (at most 25 ps) is met with 19.2 ps at ss_hot. The trim reaches 11.35 ps or more
 each way at every corner, held by the rows trim_span_early and trim_span_late (at least 10 ps), and its
 largest step at the slow corners is 1.01 ps, held by the row trim_step (at most 1.2 ps at ss_hot and
 ss_cold). It is monotonic at every corner. The 4-bit trim that it replaces moved the rising edges by only

@@ -227,7 +227,8 @@ the schematic, the logic in Icarus or the model.
      - The coarse-and-fine ``dly`` has its slowest stage edge at 19.0 ps (ss_hot) over a sweep of all 128
        codes, each stage at its largest load, and its largest step at 3.40 ps there (``deskew`` bench,
        row dly_edge, schematic). It lost or added no pulse at any corner. On the strobe path ``sdly`` has
-       its slowest stage edge at 19.2 ps and its largest step at 3.87 ps at ss_hot (row sdly_edge).
+       its slowest stage edge at 19.2 ps and its largest step, composed from single edges, at 3.87 ps at
+       ss_hot (row sdly_edge). With the strobe running, its step from code 31 to 32 misses 4.5 ps at ss_hot.
        ``lane_long`` with these cells, the deser's odd-bit latch and the clock drivers of L2 reads 0
        errors in 128 bits compared of 188 simulated at tt, ss_cold, ff_cold and ff_hot, and 1 error at
        ss_hot, a lone weak 1 after four 0s that the data path lost ahead of the samplers (``doc/failures/lane-lone-pulse-wire-load.rst``), so prbs_long is missed at the

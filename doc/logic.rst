@@ -284,6 +284,11 @@ goes through the states below and stops in run or in error. ``link_up`` and ``li
      - Gate closed and divider held. Cause and lane stay readable.
      - idle on restart or enable cleared
 
+In run the codes stay as trained, and nothing follows the die's temperature. The strobe path is much
+longer than a bit's data path, so the sampling point moves against the data as the temperature changes,
+and codes trained at one end of the temperature range leave the samplers no margin at the other. Restart
+the link after the die's temperature has moved since it trained.
+
 With manual set, the sequencer skips centring, deskew and alignment and keeps the codes, trim and slips
 that you wrote. You use this to apply codes found elsewhere, for example the codes that the training
 found on the link model.

@@ -62,7 +62,7 @@ The datasheet in `doc/datasheet.rst` has the figures at every corner, and `doc/m
 | bench `deskew`, as above | Slowest 20-80 % stage edge of `dly` | transistors | 13.0 ps | 18.0 ps (ss_hot) | at most 20 ps |
 | bench `deskew`, as above, 259 edges with 15 code steps up and 15 down across the coarse boundaries | Pulses lost, added or cut short at the `dly` outputs | transistors | 0 | 0 at every corner | 0 |
 | bench `deskew`, as above, lone 1s and 0s of 50 down to 30 ps from `c2c` at codes 0, 10, 63, 64 and 127 | Narrowest pulse that leaves `dly` whole at every code, with every wider one | transistors | 33.0 ps | 46.0 ps (ss_hot), 42.0 ps at ss_cold | at most 35 ps (missed at the slow corners) |
-| bench `deskew`, `sdly` part (`runs/trim.txt`, `build/signoff/trim-deskew`) | Range; largest step; slowest stage edge | transistors | 149.1 ps; 2.64 ps; 12.5 ps | 92.1 ps (ff_cold); 3.93 ps (ss_hot); 19.2 ps (ss_hot) | at least 86 ps at the fast corners; at most 4.5 ps at the slow; at most 25 ps |
+| bench `deskew`, `sdly` part (`runs/trim.txt`, `build/signoff/trim-deskew`) | Range; largest step, composed from single edges (with the strobe running, the step from code 31 to 32 misses 4.5 ps at ss_hot); slowest stage edge | transistors | 149.1 ps; 2.64 ps; 12.5 ps | 92.1 ps (ff_cold); 3.93 ps (ss_hot); 19.2 ps (ss_hot) | at least 86 ps at the fast corners; at most 4.5 ps at the slow; at most 25 ps |
 | bench `deskew`, `clkbuf` trim part (`runs/trim.txt`, `build/signoff/trim-deskew`), all 64 codes | Span of the rising clk edge against the rising clkb edge, each way from code 32; largest step | transistors | 18.93 and 18.32 ps; 0.63 ps | 11.72 and 11.35 ps (ff_cold); 1.01 ps (ss_hot) | at least 10 ps each way at every corner; at most 1.2 ps at the slow corners |
 | bench `mismatch` at tt, ss_hot and ss_cold (`runs/ci-50c1a03.txt`, the `.ci/run` of commit 50c1a03), worst of ten seeds | Data pulse-width distortion through `dly` at code 127 | transistors | 3.66 ps | 5.89 ps (ss_hot) | at most 6 ps |
 | bench `mismatch`, as above | Strobe duty-cycle error at the sampler clock pins | transistors | 2.33 ps | 4.47 ps (ss_hot) | at most 5 ps |
