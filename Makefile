@@ -6,7 +6,7 @@ CONFIG := signoff/ranzel.toml
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all deps channel test lane lane-short slew-off corners blocks crossed wireloads wireload-leg synth arrivals flow flow-plot tables signoff clean
+.PHONY: all deps channel test lane lane-short slew-off corners blocks crossed wireloads wireload-leg ci-record synth arrivals flow flow-plot tables signoff clean
 
 all: channel
 
@@ -107,6 +107,21 @@ wireload-report:
 LIBERTY := $(FLOW_HOME)/platforms/asap7/lib/NLDM
 SYNTH_LIBERTY := seq:SEQ_RVT_SS_nldm_220123.lib simple:SIMPLE_RVT_SS_nldm_211120.lib.gz \
   invbuf:INVBUF_RVT_SS_nldm_220122.lib.gz ao:AO_RVT_SS_nldm_211120.lib.gz oa:OA_RVT_SS_nldm_211120.lib.gz
+
+# Figures of a whole .ci/run, from its clean clone's run folder and its printed output
+# (make ci-record CLONE=... LOG=... COMMIT=... NOTE="...")
+ci-record:
+	test -n "$(CLONE)" -a -n "$(LOG)" -a -n "$(COMMIT)" -a -f "$(LOG)"
+	test -n "$$(ls $(CLONE)/build/signoff/ranzel/spec/*/*/command.log)"
+	mkdir -p runs
+	{ echo "# Figures of the .ci/run of commit $(COMMIT), written by make ci-record from each bench's command.log under build/signoff/ranzel/spec of its clean clone; schematic, flow routed on the kit's Liberty. $(NOTE)"; \
+	  echo "# Its verdict lines as .ci/run printed them:"; \
+	  grep -E "^[0-9]+ passed|^(PASS|FAIL|OPEN|ERROR) |^SIGNOFF|^ci: .*CPU minutes" $(LOG) | sed 's/^/#   /'; \
+	  for log in $(CLONE)/build/signoff/ranzel/spec/*/*/command.log; do \
+	    corner=$$(basename $$(dirname $$log)); bench=$$(basename $$(dirname $$(dirname $$log))); \
+	    echo "$$bench $$corner: $$(grep -E '^[a-z_0-9]+ = ' $$log | sed 's/ = /=/' | paste -sd, - | sed 's/,/, /g')"; \
+	  done; } > runs/ci-$(COMMIT).txt
+	head -12 runs/ci-$(COMMIT).txt
 
 synth: build/synth/ranzel_logic.v
 

@@ -287,8 +287,9 @@ the schematic, the logic in Icarus or the model.
        ``mismatch`` bench 380 to 405 s, against 180 s for a block bench, and the ``model`` bench 175 to
        229 s, within its 300 s. With their schedules cut they took 225 to 296 s and 174 to 183 s on a
        busy machine, and 271 s (deskew, tt) and 141 s (mismatch, ss_hot) against 345 s and 235 s for the
-       earlier benches run beside them (``runs/bench_cpu.txt``, deskew-bench-time and mismatch-bench-time
-       in ``signoff/pending``). The present tree has no recorded CI run (DR8).
+       earlier benches run beside them (``runs/bench_cpu.txt``). In the ``.ci/run`` of commit 590a21a, alone
+       on the machine, ``mismatch`` took 158.7 to 164.7 s and ``deskew`` 317.6 to 345.3 s
+       (``runs/ci-590a21a.txt``, deskew-bench-time in ``signoff/pending``).
    * - DR18
      - serious
      - Only the switched part of a loaded stage adds range, so the revised chains gave 65 to 100 ps at
@@ -599,5 +600,6 @@ termination-off mode and the two-frequency fit of the pad load, each with the ru
        took about two thirds of its CPU time in CI before these changes.
        The logic's flow and its layout fault later added about 45 CPU minutes each, so the run of
        commit a21779b took about 257 CPU minutes (``runs/ci-a21779b.txt``), and the run of commit
-       50c1a03, on a shared machine, printed 487.9 (``runs/ci-50c1a03.txt``); flow-time stays in
-       ``signoff/pending``.
+       50c1a03, on a shared machine, printed 487.9 (``runs/ci-50c1a03.txt``). The run of commit 590a21a,
+       alone on the machine, printed 233.0 with the flow at 39.2 (``runs/ci-590a21a.txt``), so flow-time
+       stays in ``signoff/pending``.

@@ -88,14 +88,14 @@ then runs D3 and the strobe on transistors at the codes and trim that the logic 
 and comparing 128. The long channel reads no error at any corner, and the short hop none in either mode at
 tt. A run of 128 bits proves no low error rate.
 
-The `.ci/run` of commit 50c1a03 ended SIGNOFF OPEN with exit 0 (the one failed row being dly_min_pulse,
-which is pending) and every fault caught, after 149 minutes on 8 cores. It printed 487.9 CPU minutes
-against the ceiling of 180, but it shared the machine with `make crossed` and two wire-load legs for most
-of that time, and every CPU figure of that run is about half as much again as in a run alone: the flow
-took 94 CPU minutes there against 45 in the run of commit a21779b (`runs/ci-a21779b.txt`), and a lane
-run 855 to 1045 CPU seconds against 612 to 641. In the run of commit a21779b, alone on the machine, the
-whole run took about 257 CPU minutes, over the ceiling because the flow and its layout fault each take
-about 45 (flow-time in `signoff/pending`).
+The `.ci/run` of commit 590a21a on a clean clone with an empty HOME, alone on the machine, ended SIGNOFF
+OPEN with exit 0 after 61 minutes on 8 cores (the one failed row being dly_min_pulse, which is pending)
+and caught every fault. pytest passed 777 tests. It printed 233.0 CPU minutes against the ceiling of
+180, because the flow took 39.2 CPU minutes and its layout fault runs the flow again (flow-time in
+`signoff/pending`), and a lane run took 418 to 561 CPU seconds (`runs/ci-590a21a.txt`, written by
+`make ci-record`). Every figure it printed other than CPU time equals that of the run of commit 50c1a03
+(`runs/ci-50c1a03.txt`), which the rows above cite. That run took 149 minutes and printed 487.9 CPU
+minutes because it shared the machine with `make crossed` and two wire-load legs.
 
 The wire-load report in `doc/wire_loads.rst` sets each transistor row's figure at the first estimate
 beside its figure at twice it, from `runs/wireload_1.txt` and `runs/wireload_2.txt`, and its plot

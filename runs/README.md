@@ -36,7 +36,9 @@ which writes `doc/wire_loads.rst` and `doc/img/wire_loads.png` from them.
 | `lane_long.txt` | `signoff sim signoff/ranzel.toml lane_long --corner C --out FOLDER` | lane_long at every corner, the figures copied from each run's log with its run folder; the first line says which deser each run had, and the last runs (ff_cold and ff_hot, `build/signoff/int-lane-ff`) are the printed output of one run at both corners | The first estimate of the wire loads with the earlier `clkbuf` and `clkdiv`. `wireload_2.txt` holds the current figures |
 | `lane_short.txt` | `signoff sim signoff/ranzel.toml lane_short --corner tt --out FOLDER` | lane_short at tt with the deser's odd-bit latch, the figures copied from the run's log with its run folder | The first estimate of the wire loads with the earlier `clkbuf` and `clkdiv`. `wireload_2.txt` holds the current figures |
 | `ci.txt` | `.ci/run` of commit 132f3b3 on a clean clone with an empty HOME | every bench that `signoff run` ran, at each of its corners, the figures copied from each run's log | Superseded for the latency by `ci-a21779b.txt`. The sign-off wire loads, the rebuilt output latch of `dly` and the 6-bit `clkbuf` trim |
-| `ci-a21779b.txt` | `.ci/run` of commit a21779b on a clean clone with an empty HOME | every bench that `signoff run` ran, at each of its corners, and the fault runs, the figures copied from each run's log | Current. Registered d in `word_deser`, the far capture slice and the logic's flow. Its faults check failed on a patch that no longer applied, since mended |
+| `ci-a21779b.txt` | `.ci/run` of commit a21779b on a clean clone with an empty HOME | every bench that `signoff run` ran, at each of its corners, and the fault runs, the figures copied from each run's log | Superseded by `ci-590a21a.txt`. Registered d in `word_deser`, the far capture slice and the logic's flow. Its faults check failed on a patch that no longer applied, since mended |
+| `ci-50c1a03.txt` | `.ci/run` of commit 50c1a03 on a clean clone with an empty HOME, on a machine shared with `make crossed` and two wire-load legs | every bench that `signoff run` ran, at each of its corners, the figures copied from each run's log | The sign-off wire loads, the driver's bias of the termination-off mode and the weak termination legs. Its CPU times are about one and a half to two times those of a run alone |
+| `ci-590a21a.txt` | `.ci/run` of commit 590a21a on a clean clone with an empty HOME, alone on the machine, then `make ci-record` from its run folder and printed output | every bench that `signoff run` ran, at each of its corners, with the verdict lines | Current. The same cells as `ci-50c1a03.txt`, whose figures it repeats but for CPU time |
 | `bench_cpu.txt` | `signoff sim signoff/ranzel.toml deskew --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --out build/signoff/bcpu-deskew-all`, then `signoff sim signoff/ranzel.toml mismatch --corner tt,ss_hot,ss_cold -j 2 --out build/signoff/bcpu-mismatch-all`; below them deskew at tt and mismatch at ss_hot run at the same time as the same benches of commit 111bdc1 from a copy of that commit (`--out build/signoff/ab-before-...` there, `ab-after-...` here) | deskew at every corner and mismatch at tt, ss_hot and ss_cold, after their schedules were cut, with CPU seconds taken on a machine busy with other runs | Current. The sign-off wire loads and the present cells |
 | `driver.txt` | `signoff sim signoff/ranzel.toml BENCH --corner C --out build/signoff/drv-...`, one corner a run; each command heads its part | driver and driver_cm at every corner, mismatch at tt, ss_hot and ss_cold, driver at ss_hot in a copy of the project with the `predrv_slow_turn_on` fault patch applied, and lane_long and lane_short at tt, with CPU seconds taken on a machine busy with other runs | Current. The sign-off wire loads, the driver's tail mirrored from the reference diode and its reduced-current mode |
 | `flow.txt` | `signoff sim signoff/ranzel.toml flow --corner tt --out build/signoff/flow-bench`; below it `signoff sim signoff/ranzel.toml lane_long --corner ss_hot --out build/signoff/flow-lane`, and the flow bench in a copy of the project with the `flow_late_derate` fault patch applied | flow (no corners, RTL through the stock OpenROAD flow and timed at the kit's slow and fast libraries), lane_long at ss_hot | Current. The provisional arrival window of `d` for the flow, and the sign-off wire loads for the lane with the word one `rdclk` cycle later |
